@@ -1,0 +1,59 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+# a line that voids the run: ngspice reports failed measures, bad sources and parse faults this way
+_FAULT = re.compile(r"error|warning|failed|no such vector|not available|singular|timestep too small"
+                    r"|aborted|unknown|can't|cannot", re.I)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def header(temperature=25):
+    return (f".lib {kit.model_library()} tt\n"
+            f".temp {temperature}\n"
+            ".option klu\n")
+
+
+def run(deck, folder=None):
+    """Runs one deck in batch mode in its own folder, one thread, and returns the log text."""
+    deck = Path(deck).resolve()
+    folder = Path(folder).resolve() if folder else deck.parent
+    folder.mkdir(parents=True, exist_ok=True)
+    ngspice = kit.tool("ngspice")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    log_path = folder / (deck.stem + ".log")
+    with open(log_path, "w") as log:
+        result = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=environment)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SpiceError(f"{deck}: ngspice exited with {result.returncode}; see {log_path}")
+    faults = [line.strip() for line in text.splitlines() if _FAULT.search(line)]
+    if faults:
+        raise SpiceError(f"{deck}: {faults[0]} ({len(faults)} such lines in {log_path})")
+    return text
+
+
+def results(path, fields):
+    """Rows of 'key value value ...' that a deck wrote with echo, as {key: {field: value}}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: the deck wrote no results")
+    rows = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(fields) + 1:
+            raise SpiceError(f"{path}:{number}: expected {len(fields) + 1} words, found {line!r}")
+        try:
+            rows[words[0]] = dict(zip(fields, (float(word) for word in words[1:])))
+        except ValueError:
+            raise SpiceError(f"{path}:{number}: not a number in {line!r}") from None
+    return rows
