@@ -35,7 +35,7 @@ class Workload:
     toggle_probability: float
     clock_mhz: float
     input_slew_ps: float
-    output_load_ff: float
+    output_load_ff_per_drive: float
 
     @property
     def period_s(self):
@@ -122,7 +122,7 @@ def _constants(data):
             _only(table, ("a", "m", "ea_ev", "n"), where)
             constants[mechanism, oxide] = Constants(
                 a=_number(table, "a", where, low=0.0),
-                m=_number(table, "m", where),
+                m=_number(table, "m", where, low=0.0, low_open=True),
                 ea_ev=_number(table, "ea_ev", where),
                 n=_number(table, "n", where, low=0.0, high=1.0, low_open=True, high_open=True,
                           default=DEFAULT_N[mechanism]),
@@ -133,7 +133,7 @@ def _constants(data):
 def _workload(table):
     where = "workload"
     _only(table, ("signal_probability", "toggle_probability", "clock_mhz", "input_slew_ps",
-                  "output_load_ff"), where)
+                  "output_load_ff_per_drive"), where)
     p = _number(table, "signal_probability", where, low=0.0, high=1.0)
     toggle = _number(table, "toggle_probability", where, low=0.0, high=1.0)
     if toggle > 2 * min(p, 1 - p) + 1e-12:
@@ -146,7 +146,7 @@ def _workload(table):
         toggle_probability=toggle,
         clock_mhz=_number(table, "clock_mhz", where, low=0.0, low_open=True),
         input_slew_ps=_number(table, "input_slew_ps", where, low=0.0, low_open=True),
-        output_load_ff=_number(table, "output_load_ff", where, low=0.0),
+        output_load_ff_per_drive=_number(table, "output_load_ff_per_drive", where, low=0.0),
     )
     ramp_s = workload.input_slew_ps * 1e-12 / 0.6
     if ramp_s >= workload.period_s / 4:
@@ -190,13 +190,18 @@ def parse(data, path="profile"):
     percentile = _number(spread, "high_percentile", "spread", low=50.0, high=100.0, low_open=True,
                          high_open=True)
 
+    constants = _constants(data)
+    for mechanism, oxide in constants:
+        if oxide not in supply:
+            raise ProfileError(f"supply.{oxide} is missing, and {mechanism}.{oxide} needs it")
+
     return Profile(
         path=str(path),
         lifetime_h=lifetime,
         temperature_c=temperature,
         supply=supply,
         phases=tuple(phases),
-        constants=_constants(data),
+        constants=constants,
         workload=_workload(data["workload"]),
         high_percentile=percentile,
     )

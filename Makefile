@@ -1,0 +1,56 @@
+PROFILE ?= profiles/default.toml
+WORKERS ?= $(shell nproc)
+PYTHON := .venv/bin/python
+JIGAGED := $(PYTHON) -m jigaged
+TIMED = /usr/bin/time -f "stage $@: %e s wall"
+EXTRACTED := clkinv_8 o2bb2ai_1 mux2i_2 fa_1 ebufn_4 sdfxtp_1
+STRESSED := clkinv_8 o2bb2ai_1 mux2i_2 fa_1 ebufn_4
+CORNERS := fresh eol_median
+export TMPDIR ?= /tmp
+export OMP_NUM_THREADS := 1
+
+.PHONY: all venv extract stress shift age library sample pytest signoff test bench clean
+
+all: library
+
+venv: .venv/done
+
+.venv/done: requirements.txt
+	$(TIMED) sh -c 'python3.11 -m venv .venv && $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt'
+	touch $@
+
+extract: venv
+	$(TIMED) $(JIGAGED) extract --cells $(EXTRACTED)
+
+stress: extract
+	$(TIMED) $(JIGAGED) stress --profile $(PROFILE) --cells $(STRESSED) --workers $(WORKERS)
+
+shift: stress
+	$(TIMED) $(JIGAGED) shift --profile $(PROFILE) --cells $(STRESSED) --corners $(CORNERS)
+
+# sdfxtp_1 has no workload yet, so only its fresh netlist is written
+age: shift
+	$(TIMED) $(JIGAGED) age --cells $(EXTRACTED) --corners fresh
+	$(TIMED) $(JIGAGED) age --cells $(STRESSED) --corners $(filter-out fresh,$(CORNERS))
+
+library: age
+	$(TIMED) $(JIGAGED) characterise --corners $(CORNERS) --refine --workers $(WORKERS) \
+		--out lib --sample lib/sample --command "make library"
+
+sample: age
+	$(TIMED) $(JIGAGED) characterise --corners $(CORNERS) --axes-from lib --workers $(WORKERS) \
+		--out build/sample --command "make sample"
+
+pytest: age
+	$(TIMED) $(PYTHON) -m pytest -q
+
+signoff:
+	$(TIMED) signoff run signoff/jigaged.toml
+
+test: sample pytest signoff
+
+bench: age
+	$(TIMED) $(JIGAGED) bench
+
+clean:
+	rm -rf build

@@ -1,0 +1,54 @@
+* {{ cell }} at {{ corner }}: delay, slew and pin charge, {{ points | length }} points
+{{ header }}
+.option method=gear reltol=1e-3 trtol=0.15 itl1=1000 noinit
+.include "{{ netlist }}"
+
+xdut {{ ports | join(" ") }} {{ cell }}
+vvgnd vgnd 0 0
+vvnb vnb 0 0
+vvpb vpb 0 {{ vdd }}
+vvpwr vpwr 0 {{ vdd }}
+{% for pin in inputs %}
+v{{ pin }} {{ pin }} 0 pwl(0 0 1 0)
+{% endfor %}
+{% for pin in outputs %}
+cload_{{ pin }} {{ pin }} 0 1f
+{% endfor %}
+
+.control
+set num_threads=1
+echo "* {{ cell }} {{ corner }}" > results.txt
+{% for point in points %}
+
+* {{ point.label }}
+{% for pin, wave in point.waves.items() %}
+alter @v{{ pin }}[pwl] = [ {{ wave }} ]
+{% endfor %}
+{% for pin, load in point.loads.items() %}
+alter cload_{{ pin }} = {{ load }}
+{% endfor %}
+{% if point.kind == "arc" %}
+tran {{ point.tstop / 200 }} {{ point.tstop }}
+meas tran delay trig v({{ point.pin }}) val={{ vdd / 2 }} {{ point.input_edge }}=1 targ v({{ point.output }}) val={{ vdd / 2 }} {{ point.output_edge }}=last
+meas tran slew trig v({{ point.output }}) val={{ point.slew_from }} {{ point.output_edge }}=last targ v({{ point.output }}) val={{ point.slew_to }} {{ point.output_edge }}=last
+let step = min({{ point.ramp }}, abs(slew)) / 40
+let settled = {{ point.ramp_end }} + abs(delay) + 3 * abs(slew) + 50p
+set step = $&step
+set settled = $&settled
+destroy all
+tran {{ point.ramp }} $settled 0 $step
+meas tran delay trig v({{ point.pin }}) val={{ vdd / 2 }} {{ point.input_edge }}=1 targ v({{ point.output }}) val={{ vdd / 2 }} {{ point.output_edge }}=last
+meas tran slew trig v({{ point.output }}) val={{ point.slew_from }} {{ point.output_edge }}=last targ v({{ point.output }}) val={{ point.slew_to }} {{ point.output_edge }}=last
+let final = v({{ point.output }})[length(time) - 1]
+echo "{{ point.key }} $&delay $&slew $&final" >> results.txt
+{% else %}
+tran {{ point.ramp / 20 }} {{ point.tstop }} 0 {{ point.ramp / 20 }}
+meas tran charge integ i(v{{ point.pin }}) from=0 to={{ point.tstop }}
+let final = v({{ point.pin }})[length(time) - 1]
+echo "{{ point.key }} $&charge 0 $&final" >> results.txt
+{% endif %}
+destroy all
+{% endfor %}
+quit
+.endc
+.end

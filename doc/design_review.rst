@@ -1,0 +1,151 @@
+Design review
+=============
+
+This table holds every finding against the design: R1 to R11 from the review of the architecture, S1
+to S6 from a second reading of the plan and the specification, and P1 to P5 from the review of this
+release's changes to the method (exact workload weighting, constants per oxide, required load and slew).
+A finding whose part is not built yet points at its row in signoff/pending, where the rule it sets is
+written down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - With 80 mV on every pFET of o2bb2ai_1, A1_N to Y fall slows 8 to 20% through the internal NAND
+       and B1 to Y fall at a 1.5 ns edge speeds up, so a rule of "fall within 5%" fails a correct
+       library.
+     - high
+     - Only B1 to Y, a single-stage arc, is judged, at 0.01 ns slew and 9.4 fF. The NBTI-only profile
+       gives about 120 mV at duty 1/2, so that a correct build clears the 10% rise limit by a wide
+       margin (P4).
+     - tests/test_sense.py (rise +20.5%, fall -1.0% in the run of 2026-12-19), and the
+       nbti_on_nfet fault of signoff/jigaged.toml
+   * - R2
+     - A behavioural ring loses its stages in Yosys, and OpenSTA times a closed ring 14% short.
+     - high
+     - Not built yet.
+     - pending spec:ring:clkinv_8_gate_level
+   * - R3
+     - Taking the formula as the mean and writing the compound median drops small HCA shifts to zero.
+     - medium
+     - Superseded by S1. This release has no spread, and eol_median carries the model's shift.
+     - pending jigaged:liberty:eol_high/present
+   * - R4
+     - A three_state_disable delay cannot be read at 50% of a floating output.
+     - high
+     - Not built yet.
+     - pending spec:arcs:three_state
+   * - R5
+     - Clock pulses narrower than the ramp were written as PWL with non-increasing times.
+     - high
+     - Not built yet.
+     - pending spec:constraints:min_pulse_width
+   * - R6
+     - The extracted clkinv_8 writes four nFET fingers as ``VGND A Y``, so netlist labels give them no
+       HCA duty.
+     - medium
+     - The source is the lower terminal of an nFET and the higher of a pFET at every time point.
+     - tests/test_stress.py, eight equal nFET duties
+   * - R7
+     - The CI characterisation budget was about half the real count of runs.
+     - high
+     - One deck per cell and corner, refinement only in ``make library``, a two-cell sample, and the
+       budget measured on two cores.
+     - reports/budget.md
+   * - R8
+     - Setup and hold miss 1 ps between the kit's 3×3 points.
+     - high
+     - Not built yet.
+     - pending spec:constraints:setup_hold
+   * - R9
+     - At signal probability 0.5 a swapped NBTI sense cannot be told from the right one.
+     - medium
+     - The hand check runs clkinv_8 at probability 0.2, against the weighted time with A low and
+       against the profile's 0.8, within 0.01.
+     - tests/test_stress.py
+   * - R10
+     - Four standard errors of the variance at 100 draws let a sampler with half the variance pass.
+     - medium
+     - Not built yet.
+     - pending spec:spread:moments
+   * - R11
+     - Drift from a die's first reading was compared with drift from time zero.
+     - medium
+     - Not built yet.
+     - pending spec:correlate:team_csv
+   * - S1
+     - Solving N so that the compound median equals the formula gives a transistor with a 0.01 mV
+       median N = 0.696 defects and a mean of 1.9 mV, so eol_high slows nFETs that hardly age. The
+       reference paper takes ⟨ΔVth⟩ = N·η as the mean.
+     - high
+     - Not built yet. The spread must take the model's shift as the mean (N = ΔVth/η), eol_median
+       its median and eol_high its percentile.
+     - pending jigaged:liberty:eol_high/present
+   * - S2
+     - HCA duty is the fall delay times the rate of falls, so an unloaded workload gives a duty many
+       times too small.
+     - high
+     - Input slew and output load are required workload keys, applied in every workload transient.
+     - tests/test_stress.py: HCA duty against τ/2 · t_pHL · f_clk within 2%, and a higher duty at a
+       higher load
+   * - S3
+     - Supply and temperature differences between readings of the team's CSV would be read as ageing.
+     - medium
+     - Not built yet. temp_c and vdd_v are measurement conditions, and t1 is taken per ring, die,
+       temperature and supply.
+     - pending spec:correlate:team_csv
+   * - S4
+     - Rings drawn afresh at each time give a wide band for drift from t1 where it should be near zero.
+     - medium
+     - Not built yet. Each ring is sampled as one history that keeps its defects.
+     - pending spec:ring:transistor_level
+   * - S5
+     - One set of constants for the 1.8 V and the thick-oxide devices gives the 3.3 V pFET eleven times
+       the shift.
+     - medium
+     - The profile keeps A, m and Ea per mechanism and oxide, and a supply per domain. A device of an
+       oxide with no constants is refused. The refusal for rings comes with the rings.
+     - tests/test_profile.py, tests/test_model.py; pending spec:ring:transistor_level
+   * - S6
+     - At toggle probability 0.01, an input of o2bb2ai_1 never toggles in 256 random vectors with
+       probability 27%, and its pFETs get no shift.
+     - high
+     - Random vectors are replaced by an exact weighting of every ordered pair of input states, and a
+       toggle probability above 2·min(p, 1 - p) is refused.
+     - tests/test_stress.py (walk and weights), tests/test_profile.py (toggle limit)
+   * - P1
+     - Signal probability 0 or 1 would divide by zero in the transition probabilities.
+     - medium
+     - None needed: with τ = 0 no division is made, and τ > 0 at a rail is refused.
+     - tests/test_stress.py, pair weights at p = 0 and 1
+   * - P2
+     - A clock period shorter than the output edge leaves each cycle unsettled, and the pair weights
+       then credit stress to the wrong pair.
+     - medium
+     - Every driven output must end each cycle within 5% of the rail its function gives, or the stress
+       step stops.
+     - tests/test_stress.py, settle check just inside and just past 5%
+   * - P3
+     - One absolute load gives clkinv_8 an eighth of the fall window of o2bb2ai_1, so its HCA duty is
+       understated.
+     - medium
+     - The profile gives the load of a drive-1 cell, and a cell gets its drive strength times that.
+     - tests/test_stress.py, drive from the cell name
+   * - P4
+     - The sense check at 80 mV cleared its 10% limit by a few points.
+     - medium
+     - The NBTI-only profile was raised to about 120 mV. The check and its limits are unchanged.
+     - tests/test_sense.py
+   * - P5
+     - Refinement can cost more than the tables, and nothing said what happens at its cap.
+     - medium
+     - Simulated points are kept, each midpoint is run once, axes are shared by a cell's tables at a
+       corner, and a cell that still misses the arc bound between grid points after three rounds is
+       left out of the library and listed. ``make test`` rebuilds on the committed axes only.
+     - ``make library`` log; reports/budget.md

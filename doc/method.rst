@@ -1,0 +1,144 @@
+Method
+======
+
+jigaged ages each transistor of a cell's extracted layout by its own stress and characterises the cell
+again in ngspice. The flow is a chain of steps, each with one input and one output on disk.
+
+======== ============================================ ======================================== ==================
+step     reads                                        writes                                   tool
+======== ============================================ ======================================== ==================
+extract  kit layouts                                  build/extracted/CELL.spice               ``signoff extract``
+stress   extracted netlist, profile workload          build/stress/CELL.csv                    ngspice transient
+shift    stress tables, profile                       build/shift/CORNER.csv                   Python
+age      extracted netlist, shift table               build/netlists/CORNER/CELL.sp            Python
+library  netlists, shipped tt Liberty (pins, axes)    lib/jigaged_tt_025C_1v80_CORNER.lib      ngspice, Jinja2
+======== ============================================ ======================================== ==================
+
+Mission profile
+---------------
+
+The profile is a TOML file (profiles/default.toml). Its constants are illustrative and are cited in the
+file.
+
+====================== ==============================================================================
+key                    meaning
+====================== ==============================================================================
+lifetime_h             mission length in hours
+temperature_c          reference stress temperature
+supply.OXIDE           reference stress voltage of each supply domain, by oxide (``01v8``, ``g5v0d10v5``)
+phase                  optional parts of the lifetime at another temperature and supply (hours,
+                       temperature_c, supply for every domain of ``supply``)
+nbti.OXIDE, hca.OXIDE  A, m, Ea (``a``, ``m``, ``ea_ev``) with no defaults, and n (0.25 and 0.29 by default)
+workload               signal_probability, toggle_probability, clock_mhz, input_slew_ps,
+                       output_load_ff_per_drive
+spread                 high_percentile, for the eol_high corner
+====================== ==============================================================================
+
+A profile is refused, naming the key, for an unknown key, a missing A, m or Ea, a missing 01v8 table or
+supply, constants for an oxide with no supply, a negative voltage or time, phases longer than the
+lifetime, m not above 0, n outside (0, 1), a probability outside [0, 1], a toggle probability above
+2·min(p, 1 - p), a clock or input slew not above 0, an input ramp longer than a quarter of the clock
+period, a negative load or a percentile outside (50, 100). Constants are kept per oxide, because the
+thick-oxide devices see a lower field at 3.3 V than the 1.8 V devices at 1.8 V, and a device whose
+oxide has no constants is refused when its shift is computed.
+
+Threshold shift
+---------------
+
+The median shift of one transistor under one mechanism is
+
+.. math:: \Delta V_{th} = A \, V^m \, t^n \, e^{-E_a / kT}
+
+with V the stress supply of the device's oxide in volts, t in seconds and T in kelvin. NBTI ages pFETs
+and hot-carrier ageing (HCA) ages nFETs. PBTI and pFET HCA are not modelled. Each phase is converted to
+time at the reference condition by :math:`(V_i/V)^{m/n}` (Hot carrier aging of nano-meter devices,
+Section 4, Eq. 2) and by the ratio of Arrhenius terms raised to 1/n, and the times are added.
+
+NBTI recovers while the device is relaxed. The residue recursion of Reaction Diffusion Model: Review,
+Section 10.1.2, is generalised from equal stress and relaxation to duty α:
+
+.. math::
+
+   R_{2k-1}^{1/n} = 1 + R_{2k-2}^{1/n}, \qquad
+   R_{2k} = \frac{R_{2k-1} + s R_{2k-2}}{1 + s}, \qquad s = \sqrt{\xi (1 - \alpha)}, \ \xi = 1/2
+
+It runs for 10,000 cycles, and the slope c(α) of :math:`R^{1/n}` over the second half gives an
+equivalent DC time of c(α)·α·t. At α = 1/2 and n = 1/4 the AC shift is :math:`(1/3)^{1/4}` = 0.760 of
+the DC shift. HCA does not recover, and its equivalent time is α·t.
+
+The eol_median corner gives every transistor the model's shift. The spread of the shift over devices,
+and with it the eol_high corner, is not built in this release.
+
+Stress duty
+-----------
+
+Each input of a cell is a two-state Markov chain per clock cycle, with P(0→1) = τ/(2(1 - p)) and
+P(1→0) = τ/(2p), so that it is high for a fraction p of the time and toggles with probability τ. One
+workload transient walks every ordered pair of input states once, self-pairs included (an Eulerian
+circuit of the complete directed graph on the 2^k states), one clock cycle a pair, with inputs ramped at
+the profile's input slew. Every output is loaded by the profile's load of a drive-1 cell times the cell's
+drive strength (8 for clkinv_8), so that strong cells see a design's load too. A transistor's duty is
+the sum over cycles of the pair's stationary weight times the fraction of that cycle under stress, so
+every input state and transition counts at its own probability and no input can be left untoggled by a
+short random sequence.
+
+At every time point the source of an nFET is its lower terminal and that of a pFET its higher one,
+because the extracted clkinv_8 writes half of its fingers as ``VGND A Y``. A pFET is under NBTI while
+V(source) - V(gate) > VDD/2. An nFET is under HCA while V(gate) - V(source) > VDD/2 and
+V(drain) - V(source) > VDD/2. The fractions are exact for the piecewise-linear waveform that ngspice
+returns. The HCA duty rises with the output load and the input slew, which is why both are required
+keys of the workload. Every driven output must end each cycle within 5% of the rail its function gives,
+or the step stops, because a cycle that starts unsettled would credit stress to the wrong pair of
+states. Sequential cells get their workload in a later release.
+
+Aged netlists
+-------------
+
+An aged netlist is the extracted netlist with a source in series with the gate of every transistor that
+carries a shift: ``V g_ext g_int +ΔV`` for an nFET and ``-ΔV`` for a pFET, so that |Vth| rises by ΔV in
+both. ``signoff`` simulates these netlists as they are, so the tables and sign-off see the same shifts.
+
+Characterisation
+----------------
+
+Pins, functions, timing senses and the starting axes (seven input slews by seven loads) are read from
+the shipped tt Liberty, as are the units, the 50% delay thresholds and the 20% and 80% slew thresholds.
+No table value is read from it. The input edge is a straight ramp that takes slew/0.6 from rail to rail,
+and the written library describes it as its ``ramp`` driver waveform.
+
+Every arc is simulated in every side state that sensitises it, for both input edges, and each table
+entry holds the slowest delay and the slowest output slew over the side states that give that output
+edge. Each cell and corner has one deck rendered from decks/arcs.sp.j2, whose control block runs every
+point, so the device models are parsed once a deck. A deck is split in two, at one more parse, only
+while workers would otherwise idle. Each deck runs in its own folder with one ngspice thread, and the
+decks run as joblib processes.
+
+Each point takes two transients. The first, with a step of a two-hundredth of its stop time, finds the
+delay and output slew. The second runs to three slews past the output's crossing with a maximum step
+of a fortieth of the shorter of the input ramp and the output slew, and its delay and slew are written.
+A fixed step would read a 17 ps slew several ps long. Gear integration with a transient tolerance of
+0.15 is used throughout, and DC iterations are allowed up to 1,000 so that no operating point needs
+gmin stepping. A point whose output does not end within 5% of its rail, whose measure fails, or whose
+run prints an error or warning voids the deck, and the step stops with the deck's path.
+
+Pin capacitance is charge over swing: the charge through the pin's source over a 0.1 ns edge at the
+smallest load, divided by VDD, in every state of the other inputs. ``capacitance`` is the mean of all
+edges, ``rise_capacitance`` and ``fall_capacitance`` the means of each edge.
+
+``make library`` refines the axes. After the tables are filled, every midpoint of every table interval
+is simulated, along each axis and at the centres, once. Where bilinear interpolation misses a midpoint
+by more than half the arc bound (2.5% or 1 ps, whichever is larger), the midpoint is added to that
+axis, and only the new rows and columns are simulated, for at most three rounds and 25 points an axis.
+A cell's tables at one corner share their axes. A cell that still misses the whole arc bound (5% or
+2 ps) at a midpoint after the last round is left out of the library and listed with its error. The
+refined axes are part of the library, so ``make sample`` rebuilds the CI sample on them with no second
+refinement.
+
+Sense of the shift
+------------------
+
+The NBTI sense check ages o2bb2ai_1 under an NBTI-only profile (tests/cases/profiles/nbti_only.toml,
+about 120 mV on a pFET at duty 1/2) and simulates B1 to Y, a single-stage arc, at 0.01 ns slew and 9.4 fF
+in its slowest side state. The output rise must slow by more than 10% and the fall move by less than 5%.
+Two-stage arcs and slow edges are not judged, because the internal NAND's pFETs and the weaker
+contention move their fall legitimately.

@@ -1,0 +1,149 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jigaged import characterise, kit, liberty
+from jigaged.characterise import Arc, Cell, CharacteriseError
+
+ROOT = Path(__file__).resolve().parent.parent
+SLEWS = [0.01, 0.1, 0.5, 1.5]
+LOADS = [0.001, 0.01, 0.05]
+# every corner differs, and so does every cell of the table
+TABLE = np.array([[1.0, 2.0, 4.0],
+                  [1.5, 3.5, 7.0],
+                  [2.5, 5.0, 11.0],
+                  [4.0, 9.0, 20.0]])
+
+
+def test_bilinear_on_the_grid():
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            assert characterise.bilinear(SLEWS, LOADS, TABLE, slew, load) == pytest.approx(TABLE[i, j])
+
+
+def test_bilinear_off_the_grid_in_both_axes():
+    # slew 0.3 is half way from 0.1 to 0.5, load 0.0055 half way from 0.001 to 0.01
+    expected = 0.25 * (1.5 + 3.5 + 2.5 + 5.0)
+    assert characterise.bilinear(SLEWS, LOADS, TABLE, 0.3, 0.0055) == pytest.approx(expected)
+
+
+def test_bilinear_in_the_last_interval():
+    # slew 1.25 is 3/4 from 0.5 to 1.5, load 0.04 is 3/4 from 0.01 to 0.05
+    u = v = 0.75
+    expected = ((1 - u) * (1 - v) * 5.0 + u * (1 - v) * 9.0 + (1 - u) * v * 11.0 + u * v * 20.0)
+    assert characterise.bilinear(SLEWS, LOADS, TABLE, 1.25, 0.04) == pytest.approx(expected)
+
+
+def test_bilinear_refuses_a_garbled_table():
+    with pytest.raises(ValueError):
+        characterise.bilinear(SLEWS, LOADS, TABLE[:, :2], 0.3, 0.005)
+    with pytest.raises(ValueError):
+        characterise.bilinear([0.01, 0.5, 0.1, 1.5], LOADS, TABLE, 0.3, 0.005)
+
+
+def test_half_bound_just_past_each_limit():
+    # 2.5% above 1 ps, 1 ps below 40 ps
+    assert not characterise.misses(0.100, 0.100 * 1.0249)
+    assert characterise.misses(0.100, 0.100 * 1.0251)
+    assert not characterise.misses(0.010, 0.010 + 0.00099)
+    assert characterise.misses(0.010, 0.010 + 0.00101)
+    assert characterise.misses(0.010, 0.010 - 0.00101)
+
+
+def _inverter_like():
+    function = "!A | B"
+    arc = Arc("Y", "A", "negative_unate", "combinational", [({"B": 0}, "negative_unate")])
+    return Cell("test", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A", "B"], {"Y": function}, [arc],
+                SLEWS[:2], LOADS[:2], None)
+
+
+def _two_state_cell():
+    # Y = A & (B | C): A reaches Y with B, C = 01, 10 or 11
+    arc = Arc("Y", "A", "positive_unate", "combinational",
+              [({"B": 0, "C": 1}, "positive_unate"), ({"B": 1, "C": 0}, "positive_unate")])
+    return Cell("test", ["A", "B", "C", "Y"], ["A", "B", "C"], {"Y": "A & (B | C)"}, [arc], SLEWS[:2], LOADS[:1],
+                None)
+
+
+def test_slowest_side_state_in_both_orders():
+    cell = _two_state_cell()
+    arc = cell.arcs[0]
+    first, second = (state for state, _ in arc.states)
+    measured = {}
+    for slew, (slow, fast) in zip(cell.slews, ((first, second), (second, first))):
+        for state in (first, second):
+            delay = 0.30 if state is slow else 0.20
+            out_slew = 0.10 if state is slow else 0.40
+            for edge in ("rise", "fall"):
+                measured[characterise.arc_id(arc, state, edge, slew, cell.loads[0])] = (delay, out_slew)
+    tables = characterise.tables(cell, measured, cell.slews, cell.loads)
+    delay, transition = tables["Y", "A", "rise"]
+    assert delay[:, 0].tolist() == [0.30, 0.30]
+    assert transition[:, 0].tolist() == [0.40, 0.40]
+
+
+def test_a_missing_point_fails():
+    cell = _two_state_cell()
+    with pytest.raises(KeyError):
+        characterise.tables(cell, {}, cell.slews, cell.loads)
+
+
+def test_results_that_did_not_switch_fail(tmp_path):
+    cell = _inverter_like()
+    point_ids = [characterise.arc_id(cell.arcs[0], {"B": 0}, "rise", SLEWS[0], LOADS[0])]
+    _, points = characterise.render(cell, "fresh", tmp_path / "cell.sp", point_ids)
+    good = {"p0": (20e-12, 15e-12, 0.001)}
+    assert characterise.check(points, good, "deck")[0] == pytest.approx((0.020, 0.015))
+    with pytest.raises(CharacteriseError, match="ends at"):
+        characterise.check(points, {"p0": (20e-12, 15e-12, 1.2)}, "deck")
+    with pytest.raises(CharacteriseError, match="slew"):
+        characterise.check(points, {"p0": (20e-12, 0.0, 0.001)}, "deck")
+    with pytest.raises(CharacteriseError, match="no result"):
+        characterise.check(points, {}, "deck")
+
+
+def test_garbled_results_fail(tmp_path):
+    path = tmp_path / "results.txt"
+    path.write_text("* cell fresh\np0 1e-11 2e-11 0.0\n")
+    assert characterise.read_results(path, "deck") == {"p0": (1e-11, 2e-11, 0.0)}
+    path.write_text("* cell fresh\np0 1e-11 2e-11\n")
+    with pytest.raises(CharacteriseError, match="cannot read"):
+        characterise.read_results(path, "deck")
+    path.write_text("p0 1e-11 nan? 0.0\n")
+    with pytest.raises(CharacteriseError, match="cannot read"):
+        characterise.read_results(path, "deck")
+    with pytest.raises(CharacteriseError, match="no results"):
+        characterise.read_results(tmp_path / "none.txt", "deck")
+
+
+def test_side_states_and_senses_from_the_kit():
+    cell = characterise.read_cell("sky130_fd_sc_hd__o2bb2ai_1",
+                                  ROOT / "build/extracted/sky130_fd_sc_hd__o2bb2ai_1.spice")
+    assert {arc.pin: len(arc.states) for arc in cell.arcs} == {"A1_N": 3, "A2_N": 3, "B1": 3, "B2": 3}
+    assert {arc.pin: arc.sense for arc in cell.arcs} == {"A1_N": "positive_unate", "A2_N": "positive_unate",
+                                                         "B1": "negative_unate", "B2": "negative_unate"}
+
+
+def test_committed_library_reads_back(tmp_path):
+    for corner in ("fresh", "eol_median"):
+        path = ROOT / "lib" / f"{characterise.library_name(corner)}.lib"
+        first = path.read_text().splitlines()[0]
+        assert first.startswith("/* generated by `make library`")
+        library = liberty.parse(path.read_text())
+        axes = characterise.committed_axes(path, ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__o2bb2ai_1"])
+        assert set(axes) == {"sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__o2bb2ai_1"}
+        for name, (slews, loads) in axes.items():
+            assert slews == sorted(slews) and loads == sorted(loads)
+            cell = library.one("cell", name)
+            for timing in cell.one("pin", "Y").all("timing"):
+                for table in timing.groups:
+                    rows = table.attr("values")
+                    assert len(rows) == len(slews)
+                    assert all(len(liberty.numbers(row)) == len(loads) for row in rows)
+
+
+def test_no_axes_for_a_cell_not_in_the_library(tmp_path):
+    path = ROOT / "lib" / f"{characterise.library_name('fresh')}.lib"
+    assert characterise.committed_axes(path, ["sky130_fd_sc_hd__nokit_1"]) == {}
+    assert characterise.committed_axes(tmp_path / "none.lib", ["sky130_fd_sc_hd__clkinv_8"]) == {}
