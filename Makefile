@@ -1,5 +1,5 @@
 PROFILE ?= profiles/default.toml
-WORKERS ?= $(shell nproc)
+WORKERS ?= $(shell env -u OMP_NUM_THREADS nproc)
 PYTHON := .venv/bin/python
 JIGAGED := $(PYTHON) -m jigaged
 TIMED = /usr/bin/time -f "stage $@: %e s wall"

@@ -187,21 +187,11 @@ def render(cell, corner, netlist_path, point_ids, vdd=kit.VDD):
 
 
 def read_results(path, deck):
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"{deck}: wrote no results")
-    rows = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if line.startswith("*"):
-            continue
-        words = line.split()
-        try:
-            if len(words) != 4:
-                raise ValueError
-            rows[words[0]] = tuple(float(word) for word in words[1:])
-        except ValueError:
-            raise CharacteriseError(f"{path}:{number}: cannot read {line!r} ({deck})") from None
-    return rows
+    try:
+        rows = spice.results(path, ("value", "slew", "final"))
+    except spice.SpiceError as error:
+        raise CharacteriseError(f"{deck}: {error}") from None
+    return {key: (row["value"], row["slew"], row["final"]) for key, row in rows.items()}
 
 
 def check(points, rows, deck, vdd=kit.VDD):

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -48,12 +49,15 @@ def results(path, fields):
     rows = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
         if len(words) != len(fields) + 1:
             raise SpiceError(f"{path}:{number}: expected {len(fields) + 1} words, found {line!r}")
         try:
-            rows[words[0]] = dict(zip(fields, (float(word) for word in words[1:])))
+            values = [float(word) for word in words[1:]]
         except ValueError:
             raise SpiceError(f"{path}:{number}: not a number in {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise SpiceError(f"{path}:{number}: not a finite number in {line!r}")
+        rows[words[0]] = dict(zip(fields, values))
     return rows

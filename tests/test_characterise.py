@@ -108,10 +108,10 @@ def test_garbled_results_fail(tmp_path):
     path.write_text("* cell fresh\np0 1e-11 2e-11 0.0\n")
     assert characterise.read_results(path, "deck") == {"p0": (1e-11, 2e-11, 0.0)}
     path.write_text("* cell fresh\np0 1e-11 2e-11\n")
-    with pytest.raises(CharacteriseError, match="cannot read"):
+    with pytest.raises(CharacteriseError, match="expected 4 words"):
         characterise.read_results(path, "deck")
     path.write_text("p0 1e-11 nan? 0.0\n")
-    with pytest.raises(CharacteriseError, match="cannot read"):
+    with pytest.raises(CharacteriseError, match="not a number"):
         characterise.read_results(path, "deck")
     with pytest.raises(CharacteriseError, match="no results"):
         characterise.read_results(tmp_path / "none.txt", "deck")

@@ -52,6 +52,9 @@ def test_garbled_results_fail(tmp_path):
     path.write_text("out zero\n")
     with pytest.raises(spice.SpiceError, match="not a number"):
         spice.results(path, ["volts"])
+    path.write_text("out nan\n")
+    with pytest.raises(spice.SpiceError, match="not a finite number"):
+        spice.results(path, ["volts"])
     with pytest.raises(spice.SpiceError, match="no results"):
         spice.results(tmp_path / "none.txt", ["volts"])
 
