@@ -16,7 +16,6 @@ cload_{{ pin }} {{ pin }} 0 1f
 {% endfor %}
 
 .control
-set num_threads=1
 echo "* {{ cell }} {{ corner }}" > results.txt
 {% for point in points %}
 

@@ -118,7 +118,8 @@ written down.
      - high
      - Random vectors are replaced by an exact weighting of every ordered pair of input states, and a
        toggle probability above 2·min(p, 1 - p) is refused.
-     - tests/test_stress.py (walk and weights), tests/test_profile.py (toggle limit)
+     - tests/test_stress.py (walk and weights), tests/test_profile.py (toggle limit); a stress run of
+       o2bb2ai_1 on the default profile at τ = 0.01 gave every input-driven pFET an NBTI duty of 0.50
    * - P1
      - Signal probability 0 or 1 would divide by zero in the transition probabilities.
      - medium

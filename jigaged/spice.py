@@ -27,6 +27,9 @@ def run(deck, folder=None):
     folder = Path(folder).resolve() if folder else deck.parent
     folder.mkdir(parents=True, exist_ok=True)
     ngspice = kit.tool("ngspice")
+
+    # ngspice sets its own OpenMP thread count (two unless told), which overrides OMP_NUM_THREADS
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     log_path = folder / (deck.stem + ".log")
     with open(log_path, "w") as log:

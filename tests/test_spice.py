@@ -20,6 +20,7 @@ def test_a_clean_run(tmp_path):
     deck.write_text(DIVIDER)
     spice.run(deck)
     assert spice.results(tmp_path / "values.txt", ["volts"])["out"]["volts"] == pytest.approx(0.9)
+    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
 
 
 def test_a_failed_measure_voids_the_run(tmp_path):
