@@ -51,5 +51,5 @@ everything that failed stands in signoff/pending.
 | lib/, lib/sample/ | the committed libraries and the CI sample |
 | signoff/ | jigaged.toml, the locked jigaged.limits.toml, pending |
 | doc/ | method.rst, design_review.rst |
-| reports/ | budget.md |
+| reports/ | budget.md (CI stage times and the cost of a table point) |
 | tests/ | pytest files, cases/ (inputs written here), faults/ (deliberate test bugs) |

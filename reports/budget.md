@@ -1,0 +1,32 @@
+# Budget
+
+The figures below come from one run of `.ci/run` on a clean clone of commit e07d41f, restricted to two
+cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-19. Each stage prints its own wall
+time. The bound for the whole run is 45 minutes on two cores.
+
+| CI stage | what runs | wall on 2 cores |
+|---|---|---|
+| installs | Python environment from requirements.txt | 29 s |
+| extract | `signoff extract` of the six cells | 8 s |
+| stress | workload transients of the five combinational cells, 2 workers | 59 s |
+| shift and age | shift table, fresh and eol_median netlists | 1 s |
+| sample | clkinv_8 and o2bb2ai_1 at fresh and eol_median on the committed axes, 7,464 points in 4 decks | 680 s |
+| pytest | 165 tests, the stress, sense, capacitance, age and runner tests with ngspice | 54 s |
+| `signoff run` | every check, with the two faults | 52 s |
+| total | | 883 s (14.7 min) |
+
+The sample dominates. Its axes are those that `make library` refined (clkinv_8 16 by 17, o2bb2ai_1
+10 by 13), so it costs about three times a run on the kit's 7 by 7 axes.
+
+## Cost of a table point
+
+`make bench` characterises one side state of every arc of clkinv_8 and o2bb2ai_1 at the fresh corner, both
+edges, on the kit's axes, in one worker. Its run on 2026-12-19 took 86.7 CPU s for 490 points in 2 decks,
+or 0.177 CPU s a point with the two model parses (about 9 s each) included and 0.14 CPU s a point without
+them. A point is two transients: a coarse one that finds the edge and a fine one that measures it.
+
+## Library
+
+`make library` on eight workers took 722 s of wall time on 2026-12-19 for both corners: 2,680 points on
+the kit's axes, then 6,240, 16,312 and 1,792 midpoint runs in three rounds of refinement. CharLib's cost
+per point is not measured yet (pending spec:peer:charlib).
