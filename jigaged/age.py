@@ -4,7 +4,8 @@ import re
 from pathlib import Path
 
 from . import kit, netlist
-from .shift import SHIFT_COLUMNS, write_text
+from .files import write_text
+from .shift import SHIFT_COLUMNS
 
 # the instance name and drain, then the gate
 _GATE = re.compile(r"^(\s*\S+\s+\S+\s+)(\S+)")

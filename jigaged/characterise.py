@@ -1,6 +1,5 @@
 import itertools
 import math
-import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import joblib
 import numpy as np
 
 from . import kit, liberty, logic, netlist, spice
+from .files import write_text
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 START = 50e-12
@@ -466,9 +466,4 @@ def write_library(results, corner, path, first_line):
         senses = {(arc.output, arc.pin): arc.sense for arc in result.cell.arcs}
         cells.append((result.cell.group, result.slews, result.loads, result.tables, result.capacitances, senses))
     text = liberty.library_text(library_name(corner), first_line, header, cells)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.tmp")
-    temporary.write_text(text)
-    os.replace(temporary, path)
-    return path
+    return write_text(path, text)

@@ -5,8 +5,6 @@ import sys
 import time
 from pathlib import Path
 
-import joblib
-
 from . import age, characterise, kit, liberty, netlist, profile, shift, spice, stress
 
 # cells extracted and aged in every run, and those with Liberty in this release
@@ -30,17 +28,10 @@ def extract(arguments):
             raise SystemExit(f"signoff extract wrote no build/extracted/{name}.spice")
 
 
-def _stress_one(mission, name, extracted, out):
-    result = stress.simulate(mission, name, extracted, Path(out) / "run" / name)
-    return stress.write_csv(result, Path(out) / f"{name}.csv")
-
-
 def run_stress(arguments):
     mission = profile.load(arguments.profile)
-    paths = joblib.Parallel(n_jobs=arguments.workers, backend="loky")(
-        joblib.delayed(_stress_one)(mission, name, arguments.extracted, arguments.out)
-        for name in _cells(arguments.cells))
-    for path in paths:
+    for path in stress.write(mission, arguments.cells, arguments.extracted, arguments.out,
+                             arguments.workers).values():
         print(f"stress: {path}")
 
 

@@ -1,3 +1,4 @@
+import functools
 import itertools
 import re
 
@@ -24,6 +25,7 @@ def _tokens(text):
     return tokens
 
 
+@functools.lru_cache(maxsize=None)
 def compile_function(text):
     """A Liberty function as a callable of a dict of pin values (0 or 1)."""
     tokens = _tokens(text)

@@ -1,12 +1,12 @@
 import csv
 import io
 import math
-import os
 from pathlib import Path
 
 import numpy as np
 
 from . import kit, model, profile
+from .files import write_text
 
 STRESS_COLUMNS = ("transistor", "model", "polarity", "w", "l", "nbti_duty", "hca_duty")
 SHIFT_COLUMNS = ("cell", "transistor", "model", "mechanism", "duty", "shift_mv")
@@ -15,15 +15,6 @@ CORNERS = ("fresh", "eol_median")
 
 class ShiftError(ValueError):
     pass
-
-
-def write_text(path, text):
-    """Writes through a temporary name, so an interrupted run leaves the previous file intact."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.tmp")
-    temporary.write_text(text)
-    os.replace(temporary, path)
 
 
 def read_stress(path):

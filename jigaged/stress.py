@@ -1,12 +1,13 @@
-import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
+import joblib
 import numpy as np
 
 from . import kit, liberty, logic, netlist, spice
+from .files import write_text
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 COLUMNS = ("transistor", "model", "polarity", "w", "l", "nbti_duty", "hca_duty")
@@ -416,18 +417,18 @@ def write_csv(result, path):
     for device, nbti, hca in zip(result.transistors, result.nbti, result.hca):
         rows.append(f"{device.name},{device.model},{device.polarity},{device.param('w'):g},{device.param('l'):g},"
                     f"{nbti:.10g},{hca:.10g}")
-    temporary = path.with_name(path.name + ".tmp")
-    temporary.write_text("\n".join(rows) + "\n")
-    os.replace(temporary, path)
-    return path
+    return write_text(path, "\n".join(rows) + "\n")
 
 
-def write(profile, cells, extracted_dir="build/extracted", out_dir="build/stress"):
-    """Writes out_dir/CELL.csv for every cell and returns {cell: path}."""
+def _write_one(profile, name, extracted_dir, out_dir):
+    result = simulate(profile, name, extracted_dir, out_dir / "run" / name)
+    return write_csv(result, out_dir / f"{name}.csv")
+
+
+def write(profile, cells, extracted_dir="build/extracted", out_dir="build/stress", workers=1):
+    """Writes out_dir/CELL.csv for every cell, one cell a worker, and returns {cell: path}."""
     out_dir = Path(out_dir)
-    written = {}
-    for name in cells:
-        full = kit.full_name(name)
-        result = simulate(profile, full, extracted_dir, out_dir / "run" / full)
-        written[full] = write_csv(result, out_dir / f"{full}.csv")
-    return written
+    names = [kit.full_name(name) for name in cells]
+    paths = joblib.Parallel(n_jobs=workers, backend="loky")(
+        joblib.delayed(_write_one)(profile, name, extracted_dir, out_dir) for name in names)
+    return dict(zip(names, paths))
