@@ -9,9 +9,9 @@ CORNERS := fresh eol_median
 export TMPDIR ?= /tmp
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv extract stress shift age library sample pytest signoff test bench clean
+.PHONY: all venv extract eta eta-check stress shift age library sample pytest signoff test bench clean
 
-all: library
+all: eta library
 
 venv: .venv/done
 
@@ -21,6 +21,14 @@ venv: .venv/done
 
 extract: venv
 	$(TIMED) $(JIGAGED) extract --cells $(EXTRACTED)
+
+eta: extract
+	$(TIMED) $(JIGAGED) eta --cells $(EXTRACTED) --workers $(WORKERS) --out reports/eta.csv
+
+# the committed table rebuilt into build/ must equal it field by field
+eta-check: extract
+	$(TIMED) $(JIGAGED) eta --cells $(EXTRACTED) --workers $(WORKERS) --out build/eta/eta.csv \
+		--compare reports/eta.csv --command "make eta-check"
 
 stress: extract
 	$(TIMED) $(JIGAGED) stress --profile $(PROFILE) --cells $(STRESSED) --workers $(WORKERS)
@@ -47,7 +55,7 @@ pytest: age
 signoff:
 	$(TIMED) signoff run signoff/jigaged.toml
 
-test: sample pytest signoff
+test: eta-check sample pytest signoff
 
 bench: age
 	$(TIMED) $(JIGAGED) bench

@@ -2,8 +2,9 @@ Design review
 =============
 
 This table holds every finding against the design: R1 to R11 from the review of the architecture, S1
-to S6 from a second reading of the plan and the specification, and P1 to P5 from the review of this
-release's changes to the method (exact workload weighting, constants per oxide, required load and slew).
+to S6 from a second reading of the plan and the specification, T1 to T5 from a third reading, P1 to P5
+from the review of the changes to the method for exact workload weighting, constants per oxide and
+required load and slew, and Q1 to Q4 from building the η step.
 A finding whose part is not built yet points at its row in signoff/pending, where the rule it sets is
 written down.
 
@@ -150,3 +151,64 @@ written down.
        corner, and a cell that still misses the arc bound between grid points after three rounds is
        left out of the library and listed. ``make test`` rebuilds on the committed axes only.
      - ``make library`` log; reports/budget.md
+   * - T1
+     - A die first read at 0 h has no point on a ring history's log time axis, and clamping it to 1 h
+       drops 28% of the 168 h drift.
+     - medium
+     - Not built yet. Every history starts at t = 0 with no defects and is interpolated in t^n below
+       1 h.
+     - pending spec:correlate:team_csv
+   * - T2
+     - Per-device medians at eol_median depend on how the layout splits a device into fingers and drop
+       small shifts that add up along a path.
+     - high
+     - eol_median keeps the power law's shift, the mean of each distribution. eol_high takes the
+       percentile after parallel fingers are merged, which comes with the spread. The merged geometries
+       are measured in reports/eta.csv.
+     - tests/test_eta.py (clkinv_8's fingers merge into one nFET of 8 and one pFET of 12); pending
+       jigaged:liberty:eol_high/present
+   * - T3
+     - Logged temperatures matched by exact value split one die into groups of one reading.
+     - medium
+     - Not built yet. Readings map to set points within the profile's tolerances.
+     - pending spec:correlate:team_csv
+   * - T4
+     - A pin held at one level gives 0/0 in the Markov weights, and the walk's first cycle starts from an
+       arbitrary state.
+     - medium
+     - Not built yet for held pins and sequential cells. τ above 0 at a rail is refused (P1).
+     - pending spec:cell:sky130_fd_sc_hd__sdfxtp_1
+   * - T5
+     - A flavour with no measurable mismatch would divide by η = 0, and nfet_g5v0d10v5 was missing from
+       the η table.
+     - medium
+     - A flavour that spreads by less than 1 µV is marked ``none`` and gets no η. nfet_g5v0d10v5 is
+       measured at 1/0.5. Every flavour of the present table varies, so none takes the η → 0 limit.
+     - tests/test_eta.py (0.9 µV and 1.1 µV), reports/eta.csv
+   * - Q1
+     - An instance offset of +50 mV (``alter ... delvto``) moves the extracted Vth of six flavours by
+       44.5 to 51.3 mV, because the kit's delvto is not a pure shift of the gate voltage.
+     - medium
+     - None for the offset, which the aged netlists do not use. They use the gate-series source, which
+       moves every flavour by 50.000 mV. The σVth0 hand check takes the measured sensitivity of Vth to
+       delvto.
+     - tests/test_eta.py; pending spec:shift:applied/instance_offset
+   * - Q2
+     - The kit's ``mult`` enters only the mismatch term, so a merged instance written with mult alone
+       conducts as one finger.
+     - low
+     - A merged instance also carries ngspice's ``m`` of the same count, and its threshold current is
+       100 nA·W·mult/L.
+     - tests/test_eta.py, operating point of nfet_01v8 0.65/0.15 with mult 4
+   * - Q3
+     - The capacitance point's limit on the input's final value (1e-3 of VDD from its rail) could be
+       tightened threefold with every test passing.
+     - low
+     - A case on each side of the limit, for both edges.
+     - tests/test_characterise.py
+   * - Q4
+     - liberty-parser accepts an attribute with no closing ``;``, which the former reader refused.
+     - low
+     - None. The reader reads the kit's Liberty and the project's own, which OpenSTA and Yosys also read
+       in ``signoff run``.
+     - none

@@ -7,6 +7,7 @@ again in ngspice. The flow is a chain of steps, each with one input and one outp
 ======== ============================================ ======================================== ==================
 step     reads                                        writes                                   tool
 ======== ============================================ ======================================== ==================
+eta      kit models, extracted netlists (geometries)  reports/eta.csv                          ngspice, tt_mm
 extract  kit layouts                                  build/extracted/CELL.spice               ``signoff extract``
 stress   extracted netlist, profile workload          build/stress/CELL.csv                    ngspice transient
 shift    stress tables, profile                       build/shift/CORNER.csv                   Python
@@ -45,7 +46,7 @@ oxide has no constants is refused when its shift is computed.
 Threshold shift
 ---------------
 
-The median shift of one transistor under one mechanism is
+The mean shift of one transistor under one mechanism is
 
 .. math:: \Delta V_{th} = A \, V^m \, t^n \, e^{-E_a / kT}
 
@@ -66,8 +67,78 @@ It runs for 10,000 cycles, and the slope c(α) of :math:`R^{1/n}` over the secon
 equivalent DC time of c(α)·α·t. At α = 1/2 and n = 1/4 the AC shift is :math:`(1/3)^{1/4}` = 0.760 of
 the DC shift. HCA does not recover, and its equivalent time is α·t.
 
-The eol_median corner gives every transistor the model's shift. The spread of the shift over devices,
-and with it the eol_high corner, is not built in this release.
+The eol_median corner gives every transistor the model's shift, which is the mean of its distribution
+over devices. The spread of that distribution, and with it the eol_high corner, is not built in this
+release.
+
+The exponents m and n can be fitted from a voltage-step stress of one device (jigaged/fit.py), as in Hot
+carrier aging of nano-meter devices, Section 4. n is fitted from the readings of the first step alone, as
+a straight line of log shift against log time. m is then fitted by least squares in log shift over every
+reading of every step, with the stress of the earlier steps converted to each step's voltage by Eq. 2 and
+added to the time spent at it, and with A eliminated as the mean log residual. Each step ends at its last
+reading, and the fitted A holds the Arrhenius factor of the stress temperature, which must be divided out
+before A goes into a profile. Non-increasing times, a shift that is not above zero, a single voltage and a
+first step of fewer than three readings are refused.
+
+Threshold voltage and η
+-----------------------
+
+The threshold voltage of a device is the gate voltage at which \|Id\| = 100 nA·W/L, with \|Vd\| = 0.1 V and
+source and bulk at their rail (1.8 V, or 3.3 V for g5v0d10v5 pFETs). A DC sweep of \|Vgs\| from 0 to 1.8 V
+in 1 mV steps finds it, interpolated by ``meas ... when``. One deck, rendered from decks/vth.sp.j2, holds
+one instance of every flavour and geometry:
+
+* every flavour at its reference geometry (W/L in µm): nfet_01v8, nfet_01v8_lvt, pfet_01v8 and
+  pfet_01v8_hvt at 1/0.15, pfet_01v8_lvt at 1/0.35, pfet_g5v0d10v5 and nfet_g5v0d10v5 at 1/0.5, and
+  special_nfet_01v8 at 0.36/0.15,
+* every (W, L) of the six extracted cells as drawn,
+* every group of parallel fingers (same flavour, W, L and gate, and the same two diffusion nets in either
+  order) merged into one instance of the finger's geometry.
+
+A merged instance carries ``mult`` equal to the finger count, because the kit's mismatch term scales as
+1/sqrt(l·w·mult) and its bins need not cover the summed width. In these models ``mult`` enters only the
+mismatch term, so the instance also carries ngspice's multiplier ``m`` of the same count, and it conducts
+as its fingers do together.
+
+σVth0 comes from a mismatch Monte Carlo on the tt_mm section of the combined library, 100 samples. Each
+worker parses the deck once and runs its samples by ``setseed`` and ``reset``, and sample i runs on seed
+1 + i, so the table does not depend on how the samples are spread over workers. A sample whose measure
+fails voids the run. reports/eta.csv holds, for every flavour and geometry (W, L, mult), the sample count,
+the mean Vth, σVth0 with its 95% chi-square interval, and
+
+.. math:: \eta = \sigma_{V_{th0}}^2 / 200\ \mathrm{mV}
+
+(Relevance of non-exponential single-defect-induced threshold voltage shifts for NBTI Variability, Eq. 2).
+A flavour whose Vth spreads by less than the 1 µV to which the deck prints it is marked ``none``, gets no
+η, and takes the η → 0 limit of the spread. Every flavour of the present table varies. ``make test``
+rebuilds the table into build/eta/ and requires it to equal the committed one field by field.
+
+Two figures of the table are compared with a second calculation in tests/test_eta.py. σVth0 of
+nfet_01v8 0.42/0.15 with mult 8 and of pfet_01v8_hvt 1/0.15 with mult 12 must lie within 20% of the kit's
+own mismatch term at that geometry (the delvto line of the flavour's subcircuit at one standard deviation)
+times the sensitivity of Vth to delvto from a DC run, because 100 samples put σ within about 14% at 95%
+and a factor of √2 lies outside. An operating point at the found gate voltage of two devices must carry
+100 nA·W/L within 1%.
+
+Applied shift
+-------------
+
+A threshold shift can be applied in two ways, and each should move the extracted Vth by the applied
+amount within 0.5 mV in every flavour. The check applies +50 mV at the reference geometries in
+tests/test_eta.py, and a run with the sign swapped must fail in every flavour and way.
+
+=================== ======================== ======================= ===========================
+way                 nFET                     pFET                    used in
+=================== ======================== ======================= ===========================
+gate-series source  ``V g_ext g_int +ΔV``    ``V g_ext g_int -ΔV``   every aged netlist
+instance offset     ``delvto`` = d0 + ΔV     ``delvto`` = d0 - ΔV    this check only
+=================== ======================== ======================= ===========================
+
+d0 is read before it is altered, because the kit's pfet_01v8_hvt carries delvto = -0.014 of its own. The
+gate-series source moves every flavour by 50.000 mV. The instance offset moves nfet_01v8 and
+nfet_g5v0d10v5 within 0.5 mV, and the other six flavours by 44.5 to 51.3 mV, because in the kit's models
+delvto is not a pure shift of the gate voltage. Those six stand in signoff/pending, and the aged netlists
+use the gate-series source only.
 
 Stress duty
 -----------
@@ -95,7 +166,7 @@ Aged netlists
 -------------
 
 An aged netlist is the extracted netlist with a source in series with the gate of every transistor that
-carries a shift: ``V g_ext g_int +ΔV`` for an nFET and ``-ΔV`` for a pFET, so that |Vth| rises by ΔV in
+carries a shift: ``V g_ext g_int +ΔV`` for an nFET and ``-ΔV`` for a pFET, so that \|Vth\| rises by ΔV in
 both. ``signoff`` simulates these netlists as they are, so the tables and sign-off see the same shifts.
 
 Characterisation

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import age, characterise, kit, liberty, netlist, profile, shift, spice, stress
+from . import age, characterise, eta, kit, liberty, netlist, profile, shift, spice, stress
 
 # cells extracted and aged in every run, and those with Liberty in this release
 EXTRACTED = ("clkinv_8", "o2bb2ai_1", "mux2i_2", "fa_1", "ebufn_4", "sdfxtp_1")
@@ -26,6 +26,20 @@ def extract(arguments):
     for name in _cells(arguments.cells):
         if not (Path("build/extracted") / f"{name}.spice").is_file():
             raise SystemExit(f"signoff extract wrote no build/extracted/{name}.spice")
+
+
+def run_eta(arguments):
+    extracted = [Path(arguments.extracted) / f"{name}.spice" for name in _cells(arguments.cells)]
+    path = eta.write(extracted, arguments.out, arguments.run, arguments.samples, arguments.workers,
+                     command=arguments.make_command)
+    print(f"eta: {path}")
+    if arguments.compare:
+        differences = eta.compare(arguments.compare, path)
+        for line in differences:
+            print(f"eta: {line}")
+        if differences:
+            raise eta.EtaError(f"{path} differs from {arguments.compare} in {len(differences)} fields")
+        print(f"eta: {path} equals {arguments.compare}")
 
 
 def run_stress(arguments):
@@ -129,6 +143,18 @@ def main(argv=None):
     command.add_argument("--cells", nargs="+", default=list(EXTRACTED))
     command.set_defaults(function=extract)
 
+    command = commands.add_parser("eta", help="sigma of Vth and eta per flavour and geometry from the kit's mismatch")
+    command.add_argument("--cells", nargs="+", default=list(EXTRACTED))
+    command.add_argument("--extracted", default="build/extracted")
+    command.add_argument("--out", default="reports/eta.csv")
+    command.add_argument("--run", default="build/eta")
+    command.add_argument("--samples", type=int, default=eta.SAMPLES)
+    command.add_argument("--workers", type=int, default=2)
+    command.add_argument("--compare", help="a committed table that the written one must equal")
+    command.add_argument("--command", dest="make_command", default="make eta",
+                         help="the command named in the first line")
+    command.set_defaults(function=run_eta)
+
     command = commands.add_parser("stress", help="per-transistor duty from workload transients")
     command.add_argument("--profile", default="profiles/default.toml")
     command.add_argument("--cells", nargs="+", default=list(EXTRACTED))
@@ -179,7 +205,7 @@ def main(argv=None):
         arguments.function(arguments)
     except (profile.ProfileError, kit.KitError, characterise.CharacteriseError, shift.ShiftError,
             age.AgeError, stress.StressError, spice.SpiceError, netlist.NetlistError,
-            liberty.LibertyError) as error:
+            liberty.LibertyError, eta.EtaError) as error:
         print(f"jigaged {arguments.command}: {error}", file=sys.stderr)
         return 1
     print(f"jigaged {arguments.command}: {time.monotonic() - start:.1f} s wall")

@@ -2,6 +2,10 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from liberty.parser import ExceptionWithLineNum, parse_multi_liberty
+from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
+from liberty.types import ArithExpression, EscapedString, WithUnit
+
 
 class LibertyError(ValueError):
     pass
@@ -34,96 +38,53 @@ class Group:
         return self.args[0] if self.args else ""
 
 
-_TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+', re.S)
+def _text(value):
+    if isinstance(value, list):
+        return [_text(item) for item in value]
+    if isinstance(value, (EscapedString, ArithExpression)):
+        return value.value
+    if isinstance(value, WithUnit):
+        return _text(value.value) + value.unit
+
+    # liberty-parser turns unquoted numbers into int or float, so they come back as Python prints them (1.8)
+    return str(value)
 
 
-def _tokens(text):
-    position = 0
-    line = 1
-    for match in _TOKEN.finditer(text):
-        if match.start() != position:
-            raise LibertyError(f"line {line}: cannot read {text[position:match.start()][:20]!r}")
-        position = match.end()
-        token = match.group()
-        line += token.count("\n")
-        if token[0].isspace() or token.startswith("/*") or token.startswith("//") or token == "\\\n":
-            continue
-        yield token, line
-    if position != len(text):
-        raise LibertyError(f"line {line}: cannot read the end of the text")
+def _group(node):
+    attrs = [("define", [item.attribute_name, item.group_name, item.attribute_type]) for item in node.defines]
+    attrs += [(item.name, _text(item.value)) for item in node.attributes]
+    return Group(node.group_name, _text(node.args), attrs, [_group(child) for child in node.groups])
 
 
-def _value(token):
-    return token[1:-1] if token.startswith('"') else token
+def _cause(error):
+    if isinstance(error, UnexpectedToken) and error.actual is not None:
+        expected = error.expected if isinstance(error.expected, str) else repr("".join(error.expected))
+        return f"expected {expected}, found {''.join(error.actual)!r}"
+    if isinstance(error, (UnexpectedToken, UnexpectedEndOfFile)):
+        return "unexpected end of the text"
+    return str(error) or type(error).__name__
 
 
-def parse(text):
-    tokens = list(_tokens(text))
-    index = 0
-
-    def take(expected=None):
-        nonlocal index
-        if index >= len(tokens):
-            raise LibertyError("unexpected end of the text")
-        token, line = tokens[index]
-        if expected is not None and token != expected:
-            raise LibertyError(f"line {line}: expected {expected!r}, found {token!r}")
-        index += 1
-        return token
-
-    def peek():
-        return tokens[index][0] if index < len(tokens) else None
-
-    def body(group):
-        while peek() != "}":
-            name = take()
-            if peek() == ":":
-                take(":")
-                value = _value(take())
-                take(";")
-                group.attrs.append((name, value))
-                continue
-            take("(")
-            args = []
-            while peek() != ")":
-                token = take()
-                if token != ",":
-                    args.append(_value(token))
-            take(")")
-            if peek() == "{":
-                take("{")
-                child = Group(name, args)
-                body(child)
-                take("}")
-                group.groups.append(child)
-            else:
-                if peek() == ";":
-                    take(";")
-                group.attrs.append((name, args))
-
-    take_kind = take()
-    take("(")
-    args = []
-    while peek() != ")":
-        token = take()
-        if token != ",":
-            args.append(_value(token))
-    take(")")
-    take("{")
-    root = Group(take_kind, args)
-    body(root)
-    take("}")
-    return root
+def parse(text, source="", line=1):
+    """The one top group of Liberty text. Source and line place an error in the file the text was cut from."""
+    place = f"{source}: " if source else ""
+    try:
+        tops = parse_multi_liberty(text)
+    except ExceptionWithLineNum as error:
+        raise LibertyError(f"{place}line {line + error.line_num}: {_cause(error.e)}") from None
+    if len(tops) != 1:
+        raise LibertyError(f"{place}{len(tops)} top groups, expected one")
+    return _group(tops[0])
 
 
 def numbers(text):
     return [float(item) for item in re.split(r"[,\s]+", text.strip()) if item]
 
 
-def _cell_block(text, name):
+def _cell_block(text, name, path):
     match = re.search(r'^\s*cell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{', text, re.M)
     if match is None:
-        raise LibertyError(f"cell {name} is not in the library")
+        raise LibertyError(f"{path}: cell {name} is not in the library")
     depth = 0
     for position in range(match.end() - 1, len(text)):
         character = text[position]
@@ -132,8 +93,8 @@ def _cell_block(text, name):
         elif character == "}":
             depth -= 1
             if depth == 0:
-                return text[match.start():position + 1]
-    raise LibertyError(f"cell {name} is not closed")
+                return match.start(), text[match.start():position + 1]
+    raise LibertyError(f"{path}: cell {name} is not closed")
 
 
 def read(path, cells):
@@ -144,8 +105,13 @@ def read(path, cells):
     text = path.read_text()
     first = re.search(r"^\s*cell\s*\(", text, re.M)
     header = text[:first.start()] if first else text.rstrip().rstrip("}")
-    blocks = [_cell_block(text, name) for name in cells]
-    return parse(header + "\n".join(blocks) + "\n}\n")
+    blocks = [_cell_block(text, name, path) for name in cells]
+
+    # each block is parsed on its own, so that an error gives its line in the file
+    library = parse(header + "\n}\n", path)
+    for start, block in blocks:
+        library.groups.append(parse(block, path, text.count("\n", 0, start) + 1))
+    return library
 
 
 def _format(value):

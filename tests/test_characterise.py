@@ -103,6 +103,21 @@ def test_results_that_did_not_switch_fail(tmp_path):
         characterise.check(points, {}, "deck")
 
 
+def test_capacitance_input_must_reach_its_rail(tmp_path):
+    cell = _inverter_like()
+    point_ids = [characterise.capacitance_id("A", {"B": 0}, "rise"),
+                 characterise.capacitance_id("A", {"B": 1}, "fall")]
+    _, points = characterise.render(cell, "fresh", tmp_path / "cell.sp", point_ids)
+
+    # the limit is 1e-3 of VDD from the rail the input ramps to, 1.8 mV
+    inside = {"p0": (3.6e-15, 0.0, 1.8 - 0.00179), "p1": (-3.6e-15, 0.0, 0.00179)}
+    assert characterise.check(points, inside, "deck") == [pytest.approx((2.0, 0.0)), pytest.approx((2.0, 0.0))]
+    with pytest.raises(CharacteriseError, match="input ends at"):
+        characterise.check(points, {**inside, "p0": (3.6e-15, 0.0, 1.8 - 0.00181)}, "deck")
+    with pytest.raises(CharacteriseError, match="input ends at"):
+        characterise.check(points, {**inside, "p1": (-3.6e-15, 0.0, 0.00181)}, "deck")
+
+
 def test_garbled_results_fail(tmp_path):
     path = tmp_path / "results.txt"
     path.write_text("* cell fresh\np0 1e-11 2e-11 0.0\n")

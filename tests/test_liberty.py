@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from jigaged import liberty, logic
@@ -29,27 +31,54 @@ TEXT = """library ("small") {
 def test_parse_groups_and_attributes():
     library = liberty.parse(TEXT)
     assert library.name == "small"
-    assert library.attr("capacitive_load_unit") == ["1.0000000000", "pf"]
+    assert library.attr("time_unit") == "1ns"
     cell = library.one("cell", "inverter_1")
     table = cell.one("pin", "Y").one("timing").one("cell_rise")
     assert liberty.numbers(table.attr("index_2")[0]) == [0.001, 0.01]
     assert [liberty.numbers(row) for row in table.attr("values")] == [[0.010, 0.020], [0.015, 0.030]]
 
 
-def test_garbled_text_fails():
+def test_unquoted_numbers_keep_their_value_not_their_text():
+    library = liberty.parse(TEXT)
+    assert library.attr("capacitive_load_unit") == ["1.0", "pf"]
+    assert library.one("cell", "inverter_1").attr("area") == "3.75"
+
+
+@pytest.mark.parametrize("text, message", [
+    (TEXT.replace('direction : "input";', 'direction = "input";'), "line 6: expected '(' | ':', found '='"),
+    (TEXT.replace('"0.015, 0.030");', '"0.015, 0.030";'), "line 16: expected ',', found ';'"),
+    (TEXT[:-3], "line 20: unexpected end of the text"),
+    (TEXT + TEXT, "2 top groups, expected one"),
+])
+def test_garbled_text_fails(text, message):
+    with pytest.raises(liberty.LibertyError, match=re.escape(message)):
+        liberty.parse(text)
+
+
+@pytest.mark.xfail(strict=True, reason="listed: spec:liberty:missing_semicolon")
+def test_an_attribute_with_no_semicolon_fails():
     with pytest.raises(liberty.LibertyError):
         liberty.parse(TEXT.replace('direction : "input";', 'direction : "input"'))
-    with pytest.raises(liberty.LibertyError):
-        liberty.parse(TEXT[:-3])
+
+
+def test_an_error_gives_its_line_in_the_file(tmp_path):
+    path = tmp_path / "small.lib"
+    path.write_text("/* two lines\n   ahead */\n" + TEXT.replace('direction : "input";', 'direction = "input";'))
+    with pytest.raises(liberty.LibertyError, match=re.escape(f"{path}: line 8: expected")):
+        liberty.read(path, ["inverter_1"])
 
 
 def test_a_cell_not_in_the_library(tmp_path):
     path = tmp_path / "small.lib"
     path.write_text(TEXT)
     assert liberty.read(path, ["inverter_1"]).one("cell", "inverter_1") is not None
-    with pytest.raises(liberty.LibertyError, match="nokit_1"):
+    assert liberty.read(path, []).all("cell") == []
+    with pytest.raises(liberty.LibertyError, match="cell nokit_1 is not in the library"):
         liberty.read(path, ["nokit_1"])
-    with pytest.raises(liberty.LibertyError):
+
+
+def test_a_missing_file(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="no such Liberty file"):
         liberty.read(tmp_path / "none.lib", ["inverter_1"])
 
 

@@ -2,24 +2,27 @@
 
 jigaged writes aged Liberty for cells of sky130_fd_sc_hd from a mission profile. Each transistor of a
 cell's extracted layout gets a threshold shift from its own stress duty, and the cell is characterised
-again in ngspice with those shifts in place. Every table value comes from the project's own ngspice runs on
-the kit's device models. The libraries are read by OpenSTA and Yosys and signed off by `signoff`.
+again in ngspice with those shifts in place. η, the mean single-defect shift that sets the spread of the
+shift over devices, comes from the kit's own mismatch (reports/eta.csv). Every table value
+comes from the project's own ngspice runs on the kit's device models. The libraries are read by OpenSTA
+and Yosys and signed off by `signoff`.
 
 | corner | Liberty | each transistor carries |
 |---|---|---|
 | fresh | lib/jigaged_tt_025C_1v80_fresh.lib | no shift |
-| eol_median | lib/jigaged_tt_025C_1v80_eol_median.lib | its median end-of-life shift |
-| eol_high | not built yet | its high-percentile end-of-life shift |
+| eol_median | lib/jigaged_tt_025C_1v80_eol_median.lib | the power law's end-of-life shift, the mean of its distribution |
+| eol_high | not built yet | its high-percentile end-of-life shift, parallel fingers merged |
 
 This release holds sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__o2bb2ai_1. What the specification
 asks for and is not built yet stands in signoff/pending, one row each.
 
 ## Commands
 
-Both commands do all set-up on a fresh machine, the Python environment included.
+Each command does all set-up on a fresh machine, the Python environment included.
 
-    make          # the main job: extract, stress, shift, age and characterise on profiles/default.toml
-    make test     # pytest, the CI sample of the library rebuilt on the committed axes, and signoff run
+    make          # the main job: η, then extract, stress, shift, age and characterise on profiles/default.toml
+    make eta      # σVth0 and η of every flavour and geometry from the kit's mismatch, into reports/eta.csv
+    make test     # the η table and the CI sample rebuilt and compared, pytest, and signoff run
 
 `make PROFILE=path/to/profile.toml` runs the flow on another mission profile. `make bench` prints the CPU
 seconds a table point costs. The design of the method is in doc/method.rst, and the project's review of
@@ -31,25 +34,30 @@ The flow needs these tools on PATH, with the sky130A kit in `$PDK_ROOT`.
 
 | tool | used for |
 |---|---|
-| ngspice 45 | workload transients and characterisation |
+| ngspice 45 | mismatch Monte Carlo, workload transients and characterisation |
 | `signoff` | extraction of the kit layouts (`signoff extract`) and sign-off (`signoff run signoff/jigaged.toml`) |
 | OpenSTA (`sta`), Yosys | read the Liberty inside `signoff run` |
-| Python 3.11 | the package, in .venv |
+| Python 3.11 | the package, in .venv, with lmfit (the fit of m and n) and liberty-parser (reading Liberty) |
 
 `signoff run` judges the libraries: OpenSTA and Yosys read them, the logic matches, delays and slews agree
 with ngspice on and between grid points, and the fresh median lies within 10% of the kit's own tables.
 Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending.
 
+Liberty is read with liberty-parser, after the header and the wanted cell blocks are cut out of the text,
+because it takes 14 s to parse the whole shipped tt Liberty. Liberty is written by the project's own text
+writer. liberty-parser's writer gives a file that OpenSTA and Yosys read without a warning, but it drops
+the first-line comment that names the generator, so the text writer is kept.
+
 ## Layout
 
 | path | contents |
 |---|---|
-| jigaged/ | the package: profile, model, stress, shift, age, characterise, liberty, cli |
+| jigaged/ | the package: profile, model, fit, eta, stress, shift, age, characterise, liberty, cli |
 | decks/ | ngspice deck templates (Jinja2) |
 | profiles/default.toml | the illustrative mission profile |
 | lib/, lib/sample/ | the committed libraries and the CI sample |
 | signoff/ | jigaged.toml, the locked jigaged.limits.toml, pending |
 | doc/ | method.rst, design_review.rst |
-| reports/ | budget.md (CI stage times and the cost of a table point) |
+| reports/ | eta.csv and eta.md (σVth0 and η), budget.md (CI stage times and the cost of a table point) |
 | tests/ | pytest files, cases/ (inputs written here), faults/ (deliberate test bugs) |
