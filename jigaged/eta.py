@@ -179,7 +179,7 @@ def monte_carlo(devices, folder, samples=SAMPLES, workers=1, base_seed=BASE_SEED
     if samples < 2:
         raise EtaError(f"{samples} samples give no spread")
     workers = max(1, min(workers, samples))
-    chunks = [list(part) for part in np.array_split(np.arange(samples), workers)]
+    chunks = [[int(index) for index in part] for part in np.array_split(np.arange(samples), workers)]
     jobs = (joblib.delayed(_samples_job)(devices, chunk, Path(folder) / f"worker{number}", base_seed)
             for number, chunk in enumerate(chunks))
     found = {}
