@@ -192,7 +192,8 @@ written down.
      - None for the offset, which the aged netlists do not use. They use the gate-series source, which
        moves every flavour by 50.000 mV. The σVth0 hand check takes the measured sensitivity of Vth to
        delvto.
-     - tests/test_eta.py; pending spec:shift:applied/instance_offset
+     - tests/test_eta.py, where a delvto set through the kit's own parameter and a reset moves
+       nfet_01v8_lvt as alter does; pending spec:shift:applied/instance_offset
    * - Q2
      - The kit's ``mult`` enters only the mismatch term, so a merged instance written with mult alone
        conducts as one finger.

@@ -310,3 +310,46 @@ def test_shift_check_just_past_its_limit():
     assert [way for _, way, _ in eta.shift_misses({"nfet_01v8": (0.05049, 0.04949)}, APPLIED)] == ["offset"]
     with pytest.raises(EtaError, match="nan"):
         eta.shift_misses({"nfet_01v8": (0.05, math.nan)}, APPLIED)
+
+
+NETLIST_OFFSET = """* delvto moved by alter and by the kit's own parameter with reset
+.lib "{models}" tt
+.temp 25
+vsweep sweep 0 0
+vd d 0 0.1
+x1 d sweep 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+.control
+dc vsweep 0 1.8 0.001
+let id = abs(i(vd))
+meas dc plain when id={current}
+echo "plain $&plain 0" > results.txt
+alter @m.x1.msky130_fd_pr__nfet_01v8_lvt[delvto] = 0.05
+dc vsweep 0 1.8 0.001
+let id = abs(i(vd))
+meas dc altered when id={current}
+echo "altered $&altered 0.05" >> results.txt
+alterparam sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc = 0.01
+reset
+dc vsweep 0 1.8 0.001
+let id = abs(i(vd))
+meas dc reloaded when id={current}
+let delvto = @m.x1.msky130_fd_pr__nfet_01v8_lvt[delvto]
+echo "reloaded $&reloaded $&delvto" >> results.txt
+quit
+.endc
+.end
+"""
+
+
+def test_offset_miss_is_the_models_own(tmp_path):
+    # the same delvto set through the kit's parameter and a reset moves Vth as alter does
+    deck = tmp_path / "offset.sp"
+    deck.write_text(NETLIST_OFFSET.format(models=kit.model_library(), current=f"{100e-9 / 0.15:.6e}"))
+    spice.run(deck)
+    rows = spice.results(tmp_path / "results.txt", ["vth", "delvto"])
+    altered = (rows["altered"]["vth"] - rows["plain"]["vth"]) / rows["altered"]["delvto"]
+    reloaded = (rows["reloaded"]["vth"] - rows["plain"]["vth"]) / rows["reloaded"]["delvto"]
+    print(f"nfet_01v8_lvt: Vth moves {altered:.4f} of delvto by alter, {reloaded:.4f} by parameter and reset")
+    assert rows["reloaded"]["delvto"] > 0.01
+    assert reloaded == pytest.approx(altered, rel=0.005)
+    assert abs(altered * APPLIED - APPLIED) > 0.5e-3

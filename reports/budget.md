@@ -1,19 +1,20 @@
 # Budget
 
-The figures below come from one run of `.ci/run` on a clean clone of commit e07d41f, restricted to two
-cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-19. Each stage prints its own wall
+The figures below come from one run of `.ci/run` on a clean clone of commit 6a823f2, restricted to two
+cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-20. Each stage prints its own wall
 time. The bound for the whole run is 45 minutes on two cores.
 
 | CI stage | what runs | wall on 2 cores |
 |---|---|---|
-| installs | Python environment from requirements.txt | 29 s |
+| installs | Python environment from requirements.txt | 43 s |
 | extract | `signoff extract` of the six cells | 8 s |
-| stress | workload transients of the five combinational cells, 2 workers | 59 s |
-| shift and age | shift table, fresh and eol_median netlists | 1 s |
-| sample | clkinv_8 and o2bb2ai_1 at fresh and eol_median on the committed axes, 7,464 points in 4 decks | 680 s |
-| pytest | 165 tests, the stress, sense, capacitance, age and runner tests with ngspice | 54 s |
-| `signoff run` | every check, with the two faults | 52 s |
-| total | | 883 s (14.7 min) |
+| eta-check | mismatch Monte Carlo of 22 devices, 100 samples in 2 workers, and the comparison with reports/eta.csv | 35 s |
+| stress | workload transients of the five combinational cells, 2 workers | 76 s |
+| shift and age | shift table, fresh and eol_median netlists | 8 s |
+| sample | clkinv_8 and o2bb2ai_1 at fresh and eol_median on the committed axes, 7,464 points in 4 decks | 724 s |
+| pytest | 240 tests and 7 listed misses, with the stress, sense, capacitance, η, applied-shift and runner tests in ngspice | 136 s |
+| `signoff run` | every check, with the three faults | 58 s |
+| total | | 1,087 s (18.1 min) |
 
 The sample dominates. Its axes are those that `make library` refined (clkinv_8 16 by 17, o2bb2ai_1
 10 by 13), so it costs about three times a run on the kit's 7 by 7 axes.
@@ -27,6 +28,11 @@ them. A point is two transients: a coarse one that finds the edge and a fine one
 
 ## Library
 
-`make library` on eight workers took 722 s of wall time on 2026-12-19 for both corners: 2,680 points on
-the kit's axes, then 6,240, 16,312 and 1,792 midpoint runs in three rounds of refinement. CharLib's cost
-per point is not measured yet (pending spec:peer:charlib).
+`make library` on six workers (`taskset -c 2-7`) took 987 s of wall time on 2026-12-20 for both corners:
+2,680 points on the kit's axes, then 6,240, 16,312 and 1,792 midpoint runs in three rounds of refinement.
+CharLib's cost per point is not measured yet (pending spec:peer:charlib).
+
+## η table
+
+`make eta` took 41 s of wall time with two workers (`taskset -c 0,1`) on 2026-12-20, of which about 8 s
+is each worker's model parse and the rest is 100 DC sweeps of 22 devices.

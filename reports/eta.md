@@ -25,5 +25,5 @@ limit. The kit scales the nfet_01v8 mismatch term by a geometry factor inside it
 0.42/0.15), which is why that flavour drawn at 0.42/0.15 spreads by 58.2 mV.
 
 In tests/test_eta.py the σVth0 of the two merged devices is held against the kit's mismatch term times
-the sensitivity of Vth to delvto. The run of 2026-12-20 gave 20.03 mV by hand against 18.35 mV for the
-nFET, and 3.80 mV against 3.93 mV for the pFET, where 20% is allowed.
+the sensitivity of Vth to delvto, within 20%. A run of that test on 2026-12-20 printed 20.03 mV for the
+nFET against 18.35 mV in the table, and 3.80 mV for the pFET against 3.93 mV.
