@@ -38,6 +38,7 @@ CONFIDENCE = 0.95
 NO_MISMATCH_V = 1e-6
 # eta = sigma^2 / 200 mV
 ETA_SCALE_V = 0.2
+ETA_ROUNDING_MV = 1e-4
 
 COLUMNS = ("flavour", "w_um", "l_um", "mult", "samples", "vth_mean_mv", "sigma_mv", "sigma_low_mv",
            "sigma_high_mv", "eta_mv", "mismatch")
@@ -196,11 +197,13 @@ def summary(devices, vth):
     if vth.ndim != 2 or vth.shape[1] != len(devices):
         raise EtaError(f"expected one column a device ({len(devices)}), found shape {vth.shape}")
     samples = vth.shape[0]
+    if samples < 2:
+        raise EtaError(f"{samples} samples give no spread")
     rows = []
     for device, column in zip(devices, vth.T):
         if not np.all(np.isfinite(column)):
             raise EtaError(f"{device.label}: a sample has no threshold")
-        sigma = float(np.std(column, ddof=1)) if samples > 1 else 0.0
+        sigma = float(np.std(column, ddof=1))
         row = dict(flavour=device.flavour, w_um=device.w, l_um=device.l, mult=device.mult, samples=samples,
                    vth_mean_mv=float(np.mean(column)) * 1e3, sigma_mv=sigma * 1e3)
         if sigma < NO_MISMATCH_V:
@@ -265,6 +268,11 @@ def read_table(path):
             raise EtaError(f"{where}: geometry w={row['w_um']} l={row['l_um']} mult={row['mult']} is not one")
         if row["mismatch"] == "varied" and not figures["eta_mv"] > 0:
             raise EtaError(f"{where}: a varied flavour needs an eta above 0")
+
+        # sigma is printed to 0.1 uV and eta to 0.01 uV, which moves eta by under 0.1 uV up to sigma = 100 mV
+        if row["mismatch"] == "varied" and abs(figures["eta_mv"] - eta_mv(figures["sigma_mv"])) > ETA_ROUNDING_MV:
+            raise EtaError(f"{where}: eta_mv = {row['eta_mv']} does not follow from sigma_mv = {row['sigma_mv']} "
+                           f"({eta_mv(figures['sigma_mv']):.5f})")
         key = (row["flavour"], figures["w_um"], figures["l_um"], int(figures["mult"]))
         if key in rows:
             raise EtaError(f"{where}: {row['flavour']} w={row['w_um']} l={row['l_um']} mult={row['mult']} "

@@ -50,6 +50,8 @@ def test_summary_refuses_garbled_samples():
         eta.summary(devices, np.array([[0.7], [np.nan], [0.71]]))
     with pytest.raises(EtaError, match="one column a device"):
         eta.summary(devices, np.ones((4, 2)))
+    with pytest.raises(EtaError, match="no spread"):
+        eta.summary(devices, np.array([[0.7]]))
 
 
 def _table(tmp_path, name="eta.csv"):
@@ -106,6 +108,18 @@ def test_garbled_tables_are_refused(tmp_path, change, message):
     path.write_text("\n".join(text) + "\n")
     with pytest.raises(EtaError, match=message):
         eta.read_table(path)
+
+
+def test_eta_must_follow_from_sigma_just_past_the_rounding(tmp_path):
+    path = tmp_path / "eta.csv"
+    header = ",".join(eta.COLUMNS)
+    for printed, accepted in (("0.50009", True), ("0.49991", True), ("0.50011", False), ("0.49989", False)):
+        path.write_text(f"{header}\nnfet_01v8,1,0.15,1,100,700.000,10.0000,8.7800,11.6170,{printed},varied\n")
+        if accepted:
+            assert eta.read_table(path)["nfet_01v8", 1.0, 0.15, 1]["eta_mv"] == float(printed)
+        else:
+            with pytest.raises(EtaError, match="does not follow"):
+                eta.read_table(path)
 
 
 def test_missing_and_headless_tables_are_refused(tmp_path):
