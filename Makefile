@@ -5,7 +5,7 @@ JIGAGED := $(PYTHON) -m jigaged
 TIMED = /usr/bin/time -f "stage $@: %e s wall"
 EXTRACTED := clkinv_8 o2bb2ai_1 mux2i_2 fa_1 ebufn_4 sdfxtp_1
 STRESSED := clkinv_8 o2bb2ai_1 mux2i_2 fa_1 ebufn_4
-CORNERS := fresh eol_median
+CORNERS := fresh eol_median eol_high
 export TMPDIR ?= /tmp
 export OMP_NUM_THREADS := 1
 
@@ -34,7 +34,7 @@ stress: extract
 	$(TIMED) $(JIGAGED) stress --profile $(PROFILE) --cells $(STRESSED) --workers $(WORKERS)
 
 shift: stress
-	$(TIMED) $(JIGAGED) shift --profile $(PROFILE) --cells $(STRESSED) --corners $(CORNERS)
+	$(TIMED) $(JIGAGED) shift --profile $(PROFILE) --cells $(STRESSED) --corners $(CORNERS) --eta reports/eta.csv
 
 # sdfxtp_1 has no workload yet, so only its fresh netlist is written
 age: shift
@@ -42,11 +42,12 @@ age: shift
 	$(TIMED) $(JIGAGED) age --cells $(STRESSED) --corners $(filter-out fresh,$(CORNERS))
 
 library: age
-	$(TIMED) $(JIGAGED) characterise --corners $(CORNERS) --refine --workers $(WORKERS) \
+	$(TIMED) $(JIGAGED) characterise --corners $(CORNERS) --profile $(PROFILE) --refine --workers $(WORKERS) \
 		--out lib --sample lib/sample --command "make library"
 
+# the sample is written on the kit's axes, which the refined tables of make library contain
 sample: age
-	$(TIMED) $(JIGAGED) characterise --corners $(CORNERS) --axes-from lib --workers $(WORKERS) \
+	$(TIMED) $(JIGAGED) characterise --corners $(CORNERS) --profile $(PROFILE) --workers $(WORKERS) \
 		--out build/sample --command "make sample"
 
 pytest: age

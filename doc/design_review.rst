@@ -4,7 +4,8 @@ Design review
 This table holds every finding against the design: R1 to R11 from the review of the architecture, S1
 to S6 from a second reading of the plan and the specification, T1 to T5 from a third reading, P1 to P5
 from the review of the changes to the method for exact workload weighting, constants per oxide and
-required load and slew, and Q1 to Q4 from building the η step.
+required load and slew, Q1 to Q4 from building the η step, and U1 to U4 from building the spread and
+the eol_high corner.
 A finding whose part is not built yet points at its row in signoff/pending, where the rule it sets is
 written down.
 
@@ -35,8 +36,8 @@ written down.
    * - R3
      - Taking the formula as the mean and writing the compound median drops small HCA shifts to zero.
      - medium
-     - Superseded by S1. This release has no spread, and eol_median carries the model's shift.
-     - pending jigaged:liberty:eol_high/present
+     - Superseded by S1. eol_median carries the model's shift, the mean of the distribution.
+     - tests/test_shift.py (eol_median equals the model's shift for every transistor of the five cells)
    * - R4
      - A three_state_disable delay cannot be read at 50% of a floating output.
      - high
@@ -73,8 +74,10 @@ written down.
    * - R10
      - Four standard errors of the variance at 100 draws let a sampler with half the variance pass.
      - medium
-     - Not built yet.
-     - pending spec:spread:moments
+     - 100,000 draws in numpy, and a moment is judged only where four standard errors are below 25% of
+       it. A case below that resolution is reported as not judged.
+     - tests/test_spread.py (a sampler with half the variance fails, a mean 4.01 standard errors off
+       fails and 3.99 passes)
    * - R11
      - Drift from a die's first reading was compared with drift from time zero.
      - medium
@@ -85,9 +88,10 @@ written down.
        median N = 0.696 defects and a mean of 1.9 mV, so eol_high slows nFETs that hardly age. The
        reference paper takes ⟨ΔVth⟩ = N·η as the mean.
      - high
-     - Not built yet. The spread must take the model's shift as the mean (N = ΔVth/η), eol_median
-       its median and eol_high its percentile.
-     - pending jigaged:liberty:eol_high/present
+     - The spread takes the model's shift as the mean, N = ⟨ΔVth⟩/η. eol_median carries the mean
+       (T2) and eol_high the percentile.
+     - tests/test_spread.py (N = 0.0036 at η = 2.74 mV gives 2.687 mV at 99.865%, N = 10 against a
+       Monte Carlo of 100,000 draws)
    * - S2
      - HCA duty is the fall delay times the rate of falls, so an unloaded workload gives a duty many
        times too small.
@@ -163,10 +167,11 @@ written down.
        small shifts that add up along a path.
      - high
      - eol_median keeps the power law's shift, the mean of each distribution. eol_high takes the
-       percentile after parallel fingers are merged, which comes with the spread. The merged geometries
-       are measured in reports/eta.csv.
-     - tests/test_eta.py (clkinv_8's fingers merge into one nFET of 8 and one pFET of 12); pending
-       jigaged:liberty:eol_high/present
+       percentile after parallel fingers with duties within 0.01 are merged, at the η of the merged
+       geometry in reports/eta.csv.
+     - tests/test_eta.py and tests/test_shift.py (clkinv_8's fingers merge into one nFET of 8 and one
+       pFET of 12, a finger 0.0101 off in duty stays apart, and the merged pFET's 99.865% shift of
+       37.222 mV lies within 1% of a discrete convolution)
    * - T3
      - Logged temperatures matched by exact value split one die into groups of one reading.
      - medium
@@ -183,8 +188,10 @@ written down.
        the η table.
      - medium
      - A flavour that spreads by less than 1 µV is marked ``none`` and gets no η. nfet_g5v0d10v5 is
-       measured at 1/0.5. Every flavour of the present table varies, so none takes the η → 0 limit.
-     - tests/test_eta.py (0.9 µV and 1.1 µV), reports/eta.csv
+       measured at 1/0.5. Every flavour of the present table varies, so none takes the η → 0 limit,
+       which gives such a flavour its mean at every percentile.
+     - tests/test_eta.py (0.9 µV and 1.1 µV), tests/test_shift.py (a table that marks nfet_01v8
+       ``none``), reports/eta.csv
    * - Q1
      - An instance offset of +50 mV (``alter ... delvto``) moves the extracted Vth of six flavours by
        44.5 to 51.3 mV, because the kit's delvto is not a pure shift of the gate voltage.
@@ -213,3 +220,31 @@ written down.
      - None. The reader reads the kit's Liberty and the project's own, which OpenSTA and Yosys also read
        in ``signoff run``.
      - none
+   * - U1
+     - A device whose N lies below -ln(p/100), a mean under about 0.00135·η at 99.865%, has a
+       percentile of zero, so eol_high would carry less than eol_median.
+     - low
+     - None. The percentile is the corner's definition. The least mean of the five stressed cells is
+       4.8 mV, far above that, and a test requires eol_high above eol_median for every device.
+     - tests/test_shift.py (every transistor of the five cells)
+   * - U2
+     - Fingers whose duties differ by more than 0.01 split into devices whose mult has no row in
+       reports/eta.csv, which is measured at whole groups of parallel fingers.
+     - low
+     - The shift step stops with the fingers' names rather than take another geometry's η. No group of
+       the five cells splits.
+     - tests/test_shift.py (a table without the merged pFET)
+   * - U3
+     - The sample on the refined axes cost three times a run on the kit's axes, and a third corner would
+       add half again.
+     - low
+     - lib/sample holds the refined tables cut to the kit's axes, which the refined axes contain, and
+       ``make sample`` runs on the kit's axes.
+     - tests/test_characterise.py (each sample value equals the library's at the same point), the
+       ``rebuilt`` check of ``signoff run``
+   * - U4
+     - A moment near the 25% resolution is judged or not depending on the sample's own standard error,
+       so another seed could turn a judged case into an unjudged one.
+     - low
+     - None. The seed is fixed, and the unjudged case in the tests lies far below the resolution.
+     - tests/test_spread.py

@@ -10,7 +10,7 @@ step     reads                                        writes                    
 eta      kit models, extracted netlists (geometries)  reports/eta.csv                          ngspice, tt_mm
 extract  kit layouts                                  build/extracted/CELL.spice               ``signoff extract``
 stress   extracted netlist, profile workload          build/stress/CELL.csv                    ngspice transient
-shift    stress tables, profile                       build/shift/CORNER.csv                   Python
+shift    stress tables, profile, reports/eta.csv      build/shift/CORNER.csv, provenance.json  Python
 age      extracted netlist, shift table               build/netlists/CORNER/CELL.sp            Python
 library  netlists, shipped tt Liberty (pins, axes)    lib/jigaged_tt_025C_1v80_CORNER.lib      ngspice, Jinja2
 ======== ============================================ ======================================== ==================
@@ -67,9 +67,48 @@ It runs for 10,000 cycles, and the slope c(α) of :math:`R^{1/n}` over the secon
 equivalent DC time of c(α)·α·t. At α = 1/2 and n = 1/4 the AC shift is :math:`(1/3)^{1/4}` = 0.760 of
 the DC shift. HCA does not recover, and its equivalent time is α·t.
 
-The eol_median corner gives every transistor the model's shift, which is the mean of its distribution
-over devices. The spread of that distribution, and with it the eol_high corner, is not built in this
-release.
+This shift is the mean of the transistor's distribution over devices. The eol_median corner gives
+every transistor exactly this shift, which is the specification's median shift.
+
+Spread and the eol_high corner
+------------------------------
+
+The number of charged defects in a device is Poisson-distributed with mean N, and each defect shifts Vth
+by an exponential amount of mean η (Relevance of non-exponential single-defect-induced threshold voltage
+shifts for NBTI Variability, Eq. 3 and 4), which gives a variance of 2η·⟨ΔVth⟩ (ibid., Eq. 1). The
+power law is the mean, so N = ⟨ΔVth⟩/η, with η from
+reports/eta.csv for the device's flavour and exact (W, L, mult). A barely stressed device holds almost no
+defects. The distribution function is the series
+
+.. math:: F(x) = e^{-N} + \sum_{k \ge 1} \mathrm{Pois}(k; N) \, P(k, x/\eta)
+
+with P the regularised lower incomplete gamma function, summed until the Poisson mass left out is below
+1e-12. A percentile is found by Brent's method inside a bracket that doubles from 2η·max(N, 1), and it is
+zero where e^(-N) already reaches it. Percentiles of 50 and below or of 100 and above are refused.
+
+The eol_high corner gives each device the profile's high percentile (99.865% in profiles/default.toml)
+of its own distribution. Parallel fingers are merged first: fingers of one flavour, W and L, with one
+gate, the same two diffusion nets in either order and duties within 0.01 become one device with mult
+equal to their count, whose η is measured at that mult. Its mean is the mean of its fingers' shifts, and
+every finger carries its percentile. Within a group, fingers sorted by duty start a new device where a
+duty lies more than 0.01 above the group's lowest. A device whose flavour and geometry have no row in
+the η table stops the step with its name, and a flavour marked ``none`` there takes the η → 0 limit,
+the mean itself. Every device is put at its own percentile at once, so the corner bounds a cell rather
+than giving a joint percentile of it. Weibull-based percentiles are refused until a later release.
+
+The shift step writes, for each aged corner, every transistor's mechanism and duty, its device (the
+first finger's name) and mult, the model's mean, η, N and the corner's shift. It also records in
+build/shift/provenance.json the profile's path and SHA-256, lifetime, temperature, supplies, phases and
+percentile, and the η table's path, SHA-256 and first line. Each written Liberty repeats this record in
+its opening comment, after the corner's rule. The characterise step reads the record and stops where the
+profile it is given has another SHA-256, so ``make`` never writes aged libraries of one mission from
+the shifts of another.
+
+A defect Monte Carlo in numpy draws 100,000 devices per case with a fixed seed, with exponential or
+Weibull single-defect shifts. For the Weibull case N = ⟨ΔVth⟩/(η·Γ(1+1/β)) and the variance is
+N·η²·Γ(1+2/β). The sample's mean and variance are held against N·η, 2η·⟨ΔVth⟩ and the Weibull forms
+within four standard errors, and a moment is judged only where four standard errors are below 25% of
+it. The standard error of the variance comes from the sample's fourth central moment.
 
 The exponents m and n can be fitted from a voltage-step stress of one device (jigaged/fit.py), as in Hot
 carrier aging of nano-meter devices, Section 4. n is fitted from the readings of the first step alone, as
@@ -190,7 +229,12 @@ of a fortieth of the shorter of the input ramp and the output slew, and its dela
 A fixed step would read a 17 ps slew several ps long. Gear integration with a transient tolerance of
 0.15 is used throughout, and DC iterations are allowed up to 1,000 so that no operating point needs
 gmin stepping. A point whose output does not end within 5% of its rail, whose measure fails, or whose
-run prints an error or warning voids the deck, and the step stops with the deck's path.
+run prints an error or warning voids the deck, and the step stops with the deck's path. One sequence of
+warnings is kept: gmin and source stepping that fail where ngspice's transient operating point then
+succeeds. It happens at eol_high on the floating node between o2bb2ai_1's two off pFETs, and only after
+other points have run in the same deck. Each of the four points of o2bb2ai_1 at eol_high that took this
+path in one deck gave the same delay, slew or charge to six digits when run alone in a fresh deck, where
+the operating point converges directly.
 
 Pin capacitance is charge over swing: the charge through the pin's source over a 0.1 ns edge at the
 smallest load, divided by VDD, in every state of the other inputs. ``capacitance`` is the mean of all
@@ -201,9 +245,12 @@ is simulated, along each axis and at the centres, once. Where bilinear interpola
 by more than half the arc bound (2.5% or 1 ps, whichever is larger), the midpoint is added to that
 axis, and only the new rows and columns are simulated, for at most three rounds and 25 points an axis.
 A cell's tables at one corner share their axes. A cell that still misses the whole arc bound (5% or
-2 ps) at a midpoint after the last round is left out of the library and listed with its error. The
-refined axes are part of the library, so ``make sample`` rebuilds the CI sample on them with no second
-refinement.
+2 ps) at a midpoint after the last round is left out of the library and listed with its error.
+
+The CI sample (clkinv_8 and o2bb2ai_1 at every corner, lib/sample/) holds the refined tables cut to
+the kit's seven by seven axes, which the refined axes contain. ``make sample`` characterises the two
+cells on the kit's axes alone, and ``signoff`` compares the two samples, so a stale table is caught at a
+third of the cost of the refined axes.
 
 Sense of the shift
 ------------------

@@ -5,7 +5,8 @@ from pathlib import Path
 
 from . import kit, netlist
 from .files import write_text
-from .shift import SHIFT_COLUMNS
+
+COLUMNS = ("cell", "transistor", "model", "shift_mv")
 
 # the instance name and drain, then the gate
 _GATE = re.compile(r"^(\s*\S+\s+\S+\s+)(\S+)")
@@ -23,7 +24,7 @@ def read_shifts(path):
     shifts = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
-        missing = [column for column in SHIFT_COLUMNS if column not in (reader.fieldnames or ())]
+        missing = [column for column in COLUMNS if column not in (reader.fieldnames or ())]
         if missing:
             raise AgeError(f"{path}:1: missing column {', '.join(missing)}")
         for row in reader:

@@ -365,21 +365,6 @@ class Result:
         return [miss for miss in self.missed if misses(miss[3], miss[4], ARC_BOUND)]
 
 
-def committed_axes(path, cells):
-    """Axes of each cell's tables in a library that jigaged wrote, or {} where it has none."""
-    path = Path(path)
-    if not path.is_file():
-        return {}
-    found = {}
-    for name in cells:
-        try:
-            library = liberty.read(path, [name])
-        except liberty.LibertyError:
-            continue
-        found[name] = _axes(library.one("cell", name))
-    return found
-
-
 def build(cells, corners, netlist_path, run_dir, workers, axes=None, refine=False, log=print):
     """Characterises every cell at every corner; netlist_path(cell, corner) names the netlist."""
     axes = axes or {}
@@ -455,7 +440,20 @@ def library_name(corner):
     return f"jigaged_tt_025C_1v80_{corner}"
 
 
-def write_library(results, corner, path, first_line):
+def on_axes(result, slews, loads):
+    """The result with its tables cut down to axes that are a subset of its own."""
+    try:
+        rows = [result.slews.index(slew) for slew in slews]
+        columns = [result.loads.index(load) for load in loads]
+    except ValueError:
+        raise CharacteriseError(f"{result.cell.name} at {result.corner}: the axes are not a subset of "
+                                f"its {len(result.slews)} by {len(result.loads)} grid") from None
+    tables = {key: tuple(array[np.ix_(rows, columns)] for array in arrays) for key, arrays in result.tables.items()}
+    return Result(result.cell, result.corner, list(slews), list(loads), tables, result.capacitances, [],
+                  result.points)
+
+
+def write_library(results, corner, path, comment):
     """One corner's Liberty from the cells' results, through a temporary name."""
     chosen = [result for (name, result_corner), result in results.items() if result_corner == corner]
     if not chosen:
@@ -465,5 +463,5 @@ def write_library(results, corner, path, first_line):
     for result in chosen:
         senses = {(arc.output, arc.pin): arc.sense for arc in result.cell.arcs}
         cells.append((result.cell.group, result.slews, result.loads, result.tables, result.capacitances, senses))
-    text = liberty.library_text(library_name(corner), first_line, header, cells)
+    text = liberty.library_text(library_name(corner), comment, header, cells)
     return write_text(path, text)

@@ -173,12 +173,15 @@ def _template_name(slews, loads):
     return f"del_1_{len(slews)}_{len(loads)}"
 
 
-def library_text(name, first_line, header, cells):
+def library_text(name, comment, header, cells):
     """Liberty text: the shipped header's units, conditions and thresholds, and the given cells.
 
+    comment: the lines of the opening comment, the generator first.
     cells: [(kit cell group, slews, loads, {(output, pin, edge): (delay, slew)}, {pin: (c, rise, fall)}, senses)]
     """
-    lines = [f"/* {first_line} */", f'library ("{name}") {{']
+    if any("*/" in line for line in comment):
+        raise LibertyError("a comment line holds '*/'")
+    lines = ["/* " + "\n   ".join(comment) + " */", f'library ("{name}") {{']
     for key, value in header.attrs:
         if key in HEADER_ATTRIBUTES:
             if isinstance(value, list):

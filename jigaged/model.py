@@ -17,7 +17,7 @@ class ModelError(ValueError):
 
 
 def power_law(constants, volts, seconds, kelvin):
-    """Median shift in volts of one mechanism after `seconds` of DC stress at `volts` and `kelvin`."""
+    """Mean shift in volts of one mechanism after `seconds` of DC stress at `volts` and `kelvin`."""
     return (constants.a * volts ** constants.m * np.asarray(seconds) ** constants.n
             * np.exp(-constants.ea_ev / (BOLTZMANN_EV * kelvin)))
 
@@ -92,8 +92,8 @@ def stress_fraction(duty, n, count=CYCLES):
     return fraction
 
 
-def median_shift(profile, mechanism, oxide, duty, count=CYCLES):
-    """End-of-life median shift in volts of one transistor, or one per duty of an array."""
+def mean_shift(profile, mechanism, oxide, duty, count=CYCLES):
+    """End-of-life mean shift in volts of one transistor, or one per duty of an array."""
     duty = duties(duty)
     constants = profile.mechanism(mechanism, oxide)
     volts, kelvin = reference(profile, oxide)

@@ -11,8 +11,30 @@ _FAULT = re.compile(r"error|warning|failed|no such vector|not available|singular
                     r"|aborted|unknown|can't|cannot", re.I)
 
 
+# gmin and source stepping may fail on a floating internal node where ngspice's last fallback, the transient
+# operating point, succeeds, so such a run is kept
+_STEPPING = re.compile(r"(dynamic gmin|true gmin|source) stepping failed", re.I)
+_TRANSIENT_OP = "Transient op finished successfully"
+
+
 class SpiceError(RuntimeError):
     pass
+
+
+def faults(text):
+    """Lines of an ngspice log that void the run."""
+    found, stepping = [], []
+    for line in text.splitlines():
+        if _TRANSIENT_OP in line:
+            stepping = []
+        elif _STEPPING.search(line):
+            stepping.append(line.strip())
+        elif _FAULT.search(line) or "Doing analysis" in line:
+            found.extend(stepping)
+            stepping = []
+            if _FAULT.search(line):
+                found.append(line.strip())
+    return found + stepping
 
 
 def header(temperature=25):
@@ -38,9 +60,9 @@ def run(deck, folder=None):
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise SpiceError(f"{deck}: ngspice exited with {result.returncode}; see {log_path}")
-    faults = [line.strip() for line in text.splitlines() if _FAULT.search(line)]
-    if faults:
-        raise SpiceError(f"{deck}: {faults[0]} ({len(faults)} such lines in {log_path})")
+    found = faults(text)
+    if found:
+        raise SpiceError(f"{deck}: {found[0]} ({len(found)} such lines in {log_path})")
     return text
 
 

@@ -50,13 +50,13 @@ def test_full_duty_is_dc():
     profile = mission()
     constants = profile.mechanism("nbti", "01v8")
     dc = model.power_law(constants, 1.8, 87600 * 3600, 378.15)
-    assert model.median_shift(profile, "nbti", "01v8", 1.0) == pytest.approx(dc, rel=1e-12)
+    assert model.mean_shift(profile, "nbti", "01v8", 1.0) == pytest.approx(dc, rel=1e-12)
 
 
 def test_zero_duty_is_unstressed():
     profile = mission()
-    assert model.median_shift(profile, "nbti", "01v8", 0.0) == 0.0
-    assert model.median_shift(profile, "hca", "01v8", 0.0) == 0.0
+    assert model.mean_shift(profile, "nbti", "01v8", 0.0) == 0.0
+    assert model.mean_shift(profile, "hca", "01v8", 0.0) == 0.0
 
 
 @pytest.mark.parametrize("count", [99, 10_001])
@@ -75,13 +75,13 @@ def test_count_limit_accepted():
 # power law and conversions
 def test_dc_shift_at_one_point():
     # 3.245e-4 * 1.8^3 * (87600 h * 3600)^0.25 * exp(-0.06 / (8.617e-5 * 378.15)) = 40.0 mV
-    assert model.median_shift(mission(), "nbti", "01v8", 1.0) == pytest.approx(0.0400, rel=1e-3)
+    assert model.mean_shift(mission(), "nbti", "01v8", 1.0) == pytest.approx(0.0400, rel=1e-3)
 
 
 def test_hot_carriers_do_not_recover():
     profile = mission()
-    dc = model.median_shift(profile, "hca", "01v8", 1.0)
-    assert model.median_shift(profile, "hca", "01v8", 0.3) == pytest.approx(dc * 0.3 ** 0.29, rel=1e-12)
+    dc = model.mean_shift(profile, "hca", "01v8", 1.0)
+    assert model.mean_shift(profile, "hca", "01v8", 0.3) == pytest.approx(dc * 0.3 ** 0.29, rel=1e-12)
 
 
 def test_voltage_conversion():
@@ -105,9 +105,9 @@ def test_temperature_conversion():
 @pytest.mark.parametrize("duty", [-0.01, 1.01, float("nan")])
 def test_duty_out_of_range(duty):
     with pytest.raises(model.ModelError, match="duty"):
-        model.median_shift(mission(), "nbti", "01v8", duty)
+        model.mean_shift(mission(), "nbti", "01v8", duty)
 
 
 def test_oxide_without_constants():
     with pytest.raises(ProfileError, match="g5v0d10v5"):
-        model.median_shift(mission(), "nbti", "g5v0d10v5", 0.5)
+        model.mean_shift(mission(), "nbti", "g5v0d10v5", 0.5)

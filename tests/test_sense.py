@@ -23,7 +23,8 @@ def test_nbti_slows_the_single_stage_rise(tmp_path):
     default = tomllib.loads((ROOT / "profiles/default.toml").read_text())["workload"]
     assert tomllib.loads(PROFILE.read_text())["workload"] == default
 
-    table = shift.write(PROFILE, [CELL], ROOT / "build/stress", tmp_path, "eol_median")
+    table = shift.write(PROFILE, [CELL], ROOT / "build/stress", ROOT / "build/extracted", ROOT / "reports/eta.csv",
+                        tmp_path, "eol_median")
     aged = age.write(ROOT / "build/extracted", table, tmp_path / "netlists", "eol_median", [CELL])[0]
     extracted = ROOT / "build/extracted" / f"{CELL}.spice"
 

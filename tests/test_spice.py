@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from jigaged import kit, spice
@@ -70,3 +72,31 @@ def test_a_missing_kit_fails(monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(kit.KitError, match="nokit"):
         kit.model_library()
+
+
+FIXTURES = Path(__file__).resolve().parent / "fixtures" / "spice"
+
+
+def test_transient_op_after_failed_stepping_is_kept():
+    # excerpt of an ngspice 45 log of o2bb2ai_1 at eol_high
+    text = (FIXTURES / "transient_op.txt").read_text()
+    assert "source stepping failed" in text
+    assert spice.faults(text) == []
+
+
+@pytest.mark.parametrize("change, first", [
+    (("Note: Transient op finished successfully\n", ""), "Warning: Dynamic gmin stepping failed"),
+    (("Note: Transient op finished successfully\n", "Warning: Transient op failed\n"),
+     "Warning: Dynamic gmin stepping failed"),
+    (("charge              =  -4.23818e-15", "Warning: v1: no DC value, transient time 0 value used"),
+     "Warning: v1: no DC value, transient time 0 value used"),
+])
+def test_other_op_faults_void_the_run(change, first):
+    text = (FIXTURES / "transient_op.txt").read_text().replace(*change)
+    assert spice.faults(text)[0].startswith(first)
+
+
+def test_stepping_failure_at_the_end_voids_the_run():
+    text = (FIXTURES / "transient_op.txt").read_text().split("Note: Transient op started")[0]
+    assert spice.faults(text) == ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
+                                  "Warning: source stepping failed"]

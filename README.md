@@ -10,8 +10,11 @@ and Yosys and signed off by `signoff`.
 | corner | Liberty | each transistor carries |
 |---|---|---|
 | fresh | lib/jigaged_tt_025C_1v80_fresh.lib | no shift |
-| eol_median | lib/jigaged_tt_025C_1v80_eol_median.lib | the power law's end-of-life shift, the mean of its distribution |
-| eol_high | not built yet | its high-percentile end-of-life shift, parallel fingers merged |
+| eol_median | lib/jigaged_tt_025C_1v80_eol_median.lib | the power law's end-of-life shift, which is the mean of its defect distribution and the specification's median shift |
+| eol_high | lib/jigaged_tt_025C_1v80_eol_high.lib | the high percentile of its own defect distribution (99.865% by default), with parallel fingers merged into one device first |
+
+Each aged library names in its opening comment the profile (path and SHA-256), lifetime, temperature
+and supplies, the corner's rule and the η table that its shifts come from.
 
 This release holds sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__o2bb2ai_1. What the specification
 asks for and is not built yet stands in signoff/pending, one row each.
@@ -53,7 +56,7 @@ the first-line comment that names the generator, so the text writer is kept.
 
 | path | contents |
 |---|---|
-| jigaged/ | the package: profile, model, fit, eta, stress, shift, age, characterise, liberty, cli |
+| jigaged/ | the package: profile, model, fit, eta, spread, stress, shift, age, characterise, liberty, cli |
 | decks/ | ngspice deck templates (Jinja2) |
 | profiles/default.toml | the illustrative mission profile |
 | lib/, lib/sample/ | the committed libraries and the CI sample |

@@ -28,9 +28,10 @@ them. A point is two transients: a coarse one that finds the edge and a fine one
 
 ## Library
 
-`make library` on six workers (`taskset -c 2-7`) took 987 s of wall time on 2026-12-20 for both corners:
-2,680 points on the kit's axes, then 6,240, 16,312 and 1,792 midpoint runs in three rounds of refinement.
-CharLib's cost per point is not measured yet (pending spec:peer:charlib).
+`make library` on six workers (`taskset -c 2-7`) took 1,695 s of wall time on 2026-12-20 for the three
+corners: 4,020 points on the kit's axes, then 9,360 and 24,468 midpoint runs in the first two rounds of
+refinement and a third round for clkinv_8 alone. CharLib's cost per point is not measured yet (pending
+spec:peer:charlib).
 
 ## η table
 

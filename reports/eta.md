@@ -27,3 +27,13 @@ limit. The kit scales the nfet_01v8 mismatch term by a geometry factor inside it
 In tests/test_eta.py the σVth0 of the two merged devices is held against the kit's mismatch term times
 the sensitivity of Vth to delvto, within 20%. A run of that test on 2026-12-20 printed 20.03 mV for the
 nFET against 18.35 mV in the table, and 3.80 mV for the pFET against 3.93 mV.
+
+## Weibull defect count
+
+With the reference's single-defect fits, an exponential of mean η = 2.9 mV and a Weibull of scale
+η = 4.1 mV and shape β = 1.51, one defect shifts Vth by 2.9 mV on average in the first case and by
+4.1·Γ(1 + 1/1.51) = 3.698 mV in the second. For the same mean shift the Weibull case therefore needs
+2.9/3.698 = 0.784 of the exponential count of defects, 21.6% fewer, against the reference's figure of
+about 22% (Relevance of non-exponential single-defect-induced threshold voltage shifts for NBTI
+Variability, Fig. 4 and 6). The figure comes from `jigaged.spread.weibull_reduction`, and
+tests/test_spread.py requires the one written here to equal it. It is not gated.
