@@ -1,23 +1,24 @@
 # Budget
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 6a823f2, restricted to two
+The figures below come from one run of `.ci/run` on a clean clone of commit 6a3b1df, restricted to two
 cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-20. Each stage prints its own wall
 time. The bound for the whole run is 45 minutes on two cores.
 
 | CI stage | what runs | wall on 2 cores |
 |---|---|---|
-| installs | Python environment from requirements.txt | 43 s |
+| installs | Python environment from requirements.txt | 42 s |
 | extract | `signoff extract` of the six cells | 8 s |
-| eta-check | mismatch Monte Carlo of 22 devices, 100 samples in 2 workers, and the comparison with reports/eta.csv | 35 s |
-| stress | workload transients of the five combinational cells, 2 workers | 76 s |
-| shift and age | shift table, fresh and eol_median netlists | 8 s |
-| sample | clkinv_8 and o2bb2ai_1 at fresh and eol_median on the committed axes, 7,464 points in 4 decks | 724 s |
-| pytest | 240 tests and 7 listed misses, with the stress, sense, capacitance, η, applied-shift and runner tests in ngspice | 136 s |
-| `signoff run` | every check, with the three faults | 58 s |
-| total | | 1,087 s (18.1 min) |
+| eta-check | mismatch Monte Carlo of 22 devices, 100 samples in 2 workers, and the comparison with reports/eta.csv | 44 s |
+| stress | workload transients of the five combinational cells, 2 workers | 91 s |
+| shift and age | shift tables and provenance, fresh, eol_median and eol_high netlists | 12 s |
+| sample | clkinv_8 and o2bb2ai_1 at the three corners on the kit's 7 by 7 axes | 546 s |
+| pytest | 301 tests and 7 listed misses | 181 s |
+| `signoff run` | every check, with the three faults | 93 s |
+| total | | 1,016 s (16.9 min) |
 
-The sample dominates. Its axes are those that `make library` refined (clkinv_8 16 by 17, o2bb2ai_1
-10 by 13), so it costs about three times a run on the kit's 7 by 7 axes.
+The sample is written on the kit's axes, which the refined axes of `make library` contain, so it holds
+the same table values at a third of the points. On the refined axes (clkinv_8 16 by 17, o2bb2ai_1 10 by
+13) the two corners of the previous release took 724 s, and the three corners would take about 1,090 s.
 
 ## Cost of a table point
 
