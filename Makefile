@@ -5,11 +5,13 @@ JIGAGED := $(PYTHON) -m jigaged
 TIMED = /usr/bin/time -f "stage $@: %e s wall"
 EXTRACTED := clkinv_8 o2bb2ai_1 mux2i_2 fa_1 ebufn_4 sdfxtp_1
 STRESSED := clkinv_8 o2bb2ai_1 mux2i_2 fa_1 ebufn_4
+LIBRARY := clkinv_8 o2bb2ai_1 mux2i_2 fa_1 ebufn_4
+SAMPLE := clkinv_8 o2bb2ai_1
 CORNERS := fresh eol_median eol_high
 export TMPDIR ?= /tmp
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv extract eta eta-check stress shift age library sample pytest signoff test bench clean
+.PHONY: all venv extract eta eta-check stress shift age library sample pytest signoff accuracy test bench clean
 
 all: eta library
 
@@ -42,19 +44,23 @@ age: shift
 	$(TIMED) $(JIGAGED) age --cells $(STRESSED) --corners $(filter-out fresh,$(CORNERS))
 
 library: age
-	$(TIMED) $(JIGAGED) characterise --corners $(CORNERS) --profile $(PROFILE) --refine --workers $(WORKERS) \
-		--out lib --sample lib/sample --command "make library"
+	$(TIMED) $(JIGAGED) characterise --cells $(LIBRARY) --corners $(CORNERS) --profile $(PROFILE) --refine \
+		--workers $(WORKERS) --out lib --sample lib/sample --command "make library"
 
 # the sample is written on the kit's axes, which the refined tables of make library contain
 sample: age
-	$(TIMED) $(JIGAGED) characterise --corners $(CORNERS) --profile $(PROFILE) --workers $(WORKERS) \
-		--out build/sample --command "make sample"
+	$(TIMED) $(JIGAGED) characterise --cells $(SAMPLE) --corners $(CORNERS) --profile $(PROFILE) \
+		--workers $(WORKERS) --out build/sample --command "make sample"
 
 pytest: age
 	$(TIMED) $(PYTHON) -m pytest -q
 
 signoff:
 	$(TIMED) signoff run signoff/jigaged.toml
+
+# reports/accuracy.md from the last whole signoff run, named by the commit it ran on
+accuracy:
+	$(TIMED) $(JIGAGED) accuracy --run "\`signoff run\` on commit $$(git rev-parse --short HEAD) of $$(date -u +%F)"
 
 test: eta-check sample pytest signoff
 

@@ -14,6 +14,15 @@ v{{ pin }} {{ pin }} 0 pwl(0 0 1 0)
 {% for pin in outputs %}
 cload_{{ pin }} {{ pin }} 0 1f
 {% endfor %}
+{% for pin in released %}
+rhold_{{ pin }} {{ pin }} hold_{{ pin }} {{ open_ohm }}
+shold_{{ pin }} {{ pin }} hold_{{ pin }} switch_{{ pin }} 0 hold
+vhold_{{ pin }} hold_{{ pin }} 0 pwl(0 0 1 0)
+vswitch_{{ pin }} switch_{{ pin }} 0 pwl(0 0 1 0)
+{% endfor %}
+{% if released %}
+.model hold sw vt={{ vdd / 2 }} vh=0.1 ron=1 roff={{ open_ohm }}
+{% endif %}
 
 .control
 echo "* {{ cell }} {{ corner }}" > results.txt
@@ -26,7 +35,17 @@ alter @v{{ pin }}[pwl] = [ {{ wave }} ]
 {% for pin, load in point.loads.items() %}
 alter cload_{{ pin }} = {{ load }}
 {% endfor %}
-{% if point.kind == "arc" %}
+{% for pin, (ohm, wave, control) in point.holds.items() %}
+alter rhold_{{ pin }} = {{ ohm }}
+alter @vhold_{{ pin }}[pwl] = [ {{ wave }} ]
+alter @vswitch_{{ pin }}[pwl] = [ {{ control }} ]
+{% endfor %}
+{% if point.kind == "disable" %}
+tran {{ point.tstop / 400 }} {{ point.tstop }} 0 {{ point.ramp / 20 }}
+meas tran delay trig v({{ point.pin }}) val={{ vdd / 2 }} {{ point.input_edge }}=1 targ v({{ point.output }}) val={{ point.threshold }} {{ point.output_edge }}=1
+let final = v({{ point.output }})[length(time) - 1]
+echo "{{ point.key }} $&delay 0 $&final" >> results.txt
+{% elif point.kind == "arc" %}
 tran {{ point.tstop / 200 }} {{ point.tstop }}
 meas tran delay trig v({{ point.pin }}) val={{ vdd / 2 }} {{ point.input_edge }}=1 targ v({{ point.output }}) val={{ vdd / 2 }} {{ point.output_edge }}=last
 meas tran slew trig v({{ point.output }}) val={{ point.slew_from }} {{ point.output_edge }}=last targ v({{ point.output }}) val={{ point.slew_to }} {{ point.output_edge }}=last
@@ -42,7 +61,7 @@ let final = v({{ point.output }})[length(time) - 1]
 echo "{{ point.key }} $&delay $&slew $&final" >> results.txt
 {% else %}
 tran {{ point.ramp / 20 }} {{ point.tstop }} 0 {{ point.ramp / 20 }}
-meas tran charge integ i(v{{ point.pin }}) from=0 to={{ point.tstop }}
+meas tran charge integ i({{ point.source | default("v" ~ point.pin) }}) from=0 to={{ point.tstop }}
 let final = v({{ point.pin }})[length(time) - 1]
 echo "{{ point.key }} $&charge 0 $&final" >> results.txt
 {% endif %}

@@ -4,8 +4,8 @@ Design review
 This table holds every finding against the design: R1 to R11 from the review of the architecture, S1
 to S6 from a second reading of the plan and the specification, T1 to T5 from a third reading, P1 to P5
 from the review of the changes to the method for exact workload weighting, constants per oxide and
-required load and slew, Q1 to Q4 from building the η step, and U1 to U4 from building the spread and
-the eol_high corner.
+required load and slew, Q1 to Q4 from building the η step, U1 to U4 from building the spread and the
+eol_high corner, and V1 to V7 from building mux2i_2, fa_1 and ebufn_4.
 A finding whose part is not built yet points at its row in signoff/pending, where the rule it sets is
 written down.
 
@@ -248,3 +248,57 @@ written down.
      - low
      - None. The seed is fixed, and the unjudged case in the tests lies far below the resolution.
      - tests/test_spread.py
+   * - V1
+     - The shipped fa_1 gives COUT and SUM different load axes, so one pair of axes a cell cannot hold
+       the kit's axes of both outputs.
+     - medium
+     - Axes are kept per output, and refinement adds points to the output whose table missed.
+     - tests/test_characterise.py (fa_1 reads two load axes)
+   * - V2
+     - An entry that takes the largest slew of any side state pairs the delay of one simulated edge with
+       the slew of another.
+     - low
+     - The slew of an entry is that of the state whose delay is written.
+     - tests/test_characterise.py (slowest state in both orders, slew of the slow state)
+   * - V3
+     - An enabled Z held at the other rail from DC reads about 3 ps slower than a Z that floats at DC and
+       is brought to that rail before the edge, because the node between the driver's stacks settles
+       elsewhere. At 10 ps and 5.7 fF that is 80% of the 2 ps bound.
+     - medium
+     - Z floats at DC, is switched to the other rail from 0.44 to 1.95 ns and let go, and TE_B moves
+       from 2.0 ns.
+     - ``signoff run``, arcs of ebufn_4 (enable within 0.3 ps at 10 ps and 9 fF in a run on 2026-12-20)
+   * - V4
+     - The disable delay depends on the holding resistor. At 1 kΩ, and at 10 kΩ with Z driven high, the
+       driver cannot hold Z within 10% of its rail, and at 100 kΩ the delay follows the resistor and the
+       load.
+     - medium
+     - 100 kΩ, the one value of the three that works in both states of A, stated in doc/method.rst as the
+       project's definition.
+     - tests/test_three_state.py (second simulation of both states at one point)
+   * - V5
+     - ``signoff run`` does not simulate three_state_disable entries, so the design's comparison of the
+       disable definition with ``signoff`` cannot be made.
+     - medium
+     - The project's second simulation stands in, and the row stays open.
+     - pending spec:arcs:three_state_disable
+   * - V6
+     - Refinement that simulates every midpoint in every side state, with one deck a cell and corner,
+       put fa_1's 1,788 starting points in one deck of about 20 minutes, and its second round would
+       have cost about 15,000 runs a corner.
+     - medium
+     - A midpoint runs only in the states that are slowest at the grid points around it, and the points
+       of a step are split into about four decks a worker, longest first.
+     - tests/test_characterise.py (midpoint states in both orders), the ``make library`` run in
+       reports/budget.md
+   * - V7
+     - The slew of an entry is that of its slowest-delay side state, and it jumps where the slowest state
+       changes between grid points. At the smallest load, bilinear interpolation of the slew misses
+       midpoints of mux2i_2's select and fa_1's SUM by up to 9.6% after three rounds, at fresh and
+       eol_high.
+     - high
+     - Open. The two cells are left out of those corners' libraries and listed with their errors. The
+       largest slew over the states, which does not jump, would need the README to say why the slew and
+       delay of an entry come from different states.
+     - pending jigaged:liberty:sky130_fd_sc_hd__mux2i_2/fresh/present and the three rows after it, the
+       ``make library`` run of 2026-12-20

@@ -217,10 +217,13 @@ No table value is read from it. The input edge is a straight ramp that takes sle
 and the written library describes it as its ``ramp`` driver waveform.
 
 Every arc is simulated in every side state that sensitises it, for both input edges, and each table
-entry holds the slowest delay and the slowest output slew over the side states that give that output
-edge. Each cell and corner has one deck rendered from decks/arcs.sp.j2, whose control block runs every
-point, so the device models are parsed once a deck. A deck is split in two, at one more parse, only
-while workers would otherwise idle. Each deck runs in its own folder with one ngspice thread, and the
+entry holds the slowest delay over the side states that give that output edge, with the output slew of
+that same state, so an entry is one simulated edge. An arc that is positive in some states and negative
+in others is written as one timing group with ``timing_sense : non_unate``, where the shipped Liberty
+splits it into a positive and a negative group (the select of mux2i_2, every input to SUM of fa_1).
+Each output keeps its own axes, because the shipped fa_1 gives COUT and SUM different loads. Each cell and corner has one deck rendered from decks/arcs.sp.j2, whose control block runs every
+point, so the device models are parsed once a deck. The points of a step are split into about four
+decks a worker, at one more parse a deck, and the longest decks start first. Each deck runs in its own folder with one ngspice thread, and the
 decks run as joblib processes.
 
 Each point takes two transients. The first, with a step of a two-hundredth of its stop time, finds the
@@ -238,14 +241,44 @@ the operating point converges directly.
 
 Pin capacitance is charge over swing: the charge through the pin's source over a 0.1 ns edge at the
 smallest load, divided by VDD, in every state of the other inputs. ``capacitance`` is the mean of all
-edges, ``rise_capacitance`` and ``fall_capacitance`` the means of each edge.
+edges, ``rise_capacitance`` and ``fall_capacitance`` the means of each edge. The three-state output Z
+of ebufn_4 is measured the same way with TE_B high, driven through 1 Ω and without its load.
+
+Three-state outputs
+-------------------
+
+The arc from A to Z is simulated with TE_B low only. TE_B to Z has an enable and a disable arc, each in
+both states of A, and each written with Liberty's own edge names: the enable's ``cell_rise`` is Z to 1
+and the disable's ``cell_rise`` is 0 to Z.
+
+=================== =============================================================================
+arc                 measurement
+=================== =============================================================================
+three_state_enable  Z floats at DC with TE_B high, is switched through 1 Ω to the rail it will leave
+                    from 0.44 to 1.95 ns, and is let go. TE_B falls from 2.0 ns. Delay from TE_B at
+                    50% to Z at 50%, slew from 20% to 80%.
+three_state_disable Z is held by 100 kΩ to the rail it is not driven to. TE_B rises from 50 ps. Delay
+                    from TE_B at 50% to Z 10% of VDD (0.18 V) away from its driven rail. The
+                    transitions are scalar zeros.
+=================== =============================================================================
+
+An enabled output that starts at the other rail from DC reads about 3 ps slower, because the node
+between the two stacks of the driver settles away from the rail that will drive Z. The disable delay is
+set by the resistor: at 1 kΩ, and at 10 kΩ while Z is driven high, the driver cannot hold Z within 10%
+of its rail, and at 100 kΩ the delay grows almost in proportion to the resistor and the load. It is
+the project's definition, not a property of the cell alone. ``signoff run`` simulates the enable arcs
+and notes that it does not simulate three_state_disable, so the disable tables are compared with a
+second simulation in tests/test_three_state.py (one deck, both states of A, at 53 ps and 15.7 fF), which
+must agree within 0.5% or 1 ps.
 
 ``make library`` refines the axes. After the tables are filled, every midpoint of every table interval
-is simulated, along each axis and at the centres, once. Where bilinear interpolation misses a midpoint
+is simulated, along each axis and at the centres, once. A midpoint runs only in the side states and input
+edges that give the entry at a grid point around it, because fa_1 would otherwise simulate every midpoint
+of SUM in four states and two edges. New grid points run in every state. Where bilinear interpolation misses a midpoint
 by more than half the arc bound (2.5% or 1 ps, whichever is larger), the midpoint is added to that
 axis, and only the new rows and columns are simulated, for at most three rounds and 25 points an axis.
-A cell's tables at one corner share their axes. A cell that still misses the whole arc bound (5% or
-2 ps) at a midpoint after the last round is left out of the library and listed with its error.
+The tables of one output at one corner share their axes. A cell that still misses the whole arc bound
+(5% or 2 ps) at a midpoint after the last round is left out of the library and listed with its error.
 
 The CI sample (clkinv_8 and o2bb2ai_1 at every corner, lib/sample/) holds the refined tables cut to
 the kit's seven by seven axes, which the refined axes contain. ``make sample`` characterises the two

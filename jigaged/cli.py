@@ -5,11 +5,11 @@ import sys
 import time
 from pathlib import Path
 
-from . import age, characterise, eta, kit, liberty, netlist, profile, shift, spice, stress
+from . import accuracy, age, characterise, eta, kit, liberty, netlist, profile, shift, spice, stress
 
 # cells extracted and aged in every run, and those with Liberty in this release
 EXTRACTED = ("clkinv_8", "o2bb2ai_1", "mux2i_2", "fa_1", "ebufn_4", "sdfxtp_1")
-LIBRARY = ("clkinv_8", "o2bb2ai_1")
+LIBRARY = ("clkinv_8", "o2bb2ai_1", "mux2i_2", "fa_1", "ebufn_4")
 SAMPLE = ("clkinv_8", "o2bb2ai_1")
 CORNERS = ("fresh", "eol_median", "eol_high")
 
@@ -80,7 +80,9 @@ def run_characterise(arguments):
     for corner in arguments.corners:
         for (name, result_corner), result in sorted(results.items()):
             if result_corner == corner:
-                print(f"characterise: {name} at {corner}: {len(result.slews)} by {len(result.loads)}, "
+                shapes = ", ".join(f"{output} {len(slews)} by {len(loads)}"
+                                   for output, (slews, loads) in result.axes.items())
+                print(f"characterise: {name} at {corner}: {shapes}, "
                       f"{result.points} points, {len(result.missed)} midpoints over half the bound")
                 if result.missed:
                     table, slew, load, simulated, interpolated = max(
@@ -108,12 +110,16 @@ def run_characterise(arguments):
 
         # the sample holds its cells on their starting axes, the kit's, cut from the refined tables
         if arguments.sample:
-            sample = {key: characterise.on_axes(result, result.cell.slews, result.cell.loads)
+            sample = {key: characterise.on_axes(result, result.cell.axes)
                       for key, result in kept.items() if key[0] in _cells(SAMPLE)}
             path = characterise.write_library(sample, corner,
                                               Path(arguments.sample) / f"{characterise.library_name(corner)}.lib",
                                               comment)
             print(f"characterise: {path}")
+
+
+def run_accuracy(arguments):
+    print(f"accuracy: {accuracy.write(arguments.report, arguments.reference, arguments.out, arguments.run)}")
 
 
 def bench(arguments):
@@ -124,7 +130,7 @@ def bench(arguments):
         cell = characterise.read_cell(name, netlist)
         for arc in cell.arcs:
             arc.states = arc.states[:1]
-        jobs.append((cell, "fresh", netlist, characterise.grid_ids(cell, cell.slews, cell.loads),
+        jobs.append((cell, "fresh", netlist, characterise.grid_ids(cell, cell.axes),
                      Path(arguments.run) / kit.short_name(name)))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     characterise.run_jobs(jobs, 1)
@@ -198,8 +204,15 @@ def main(argv=None):
                          help="the command named in the first line")
     command.set_defaults(function=run_characterise)
 
+    command = commands.add_parser("accuracy", help="arc items and kit medians of a signoff report, in Markdown")
+    command.add_argument("--report", default="build/signoff/jigaged/report.json")
+    command.add_argument("--reference", default="build/signoff/jigaged/models/reference.fresh.csv")
+    command.add_argument("--out", default="reports/accuracy.md")
+    command.add_argument("--run", required=True, help="the signoff run that wrote the report, in words")
+    command.set_defaults(function=run_accuracy)
+
     command = commands.add_parser("bench", help="CPU seconds a table point costs")
-    command.add_argument("--cells", nargs="+", default=list(LIBRARY))
+    command.add_argument("--cells", nargs="+", default=list(SAMPLE))
     command.add_argument("--netlists", default="build/netlists")
     command.add_argument("--run", default="build/bench")
     command.set_defaults(function=bench)
@@ -210,7 +223,7 @@ def main(argv=None):
         arguments.function(arguments)
     except (profile.ProfileError, kit.KitError, characterise.CharacteriseError, shift.ShiftError,
             age.AgeError, stress.StressError, spice.SpiceError, netlist.NetlistError,
-            liberty.LibertyError, eta.EtaError) as error:
+            liberty.LibertyError, eta.EtaError, accuracy.AccuracyError) as error:
         print(f"jigaged {arguments.command}: {error}", file=sys.stderr)
         return 1
     print(f"jigaged {arguments.command}: {time.monotonic() - start:.1f} s wall")

@@ -149,7 +149,7 @@ HEADER_ATTRIBUTES = (
     "slew_derate_from_library", "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
     "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
 )
-PIN_ATTRIBUTES = ("direction", "clock", "function", "power_down_function", "related_ground_pin",
+PIN_ATTRIBUTES = ("direction", "clock", "function", "three_state", "power_down_function", "related_ground_pin",
                   "related_power_pin")
 TABLE_KINDS = {("rise", "delay"): "cell_rise", ("rise", "slew"): "rise_transition",
                ("fall", "delay"): "cell_fall", ("fall", "slew"): "fall_transition"}
@@ -177,7 +177,8 @@ def library_text(name, comment, header, cells):
     """Liberty text: the shipped header's units, conditions and thresholds, and the given cells.
 
     comment: the lines of the opening comment, the generator first.
-    cells: [(kit cell group, slews, loads, {(output, pin, edge): (delay, slew)}, {pin: (c, rise, fall)}, senses)]
+    cells: [(kit cell group, {output: (slews, loads)}, {(output, pin, timing_type, edge): (delay, slew)},
+             {pin: (c, rise, fall)}, {(output, pin, timing_type): sense})]
     """
     if any("*/" in line for line in comment):
         raise LibertyError("a comment line holds '*/'")
@@ -190,7 +191,7 @@ def library_text(name, comment, header, cells):
                 lines.append(f"    {key} : {_quoted(value)};")
     lines.extend("    " + line for line in dump(header.one("operating_conditions")).split("\n"))
 
-    shapes = sorted({(len(slews), len(loads)) for _, slews, loads, *_ in cells})
+    shapes = sorted({(len(slews), len(loads)) for _, axes, *_ in cells for slews, loads in axes.values()})
     for rows, columns in shapes:
         lines += [f'    lu_table_template ("del_1_{rows}_{columns}") {{',
                   '        variable_1 : "input_net_transition";',
@@ -200,7 +201,7 @@ def library_text(name, comment, header, cells):
                   "    }"]
 
     # the input edge is a straight ramp over slew/0.6 from rail to rail
-    all_slews = sorted({slew for _, slews, *_ in cells for slew in slews})
+    all_slews = sorted({slew for _, axes, *_ in cells for slews, _ in axes.values() for slew in slews})
     lines += ['    lu_table_template ("driver_waveform_template") {',
               '        variable_1 : "input_net_transition";',
               '        variable_2 : "normalized_voltage";',
@@ -215,8 +216,9 @@ def library_text(name, comment, header, cells):
               + ");",
               "    }"]
 
-    for group, slews, loads, tables, capacitances, senses in cells:
+    for group, axes, tables, capacitances, senses in cells:
         pad = "        "
+        widest = max(max(slews) for slews, _ in axes.values())
         lines += ["", f'    cell ("{group.name}") {{',
                   f"{pad}area : {_quoted(float(group.attr('area')))};",
                   f"{pad}cell_footprint : {_quoted(group.attr('cell_footprint'))};",
@@ -233,23 +235,33 @@ def library_text(name, comment, header, cells):
             if pin.name in capacitances:
                 total, rise, fall = capacitances[pin.name]
                 lines += [f"{inner}capacitance : {total:.10f};", f"{inner}rise_capacitance : {rise:.10f};",
-                          f"{inner}fall_capacitance : {fall:.10f};", f"{inner}max_transition : {max(slews):.10f};"]
+                          f"{inner}fall_capacitance : {fall:.10f};"]
+            if pin.attr("direction") == "input":
+                lines.append(f"{inner}max_transition : {widest:.10f};")
             if pin.attr("direction") == "output":
+                slews, loads = axes[pin.name]
                 lines.append(f"{inner}max_capacitance : {max(loads):.10f};")
                 lines.append(f"{inner}max_transition : {max(slews):.10f};")
-                arcs = sorted({(output, related) for output, related, _ in tables if output == pin.name})
-                for output, related in arcs:
+                template = _template_name(slews, loads)
+                for output, related, timing_type in senses:
+                    if output != pin.name:
+                        continue
                     lines += [f"{inner}timing () {{", f'{inner}    related_pin : "{related}";',
-                              f'{inner}    timing_sense : "{senses[output, related]}";',
-                              f'{inner}    timing_type : "combinational";']
-                    template = _template_name(slews, loads)
+                              f'{inner}    timing_sense : "{senses[output, related, timing_type]}";',
+                              f'{inner}    timing_type : "{timing_type}";']
                     for edge in ("rise", "fall"):
-                        if (output, related, edge) not in tables:
+                        if (output, related, timing_type, edge) not in tables:
                             continue
-                        delay, transition = tables[output, related, edge]
+                        delay, transition = tables[output, related, timing_type, edge]
                         lines += _table(TABLE_KINDS[edge, "delay"], template, slews, loads, delay, inner + "    ")
-                        lines += _table(TABLE_KINDS[edge, "slew"], template, slews, loads, transition,
-                                        inner + "    ")
+
+                        # a released output has no edge of its own, and OpenSTA wants a transition all the same
+                        if timing_type == "three_state_disable":
+                            lines += [f'{inner}    {TABLE_KINDS[edge, "slew"]} ("scalar") {{',
+                                      f'{inner}        values("{0.0:.10f}");', f"{inner}    }}"]
+                        else:
+                            lines += _table(TABLE_KINDS[edge, "slew"], template, slews, loads, transition,
+                                            inner + "    ")
                     lines.append(f"{inner}}}")
             lines.append(f"{pad}}}")
         lines.append("    }")

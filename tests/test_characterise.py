@@ -5,6 +5,7 @@ import pytest
 
 from jigaged import characterise, kit, liberty
 from jigaged.characterise import Arc, Cell, CharacteriseError
+from jigaged.characterise.arcs import _axes
 
 ROOT = Path(__file__).resolve().parent.parent
 SLEWS = [0.01, 0.1, 0.5, 1.5]
@@ -55,38 +56,41 @@ def _inverter_like():
     function = "!A | B"
     arc = Arc("Y", "A", "negative_unate", "combinational", [({"B": 0}, "negative_unate")])
     return Cell("test", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A", "B"], {"Y": function}, [arc],
-                SLEWS[:2], LOADS[:2], None)
+                {"Y": (SLEWS[:2], LOADS[:2])}, None)
 
 
 def _two_state_cell():
     # Y = A & (B | C): A reaches Y with B, C = 01, 10 or 11
     arc = Arc("Y", "A", "positive_unate", "combinational",
               [({"B": 0, "C": 1}, "positive_unate"), ({"B": 1, "C": 0}, "positive_unate")])
-    return Cell("test", ["A", "B", "C", "Y"], ["A", "B", "C"], {"Y": "A & (B | C)"}, [arc], SLEWS[:2], LOADS[:1],
-                None)
+    return Cell("test", ["A", "B", "C", "Y"], ["A", "B", "C"], {"Y": "A & (B | C)"}, [arc],
+                {"Y": (SLEWS[:2], LOADS[:1])}, None)
 
 
 def test_slowest_side_state_in_both_orders():
     cell = _two_state_cell()
     arc = cell.arcs[0]
     first, second = (state for state, _ in arc.states)
+    slews, loads = cell.axes["Y"]
     measured = {}
-    for slew, (slow, fast) in zip(cell.slews, ((first, second), (second, first))):
+    for slew, (slow, fast) in zip(slews, ((first, second), (second, first))):
         for state in (first, second):
             delay = 0.30 if state is slow else 0.20
             out_slew = 0.10 if state is slow else 0.40
             for edge in ("rise", "fall"):
-                measured[characterise.arc_id(arc, state, edge, slew, cell.loads[0])] = (delay, out_slew)
-    tables = characterise.tables(cell, measured, cell.slews, cell.loads)
-    delay, transition = tables["Y", "A", "rise"]
+                measured[characterise.arc_id(arc, state, edge, slew, loads[0])] = (delay, out_slew)
+    tables = characterise.tables(cell, measured, cell.axes)
+    delay, transition = tables["Y", "A", "combinational", "rise"]
     assert delay[:, 0].tolist() == [0.30, 0.30]
-    assert transition[:, 0].tolist() == [0.40, 0.40]
+
+    # the slew is that of the slowest state, not the largest slew
+    assert transition[:, 0].tolist() == [0.10, 0.10]
 
 
 def test_a_missing_point_fails():
     cell = _two_state_cell()
     with pytest.raises(KeyError):
-        characterise.tables(cell, {}, cell.slews, cell.loads)
+        characterise.tables(cell, {}, cell.axes)
 
 
 def test_results_that_did_not_switch_fail(tmp_path):
@@ -171,7 +175,7 @@ def test_sample_is_the_library_on_the_kit_axes(corner):
     sample = liberty.read(ROOT / "lib" / "sample" / f"{name}.lib", SAMPLE_CELLS)
     shipped = liberty.read(kit.tt_liberty(), SAMPLE_CELLS)
     for cell in SAMPLE_CELLS:
-        kit_slews, kit_loads = characterise._axes(shipped.one("cell", cell))
+        kit_slews, kit_loads = _axes(shipped.one("cell", cell))["Y"]
         wide = _table_values(full.one("cell", cell), cell)
         cut = _table_values(sample.one("cell", cell), cell)
         assert cut.keys() == wide.keys()
@@ -184,17 +188,99 @@ def test_sample_is_the_library_on_the_kit_axes(corner):
 
 
 def _result(slews, loads):
-    cell = characterise.Cell("sky130_fd_sc_hd__nokit_1", [], ["A"], {"Y": "!A"}, [], slews, loads, None)
+    cell = characterise.Cell("sky130_fd_sc_hd__nokit_1", [], ["A"], {"Y": "!A"}, [], {"Y": (slews, loads)}, None)
     delay = np.arange(len(slews) * len(loads), dtype=float).reshape(len(slews), len(loads))
-    return characterise.Result(cell, "fresh", slews, loads, {("Y", "A", "rise"): (delay, delay + 100)},
-                               {}, [], 0)
+    return characterise.Result(cell, "fresh", {"Y": (slews, loads)},
+                               {("Y", "A", "combinational", "rise"): (delay, delay + 100)}, {}, [], 0)
 
 
 def test_cut_to_a_subset_of_the_axes():
-    cut = characterise.on_axes(_result([0.1, 0.2, 0.3, 0.4], [1.0, 2.0, 3.0]), [0.1, 0.4], [2.0, 3.0])
-    delay, slew = cut.tables["Y", "A", "rise"]
+    cut = characterise.on_axes(_result([0.1, 0.2, 0.3, 0.4], [1.0, 2.0, 3.0]), {"Y": ([0.1, 0.4], [2.0, 3.0])})
+    delay, slew = cut.tables["Y", "A", "combinational", "rise"]
     assert delay.tolist() == [[1.0, 2.0], [10.0, 11.0]]
     assert slew.tolist() == [[101.0, 102.0], [110.0, 111.0]]
-    assert (cut.slews, cut.loads) == ([0.1, 0.4], [2.0, 3.0])
+    assert cut.axes == {"Y": ([0.1, 0.4], [2.0, 3.0])}
     with pytest.raises(CharacteriseError, match="not a subset"):
-        characterise.on_axes(_result([0.1, 0.2], [1.0, 2.0]), [0.1, 0.15], [1.0, 2.0])
+        characterise.on_axes(_result([0.1, 0.2], [1.0, 2.0]), {"Y": ([0.1, 0.15], [1.0, 2.0])})
+
+
+def _kit_cell(name):
+    name = kit.full_name(name)
+    return characterise.read_cell(name, ROOT / "build/extracted" / f"{name}.spice")
+
+
+def test_non_unate_arcs_read_as_one():
+    mux = _kit_cell("mux2i_2")
+    assert {arc.pin: arc.sense for arc in mux.arcs} == {"A0": "negative_unate", "A1": "negative_unate",
+                                                       "S": "non_unate"}
+    select = mux.arc("Y", "S", "combinational")
+    assert sorted((characterise.arcs._state_name(state), sense) for state, sense in select.states) == [
+        ("A0=0,A1=1", "negative_unate"), ("A0=1,A1=0", "positive_unate")]
+
+    adder = _kit_cell("fa_1")
+    senses = {(arc.output, arc.pin): arc.sense for arc in adder.arcs}
+    assert senses == {("COUT", pin): "positive_unate" for pin in ("A", "B", "CIN")} | {
+        ("SUM", pin): "non_unate" for pin in ("A", "B", "CIN")}
+    assert {output: len(loads) for output, (_, loads) in adder.axes.items()} == {"COUT": 7, "SUM": 7}
+    assert adder.axes["COUT"][1] != adder.axes["SUM"][1]
+
+
+def test_three_state_arcs_of_ebufn_4():
+    cell = _kit_cell("ebufn_4")
+    assert cell.three_state == {"Z": "(TE_B)"}
+    found = {}
+    for arc in cell.arcs:
+        for state, _ in arc.states:
+            for edge in characterise.arcs.input_edges(cell, arc, state):
+                output_edge = characterise.arcs._output_edge(cell, arc, state, edge)
+                found.setdefault((arc.pin, arc.timing_type, arc.sense), []).append(
+                    (characterise.arcs._state_name(state), edge, output_edge))
+    assert found == {
+        ("A", "combinational", "positive_unate"): [("TE_B=0", "rise", "rise"), ("TE_B=0", "fall", "fall")],
+        ("TE_B", "three_state_enable", "negative_unate"): [("A=0", "fall", "fall"), ("A=1", "fall", "rise")],
+        ("TE_B", "three_state_disable", "positive_unate"): [("A=0", "rise", "rise"), ("A=1", "rise", "fall")],
+    }
+
+    # Z's charge is taken with the driver released, in both states of A
+    ids = characterise.arcs.capacitance_ids(cell)
+    assert sorted(point[2] for point in ids if point[1] == "Z") == ["A=0,TE_B=1"] * 2 + ["A=1,TE_B=1"] * 2
+
+
+def test_a_sense_that_disagrees_with_the_liberty_fails():
+    library = liberty.read(kit.tt_liberty(), ["sky130_fd_sc_hd__mux2i_2"])
+    cell = library.one("cell", "sky130_fd_sc_hd__mux2i_2")
+    timing = next(timing for timing in cell.one("pin", "Y").all("timing")
+                  if timing.attr("related_pin") == "S" and timing.attr("timing_sense") == "positive_unate")
+    timing.attrs = [(key, "negative_unate" if key == "timing_sense" else value) for key, value in timing.attrs]
+    with pytest.raises(CharacteriseError, match="S to Y .* is non_unate by its function, negative_unate and "
+                                                "negative_unate in the Liberty"):
+        characterise.read_cell("sky130_fd_sc_hd__mux2i_2", ROOT / "build/extracted/sky130_fd_sc_hd__mux2i_2.spice",
+                               library)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_midpoints_take_the_slowest_states_around_them(slow_first):
+    cell = _two_state_cell()
+    arc = cell.arcs[0]
+    first, second = (state for state, _ in arc.states)
+    slews, loads = SLEWS[:2], LOADS[:1]
+    cell.axes = {"Y": (slews, loads)}
+
+    # the first state is slowest at the first slew and the second at the second, or the other way round
+    measured = {}
+    for slew, slow in zip(slews, (first, second) if slow_first else (second, first)):
+        for state in (first, second):
+            for edge in ("rise", "fall"):
+                measured[characterise.arc_id(arc, state, edge, slew, loads[0])] = (
+                    0.30 if state is slow else 0.20, 0.05)
+    ids = characterise.grid.midpoint_ids(cell, cell.axes, measured)
+    middle = (slews[0] + slews[1]) / 2
+    assert sorted(ids) == sorted(characterise.arc_id(arc, state, edge, middle, loads[0])
+                                 for state in (first, second) for edge in ("rise", "fall"))
+
+    # with one state slowest at both ends, the midpoint runs in that state alone
+    for edge in ("rise", "fall"):
+        measured[characterise.arc_id(arc, second, edge, slews[1], loads[0])] = (0.10, 0.05)
+        measured[characterise.arc_id(arc, second, edge, slews[0], loads[0])] = (0.10, 0.05)
+    ids = characterise.grid.midpoint_ids(cell, cell.axes, measured)
+    assert sorted(ids) == sorted(characterise.arc_id(arc, first, edge, middle, loads[0]) for edge in ("rise", "fall"))

@@ -1,0 +1,202 @@
+import itertools
+from pathlib import Path
+
+import jinja2
+import joblib
+import numpy as np
+
+from .. import kit, spice
+from . import three_state
+from .arcs import DISABLE, ENABLE, CharacteriseError, _output_edge, _state_name, arc_id, input_edges
+
+DECKS = Path(__file__).resolve().parents[2] / "decks"
+START = 50e-12
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+CAPACITANCE_SLEW = 0.1
+# a bound on output resistance that every cell of the library stays under, for the first run's stop time
+WEAKEST_OHM = 30e3
+
+
+def _ramp(slew_ns):
+    return slew_ns * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+
+
+def _wave(start_level, end_level, ramp, start=START):
+    return f"0 {start_level} {start:.6e} {start_level} {start + ramp:.6e} {end_level}"
+
+
+def _point(cell, point_id, vdd):
+    kind = point_id[0]
+    if kind == "arc":
+        _, output, pin, timing_type, state_name, input_edge, slew, load = point_id
+        arc = cell.arc(output, pin, timing_type)
+        state = next(state for state, _ in arc.states if _state_name(state) == state_name)
+    else:
+        _, pin, state_name, input_edge = point_id
+        arc, output = None, None
+        slew, load = CAPACITANCE_SLEW, None
+        others = [other for other in cell.inputs if other != pin]
+        state = next(dict(zip(others, values)) for values in itertools.product((0, 1), repeat=len(others))
+                     if _state_name(dict(zip(others, values))) == state_name)
+    ramp = _ramp(slew)
+    begin = three_state.ENABLE_START if arc is not None and arc.timing_type == ENABLE else START
+    start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+    waves = {name.lower(): _wave(start, end, ramp, begin) if name == pin
+             else _wave(state[name] * vdd, state[name] * vdd, ramp) for name in cell.inputs}
+    # outputs off the arc carry their smallest load, and an output whose charge is measured carries none
+    smallest = {name: cell.axes[name][1][0] for name in cell.outputs if name in cell.axes}
+    loads = {name: load if name == output else 0.0 if name == pin else smallest.get(name, 0.0)
+             for name in cell.outputs}
+    point = dict(kind=kind, pin=pin.lower(), waves=waves, ramp=ramp, ramp_end=begin + ramp,
+                 tstop=begin + ramp + 3 * WEAKEST_OHM * max(loads.values()) * 1e-12 + 1e-9,
+                 loads={name.lower(): f"{value * 1e-12:.6e}" for name, value in loads.items()},
+                 holds=three_state.holds(cell, arc, state, input_edge, pin, vdd, _wave, ramp), input_edge=input_edge)
+    if kind == "arc":
+        output_edge = _output_edge(cell, arc, state, input_edge)
+        point.update(output=arc.output.lower(), output_edge=output_edge, timing_type=arc.timing_type)
+        if arc.timing_type == DISABLE:
+            point.update(kind="disable", threshold=three_state.threshold(output_edge, vdd),
+                         tstop=START + ramp + three_state.DISABLE_STOP_TAUS * three_state.DISABLE_OHM * load * 1e-12
+                         + 1e-9)
+        else:
+            low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
+            point.update(slew_from=low if output_edge == "rise" else high,
+                         slew_to=high if output_edge == "rise" else low)
+    elif pin in cell.outputs:
+        point.update(kind="output_capacitance", source=f"vhold_{pin.lower()}")
+    return point
+
+
+def render(cell, corner, netlist_path, point_ids, vdd=kit.VDD):
+    points = []
+    for index, point_id in enumerate(point_ids):
+        point = _point(cell, point_id, vdd)
+        point["key"] = f"p{index}"
+        point["label"] = " ".join(str(part) for part in point_id)
+        points.append(point)
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
+                                     trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    text = environment.get_template("arcs.sp.j2").render(
+        cell=cell.name, corner=corner, header=spice.header().rstrip(), netlist=Path(netlist_path).resolve(),
+        ports=[port.lower() for port in cell.ports], inputs=[pin.lower() for pin in cell.inputs],
+        outputs=[pin.lower() for pin in cell.outputs], released=[pin.lower() for pin in cell.three_state],
+        open_ohm=three_state.OPEN_OHM, points=points, vdd=vdd)
+    return text, points
+
+
+def read_results(path, deck):
+    try:
+        rows = spice.results(path, ("value", "slew", "final"))
+    except spice.SpiceError as error:
+        raise CharacteriseError(f"{deck}: {error}") from None
+    return {key: (row["value"], row["slew"], row["final"]) for key, row in rows.items()}
+
+
+def check(points, rows, deck, vdd=kit.VDD):
+    """Delay and slew in ns, or pin capacitance in fF, per point; a point that did not switch fails."""
+    measured = []
+    for point in points:
+        if point["key"] not in rows:
+            raise CharacteriseError(f"{deck}: no result for {point['label']}")
+        value, slew, final = rows[point["key"]]
+        if point["kind"] == "disable":
+            moved = final - point["threshold"] if point["output_edge"] == "rise" else point["threshold"] - final
+            if not moved > 0:
+                raise CharacteriseError(f"{deck}: {point['label']} ends at {final:.3f} V, short of "
+                                        f"{point['threshold']:.3f} V")
+            measured.append((value * 1e9, 0.0))
+        elif point["kind"] == "arc":
+            target = vdd if point["output_edge"] == "rise" else 0.0
+            if abs(final - target) > 0.05 * vdd:
+                raise CharacteriseError(f"{deck}: {point['label']} ends at {final:.3f} V, not {target} V")
+            if not slew > 0:
+                raise CharacteriseError(f"{deck}: {point['label']} has slew {slew}")
+            measured.append((value * 1e9, slew * 1e9))
+        else:
+            target = vdd if point["input_edge"] == "rise" else 0.0
+            if abs(final - target) > 1e-3 * vdd:
+                raise CharacteriseError(f"{deck}: {point['label']} input ends at {final:.3f} V")
+            measured.append((abs(value) / vdd * 1e15, 0.0))
+    return measured
+
+
+def _job(cell, corner, netlist_path, point_ids, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "arcs.sp"
+    text, points = render(cell, corner, netlist_path, point_ids)
+    deck.write_text(text)
+    results = folder / "results.txt"
+    if results.exists():
+        results.unlink()
+    spice.run(deck, folder)
+    return dict(zip(point_ids, check(points, read_results(results, deck), deck)))
+
+
+def run_jobs(jobs, workers):
+    """jobs: [(cell, corner, netlist_path, point_ids, folder)], one deck and one run folder each."""
+    jobs = [job for job in jobs if job[3]]
+    results = joblib.Parallel(n_jobs=workers, backend="loky")(joblib.delayed(_job)(*job) for job in jobs)
+    return [dict(result) for result in results]
+
+
+def slowest(cell, measured, arc, output_edge, slew, load, partial=False):
+    """(state items, input edge) of the slowest simulated edge that gives output_edge, or None.
+
+    partial skips states that were not simulated at the point, as at a midpoint.
+    """
+    found, delay = None, None
+    for state, _ in arc.states:
+        for input_edge in input_edges(cell, arc, state):
+            if _output_edge(cell, arc, state, input_edge) != output_edge:
+                continue
+            point_id = arc_id(arc, state, input_edge, slew, load)
+            if partial and point_id not in measured:
+                continue
+            value = measured[point_id][0]
+            if delay is None or value > delay:
+                found, delay = (tuple(sorted(state.items())), input_edge), value
+    return found
+
+
+def entry(cell, measured, arc, output_edge, slew, load, partial=False):
+    """Delay and slew in ns of the slowest side state and input edge that give output_edge.
+
+    The slew is that of the state whose delay is written, so that the entry is one simulated edge.
+    """
+    found = slowest(cell, measured, arc, output_edge, slew, load, partial)
+    if found is None:
+        return None
+    state, input_edge = found
+    return measured[arc_id(arc, dict(state), input_edge, slew, load)]
+
+
+def tables(cell, measured, axes):
+    """{(output, pin, timing_type, edge): (delay, slew)} as arrays over each output's slews and loads."""
+    result = {}
+    for arc in cell.arcs:
+        slews, loads = axes[arc.output]
+        for output_edge in ("rise", "fall"):
+            if entry(cell, measured, arc, output_edge, slews[0], loads[0]) is None:
+                continue
+            delay = np.empty((len(slews), len(loads)))
+            transition = np.empty((len(slews), len(loads)))
+            for (i, slew), (j, load) in itertools.product(enumerate(slews), enumerate(loads)):
+                delay[i, j], transition[i, j] = entry(cell, measured, arc, output_edge, slew, load)
+            result[(*arc.key, output_edge)] = (delay, transition)
+    return result
+
+
+def capacitances(cell, measured):
+    """Per input and three-state output: (mean of all, mean of rising, mean of falling) charge over swing, in pF."""
+    result = {}
+    for pin in cell.inputs + list(cell.three_state):
+        rises = [value for point_id, (value, _) in measured.items()
+                 if point_id[0] == "capacitance" and point_id[1] == pin and point_id[3] == "rise"]
+        falls = [value for point_id, (value, _) in measured.items()
+                 if point_id[0] == "capacitance" and point_id[1] == pin and point_id[3] == "fall"]
+        if not rises or not falls:
+            raise CharacteriseError(f"{cell.name}: no charge measured on {pin}")
+        result[pin] = tuple(value * 1e-3 for value in
+                            (float(np.mean(rises + falls)), float(np.mean(rises)), float(np.mean(falls))))
+    return result

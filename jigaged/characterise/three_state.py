@@ -1,0 +1,51 @@
+from .arcs import DISABLE, ENABLE, _output_edge
+
+# resistor from a three-state output to its hold source
+OPEN_OHM = 1e12
+DRIVE_OHM = 1.0
+DISABLE_OHM = 100e3
+
+# a released output has moved this share of VDD from its driven rail
+DISABLE_SHARE = 0.1
+DISABLE_STOP_TAUS = 1.0
+
+# the output floats at DC, is switched to the other rail, and is let go before the enabling edge
+SWITCH_ON = 0.44e-9
+SWITCH_OFF = 1.95e-9
+ENABLE_START = 2.0e-9
+SWITCH_EDGE = 10e-12
+
+
+def threshold(output_edge, vdd):
+    """Level at which a released output has left its driven rail: a rise is 0 to Z, a fall 1 to Z."""
+    return DISABLE_SHARE * vdd if output_edge == "rise" else (1 - DISABLE_SHARE) * vdd
+
+
+def _switch(vdd):
+    on, off = SWITCH_ON, SWITCH_OFF
+    return (f"0 0 {on:.6e} 0 {on + SWITCH_EDGE:.6e} {vdd} {off:.6e} {vdd} {off + SWITCH_EDGE:.6e} 0")
+
+
+def holds(cell, arc, state, input_edge, pin, vdd, wave, ramp):
+    """{output: (ohm, source wave, switch control)} of every three-state output at one point.
+
+    A released output is pulled to the other rail through DISABLE_OHM, an output about to be enabled is
+    switched there for a while before the edge, and an output whose charge is measured is driven through
+    DRIVE_OHM.
+    """
+    found = {}
+    for output in cell.three_state:
+        ohm, start, end, control = OPEN_OHM, 0.0, 0.0, "0 0 1 0"
+        if output == pin:
+            ohm = DRIVE_OHM
+            start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+        elif arc is not None and arc.output == output and arc.timing_type in (ENABLE, DISABLE):
+            edge = _output_edge(cell, arc, state, input_edge)
+            if arc.timing_type == ENABLE:
+                start = 0.0 if edge == "rise" else vdd
+                control = _switch(vdd)
+            else:
+                ohm, start = DISABLE_OHM, vdd if edge == "rise" else 0.0
+            end = start
+        found[output.lower()] = (f"{ohm:.6g}", wave(start, end, ramp), control)
+    return found

@@ -1,0 +1,151 @@
+from pathlib import Path
+
+import pytest
+
+from jigaged import kit, liberty, spice
+from jigaged.characterise import arcs, three_state
+from jigaged.characterise.combinational import _wave, check, render
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "sky130_fd_sc_hd__ebufn_4"
+SLEW_NS = 0.0531329
+LOAD_PF = 0.0156857
+
+
+def _cell():
+    return arcs.read_cell(CELL, ROOT / "build/extracted" / f"{CELL}.spice")
+
+
+def test_disable_threshold_is_ten_percent_from_the_driven_rail():
+    assert three_state.threshold("rise", 1.8) == pytest.approx(0.18)
+    assert three_state.threshold("fall", 1.8) == pytest.approx(1.62)
+
+
+def test_holds_of_each_point_kind():
+    cell = _cell()
+    enable = cell.arc("Z", "TE_B", arcs.ENABLE)
+    disable = cell.arc("Z", "TE_B", arcs.DISABLE)
+    ramp = 1e-10
+
+    # enabled with A high, Z is switched to ground first
+    ohm, wave, control = three_state.holds(cell, enable, {"A": 1}, "fall", "TE_B", 1.8, _wave, ramp)["z"]
+    assert float(ohm) == three_state.OPEN_OHM and wave.split()[1] == "0.0" and control != "0 0 1 0"
+
+    # released with A low (0 to Z, a rise), Z is pulled up through the resistor
+    ohm, wave, control = three_state.holds(cell, disable, {"A": 0}, "rise", "TE_B", 1.8, _wave, ramp)["z"]
+    assert float(ohm) == three_state.DISABLE_OHM and wave.split()[1] == "1.8" and control == "0 0 1 0"
+
+    # Z's own charge is driven through a small resistor
+    ohm, wave, _ = three_state.holds(cell, None, {"A": 0, "TE_B": 1}, "rise", "Z", 1.8, _wave, ramp)["z"]
+    assert float(ohm) == three_state.DRIVE_OHM and wave.split()[-1] == "1.8"
+
+    # an A to Z point leaves Z alone
+    combinational = cell.arc("Z", "A", arcs.COMBINATIONAL)
+    ohm, _, control = three_state.holds(cell, combinational, {"TE_B": 0}, "rise", "A", 1.8, _wave, ramp)["z"]
+    assert float(ohm) == three_state.OPEN_OHM and control == "0 0 1 0"
+
+
+def test_a_disable_that_never_leaves_its_rail_fails(tmp_path):
+    cell = _cell()
+    disable = cell.arc("Z", "TE_B", arcs.DISABLE)
+    point_ids = [arcs.arc_id(disable, {"A": 1}, "rise", SLEW_NS, LOAD_PF),
+                 arcs.arc_id(disable, {"A": 0}, "rise", SLEW_NS, LOAD_PF)]
+    _, points = render(cell, "fresh", tmp_path / "cell.sp", point_ids)
+    assert [point["output_edge"] for point in points] == ["fall", "rise"]
+
+    # past the 1.62 V and 0.18 V thresholds by 1 mV, then short of them by 1 mV
+    moved = {"p0": (3e-10, 0.0, 1.619), "p1": (3e-10, 0.0, 0.181)}
+    assert check(points, moved, "deck") == [pytest.approx((0.3, 0.0))] * 2
+    for key, final in (("p0", 1.621), ("p1", 0.179)):
+        with pytest.raises(arcs.CharacteriseError, match="short of"):
+            check(points, {**moved, key: (3e-10, 0.0, final)}, "deck")
+
+
+DISABLE_DECK = """* ebufn_4 released by TE_B, Z pulled through 100 kOhm to the other rail
+.lib {models} tt
+.include "{netlist}"
+.temp 25
+.option method=gear reltol=1e-4
+xhigh vpwr te_b vgnd vnb vpb vpwr z_high {cell}
+xlow vgnd te_b vgnd vnb vpb vpwr z_low {cell}
+vvgnd vgnd 0 0
+vvnb vnb 0 0
+vvpb vpb 0 1.8
+vvpwr vpwr 0 1.8
+cload_high z_high 0 {load}
+cload_low z_low 0 {load}
+rpull_high z_high vgnd 100k
+rpull_low z_low vpwr 100k
+vte_b te_b 0 pwl(0 0 1n 0 {ramp_end} 1.8)
+.control
+tran 1p {stop} 0 2p
+meas tran start when v(te_b)=0.9 rise=1
+meas tran fall_left when v(z_high)=1.62 fall=1
+meas tran rise_left when v(z_low)=0.18 rise=1
+echo "$&start $&fall_left $&rise_left" > times.txt
+quit
+.endc
+.end
+"""
+
+
+def test_disable_against_a_second_simulation(tmp_path):
+    ramp = SLEW_NS * 1e-9 / 0.6
+    deck = tmp_path / "disable.sp"
+    deck.write_text(DISABLE_DECK.format(
+        models=kit.model_library(), netlist=ROOT / "build/netlists/fresh" / f"{CELL}.sp", cell=CELL,
+        load=f"{LOAD_PF * 1e-12:.6e}", ramp_end=f"{1e-9 + ramp:.6e}",
+        stop=f"{1e-9 + ramp + 100e3 * LOAD_PF * 1e-12 + 1e-9:.6e}"))
+    spice.run(deck)
+    start, fall_left, rise_left = (float(word) for word in (tmp_path / "times.txt").read_text().split())
+    second = {"cell_fall": (fall_left - start) * 1e9, "cell_rise": (rise_left - start) * 1e9}
+
+    library = liberty.read(ROOT / "lib/jigaged_tt_025C_1v80_fresh.lib", [CELL])
+    timing = next(timing for timing in library.one("cell", CELL).one("pin", "Z").all("timing")
+                  if timing.attr("timing_type") == "three_state_disable")
+    for table, value in second.items():
+        group = timing.one(table)
+        slews, loads = (liberty.numbers(group.attr(index)[0]) for index in ("index_1", "index_2"))
+        written = liberty.numbers(group.attr("values")[slews.index(SLEW_NS)])[loads.index(LOAD_PF)]
+        print(f"{table} of the disable arc at {SLEW_NS} ns, {LOAD_PF * 1e3} fF: {written * 1e3:.2f} ps in the "
+              f"library, {value * 1e3:.2f} ps in the second simulation")
+        assert written == pytest.approx(value, abs=1e-3, rel=5e-3)
+
+
+CHARGE_DECK = """* ebufn_4 with TE_B high, Z driven by a source in both states of A
+.lib {models} tt
+.include "{netlist}"
+.temp 25
+xlow vgnd vpwr vgnd vnb vpb vpwr z_low {cell}
+xhigh vpwr vpwr vgnd vnb vpb vpwr z_high {cell}
+vvgnd vgnd 0 0
+vvnb vnb 0 0
+vvpb vpb 0 1.8
+vvpwr vpwr 0 1.8
+vz_low z_low 0 pwl(0 0 0.1n 0 {ramp_end} 1.8)
+vz_high z_high 0 pwl(0 0 0.1n 0 {ramp_end} 1.8)
+.control
+tran 1p 2n 0 1p
+meas tran low integ i(vz_low) from=0 to=2n
+meas tran high integ i(vz_high) from=0 to=2n
+echo "$&low $&high" > charges.txt
+quit
+.endc
+.end
+"""
+
+
+def test_released_output_charge_against_a_second_simulation(tmp_path):
+    deck = tmp_path / "charge.sp"
+    deck.write_text(CHARGE_DECK.format(models=kit.model_library(), cell=CELL,
+                                       netlist=ROOT / "build/netlists/fresh" / f"{CELL}.sp",
+                                       ramp_end=f"{0.1e-9 + 0.1e-9 / 0.6:.6e}"))
+    spice.run(deck)
+    charges = [abs(float(word)) for word in (tmp_path / "charges.txt").read_text().split()]
+    second = sum(charges) / len(charges) / 1.8 * 1e12
+
+    library = liberty.read(ROOT / "lib/jigaged_tt_025C_1v80_fresh.lib", [CELL])
+    written = float(library.one("cell", CELL).one("pin", "Z").attr("rise_capacitance"))
+    print(f"rise_capacitance of Z: {written * 1e3:.3f} fF in the library, {second * 1e3:.3f} fF in the second "
+          f"simulation")
+    assert written == pytest.approx(second, rel=0.01)

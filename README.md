@@ -16,8 +16,23 @@ and Yosys and signed off by `signoff`.
 Each aged library names in its opening comment the profile (path and SHA-256), lifetime, temperature
 and supplies, the corner's rule and the η table that its shifts come from.
 
-This release holds sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__o2bb2ai_1. What the specification
-asks for and is not built yet stands in signoff/pending, one row each.
+This release holds five combinational cells of sky130_fd_sc_hd.
+
+| cell | arcs | corners |
+|---|---|---|
+| clkinv_8 | A to Y | all three |
+| o2bb2ai_1 | A1_N, A2_N, B1, B2 to Y | all three |
+| mux2i_2 | A0, A1 to Y, and S to Y as one non_unate arc | eol_median |
+| fa_1 | A, B, CIN to COUT, and to SUM as non_unate arcs | eol_median |
+| ebufn_4 | A to Z, TE_B to Z as three_state_enable and three_state_disable | all three |
+
+mux2i_2 and fa_1 are left out of fresh and eol_high, because interpolated slews of their non-unate arcs
+miss the arc bound between grid points (signoff/pending gives the errors).
+
+Each table entry is the slowest side state of its arc, and its output slew comes from that same state.
+The disable arc of ebufn_4 is measured with Z held by 100 kΩ to the other rail, to a 10% move from its
+driven rail (doc/method.rst, Three-state outputs). What the specification asks for and is not built yet
+stands in signoff/pending, one row each.
 
 ## Commands
 
@@ -28,7 +43,8 @@ Each command does all set-up on a fresh machine, the Python environment included
     make test     # the η table and the CI sample rebuilt and compared, pytest, and signoff run
 
 `make PROFILE=path/to/profile.toml` runs the flow on another mission profile. `make bench` prints the CPU
-seconds a table point costs. The design of the method is in doc/method.rst, and the project's review of
+seconds a table point costs. `make accuracy` writes reports/accuracy.md from the report of the last whole
+`signoff run`. The design of the method is in doc/method.rst, and the project's review of
 it in doc/design_review.rst.
 
 ## Tools
@@ -56,11 +72,11 @@ the first-line comment that names the generator, so the text writer is kept.
 
 | path | contents |
 |---|---|
-| jigaged/ | the package: profile, model, fit, eta, spread, stress, shift, age, characterise, liberty, cli |
+| jigaged/ | the package: profile, model, fit, eta, spread, stress, shift, age, characterise/ (arcs, grid, combinational, three_state, flow, write), liberty, cli |
 | decks/ | ngspice deck templates (Jinja2) |
 | profiles/default.toml | the illustrative mission profile |
 | lib/, lib/sample/ | the committed libraries and the CI sample |
 | signoff/ | jigaged.toml, the locked jigaged.limits.toml, pending |
 | doc/ | method.rst, design_review.rst |
-| reports/ | eta.csv and eta.md (σVth0 and η), budget.md (CI stage times and the cost of a table point) |
-| tests/ | pytest files, cases/ (inputs written here), faults/ (deliberate test bugs) |
+| reports/ | eta.csv and eta.md (σVth0 and η), accuracy.md (arc items and kit medians of a signoff run), budget.md (CI stage times and the cost of a table point) |
+| tests/ | pytest files, cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ (deliberate test bugs) |

@@ -29,10 +29,11 @@ them. A point is two transients: a coarse one that finds the edge and a fine one
 
 ## Library
 
-`make library` on six workers (`taskset -c 2-7`) took 1,695 s of wall time on 2026-12-20 for the three
-corners: 4,020 points on the kit's axes, then 9,360 and 24,468 midpoint runs in the first two rounds of
-refinement and a third round for clkinv_8 alone. CharLib's cost per point is not measured yet (pending
-spec:peer:charlib).
+`make library` on eight workers took 5,612 s of wall time on 2026-12-20 for the five cells at the three
+corners: 12,138 points on the kit's axes, 12,440 midpoint runs and 7,965 new grid points in the first
+round of refinement, 24,962 and 5,003 in the second, and 19,111 and 6,901 in the third, with a last pass
+over the midpoints of the final axes. fa_1 alone took 10,650 to 20,471 points a corner. CharLib's cost
+per point is not measured yet (pending spec:peer:charlib).
 
 ## η table
 
