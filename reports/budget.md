@@ -1,20 +1,20 @@
 # Budget
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 6a3b1df, restricted to two
+The figures below come from one run of `.ci/run` on a clean clone of commit 002bd1a, restricted to two
 cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-20. Each stage prints its own wall
 time. The bound for the whole run is 45 minutes on two cores.
 
 | CI stage | what runs | wall on 2 cores |
 |---|---|---|
-| installs | Python environment from requirements.txt | 42 s |
-| extract | `signoff extract` of the six cells | 8 s |
-| eta-check | mismatch Monte Carlo of 22 devices, 100 samples in 2 workers, and the comparison with reports/eta.csv | 44 s |
+| installs | Python environment from requirements.txt | 48 s |
+| extract | `signoff extract` of the six cells | 9 s |
+| eta-check | mismatch Monte Carlo of 22 devices, 100 samples in 2 workers, and the comparison with reports/eta.csv | 45 s |
 | stress | workload transients of the five combinational cells, 2 workers | 91 s |
-| shift and age | shift tables and provenance, fresh, eol_median and eol_high netlists | 12 s |
-| sample | clkinv_8 and o2bb2ai_1 at the three corners on the kit's 7 by 7 axes | 546 s |
-| pytest | 301 tests and 7 listed misses | 181 s |
-| `signoff run` | every check, with the three faults | 93 s |
-| total | | 1,016 s (16.9 min) |
+| shift and age | shift tables and provenance, fresh, eol_median and eol_high netlists | 13 s |
+| sample | clkinv_8 and o2bb2ai_1 at the three corners on the kit's 7 by 7 axes | 471 s |
+| pytest | 326 tests and 7 listed misses | 189 s |
+| `signoff run` | every check of the five cells at three corners, with the three faults | 98 s |
+| total | | 963 s (16.1 min) |
 
 The sample is written on the kit's axes, which the refined axes of `make library` contain, so it holds
 the same table values at a third of the points. On the refined axes (clkinv_8 16 by 17, o2bb2ai_1 10 by
