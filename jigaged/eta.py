@@ -98,9 +98,7 @@ def fingers(subckt):
     """Parallel fingers: same flavour, w, l and gate, and the same two diffusion nets in either order."""
     groups = {}
     for device in subckt.transistors:
-        key = (device.model, device.param("w"), device.param("l"), device.gate,
-               frozenset((device.drain, device.source)))
-        groups.setdefault(key, []).append(device)
+        groups.setdefault(device.parallel, []).append(device)
     return list(groups.values())
 
 

@@ -29,6 +29,11 @@ class Transistor:
             return "n"
         raise NetlistError(f"{self.name}: cannot tell the polarity of {self.model}")
 
+    @property
+    def parallel(self):
+        """Key shared by parallel fingers: model, w, l and gate, and the two diffusion nets in either order."""
+        return self.model, self.param("w"), self.param("l"), self.gate, frozenset((self.drain, self.source))
+
     def param(self, key):
         match = re.search(rf"\b{key}=([^\s]+)", self.params)
         if match is None:

@@ -69,10 +69,7 @@ def ageing(stress):
 
 
 def merge(subckt, rows):
-    """Devices of one cell: parallel fingers whose duties agree within DUTY_WINDOW, as lists of rows.
-
-    Fingers are parallel with the same model, w, l and gate and the same two diffusion nets in either order.
-    """
+    """Devices of one cell: parallel fingers whose duties agree within DUTY_WINDOW, as lists of rows."""
     transistors = {device.name: device for device in subckt.transistors}
     groups = {}
     for row in rows:
@@ -82,9 +79,7 @@ def merge(subckt, rows):
         if device.model != row["model"]:
             raise ShiftError(f"{subckt.name}: {device.name} is {device.model} in the netlist "
                              f"and {row['model']} in the stress table")
-        key = (device.model, device.param("w"), device.param("l"), device.gate,
-               frozenset((device.drain, device.source)))
-        groups.setdefault(key, []).append(row)
+        groups.setdefault(device.parallel, []).append(row)
 
     devices = []
     for key, members in groups.items():

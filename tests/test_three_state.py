@@ -61,13 +61,15 @@ def test_a_disable_that_never_leaves_its_rail_fails(tmp_path):
             check(points, {**moved, key: (3e-10, 0.0, final)}, "deck")
 
 
-DISABLE_DECK = """* ebufn_4 released by TE_B, Z pulled through 100 kOhm to the other rail
+SECOND_DECK = """* ebufn_4: released by TE_B with Z pulled through 100 kOhm to the other rail, and driven on Z with TE_B high
 .lib {models} tt
 .include "{netlist}"
 .temp 25
 .option method=gear reltol=1e-4
 xhigh vpwr te_b vgnd vnb vpb vpwr z_high {cell}
 xlow vgnd te_b vgnd vnb vpb vpwr z_low {cell}
+xdriven_low vgnd vpwr vgnd vnb vpb vpwr z_driven_low {cell}
+xdriven_high vpwr vpwr vgnd vnb vpb vpwr z_driven_high {cell}
 vvgnd vgnd 0 0
 vvnb vnb 0 0
 vvpb vpb 0 1.8
@@ -77,75 +79,59 @@ cload_low z_low 0 {load}
 rpull_high z_high vgnd 100k
 rpull_low z_low vpwr 100k
 vte_b te_b 0 pwl(0 0 1n 0 {ramp_end} 1.8)
+vz_low z_driven_low 0 pwl(0 0 0.1n 0 {charge_ramp_end} 1.8)
+vz_high z_driven_high 0 pwl(0 0 0.1n 0 {charge_ramp_end} 1.8)
 .control
-tran 1p {stop} 0 2p
+tran 1p {stop} 0 1p
 meas tran start when v(te_b)=0.9 rise=1
 meas tran fall_left when v(z_high)=1.62 fall=1
 meas tran rise_left when v(z_low)=0.18 rise=1
-echo "$&start $&fall_left $&rise_left" > times.txt
+meas tran charge_low integ i(vz_low) from=0 to=2n
+meas tran charge_high integ i(vz_high) from=0 to=2n
+echo "$&start $&fall_left $&rise_left $&charge_low $&charge_high" > second.txt
 quit
 .endc
 .end
 """
 
 
-def test_disable_against_a_second_simulation(tmp_path):
+@pytest.fixture(scope="module")
+def second(tmp_path_factory):
+    """Disable times and Z's charges of one independent deck, in one model parse."""
+    folder = tmp_path_factory.mktemp("second")
     ramp = SLEW_NS * 1e-9 / 0.6
-    deck = tmp_path / "disable.sp"
-    deck.write_text(DISABLE_DECK.format(
+    deck = folder / "second.sp"
+    deck.write_text(SECOND_DECK.format(
         models=kit.model_library(), netlist=ROOT / "build/netlists/fresh" / f"{CELL}.sp", cell=CELL,
         load=f"{LOAD_PF * 1e-12:.6e}", ramp_end=f"{1e-9 + ramp:.6e}",
+        charge_ramp_end=f"{0.1e-9 + 0.1e-9 / 0.6:.6e}",
         stop=f"{1e-9 + ramp + 100e3 * LOAD_PF * 1e-12 + 1e-9:.6e}"))
     spice.run(deck)
-    start, fall_left, rise_left = (float(word) for word in (tmp_path / "times.txt").read_text().split())
-    second = {"cell_fall": (fall_left - start) * 1e9, "cell_rise": (rise_left - start) * 1e9}
+    start, fall_left, rise_left, charge_low, charge_high = (
+        float(word) for word in (folder / "second.txt").read_text().split())
+    return {"cell_fall": (fall_left - start) * 1e9, "cell_rise": (rise_left - start) * 1e9,
+            "charges": (abs(charge_low), abs(charge_high))}
 
-    library = liberty.read(ROOT / "lib/jigaged_tt_025C_1v80_fresh.lib", [CELL])
-    timing = next(timing for timing in library.one("cell", CELL).one("pin", "Z").all("timing")
+
+def _released_z():
+    return liberty.read(ROOT / "lib/jigaged_tt_025C_1v80_fresh.lib", [CELL]).one("cell", CELL).one("pin", "Z")
+
+
+def test_disable_against_a_second_simulation(second):
+    timing = next(timing for timing in _released_z().all("timing")
                   if timing.attr("timing_type") == "three_state_disable")
-    for table, value in second.items():
+    for table in ("cell_fall", "cell_rise"):
         group = timing.one(table)
         slews, loads = (liberty.numbers(group.attr(index)[0]) for index in ("index_1", "index_2"))
         written = liberty.numbers(group.attr("values")[slews.index(SLEW_NS)])[loads.index(LOAD_PF)]
         print(f"{table} of the disable arc at {SLEW_NS} ns, {LOAD_PF * 1e3} fF: {written * 1e3:.2f} ps in the "
-              f"library, {value * 1e3:.2f} ps in the second simulation")
-        assert written == pytest.approx(value, abs=1e-3, rel=5e-3)
+              f"library, {second[table] * 1e3:.2f} ps in the second simulation")
+        assert written == pytest.approx(second[table], abs=1e-3, rel=5e-3)
 
 
-CHARGE_DECK = """* ebufn_4 with TE_B high, Z driven by a source in both states of A
-.lib {models} tt
-.include "{netlist}"
-.temp 25
-xlow vgnd vpwr vgnd vnb vpb vpwr z_low {cell}
-xhigh vpwr vpwr vgnd vnb vpb vpwr z_high {cell}
-vvgnd vgnd 0 0
-vvnb vnb 0 0
-vvpb vpb 0 1.8
-vvpwr vpwr 0 1.8
-vz_low z_low 0 pwl(0 0 0.1n 0 {ramp_end} 1.8)
-vz_high z_high 0 pwl(0 0 0.1n 0 {ramp_end} 1.8)
-.control
-tran 1p 2n 0 1p
-meas tran low integ i(vz_low) from=0 to=2n
-meas tran high integ i(vz_high) from=0 to=2n
-echo "$&low $&high" > charges.txt
-quit
-.endc
-.end
-"""
-
-
-def test_released_output_charge_against_a_second_simulation(tmp_path):
-    deck = tmp_path / "charge.sp"
-    deck.write_text(CHARGE_DECK.format(models=kit.model_library(), cell=CELL,
-                                       netlist=ROOT / "build/netlists/fresh" / f"{CELL}.sp",
-                                       ramp_end=f"{0.1e-9 + 0.1e-9 / 0.6:.6e}"))
-    spice.run(deck)
-    charges = [abs(float(word)) for word in (tmp_path / "charges.txt").read_text().split()]
-    second = sum(charges) / len(charges) / 1.8 * 1e12
-
-    library = liberty.read(ROOT / "lib/jigaged_tt_025C_1v80_fresh.lib", [CELL])
-    written = float(library.one("cell", CELL).one("pin", "Z").attr("rise_capacitance"))
-    print(f"rise_capacitance of Z: {written * 1e3:.3f} fF in the library, {second * 1e3:.3f} fF in the second "
+def test_released_output_charge_against_a_second_simulation(second):
+    charge = sum(second["charges"]) / len(second["charges"]) / 1.8 * 1e12
+    written = float(_released_z().attr("rise_capacitance"))
+    print(f"rise_capacitance of Z: {written * 1e3:.3f} fF in the library, {charge * 1e3:.3f} fF in the second "
           f"simulation")
-    assert written == pytest.approx(second, rel=0.01)
+    assert written == pytest.approx(charge, rel=0.01)
