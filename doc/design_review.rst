@@ -292,13 +292,14 @@ written down.
      - tests/test_characterise.py (midpoint states in both orders), the ``make library`` run in
        reports/budget.md
    * - V7
-     - The slew of an entry is that of its slowest-delay side state, and it jumps where the slowest state
-       changes between grid points. At the smallest load, bilinear interpolation of the slew misses
+     - The slew of an entry was that of its slowest-delay side state, and it jumps where the slowest state
+       changes between grid points. At the smallest load, bilinear interpolation of the slew missed
        midpoints of mux2i_2's select and fa_1's SUM by up to 9.6% after three rounds, at fresh and
-       eol_high.
+       eol_high, and the two cells were left out of those libraries.
      - high
-     - Open. The two cells are left out of those corners' libraries and listed with their errors. The
-       largest slew over the states, which does not jump, would need the README to say why the slew and
-       delay of an entry come from different states.
-     - pending jigaged:liberty:sky130_fd_sc_hd__mux2i_2/fresh/present and the three rows after it, the
-       ``make library`` run of 2026-12-20
+     - An entry holds the slowest delay and the largest slew over its states, which is continuous. The
+       README says why the two can come from different states. After three rounds every table of the
+       five cells is within half the arc bound at every midpoint, at every corner.
+     - tests/test_characterise.py (largest slew in both orders, midpoints in the largest-slew state),
+       the ``make library`` run of 2026-12-20 in reports/budget.md, ``signoff run`` in
+       reports/accuracy.md

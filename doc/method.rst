@@ -217,14 +217,21 @@ No table value is read from it. The input edge is a straight ramp that takes sle
 and the written library describes it as its ``ramp`` driver waveform.
 
 Every arc is simulated in every side state that sensitises it, for both input edges, and each table
-entry holds the slowest delay over the side states that give that output edge, with the output slew of
-that same state, so an entry is one simulated edge. An arc that is positive in some states and negative
-in others is written as one timing group with ``timing_sense : non_unate``, where the shipped Liberty
-splits it into a positive and a negative group (the select of mux2i_2, every input to SUM of fa_1).
-Each output keeps its own axes, because the shipped fa_1 gives COUT and SUM different loads. Each cell and corner has one deck rendered from decks/arcs.sp.j2, whose control block runs every
-point, so the device models are parsed once a deck. The points of a step are split into about four
-decks a worker, at one more parse a deck, and the longest decks start first. Each deck runs in its own folder with one ngspice thread, and the
-decks run as joblib processes.
+entry holds the slowest delay over the side states and input edges that give that output edge, and the
+largest output slew over them. The slew of the slowest-delay state jumps where that state changes. On
+mux2i_2's select the slowest fall at 1.5 ns and 0.5 fF takes 536 ps and ends with a 50.0 ps slew, while
+the other input edge gives 110 ps and 159 ps (the fresh starting grid of the ``make library`` run of
+2026-12-20). The largest slew is continuous, bounds the slew of every state, and lies in the range over
+the states that ``signoff`` accepts.
+
+An arc that is positive in some states and negative in others is written as one timing group with
+``timing_sense : non_unate``, where the shipped Liberty splits it into a positive and a negative group
+(the select of mux2i_2, every input to SUM of fa_1). Each output keeps its own axes, because the shipped
+fa_1 gives COUT and SUM different loads. Each cell and corner has one deck rendered from
+decks/arcs.sp.j2, whose control block runs every point, so the device models are parsed once a deck. The
+points of a step are split into about four decks a worker, at one more parse a deck, and the longest
+decks start first. Each deck runs in its own folder with one ngspice thread, and the decks run as joblib
+processes.
 
 Each point takes two transients. The first, with a step of a two-hundredth of its stop time, finds the
 delay and output slew. The second runs to three slews past the output's crossing with a maximum step
@@ -273,8 +280,8 @@ must agree within 0.5% or 1 ps.
 
 ``make library`` refines the axes. After the tables are filled, every midpoint of every table interval
 is simulated, along each axis and at the centres, once. A midpoint runs only in the side states and input
-edges that give the entry at a grid point around it, because fa_1 would otherwise simulate every midpoint
-of SUM in four states and two edges. New grid points run in every state. Where bilinear interpolation misses a midpoint
+edges that give the slowest delay or the largest slew at a grid point around it, because fa_1 would
+otherwise simulate every midpoint of SUM in four states and two edges. New grid points run in every state. Where bilinear interpolation misses a midpoint
 by more than half the arc bound (2.5% or 1 ps, whichever is larger), the midpoint is added to that
 axis, and only the new rows and columns are simulated, for at most three rounds and 25 points an axis.
 The tables of one output at one corner share their axes. A cell that still misses the whole arc bound

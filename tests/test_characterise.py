@@ -67,7 +67,7 @@ def _two_state_cell():
                 {"Y": (SLEWS[:2], LOADS[:1])}, None)
 
 
-def test_slowest_side_state_in_both_orders():
+def test_slowest_delay_and_largest_slew_in_both_orders():
     cell = _two_state_cell()
     arc = cell.arcs[0]
     first, second = (state for state, _ in arc.states)
@@ -83,8 +83,8 @@ def test_slowest_side_state_in_both_orders():
     delay, transition = tables["Y", "A", "combinational", "rise"]
     assert delay[:, 0].tolist() == [0.30, 0.30]
 
-    # the slew is that of the slowest state, not the largest slew
-    assert transition[:, 0].tolist() == [0.10, 0.10]
+    # the slew is the largest over the states, here the faster state's
+    assert transition[:, 0].tolist() == [0.40, 0.40]
 
 
 def test_a_missing_point_fails():
@@ -284,3 +284,25 @@ def test_midpoints_take_the_slowest_states_around_them(slow_first):
         measured[characterise.arc_id(arc, second, edge, slews[0], loads[0])] = (0.10, 0.05)
     ids = characterise.grid.midpoint_ids(cell, cell.axes, measured)
     assert sorted(ids) == sorted(characterise.arc_id(arc, first, edge, middle, loads[0]) for edge in ("rise", "fall"))
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_midpoints_take_the_largest_slew_state_too(slow_first):
+    cell = _two_state_cell()
+    arc = cell.arcs[0]
+    first, second = (state for state, _ in arc.states)
+    slow, fast = (first, second) if slow_first else (second, first)
+    slews, loads = SLEWS[:2], LOADS[:1]
+    cell.axes = {"Y": (slews, loads)}
+
+    # one state is slowest at both ends, the other has the larger slew at both
+    measured = {}
+    for slew in slews:
+        for state in (first, second):
+            for edge in ("rise", "fall"):
+                measured[characterise.arc_id(arc, state, edge, slew, loads[0])] = (
+                    (0.30, 0.05) if state is slow else (0.20, 0.08))
+    ids = characterise.grid.midpoint_ids(cell, cell.axes, measured)
+    middle = (slews[0] + slews[1]) / 2
+    assert sorted(ids) == sorted(characterise.arc_id(arc, state, edge, middle, loads[0])
+                                 for state in (first, second) for edge in ("rise", "fall"))

@@ -140,12 +140,12 @@ def run_jobs(jobs, workers):
     return [dict(result) for result in results]
 
 
-def slowest(cell, measured, arc, output_edge, slew, load, partial=False):
-    """(state items, input edge) of the slowest simulated edge that gives output_edge, or None.
+def _candidates(cell, measured, arc, output_edge, slew, load, partial):
+    """(delay, slew, state items, input edge) of every simulated edge that gives output_edge.
 
     partial skips states that were not simulated at the point, as at a midpoint.
     """
-    found, delay = None, None
+    found = []
     for state, _ in arc.states:
         for input_edge in input_edges(cell, arc, state):
             if _output_edge(cell, arc, state, input_edge) != output_edge:
@@ -153,22 +153,33 @@ def slowest(cell, measured, arc, output_edge, slew, load, partial=False):
             point_id = arc_id(arc, state, input_edge, slew, load)
             if partial and point_id not in measured:
                 continue
-            value = measured[point_id][0]
-            if delay is None or value > delay:
-                found, delay = (tuple(sorted(state.items())), input_edge), value
+            delay, transition = measured[point_id]
+            found.append((delay, transition, tuple(sorted(state.items())), input_edge))
     return found
 
 
-def entry(cell, measured, arc, output_edge, slew, load, partial=False):
-    """Delay and slew in ns of the slowest side state and input edge that give output_edge.
+def slowest(cell, measured, arc, output_edge, slew, load, partial=False):
+    """(state items, input edge) of the slowest simulated edge that gives output_edge, or None."""
+    found = _candidates(cell, measured, arc, output_edge, slew, load, partial)
+    return max(found, key=lambda candidate: candidate[0])[2:] if found else None
 
-    The slew is that of the state whose delay is written, so that the entry is one simulated edge.
+
+def largest(cell, measured, arc, output_edge, slew, load, partial=False):
+    """(state items, input edge) of the simulated edge with the largest output slew, or None."""
+    found = _candidates(cell, measured, arc, output_edge, slew, load, partial)
+    return max(found, key=lambda candidate: candidate[1])[2:] if found else None
+
+
+def entry(cell, measured, arc, output_edge, slew, load, partial=False):
+    """(delay, slew) in ns: the slowest delay and the largest output slew over the edges that give output_edge.
+
+    The two can come from different side states. The slew of the slowest state alone jumps where the
+    slowest state changes, and no grid interpolates a jump; the largest slew is continuous.
     """
-    found = slowest(cell, measured, arc, output_edge, slew, load, partial)
-    if found is None:
+    found = _candidates(cell, measured, arc, output_edge, slew, load, partial)
+    if not found:
         return None
-    state, input_edge = found
-    return measured[arc_id(arc, dict(state), input_edge, slew, load)]
+    return max(candidate[0] for candidate in found), max(candidate[1] for candidate in found)
 
 
 def tables(cell, measured, axes):

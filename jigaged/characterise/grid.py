@@ -4,7 +4,7 @@ import itertools
 import numpy as np
 
 from .arcs import COMBINATIONAL, DISABLE, CharacteriseError, arc_id, input_edges
-from .combinational import entry, slowest, tables
+from .combinational import entry, largest, slowest, tables
 
 ARC_BOUND = (0.05, 2e-3)
 HALF_BOUND = (0.025, 1e-3)
@@ -69,7 +69,8 @@ def _neighbours(slews, loads):
 def midpoint_ids(cell, axes, measured):
     """Midpoints in the side states and input edges that give the entry at a grid point around them.
 
-    A grid point is simulated in every state, so a midpoint only needs the states that are slowest next to it.
+    A grid point is simulated in every state, so a midpoint only needs the states that give the slowest delay
+    or the largest slew next to it.
     """
     ids = []
     for arc in cell.arcs:
@@ -78,9 +79,10 @@ def midpoint_ids(cell, axes, measured):
             chosen = set()
             for output_edge in ("rise", "fall"):
                 for grid_slew, grid_load in around:
-                    found = slowest(cell, measured, arc, output_edge, grid_slew, grid_load)
-                    if found is not None:
-                        chosen.add(found)
+                    for pick in (slowest, largest):
+                        found = pick(cell, measured, arc, output_edge, grid_slew, grid_load)
+                        if found is not None:
+                            chosen.add(found)
             ids.extend(arc_id(arc, dict(state), input_edge, slew, load) for state, input_edge in sorted(chosen))
     return ids
 

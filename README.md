@@ -22,14 +22,16 @@ This release holds five combinational cells of sky130_fd_sc_hd.
 |---|---|---|
 | clkinv_8 | A to Y | all three |
 | o2bb2ai_1 | A1_N, A2_N, B1, B2 to Y | all three |
-| mux2i_2 | A0, A1 to Y, and S to Y as one non_unate arc | eol_median |
-| fa_1 | A, B, CIN to COUT, and to SUM as non_unate arcs | eol_median |
+| mux2i_2 | A0, A1 to Y, and S to Y as one non_unate arc | all three |
+| fa_1 | A, B, CIN to COUT, and to SUM as non_unate arcs | all three |
 | ebufn_4 | A to Z, TE_B to Z as three_state_enable and three_state_disable | all three |
 
-mux2i_2 and fa_1 are left out of fresh and eol_high, because interpolated slews of their non-unate arcs
-miss the arc bound between grid points (signoff/pending gives the errors).
-
-Each table entry is the slowest side state of its arc, and its output slew comes from that same state.
+Each table entry holds the slowest delay over the side states of its arc and the largest output slew
+over them, which can be another state's. The slew of the slowest state alone jumps where the slowest
+state changes: mux2i_2's select and fa_1's SUM change it between an input edge with a slow output and
+one with a fast output, and no grid interpolates that jump within the arc bound (doc/design_review.rst,
+V7). The largest slew is continuous and bounds the slew of every state, as OpenSTA bounds a pin's slew
+by the largest over its arcs, and `signoff` holds a slew within the range of its states.
 The disable arc of ebufn_4 is measured with Z held by 100 kΩ to the other rail, to a 10% move from its
 driven rail (doc/method.rst, Three-state outputs). What the specification asks for and is not built yet
 stands in signoff/pending, one row each.
