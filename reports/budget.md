@@ -1,20 +1,21 @@
 # Budget
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 002bd1a, restricted to two
+The figures below come from one run of `.ci/run` on a clean clone of commit f6f656f, restricted to two
 cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-20. Each stage prints its own wall
-time. The bound for the whole run is 45 minutes on two cores.
+time. Other jobs ran on the machine's remaining cores during the run. The bound for the whole run is 45
+minutes on two cores.
 
 | CI stage | what runs | wall on 2 cores |
 |---|---|---|
-| installs | Python environment from requirements.txt | 48 s |
-| extract | `signoff extract` of the six cells | 9 s |
-| eta-check | mismatch Monte Carlo of 22 devices, 100 samples in 2 workers, and the comparison with reports/eta.csv | 45 s |
-| stress | workload transients of the five combinational cells, 2 workers | 91 s |
-| shift and age | shift tables and provenance, fresh, eol_median and eol_high netlists | 13 s |
-| sample | clkinv_8 and o2bb2ai_1 at the three corners on the kit's 7 by 7 axes | 471 s |
-| pytest | 326 tests and 7 listed misses | 189 s |
-| `signoff run` | every check of the five cells at three corners, with the three faults | 98 s |
-| total | | 963 s (16.1 min) |
+| installs | Python environment from requirements.txt | 27 s |
+| extract | `signoff extract` of the six cells | 4 s |
+| eta-check | mismatch Monte Carlo of 22 devices, 100 samples in 2 workers, and the comparison with reports/eta.csv | 25 s |
+| stress | workload transients of the five combinational cells, 2 workers | 41 s |
+| shift and age | shift tables and provenance, fresh, eol_median and eol_high netlists | 6 s |
+| sample | clkinv_8 and o2bb2ai_1 at the three corners on the kit's 7 by 7 axes | 261 s |
+| pytest | 328 tests and 7 listed misses | 115 s |
+| `signoff run` | every check of the five cells at three corners, with the three faults | 60 s |
+| total | | 540 s (9.0 min) |
 
 The sample is written on the kit's axes, which the refined axes of `make library` contain, so it holds
 the same table values at a third of the points. On the refined axes (clkinv_8 16 by 17, o2bb2ai_1 10 by
@@ -29,11 +30,12 @@ them. A point is two transients: a coarse one that finds the edge and a fine one
 
 ## Library
 
-`make library` on eight workers took 5,612 s of wall time on 2026-12-20 for the five cells at the three
-corners: 12,138 points on the kit's axes, 12,440 midpoint runs and 7,965 new grid points in the first
-round of refinement, 24,962 and 5,003 in the second, and 19,111 and 6,901 in the third, with a last pass
-over the midpoints of the final axes. fa_1 alone took 10,650 to 20,471 points a corner. CharLib's cost
-per point is not measured yet (pending spec:peer:charlib).
+`make library` on eight workers took 2,274 s of wall time on 2026-12-20 for the five cells at the three
+corners: 12,138 points on the kit's axes, 17,793 midpoint runs and 4,756 new grid points in the first
+round of refinement, 34,394 and 931 in the second, and 11,131 midpoint runs in the third, after which no
+axis grew. fa_1 took 6,718 to 10,281 points a corner. The previous build, whose entries took the slew of
+the slowest state, took 5,612 s, because the jumps in that slew kept adding points until the axis limit.
+CharLib's cost per point is not measured yet (pending spec:peer:charlib).
 
 ## η table
 
