@@ -4,14 +4,14 @@ PYTHON := .venv/bin/python
 JIGAGED := $(PYTHON) -m jigaged
 TIMED = /usr/bin/time -f "stage $@: %e s wall"
 EXTRACTED := clkinv_8 o2bb2ai_1 mux2i_2 fa_1 ebufn_4 sdfxtp_1
-STRESSED := clkinv_8 o2bb2ai_1 mux2i_2 fa_1 ebufn_4
+STRESSED := clkinv_8 o2bb2ai_1 mux2i_2 fa_1 ebufn_4 sdfxtp_1
 LIBRARY := clkinv_8 o2bb2ai_1 mux2i_2 fa_1 ebufn_4
 SAMPLE := clkinv_8 o2bb2ai_1
 CORNERS := fresh eol_median eol_high
 export TMPDIR ?= /tmp
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv extract eta eta-check stress shift age library sample pytest signoff accuracy test bench clean
+.PHONY: all venv extract eta eta-check stress shift age library sample pytest constraint-check signoff accuracy test bench clean
 
 all: eta library
 
@@ -38,7 +38,6 @@ stress: extract
 shift: stress
 	$(TIMED) $(JIGAGED) shift --profile $(PROFILE) --cells $(STRESSED) --corners $(CORNERS) --eta reports/eta.csv
 
-# sdfxtp_1 has no workload yet, so only its fresh netlist is written
 age: shift
 	$(TIMED) $(JIGAGED) age --cells $(EXTRACTED) --corners fresh
 	$(TIMED) $(JIGAGED) age --cells $(STRESSED) --corners $(filter-out fresh,$(CORNERS))
@@ -54,6 +53,11 @@ sample: age
 
 pytest: age
 	$(TIMED) $(PYTHON) -m pytest -q
+
+# every constraint table searched again a third into its last intervals, within 1 ps of the table
+constraint-check: age
+	status=0; for corner in $(CORNERS); do \
+		$(TIMED) $(JIGAGED) check-constraints --corner $$corner --workers $(WORKERS) || status=1; done; exit $$status
 
 signoff:
 	$(TIMED) signoff run signoff/jigaged.toml

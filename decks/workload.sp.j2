@@ -14,6 +14,20 @@ Vinput_{{ name }} {{ name }} 0 PWL(
 {%- endfor %}
 + )
 {% endfor %}
+{%- if tied %}
+* inputs tied to a rail
+{% for name, volts in tied -%}
+Vtied_{{ name }} {{ name }} 0 {{ volts }}
+{% endfor %}
+{%- endif %}
+{%- if clock %}
+* clock, falling at the start of every cycle and rising in the middle
+Vclock_{{ clock[0] }} {{ clock[0] }} 0 PWL(
+{%- for time, volts in clock[1] %}
++ {{ time }} {{ volts }}
+{%- endfor %}
++ )
+{% endif %}
 * output loads
 {% for name, farads in loads -%}
 Cload_{{ name }} {{ name }} 0 {{ farads }}

@@ -5,7 +5,8 @@ This table holds every finding against the design: R1 to R11 from the review of 
 to S6 from a second reading of the plan and the specification, T1 to T5 from a third reading, P1 to P5
 from the review of the changes to the method for exact workload weighting, constants per oxide and
 required load and slew, Q1 to Q4 from building the η step, U1 to U4 from building the spread and the
-eol_high corner, and V1 to V7 from building mux2i_2, fa_1 and ebufn_4.
+eol_high corner, V1 to V7 from building mux2i_2, fa_1 and ebufn_4, and W1 and W2 from building the
+workload and the searches of sdfxtp_1.
 A finding whose part is not built yet points at its row in signoff/pending, where the rule it sets is
 written down.
 
@@ -181,8 +182,11 @@ written down.
      - A pin held at one level gives 0/0 in the Markov weights, and the walk's first cycle starts from an
        arbitrary state.
      - medium
-     - Not built yet for held pins and sequential cells. τ above 0 at a rail is refused (P1).
-     - pending spec:cell:sky130_fd_sc_hd__sdfxtp_1
+     - A pin at a rail must have τ = 0, is tied to that rail and leaves the walk. A flip-flop runs the
+       closing pair first, unweighted, after one cycle held at its first state. A combinational cell keeps
+       its one settling cycle at the walk's first state until its libraries are rebuilt.
+     - tests/test_profile.py (refusal at τ = 5e-324), tests/test_stress.py (finite duties of sdfxtp_1
+       with SCE tied low, the CLK pFET at duty 1/2), pending spec:stress:closing_pair_warm_up
    * - T5
      - A flavour with no measurable mismatch would divide by η = 0, and nfet_g5v0d10v5 was missing from
        the η table.
@@ -303,3 +307,28 @@ written down.
      - tests/test_characterise.py (largest slew in both orders, midpoints in the largest-slew state),
        the ``make library`` run of 2026-12-20 in reports/budget.md, ``signoff run`` in
        reports/accuracy.md
+   * - W1
+     - Refining constraint tables to the 0.5 ps half-bound does not fit a library run. A setup, hold or
+       pulse-width search takes about 15 transients of the flip-flop, the fourteen fresh tables of
+       sdfxtp_1 on the kit's axes took 1,518 s on 3 workers. The two pulse-width tables missed the
+       half-bound at every midpoint of the first two rounds, reached 17 points after the third in 1,160 s
+       on 2 workers, and still missed at 8 midpoints, by up to 2.3 ps (high pulse at 0.102 ns). A 3 by 3
+       setup or hold table heads for 17 by 17, some 600 searches a table.
+     - high
+     - Open. sdfxtp_1 stays out of the library. A cheaper search (brackets from the neighbouring points,
+       a coarser step away from the edges) and a smoother quantity to refine are the candidates.
+     - pending spec:constraints:setup_hold. The figures come from one ``constraints.search`` of the
+       fourteen fresh tables on 3 workers and one ``flow.constraint_tables`` refinement of the two
+       pulse-width tables on 2 workers, both of 2026-12-20
+   * - W2
+     - Running the walk's closing pair first changes the duties of o2bb2ai_1, mux2i_2 and fa_1 (fa_1 X12
+       HCA by -16%), so their libraries must be rebuilt. The rebuild stopped when one deck of mux2i_2 at
+       eol_high printed "Timestep too small" at 1.731 ns, which is the stop time of the point's first,
+       coarse transient, after about 700 points. The same point ran clean alone, with the same delay and
+       slew to six digits. The constraint search meets the same end-of-run message about once in a
+       thousand transients and repeats such a run with its stop a third of a step later.
+     - medium
+     - Open. The combinational cells keep one settling cycle until a rebuild passes. The arcs deck can
+       take the constraint search's rule, with a test at the stop time and one just before it. Until then
+       a failing deck stops the step.
+     - pending spec:stress:closing_pair_warm_up

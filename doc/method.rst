@@ -31,14 +31,16 @@ phase                  optional parts of the lifetime at another temperature and
                        temperature_c, supply for every domain of ``supply``)
 nbti.OXIDE, hca.OXIDE  A, m, Ea (``a``, ``m``, ``ea_ev``) with no defaults, and n (0.25 and 0.29 by default)
 workload               signal_probability, toggle_probability, clock_mhz, input_slew_ps,
-                       output_load_ff_per_drive
+                       output_load_ff_per_drive, and optional ``pin.CELL.PIN`` tables that give one
+                       pin of one cell its own signal_probability and toggle_probability
 spread                 high_percentile, for the eol_high corner
 ====================== ==============================================================================
 
 A profile is refused, naming the key, for an unknown key, a missing A, m or Ea, a missing 01v8 table or
 supply, constants for an oxide with no supply, a negative voltage or time, phases longer than the
 lifetime, m not above 0, n outside (0, 1), a probability outside [0, 1], a toggle probability above
-2·min(p, 1 - p), a clock or input slew not above 0, an input ramp longer than a quarter of the clock
+2·min(p, 1 - p), a pin at probability 0 or 1 with a toggle probability above 0, a pin table for a pin
+that is not an input of its cell or is its clock, a clock or input slew not above 0, an input ramp longer than a quarter of the clock
 period, a negative load or a percentile outside (50, 100). Constants are kept per oxide, because the
 thick-oxide devices see a lower field at 3.3 V than the 1.8 V devices at 1.8 V, and a device whose
 oxide has no constants is refused when its shift is computed.
@@ -199,7 +201,18 @@ V(drain) - V(source) > VDD/2. The fractions are exact for the piecewise-linear w
 returns. The HCA duty rises with the output load and the input slew, which is why both are required
 keys of the workload. Every driven output must end each cycle within 5% of the rail its function gives,
 or the step stops, because a cycle that starts unsettled would credit stress to the wrong pair of
-states. Sequential cells get their workload in a later release.
+states.
+
+A pin at signal probability 0 or 1 is tied to its rail and left out of the walk, so that no 0/0 enters
+the weights (the default profile holds SCE of sdfxtp_1 low, as in mission mode). A combinational cell
+runs one unweighted cycle held at the walk's first state. A flip-flop runs two: one held at the first
+state of the walk's closing pair and then the closing pair itself, so that the first weighted cycle
+starts from the state the walk implies. The clock of a flip-flop runs at
+clock_mhz in every cycle, low in the first half and rising in the middle, while its data and scan inputs
+move at the start of the cycle. Its output must end each cycle at the next state of that cycle's
+inputs, and the state stored at the start of a cycle is the one captured in the cycle before, so the
+weighting stays exact. The hand check on sdfxtp_1 is the NBTI duty of the pFET that CLK drives, which
+must be 1/2 within 0.01.
 
 Aged netlists
 -------------
@@ -291,6 +304,69 @@ The CI sample (clkinv_8 and o2bb2ai_1 at every corner, lib/sample/) holds the re
 the kit's seven by seven axes, which the refined axes contain. ``make sample`` characterises the two
 cells on the kit's axes alone, and ``signoff`` compares the two samples, so a stale table is caught at a
 third of the cost of the refined axes.
+
+Flip-flop
+---------
+
+sdfxtp_1 stores ``(D&!SCE) | (SCD&SCE)`` on the rising edge of CLK. Its clock-to-Q arc is simulated in
+every state of D, SCD and SCE, four for each edge of Q, and written as one ``rising_edge`` group with
+``timing_sense : non_unate``, as the shipped Liberty has it.
+
+=============== ===================================================================================
+time            clock-to-Q point
+=============== ===================================================================================
+0.2 ns          a 0.5 ns CLK pulse stores the old value, with D and SCD at that value and SCE at its
+                side state
+up to 1.2 ns    Q is held at its old rail through the hold switch, so that a large load settles
+                before the fine time step begins
+0.9 ns          D and SCD move to the side state
+2.0 ns          the measured CLK edge starts
+=============== ===================================================================================
+
+The delay is from CLK at 50% to Q at 50% and the slew from 20% to 80%, with the time step of the
+combinational points. A point fails when Q is more than 0.1% of VDD from its old rail at 2.0 ns or
+ends more than 5% from its new rail. CLK's charge is taken after one full clock cycle with the data
+held, and the charge of D, SCD and SCE with CLK low after a pulse that stored the present data, which
+is the half cycle in which data arrives before the capturing edge. Every clock and data waveform comes
+from one pulse generator. A pulse narrower than its ramp (slew/0.6) is a clipped triangle with the same
+slopes and a peak of VDD·(1/2 + w/(2R)), so that its width at VDD/2 is still w, and a waveform whose
+times do not strictly increase is refused, because ngspice runs it after only a warning.
+
+Setup, hold and pulse width
+---------------------------
+
+Each constraint table of sdfxtp_1 is searched in one deck and one ngspice process, which ngspice's pipe
+mode keeps open, so the models are parsed once a table. Every side state that lets the pin move the next
+state is searched (D with SCE low, SCD with SCE high, SCE with D and SCD apart), and an entry is the
+largest over them.
+
+Each transient first stores the old value with a clock pulse, and Q carries the smallest load of its
+tables (0.5 fF). A point passes when Q ends within 10% of VDD of its new value and its clock-to-Q (50% to
+50%) is no more than 10% above the clock-to-Q with a distant data edge, 2 ns plus half of each ramp away,
+measured in the same deck at the same slews.
+
+=============== ================================================================================
+constraint      what is searched
+=============== ================================================================================
+setup_rising    the time from the data edge at 50% to the CLK edge at 50%; the data moves to the
+                value to be stored
+hold_rising     the time from the CLK edge to the data edge leaving the stored value; the data
+                reaches that value well before the edge
+min_pulse_width the CLK pulse width at 50%, high for ``rise_constraint`` and low for
+                ``fall_constraint``, at which a new value is still stored
+=============== ================================================================================
+
+The search widens a first guess, doubling its step, until it brackets a passing and a failing value,
+and Brent's method closes the bracket to 0.05 ps within 40 transients. The measured window is simulated
+with a 2 ps maximum step, or a tenth of the faster ramp. ngspice 45 ends about one transient in a
+thousand with "Timestep too small" at the stop time itself, after the whole window has run, and such a
+transient is repeated once with its stop a third of a step later. Any other error or warning fails the
+table.
+
+``make library`` refines constraint tables by the midpoint rule of the delay tables, with a 0.5 ps
+half-bound and a 1 ps whole bound. ``make constraint-check`` searches every constraint table of a library
+once more, a third of the way into the last interval of each axis, which refinement never simulates,
+and requires the search to agree with Liberty's interpolation of the table within 1 ps.
 
 Sense of the shift
 ------------------

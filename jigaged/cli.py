@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import accuracy, age, characterise, eta, kit, liberty, netlist, profile, shift, spice, stress
+from . import accuracy, age, characterise, constraint_check, eta, kit, liberty, netlist, profile, shift, spice, stress
 
 # cells extracted and aged in every run, and those with Liberty in this release
 EXTRACTED = ("clkinv_8", "o2bb2ai_1", "mux2i_2", "fa_1", "ebufn_4", "sdfxtp_1")
@@ -119,7 +119,17 @@ def run_characterise(arguments):
 
 
 def run_accuracy(arguments):
-    print(f"accuracy: {accuracy.write(arguments.report, arguments.reference, arguments.out, arguments.run)}")
+    path = accuracy.write(arguments.report, arguments.reference, arguments.out, arguments.run,
+                          arguments.constraint_checks)
+    print(f"accuracy: {path}")
+
+
+def check_constraints(arguments):
+    search, constraints_of = constraint_check.searches()
+    library = arguments.library or Path("lib") / f"{characterise.library_name(arguments.corner)}.lib"
+    out = arguments.out or Path(arguments.run) / f"{arguments.corner}.csv"
+    constraint_check.write(library, arguments.corner, arguments.netlists, arguments.run, out, search, constraints_of,
+                           arguments.workers, arguments.make_command)
 
 
 def bench(arguments):
@@ -209,7 +219,21 @@ def main(argv=None):
     command.add_argument("--reference", default="build/signoff/jigaged/models/reference.fresh.csv")
     command.add_argument("--out", default="reports/accuracy.md")
     command.add_argument("--run", required=True, help="the signoff run that wrote the report, in words")
+    command.add_argument("--constraint-checks", nargs="*", default=[],
+                         help="the CSV files of check-constraints, one a corner, when the library holds constraints")
     command.set_defaults(function=run_accuracy)
+
+    command = commands.add_parser("check-constraints",
+                                  help="a second search of every constraint table between grid points, within 1 ps")
+    command.add_argument("--corner", required=True, choices=CORNERS)
+    command.add_argument("--library", help="the Liberty to check, lib/ of the corner unless given")
+    command.add_argument("--netlists", default="build/netlists")
+    command.add_argument("--run", default="build/constraint_check")
+    command.add_argument("--out", help="the CSV of the rows, RUN/CORNER.csv unless given")
+    command.add_argument("--workers", type=int, default=2)
+    command.add_argument("--command", dest="make_command", default="make constraint-check",
+                         help="the command named in the first line")
+    command.set_defaults(function=check_constraints)
 
     command = commands.add_parser("bench", help="CPU seconds a table point costs")
     command.add_argument("--cells", nargs="+", default=list(SAMPLE))
@@ -223,7 +247,8 @@ def main(argv=None):
         arguments.function(arguments)
     except (profile.ProfileError, kit.KitError, characterise.CharacteriseError, shift.ShiftError,
             age.AgeError, stress.StressError, spice.SpiceError, netlist.NetlistError,
-            liberty.LibertyError, eta.EtaError, accuracy.AccuracyError) as error:
+            liberty.LibertyError, eta.EtaError, accuracy.AccuracyError,
+            constraint_check.ConstraintCheckError) as error:
         print(f"jigaged {arguments.command}: {error}", file=sys.stderr)
         return 1
     print(f"jigaged {arguments.command}: {time.monotonic() - start:.1f} s wall")

@@ -2,6 +2,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
 from liberty.parser import ExceptionWithLineNum, parse_multi_liberty
 from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
 from liberty.types import ArithExpression, EscapedString, WithUnit
@@ -97,6 +98,14 @@ def _cell_block(text, name, path):
     raise LibertyError(f"{path}: cell {name} is not closed")
 
 
+def cell_names(path):
+    """Names of the cells of a Liberty file, in their order."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such Liberty file")
+    return re.findall(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)\s*\{', path.read_text(), re.M)
+
+
 def read(path, cells):
     """The library group with only its header and the named cells, parsed."""
     path = Path(path)
@@ -149,8 +158,8 @@ HEADER_ATTRIBUTES = (
     "slew_derate_from_library", "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
     "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
 )
-PIN_ATTRIBUTES = ("direction", "clock", "function", "three_state", "power_down_function", "related_ground_pin",
-                  "related_power_pin")
+PIN_ATTRIBUTES = ("direction", "clock", "nextstate_type", "function", "three_state", "power_down_function",
+                  "related_ground_pin", "related_power_pin")
 TABLE_KINDS = {("rise", "delay"): "cell_rise", ("rise", "slew"): "rise_transition",
                ("fall", "delay"): "cell_fall", ("fall", "slew"): "fall_transition"}
 
@@ -159,18 +168,66 @@ def _row(values):
     return '"' + ", ".join(f"{value:.10f}" for value in values) + '"'
 
 
-def _table(kind, template, slews, loads, values, pad):
-    lines = [f"{pad}{kind} (\"{template}\") {{",
-             f"{pad}    index_1({_row(slews)});",
-             f"{pad}    index_2({_row(loads)});"]
+def _values(rows, pad):
     separator = ", \\\n" + pad + "           "
-    lines.append(f"{pad}    values(" + separator.join(_row(row) for row in values) + ");")
-    lines.append(f"{pad}}}")
-    return lines
+    return f"{pad}    values(" + separator.join(_row(row) for row in rows) + ");"
+
+
+def _table(kind, template, slews, loads, values, pad):
+    return [f"{pad}{kind} (\"{template}\") {{",
+            f"{pad}    index_1({_row(slews)});",
+            f"{pad}    index_2({_row(loads)});",
+            _values(values, pad),
+            f"{pad}}}"]
 
 
 def _template_name(slews, loads):
     return f"del_1_{len(slews)}_{len(loads)}"
+
+
+def _constraint_template(shape):
+    return f"constraint_{shape[0]}_0_1" if len(shape) == 1 else f"vio_{shape[0]}_{shape[1]}_1"
+
+
+def _constraint_table(cell_name, key, axes, values):
+    """The constraint's axes and its values as rows, checked against each other."""
+    values = np.asarray(values, dtype=float)
+    if len(axes) not in (1, 2) or values.shape != tuple(len(axis) for axis in axes):
+        raise LibertyError(f"{cell_name}: {'/'.join(key)} holds {values.shape} values on axes of "
+                           f"{' by '.join(str(len(axis)) for axis in axes)}")
+    if not np.all(np.isfinite(values)):
+        raise LibertyError(f"{cell_name}: {'/'.join(key)} holds a value that is not finite")
+    if any(np.any(np.diff(np.asarray(axis, dtype=float)) <= 0) for axis in axes):
+        raise LibertyError(f"{cell_name}: the axes of {'/'.join(key)} do not increase")
+    return [list(axis) for axis in axes], (values.reshape(1, -1) if len(axes) == 1 else values)
+
+
+def _clock_pin(group):
+    clocks = [pin.name for pin in group.all("pin") if pin.attr("clock") == "true"]
+    if len(clocks) != 1:
+        raise LibertyError(f"{group.name}: constraints need one clock pin, the cell has {len(clocks)}")
+    return clocks[0]
+
+
+def _constraint_groups(group, constraints, pin, pad):
+    """Timing groups of one pin's constraints, in the order they were given."""
+    lines = []
+    timing_types = list(dict.fromkeys(timing_type for owner, timing_type, _ in constraints if owner == pin))
+    for timing_type in timing_types:
+        lines += [f"{pad}timing () {{", f'{pad}    related_pin : "{_clock_pin(group)}";',
+                  f'{pad}    timing_type : "{timing_type}";']
+        for edge in ("rise", "fall"):
+            key = (pin, timing_type, edge)
+            if key not in constraints:
+                continue
+            axes, rows = _constraint_table(group.name, key, *constraints[key])
+            inner = pad + "    "
+            template = _constraint_template([len(axis) for axis in axes])
+            lines.append(f'{inner}{edge}_constraint ("{template}") {{')
+            lines += [f"{inner}    index_{number}({_row(axis)});" for number, axis in enumerate(axes, 1)]
+            lines += [_values(rows, inner), f"{inner}}}"]
+        lines.append(f"{pad}}}")
+    return lines
 
 
 def library_text(name, comment, header, cells):
@@ -178,10 +235,20 @@ def library_text(name, comment, header, cells):
 
     comment: the lines of the opening comment, the generator first.
     cells: [(kit cell group, {output: (slews, loads)}, {(output, pin, timing_type, edge): (delay, slew)},
-             {pin: (c, rise, fall)}, {(output, pin, timing_type): sense})]
+             {pin: (c, rise, fall)}, {(output, pin, timing_type): sense},
+             {(pin, timing_type, edge): (axes, values)})]
+    The constraints may be left off a cell that has none. Their axes are (clock slews, data slews) or
+    (clock slews,), and their values are in ns with one row a clock slew.
     """
     if any("*/" in line for line in comment):
         raise LibertyError("a comment line holds '*/'")
+    cells = [tuple(cell) if len(cell) == 6 else (*cell, {}) for cell in cells]
+    for group, *_, constraints in cells:
+        pins = {pin.name for pin in group.all("pin")}
+        strays = sorted({pin for pin, _, _ in constraints} - pins)
+        if strays:
+            raise LibertyError(f"{group.name}: constraints on {', '.join(strays)}, which is not a pin of the cell")
+
     lines = ["/* " + "\n   ".join(comment) + " */", f'library ("{name}") {{']
     for key, value in header.attrs:
         if key in HEADER_ATTRIBUTES:
@@ -191,6 +258,7 @@ def library_text(name, comment, header, cells):
                 lines.append(f"    {key} : {_quoted(value)};")
     lines.extend("    " + line for line in dump(header.one("operating_conditions")).split("\n"))
 
+    # templates
     shapes = sorted({(len(slews), len(loads)) for _, axes, *_ in cells for slews, loads in axes.values()})
     for rows, columns in shapes:
         lines += [f'    lu_table_template ("del_1_{rows}_{columns}") {{',
@@ -199,9 +267,19 @@ def library_text(name, comment, header, cells):
                   f'        index_1({_row(range(1, rows + 1))});',
                   f'        index_2({_row(range(1, columns + 1))});',
                   "    }"]
+    constraint_axes = [axes for *_, constraints in cells for axes, _ in constraints.values()]
+    constraint_shapes = {tuple(len(axis) for axis in axes) for axes in constraint_axes}
+    for shape in sorted(constraint_shapes, key=lambda shape: (-len(shape), shape)):
+        lines += [f'    lu_table_template ("{_constraint_template(shape)}") {{',
+                  '        variable_1 : "related_pin_transition";']
+        if len(shape) == 2:
+            lines.append('        variable_2 : "constrained_pin_transition";')
+        lines += [f'        index_{number}({_row(range(1, size + 1))});' for number, size in enumerate(shape, 1)]
+        lines.append("    }")
 
     # the input edge is a straight ramp over slew/0.6 from rail to rail
-    all_slews = sorted({slew for _, axes, *_ in cells for slews, _ in axes.values() for slew in slews})
+    all_slews = {slew for _, axes, *_ in cells for slews, _ in axes.values() for slew in slews}
+    all_slews = sorted(all_slews | {float(slew) for axes in constraint_axes for axis in axes for slew in axis})
     lines += ['    lu_table_template ("driver_waveform_template") {',
               '        variable_1 : "input_net_transition";',
               '        variable_2 : "normalized_voltage";',
@@ -216,14 +294,18 @@ def library_text(name, comment, header, cells):
               + ");",
               "    }"]
 
-    for group, axes, tables, capacitances, senses in cells:
+    for group, axes, tables, capacitances, senses, constraints in cells:
         pad = "        "
         widest = max(max(slews) for slews, _ in axes.values())
+        widest = max([widest] + [max(axis) for axes_of, _ in constraints.values() for axis in axes_of])
         lines += ["", f'    cell ("{group.name}") {{',
                   f"{pad}area : {_quoted(float(group.attr('area')))};",
                   f"{pad}cell_footprint : {_quoted(group.attr('cell_footprint'))};",
                   f'{pad}driver_waveform_fall : "ramp";',
                   f'{pad}driver_waveform_rise : "ramp";']
+        for kind in ("ff", "latch", "statetable"):
+            for storage in group.all(kind):
+                lines.extend(pad + line for line in dump(storage).split("\n"))
         for pg_pin in group.all("pg_pin"):
             lines.extend(pad + line for line in dump(pg_pin).split("\n"))
         for pin in group.all("pin"):
@@ -238,6 +320,7 @@ def library_text(name, comment, header, cells):
                           f"{inner}fall_capacitance : {fall:.10f};"]
             if pin.attr("direction") == "input":
                 lines.append(f"{inner}max_transition : {widest:.10f};")
+            lines += _constraint_groups(group, constraints, pin.name, inner)
             if pin.attr("direction") == "output":
                 slews, loads = axes[pin.name]
                 lines.append(f"{inner}max_capacitance : {max(loads):.10f};")
@@ -264,6 +347,10 @@ def library_text(name, comment, header, cells):
                                             inner + "    ")
                     lines.append(f"{inner}}}")
             lines.append(f"{pad}}}")
+
+        # scan insertion reads the cell's plain flip-flop from its test_cell
+        for test_cell in group.all("test_cell"):
+            lines.extend(pad + line for line in dump(test_cell).split("\n"))
         lines.append("    }")
     lines.append("}")
     return "\n".join(lines) + "\n"

@@ -3,6 +3,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .kit import full_name
+
 OXIDES = ("01v8", "g5v0d10v5")
 MECHANISMS = ("nbti", "hca")
 DEFAULT_N = {"nbti": 0.25, "hca": 0.29}
@@ -30,16 +32,37 @@ class Phase:
 
 
 @dataclass(frozen=True)
+class PinWorkload:
+    cell: str
+    pin: str
+    signal_probability: float
+    toggle_probability: float
+
+
+@dataclass(frozen=True)
 class Workload:
     signal_probability: float
     toggle_probability: float
     clock_mhz: float
     input_slew_ps: float
     output_load_ff_per_drive: float
+    pins: tuple = ()
 
     @property
     def period_s(self):
         return 1e-6 / self.clock_mhz
+
+    def pins_of(self, cell):
+        """{pin: PinWorkload} of the pins that the profile gives their own workload in this cell."""
+        cell = full_name(cell)
+        return {entry.pin: entry for entry in self.pins if entry.cell == cell}
+
+    def chain(self, cell, pin):
+        """Signal and toggle probability of one input pin, its own if the profile gives them."""
+        entry = self.pins_of(cell).get(pin)
+        if entry is None:
+            return self.signal_probability, self.toggle_probability
+        return entry.signal_probability, entry.toggle_probability
 
 
 @dataclass(frozen=True)
@@ -130,23 +153,51 @@ def _constants(data):
     return constants
 
 
+def _chain(table, where):
+    p = _number(table, "signal_probability", where, low=0.0, high=1.0)
+    toggle = _number(table, "toggle_probability", where, low=0.0, high=1.0)
+    if p in (0.0, 1.0) and toggle != 0.0:
+        raise ProfileError(f"{where}.toggle_probability = {toggle:g} is out of range: a pin at signal_probability "
+                           f"{p:g} is tied to its rail and must have toggle probability 0")
+
+    # a relative margin, so that a p close to a rail cannot pass a toggle that its chain cannot reach
+    limit = 2 * min(p, 1 - p)
+    if toggle > limit * (1 + 1e-12):
+        raise ProfileError(f"{where}.toggle_probability = {toggle} is out of range (<= 2*min(p, 1-p) = {limit:g} "
+                           f"for signal_probability {p})")
+    return p, toggle
+
+
+def _pins(table):
+    where = "workload.pin"
+    if not isinstance(table, dict):
+        raise ProfileError(f"{where} must be a table of cells")
+    entries = []
+    for cell, pins in table.items():
+        if not isinstance(pins, dict):
+            raise ProfileError(f"{where}.{cell} must be a table of pins")
+        if any(entry.cell == full_name(cell) for entry in entries):
+            raise ProfileError(f"{where}.{cell} names {full_name(cell)} a second time")
+        for pin, chain in pins.items():
+            name = f"{where}.{cell}.{pin}"
+            _only(chain, ("signal_probability", "toggle_probability"), name)
+            p, toggle = _chain(chain, name)
+            entries.append(PinWorkload(full_name(cell), pin, p, toggle))
+    return tuple(entries)
+
+
 def _workload(table):
     where = "workload"
     _only(table, ("signal_probability", "toggle_probability", "clock_mhz", "input_slew_ps",
-                  "output_load_ff_per_drive"), where)
-    p = _number(table, "signal_probability", where, low=0.0, high=1.0)
-    toggle = _number(table, "toggle_probability", where, low=0.0, high=1.0)
-    if toggle > 2 * min(p, 1 - p) + 1e-12:
-        raise ProfileError(
-            f"workload.toggle_probability = {toggle} is out of range (<= 2*min(p, 1-p) = {2 * min(p, 1 - p):g} "
-            f"for signal_probability {p})"
-        )
+                  "output_load_ff_per_drive", "pin"), where)
+    p, toggle = _chain(table, where)
     workload = Workload(
         signal_probability=p,
         toggle_probability=toggle,
         clock_mhz=_number(table, "clock_mhz", where, low=0.0, low_open=True),
         input_slew_ps=_number(table, "input_slew_ps", where, low=0.0, low_open=True),
         output_load_ff_per_drive=_number(table, "output_load_ff_per_drive", where, low=0.0),
+        pins=_pins(table.get("pin", {})),
     )
     ramp_s = workload.input_slew_ps * 1e-12 / 0.6
     if ramp_s >= workload.period_s / 4:

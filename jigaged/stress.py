@@ -30,6 +30,21 @@ class Cell:
     supplies: dict
     subckt: netlist.Subckt
     functions: dict = field(default_factory=dict)
+    clock: str = None
+    next_state: str = None
+    state: tuple = ()
+
+
+@dataclass
+class Stimulus:
+    free: list
+    probabilities: list
+    toggles: list
+    tied: dict = field(default_factory=dict)
+
+    def levels(self, state):
+        """Values of the input pins in one state of the walk, tied pins included."""
+        return {**self.tied, **dict(zip(self.free, bits(state, len(self.free))))}
 
 
 @dataclass
@@ -47,6 +62,9 @@ class Result:
     nbti_cycles: np.ndarray
     hca_cycles: np.ndarray
     deck: Path
+    settling: int = 1
+    clock: str = None
+    tied: dict = field(default_factory=dict)
 
     @property
     def pairs(self):
@@ -62,7 +80,7 @@ class Result:
 
     def edges(self):
         """Start of every counted cycle and end of the last."""
-        return self.period * np.arange(1, len(self.weights) + 2)
+        return self.period * np.arange(self.settling, self.settling + len(self.weights) + 1)
 
 
 # workload statistics
@@ -73,8 +91,8 @@ def transitions(probability, toggle):
         raise StressError(f"toggle probability {toggle} is out of reach at signal probability {probability}")
     rise = toggle / (2 * (1 - probability)) if toggle > 0 else 0.0
     fall = toggle / (2 * probability) if toggle > 0 else 0.0
-    # the profile allows the limit to 1e-12, so rounding just above 1 is taken as 1
-    if not (0 <= rise <= 1 + 1e-12 and 0 <= fall <= 1 + 1e-12):
+    # the profile allows the limit to a relative 1e-12, so rounding just above 1 is taken as 1
+    if not (0 <= rise <= 1 + 1e-9 and 0 <= fall <= 1 + 1e-9):
         raise StressError(f"toggle probability {toggle} is out of reach at signal probability {probability}")
     return min(rise, 1.0), min(fall, 1.0)
 
@@ -83,13 +101,26 @@ def bits(state, count):
     return [(state >> (count - 1 - index)) & 1 for index in range(count)]
 
 
+def _per_input(value, count, name):
+    if np.ndim(value) == 0:
+        return [float(value)] * count
+    values = [float(item) for item in value]
+    if len(values) != count:
+        raise StressError(f"{len(values)} {name} values for {count} inputs")
+    return values
+
+
 def pair_weight(before, after, count, probability, toggle):
-    """Stationary weight of the ordered pair of input states (before, after)."""
-    rise, fall = transitions(probability, toggle)
-    chain = ((1 - rise, rise), (fall, 1 - fall))
+    """Stationary weight of the ordered pair of input states (before, after).
+
+    probability and toggle are one figure for every input or a sequence of one per input."""
+    probabilities = _per_input(probability, count, "signal probability")
+    toggles = _per_input(toggle, count, "toggle probability")
     weight = 1.0
-    for old, new in zip(bits(before, count), bits(after, count)):
-        weight *= (probability if old else 1 - probability) * chain[old][new]
+    for old, new, p, tau in zip(bits(before, count), bits(after, count), probabilities, toggles):
+        rise, fall = transitions(p, tau)
+        chain = ((1 - rise, rise), (fall, 1 - fall))
+        weight *= (p if old else 1 - p) * chain[old][new]
     return weight
 
 
@@ -190,15 +221,15 @@ def hot_carrier_time(time, drain, gate, source, threshold, edges):
     return forward + reverse
 
 
-def cycle_stress(time, voltages, transistors, vdd, period, cycles):
-    """NBTI and HCA fractions of every transistor in every counted cycle, after one settling cycle."""
+def cycle_stress(time, voltages, transistors, vdd, period, cycles, settling=1):
+    """NBTI and HCA fractions of every transistor in every counted cycle, after the settling cycles."""
     time = np.asarray(time, dtype=float)
-    stop = (cycles + 1) * period
+    stop = (cycles + settling) * period
     if len(time) < 2:
         raise StressError("fewer than two time points")
     if time[0] != 0.0 or abs(time[-1] - stop) > 1e-6 * period:
         raise StressError(f"waveforms run from {time[0]:g} to {time[-1]:g} s, not 0 to {stop:g} s")
-    edges = period * np.arange(1, cycles + 2)
+    edges = period * np.arange(settling, settling + cycles + 1)
     edges[-1] = min(edges[-1], time[-1])
     for device in transistors:
         for net in (device.drain, device.gate, device.source):
@@ -238,6 +269,37 @@ def load_f(name, workload):
     return workload.output_load_ff_per_drive * 1e-15 * drive(name)
 
 
+def _is_clock(pin):
+    return str(pin.attr("clock", "false")).lower() == "true"
+
+
+def _flip_flop(name, group):
+    """Clock pin, next_state and state names of a cell with one ff group, or None for a combinational cell."""
+    kinds = [kind for kind in SEQUENTIAL if group.all(kind)]
+    if not kinds:
+        return None
+    flops = group.all("ff")
+    if kinds != ["ff"] or len(flops) != 1:
+        raise StressError(f"{name} has a {' and a '.join(kinds)} group: only cells with one ff group have a "
+                          f"workload in this release")
+    flop = flops[0]
+    for kind in ("clear", "preset"):
+        if flop.attr(kind) is not None:
+            raise StressError(f"{name}: its ff group has a {kind}, which has no workload in this release")
+    clocks = [pin.name for pin in group.all("pin") if pin.attr("direction") == "input" and _is_clock(pin)]
+    clocked_on = flop.attr("clocked_on")
+    if clocked_on not in clocks:
+        raise StressError(f"{name}: the ff group is clocked_on {clocked_on!r}, which is no input pin with "
+                          f"clock true (those are {clocks})")
+    if len(clocks) != 1:
+        raise StressError(f"{name}: {len(clocks)} clock pins {clocks}, but the workload runs one clock")
+    if not flop.attr("next_state"):
+        raise StressError(f"{name}: the ff group has no next_state")
+    if len(flop.args) != 2:
+        raise StressError(f"{name}: the ff group names {flop.args}, not one state and its complement")
+    return clocked_on, flop.attr("next_state"), tuple(flop.args)
+
+
 def cell_of(name, extracted_dir, liberty_path=None):
     name = kit.full_name(name)
     path = Path(extracted_dir) / f"{name}.spice"
@@ -248,10 +310,13 @@ def cell_of(name, extracted_dir, liberty_path=None):
     group = library.one("cell", name)
     if group is None:
         raise StressError(f"{name} is not in the Liberty")
-    for kind in SEQUENTIAL:
-        if group.all(kind):
-            raise StressError(f"{name} has a {kind} group: sequential cells have no workload in this release")
-    inputs = [pin.name for pin in group.all("pin") if pin.attr("direction") == "input"]
+    flop = _flip_flop(name, group)
+    clock, next_state, state = flop or (None, None, ())
+    if flop is None:
+        clocks = [pin.name for pin in group.all("pin") if pin.attr("direction") == "input" and _is_clock(pin)]
+        if clocks:
+            raise StressError(f"{name}: clock pin {clocks[0]} without an ff group has no workload in this release")
+    inputs = [pin.name for pin in group.all("pin") if pin.attr("direction") == "input" and pin.name != clock]
     outputs = [pin.name for pin in group.all("pin") if pin.attr("direction") in ("output", "inout")]
     if not inputs or not outputs:
         raise StressError(f"{name}: the Liberty gives no input or no output pin")
@@ -261,7 +326,7 @@ def cell_of(name, extracted_dir, liberty_path=None):
         if kind is None:
             raise StressError(f"{name}: pg_pin {pin.name} has an unknown pg_type {pin.attr('pg_type')!r}")
         supplies[pin.name] = kind
-    known = set(inputs) | set(outputs) | set(supplies)
+    known = set(inputs) | set(outputs) | set(supplies) | ({clock} if clock else set())
     for port in subckt.ports:
         if port not in known:
             raise StressError(f"{path}: port {port} is no pin of {name} in the Liberty")
@@ -270,13 +335,65 @@ def cell_of(name, extracted_dir, liberty_path=None):
             raise StressError(f"{path}: pin {pin} of the Liberty is no port of the netlist")
     functions = {pin.name: (pin.attr("function"), pin.attr("three_state")) for pin in group.all("pin")
                  if pin.name in outputs}
-    return Cell(name, inputs, outputs, supplies, subckt, functions)
+    return Cell(name, inputs, outputs, supplies, subckt, functions, clock, next_state, state)
 
 
-def check_settled(cell, time, voltages, walk, period, vdd):
-    """Every driven output ends each cycle within 5% of the rail its function gives, or the step fails."""
+def _check_pin(entry, inputs, clock):
+    where = f"workload.pin.{kit.short_name(entry.cell)}.{entry.pin}"
+    if entry.pin == clock:
+        raise StressError(f"{where}: {entry.pin} is the clock of {entry.cell}, which runs at clock_mhz in every "
+                          f"cycle and takes no signal or toggle probability")
+    if entry.pin not in inputs:
+        raise StressError(f"{where}: {entry.cell} has no input pin {entry.pin} (its inputs are {inputs})")
+
+
+def check_pin_tables(workload, liberty_path=None):
+    """Every pin that the profile gives its own workload is a data input of a cell in the Liberty."""
+    cells = sorted({entry.cell for entry in workload.pins})
+    if not cells:
+        return
+    try:
+        library = liberty.read(liberty_path or kit.tt_liberty(), cells)
+    except liberty.LibertyError as error:
+        raise StressError(f"workload.pin names a cell that the Liberty cannot give: {error}") from None
+    for name in cells:
+        group = library.one("cell", name)
+        pins = [pin for pin in group.all("pin") if pin.attr("direction") == "input"]
+        clocks = [pin.name for pin in pins if _is_clock(pin)]
+        for entry in workload.pins:
+            if entry.cell == name:
+                _check_pin(entry, [pin.name for pin in pins if not _is_clock(pin)],
+                           clocks[0] if clocks else None)
+
+
+def stimulus(cell, workload):
+    """Inputs walked as Markov chains and inputs tied to a rail (signal probability 0 or 1)."""
+    for entry in workload.pins_of(cell.name).values():
+        _check_pin(entry, cell.inputs, cell.clock)
+    free, probabilities, toggles, tied = [], [], [], {}
+    for pin in cell.inputs:
+        probability, toggle = workload.chain(cell.name, pin)
+        if probability in (0.0, 1.0):
+            if toggle != 0.0:
+                raise StressError(f"{cell.name}: {pin} at signal probability {probability:g} is tied to its rail "
+                                  f"and cannot toggle with probability {toggle:g}")
+            tied[pin] = int(probability)
+        else:
+            free.append(pin)
+            probabilities.append(probability)
+            toggles.append(toggle)
+    return Stimulus(free, probabilities, toggles, tied)
+
+
+def check_settled(cell, time, voltages, walk, period, vdd, plan=None):
+    """Every driven output ends each cycle within 5% of the rail its function gives, or the step fails.
+
+    walk holds the input state of every cycle. The output of a flip-flop must hold the next state of that
+    cycle's inputs, which the clock edge in the middle of the cycle captured."""
+    plan = plan or Stimulus(list(cell.inputs), [], [])
     ends = period * np.arange(1, len(walk) + 1)
     indices = np.searchsorted(time, ends, side="right") - 1
+    captured = logic.compile_function(cell.next_state) if cell.next_state else None
     for output in cell.outputs:
         function, three_state = cell.functions[output]
         if function is None:
@@ -284,13 +401,18 @@ def check_settled(cell, time, voltages, walk, period, vdd):
         value = logic.compile_function(function)
         enable = logic.compile_function(three_state) if three_state else None
         for cycle, (state, index) in enumerate(zip(walk, indices)):
-            pins = dict(zip(cell.inputs, bits(state, len(cell.inputs))))
+            pins = plan.levels(state)
+            if captured is not None:
+                pins[cell.state[0]] = captured(pins)
+                pins[cell.state[1]] = 1 - pins[cell.state[0]]
             if enable is not None and enable(pins):
                 continue
             target = vdd * value(pins)
             if abs(voltages[output][index] - target) > 0.05 * vdd:
+                cause = ("the flip-flop did not capture its next state" if captured is not None
+                         else "the clock period is too short for this load")
                 raise StressError(f"{cell.name}: {output} is at {voltages[output][index]:.3f} V at the end of cycle "
-                                  f"{cycle}, not {target:.2f} V, so the clock period is too short for this load")
+                                  f"{cycle}, not {target:.2f} V, so {cause}")
 
 
 def _vector(cell, net):
@@ -318,11 +440,24 @@ def _ramps(walk, index, count, period, ramp, vdd):
     return [(f"{time:.15g}", f"{volts:.15g}") for time, volts in points]
 
 
-def render(cell, profile, walk, netlist_path):
+def _clock(cycles, period, ramp, vdd):
+    # low in the first half of every cycle, so that it falls with the input ramps and rises mid-cycle
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        begin = cycle * period
+        if cycle:
+            points += [(begin, vdd), (begin + ramp, 0.0)]
+        points += [(begin + period / 2, 0.0), (begin + period / 2 + ramp, vdd)]
+    return [(f"{time:.15g}", f"{volts:.15g}") for time, volts in points]
+
+
+def render(cell, profile, walk, netlist_path, plan=None):
+    """Deck of one transient, walk holding the input state of every cycle."""
     workload = profile.workload
     vdd = profile.supply["01v8"]
     ramp = ramp_s(workload)
-    count = len(cell.inputs)
+    plan = plan or stimulus(cell, workload)
+    count = len(plan.free)
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     return environment.get_template("workload.sp.j2").render(
@@ -332,7 +467,9 @@ def render(cell, profile, walk, netlist_path):
         netlist=Path(netlist_path).resolve(),
         supplies=[(name, f"{vdd if kind == 'vdd' else 0.0:.15g}") for name, kind in cell.supplies.items()],
         inputs=[(name, _ramps(walk, index, count, workload.period_s, ramp, vdd))
-                for index, name in enumerate(cell.inputs)],
+                for index, name in enumerate(plan.free)],
+        tied=[(name, f"{level * vdd:.15g}") for name, level in plan.tied.items()],
+        clock=(cell.clock, _clock(len(walk), workload.period_s, ramp, vdd)) if cell.clock else None,
         loads=[(name, f"{load_f(cell.name, workload):.15g}") for name in cell.outputs],
         ports=cell.subckt.ports,
         step=f"{ramp / STEPS_PER_RAMP:.15g}",
@@ -382,8 +519,17 @@ def simulate(profile, name, extracted_dir, run_dir, liberty_path=None):
     cell = cell_of(name, extracted_dir, liberty_path)
     workload = profile.workload
     vdd = profile.supply["01v8"]
-    count = len(cell.inputs)
+    plan = stimulus(cell, workload)
+    count = len(plan.free)
     walk = eulerian_walk(count)
+
+    # a flip-flop gets a cycle held at the closing pair's first state, which settles its stored state, then the
+    # closing pair unweighted, so that the first counted pair starts as the walk implies; a combinational cell
+    # keeps its one settling cycle until its libraries are rebuilt (signoff/pending)
+    if cell.clock is None:
+        cycles, settling = walk, 1
+    else:
+        cycles, settling = [walk[-2]] + walk, 2
 
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -391,7 +537,7 @@ def simulate(profile, name, extracted_dir, run_dir, liberty_path=None):
     waveform_path = run_dir / WAVEFORMS
     waveform_path.unlink(missing_ok=True)
     netlist_path = Path(extracted_dir) / f"{cell.name}.spice"
-    deck.write_text(render(cell, profile, walk, netlist_path))
+    deck.write_text(render(cell, profile, cycles, netlist_path, plan))
     spice.run(deck, run_dir)
 
     nets = _terminal_nets(cell)
@@ -399,15 +545,16 @@ def simulate(profile, name, extracted_dir, run_dir, liberty_path=None):
     try:
         time, columns = read_waveforms(waveform_path, vectors)
         voltages = {net: columns[vector] for net, vector in zip(nets, vectors)}
-        check_settled(cell, time, voltages, walk, workload.period_s, vdd)
-        nbti, hca = cycle_stress(time, voltages, cell.subckt.transistors, vdd, workload.period_s, len(walk) - 1)
+        check_settled(cell, time, voltages, cycles, workload.period_s, vdd, plan)
+        nbti, hca = cycle_stress(time, voltages, cell.subckt.transistors, vdd, workload.period_s, len(walk) - 1,
+                                 settling)
     except StressError as error:
         raise StressError(f"{deck}: {error}") from None
 
-    weights = np.array([pair_weight(before, after, count, workload.signal_probability, workload.toggle_probability)
+    weights = np.array([pair_weight(before, after, count, plan.probabilities, plan.toggles)
                         for before, after in zip(walk[:-1], walk[1:])])
-    return Result(cell.name, cell.subckt.transistors, vdd, workload.period_s, ramp_s(workload), walk, cell.inputs,
-                  weights, time, voltages, nbti, hca, deck)
+    return Result(cell.name, cell.subckt.transistors, vdd, workload.period_s, ramp_s(workload), walk, plan.free,
+                  weights, time, voltages, nbti, hca, deck, settling, cell.clock, dict(plan.tied))
 
 
 def write_csv(result, path):
@@ -429,6 +576,7 @@ def write(profile, cells, extracted_dir="build/extracted", out_dir="build/stress
     """Writes out_dir/CELL.csv for every cell, one cell a worker, and returns {cell: path}."""
     out_dir = Path(out_dir)
     names = [kit.full_name(name) for name in cells]
+    check_pin_tables(profile.workload)
     paths = joblib.Parallel(n_jobs=workers, backend="loky")(
         joblib.delayed(_write_one)(profile, name, extracted_dir, out_dir) for name in names)
     return dict(zip(names, paths))

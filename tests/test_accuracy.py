@@ -8,6 +8,7 @@ from jigaged import accuracy
 CASES = Path(__file__).resolve().parent / "cases" / "accuracy"
 CASE = CASES / "report.json"
 REFERENCE = CASES / "reference.fresh.csv"
+CHECKS = [CASES / "constraints.fresh.csv", CASES / "constraints.eol_high.csv"]
 CELL = "sky130_fd_sc_hd__nokit_1"
 
 
@@ -37,7 +38,8 @@ def test_worst_in_both_orders(tmp_path, order):
 
 
 def test_text_names_the_run():
-    text = accuracy.text(accuracy.read(CASE), accuracy.kit_medians(REFERENCE), "`signoff run` at commit nokit")
+    text = accuracy.text(accuracy.read(CASE), accuracy.kit_medians(REFERENCE), "`signoff run` at commit nokit",
+                         accuracy.constraint_checks(CHECKS))
     assert "from the report of `signoff run` at commit nokit" in text.splitlines()[0]
     assert f"| {CELL} | fresh | 3 of 4 | -2.00 ps (-4.00%) | slew/A-Y/rise |" in text
     assert "- fresh/median: median error 3.1% over 98 entries" in text
@@ -87,3 +89,60 @@ def test_missing_or_broken_file_refused(tmp_path):
     (tmp_path / "report.json").write_text(CASE.read_text()[:-10])
     with pytest.raises(accuracy.AccuracyError, match="report.json"):
         accuracy.read(tmp_path / "report.json")
+
+
+def test_constraint_section_per_corner_and_table():
+    text = accuracy.text(accuracy.read(CASE), accuracy.kit_medians(REFERENCE), "`signoff run` at commit nokit",
+                         accuracy.constraint_checks(CHECKS))
+    section = text[text.index("## Setup, hold and pulse width"):]
+    assert "| cell | table | fresh | eol_high |" in section
+
+    # two rows of D setup at fresh, +0.6 and -0.8 ps, give -0.8 ps
+    assert f"| {CELL} | D/setup_rising/rise | -0.80 ps | +1.40 ps (miss) |" in section
+    assert f"| {CELL} | D/hold_rising/rise | -0.30 ps | -0.10 ps |" in section
+    assert f"| {CELL} | CLK/min_pulse_width/rise | +0.20 ps | none |" in section
+    assert ("- fresh: `make constraint-check` (jigaged check-constraints) from one ngspice search per constraint "
+            "table of lib/jigaged_nokit_fresh.lib at fresh. The worst error is -0.80 ps, in D/setup_rising/rise of "
+            f"{CELL}.") in section
+    assert "- eol_high: `make constraint-check`" in section and "The worst error is +1.40 ps" in section
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_constraint_worst_per_table_in_both_orders(tmp_path, order):
+    first, header, *rows = CHECKS[0].read_text().splitlines()
+    path = tmp_path / "constraints.fresh.csv"
+    path.write_text("\n".join([first, header, *rows[::order]]) + "\n")
+    worst = accuracy.constraint_checks([path])["fresh"][1]
+    assert worst[CELL, "D/setup_rising/rise"]["error_ps"] == -0.8
+
+
+def test_write_with_the_constraint_checks(tmp_path):
+    out = accuracy.write(CASE, REFERENCE, tmp_path / "accuracy.md", "`signoff run` at commit nokit", CHECKS)
+    assert "| cell | table | fresh | eol_high |" in out.read_text()
+    with pytest.raises(accuracy.AccuracyError, match="no such check"):
+        accuracy.write(CASE, REFERENCE, tmp_path / "again.md", "nokit", CHECKS + [tmp_path / "eol_median.csv"])
+    assert not (tmp_path / "again.md").exists()
+
+
+def test_missing_or_garbled_constraint_checks_refused(tmp_path):
+    with pytest.raises(accuracy.AccuracyError, match="no such check"):
+        accuracy.constraint_checks([tmp_path / "fresh.csv"])
+    with pytest.raises(accuracy.AccuracyError, match="no constraint check was given"):
+        accuracy.constraint_checks([])
+    with pytest.raises(accuracy.AccuracyError, match="a second check of fresh"):
+        accuracy.constraint_checks([CHECKS[0], CHECKS[0]])
+
+    mixed = tmp_path / "mixed.csv"
+    mixed.write_text(CHECKS[0].read_text() + CHECKS[1].read_text().splitlines()[2] + "\n")
+    with pytest.raises(accuracy.AccuracyError, match="rows of 2 corners"):
+        accuracy.constraint_checks([mixed])
+
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text(CHECKS[0].read_text().replace("0.6000,pass", "fast,pass"))
+    with pytest.raises(accuracy.AccuracyError, match="garbled.csv:3: error_ps is not a number"):
+        accuracy.constraint_checks([garbled])
+
+
+def test_write_without_constraint_tables_has_no_constraint_section(tmp_path):
+    out = accuracy.write(CASE, REFERENCE, tmp_path / "accuracy.md", "`signoff run` at commit nokit", [])
+    assert "Setup, hold and pulse width" not in out.read_text()

@@ -1,8 +1,20 @@
+import json
+import math
+import os
 import re
+import subprocess
+from pathlib import Path
 
+import numpy as np
 import pytest
 
-from jigaged import liberty, logic
+from jigaged import constraint_check, kit, liberty, logic
+
+FLOP = Path(__file__).resolve().parent / "cases" / "liberty" / "sdfxtp_1.json"
+LIB = Path(__file__).resolve().parents[1] / "lib"
+CONSTRAINT_KINDS = {"rise": "rise_constraint", "fall": "fall_constraint"}
+KINDS = {"cell_rise": ("rise", 0), "rise_transition": ("rise", 1), "cell_fall": ("fall", 0),
+         "fall_transition": ("fall", 1)}
 
 TEXT = """library ("small") {
     time_unit : "1ns";
@@ -72,6 +84,7 @@ def test_a_cell_not_in_the_library(tmp_path):
     path = tmp_path / "small.lib"
     path.write_text(TEXT)
     assert liberty.read(path, ["inverter_1"]).one("cell", "inverter_1") is not None
+    assert liberty.cell_names(path) == ["inverter_1"]
     assert liberty.read(path, []).all("cell") == []
     with pytest.raises(liberty.LibertyError, match="cell nokit_1 is not in the library"):
         liberty.read(path, ["nokit_1"])
@@ -80,6 +93,8 @@ def test_a_cell_not_in_the_library(tmp_path):
 def test_a_missing_file(tmp_path):
     with pytest.raises(liberty.LibertyError, match="no such Liberty file"):
         liberty.read(tmp_path / "none.lib", ["inverter_1"])
+    with pytest.raises(liberty.LibertyError, match="no such Liberty file"):
+        liberty.cell_names(tmp_path / "none.lib")
 
 
 @pytest.mark.parametrize("text, pins, value", [
@@ -103,3 +118,189 @@ def test_side_states_of_a_mux():
     states = logic.side_states("(A0&!S) | (A1&S)", "S", ["A0", "A1", "S"])
     assert states == [({"A0": 0, "A1": 1}, "positive_unate"), ({"A0": 1, "A1": 0}, "negative_unate")]
     assert logic.side_states("A & !A", "A", ["A"]) == []
+
+
+def _keys(mapping):
+    return {tuple(key.split("/")): value for key, value in mapping.items()}
+
+
+def flop_cell(case=None):
+    """The writer's cell tuple for the synthetic sdfxtp_1, on the kit's pins and groups."""
+    case = case or json.loads(FLOP.read_text())
+    group = liberty.read(kit.tt_liberty(), [case["cell"]]).one("cell", case["cell"])
+    tables = {key: (np.array(pair["delay"]), np.array(pair["slew"])) for key, pair in _keys(case["tables"]).items()}
+    constraints = {key: (tuple(axes), np.array(values)) for key, (axes, values) in _keys(case["constraints"]).items()}
+    capacitances = {pin: tuple(values) for pin, values in case["capacitances"].items()}
+    axes = {output: tuple(pair) for output, pair in case["axes"].items()}
+    return group, axes, tables, capacitances, _keys(case["senses"]), constraints
+
+
+def flop_library(tmp_path, cell=None):
+    header = liberty.read(kit.tt_liberty(), [])
+    path = tmp_path / "jigaged_small_fresh.lib"
+    path.write_text(liberty.library_text("jigaged_small_fresh", ["synthetic flip-flop for the writer test"], header,
+                                         [cell or flop_cell()]))
+    return path
+
+
+def _rows(table):
+    return np.array([liberty.numbers(row) for row in table.attr("values")])
+
+
+def test_flip_flop_tables_read_back_in_place(tmp_path):
+    case = json.loads(FLOP.read_text())
+    written = liberty.read(flop_library(tmp_path), [case["cell"]])
+    cell = written.one("cell", case["cell"])
+    assert cell.one("ff").args == ["IQ", "IQ_N"]
+    assert (cell.one("ff").attr("clocked_on"), cell.one("ff").attr("next_state")) == ("CLK", "(D&!SCE) | (SCD&SCE)")
+    assert cell.one("pin", "CLK").attr("clock") == "true"
+    assert cell.one("pin", "SCE").attr("nextstate_type") == "scan_enable"
+    assert cell.one("test_cell").one("pin", "SCE").attr("signal_type") == "test_scan_enable"
+
+    timing = cell.one("pin", "Q").one("timing")
+    assert (timing.attr("related_pin"), timing.attr("timing_type"), timing.attr("timing_sense")) == \
+        ("CLK", "rising_edge", "non_unate")
+    for edge in ("rise", "fall"):
+        pair = case["tables"][f"Q/CLK/rising_edge/{edge}"]
+        for kind, name in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
+            table = timing.one(kind)
+            assert table.args == ["del_1_3_3"]
+            assert liberty.numbers(table.attr("index_1")[0]) == case["axes"]["Q"][0]
+            assert liberty.numbers(table.attr("index_2")[0]) == case["axes"]["Q"][1]
+            assert np.array_equal(_rows(table), pair[name])
+
+    templates = {group.name: group for group in written.all("lu_table_template")}
+    for (pin, timing_type, edge), (axes, values) in _keys(case["constraints"]).items():
+        groups = [group for group in cell.one("pin", pin).all("timing") if group.attr("timing_type") == timing_type]
+        assert len(groups) == 1 and groups[0].attr("related_pin") == "CLK"
+        table = groups[0].one(CONSTRAINT_KINDS[edge])
+        template = templates[table.args[0]]
+        assert template.attr("variable_1") == "related_pin_transition"
+        assert [liberty.numbers(table.attr(f"index_{number}")[0]) for number in range(1, len(axes) + 1)] == axes
+        if len(axes) == 2:
+            assert table.args[0] == f"vio_{len(axes[0])}_{len(axes[1])}_1"
+            assert template.attr("variable_2") == "constrained_pin_transition"
+            assert np.array_equal(_rows(table), values)
+        else:
+            assert table.args[0] == f"constraint_{len(axes[0])}_0_1"
+            assert template.attr("variable_2") is None and table.attr("index_2") is None
+            assert np.array_equal(_rows(table), [values])
+
+
+def _tool_output(command, cwd):
+    result = subprocess.run(command, capture_output=True, text=True, cwd=cwd, env={**os.environ, "TMPDIR": "/tmp"})
+    return result.returncode, result.stdout + result.stderr
+
+
+def sta_reads(path, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell jigaged_small_fresh/sky130_fd_sc_hd__sdfxtp_1\nexit\n")
+    return _tool_output([kit.tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
+
+
+def test_opensta_reads_the_flip_flop_with_no_warning(tmp_path):
+    code, output = sta_reads(flop_library(tmp_path), tmp_path)
+    assert code == 0 and not re.search(r"warning|error", output, re.I), output
+    assert output.count("setup") == 3 and output.count("hold") == 3 and "width" in output
+    assert "Reg Clk to Q" in output
+
+    # the same reading sees a table whose template is missing
+    path = tmp_path / "jigaged_small_fresh.lib"
+    path.write_text(path.read_text().replace('rise_constraint ("vio_4_3_1")', 'rise_constraint ("vio_9_9_1")'))
+    code, output = sta_reads(path, tmp_path)
+    assert "Warning" in output and "vio_9_9_1 not found" in output
+
+
+def test_yosys_reads_the_flip_flop_with_no_warning(tmp_path):
+    path = flop_library(tmp_path)
+    code, output = _tool_output([kit.tool("yosys"), "-p", f"read_liberty -lib {path}"], tmp_path)
+    assert code == 0 and not re.search(r"warning|error", output, re.I), output
+    path.write_text(path.read_text()[:-40])
+    code, output = _tool_output([kit.tool("yosys"), "-p", f"read_liberty -lib {path}"], tmp_path)
+    assert code != 0 and "ERROR" in output
+
+
+def _garble(change):
+    group, axes, tables, capacitances, senses, constraints = flop_cell()
+    constraints = dict(constraints)
+    change(constraints)
+    return group, axes, tables, capacitances, senses, constraints
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda found: found.update({("D", "hold_rising", "rise"): ([[0.01, 0.5, 1.5]] * 2, np.zeros((3, 2)))}),
+     r"D/hold_rising/rise holds \(3, 2\) values on axes of 3 by 3"),
+    (lambda found: found.update({("CLK", "min_pulse_width", "fall"): (([0.01, 0.5, 1.5],), [0.2, math.nan, 1.7])}),
+     "CLK/min_pulse_width/fall holds a value that is not finite"),
+    (lambda found: found.update({("CLK", "min_pulse_width", "fall"): (([0.01, 1.5, 0.5],), [0.2, 0.4, 1.7])}),
+     "the axes of CLK/min_pulse_width/fall do not increase"),
+    (lambda found: found.update({("NOKIT", "setup_rising", "rise"): found["D", "setup_rising", "fall"]}),
+     "constraints on NOKIT, which is not a pin of the cell"),
+])
+def test_garbled_constraints_refused(tmp_path, change, words):
+    with pytest.raises(liberty.LibertyError, match=words):
+        flop_library(tmp_path, _garble(change))
+
+
+def test_constraints_need_one_clock_pin(tmp_path):
+    group, *rest = flop_cell()
+    for pin in group.all("pin"):
+        pin.attrs = [(key, value) for key, value in pin.attrs if key != "clock"]
+    with pytest.raises(liberty.LibertyError, match="constraints need one clock pin, the cell has 0"):
+        flop_library(tmp_path, (group, *rest))
+
+
+def _inputs(written, name, kit_group):
+    """The writer's inputs for one written cell, read back from its text."""
+    mine = written.one("cell", name)
+    axes, tables, capacitances, senses, constraints = {}, {}, {}, {}, {}
+    for pin in mine.all("pin"):
+        if pin.attr("capacitance") is not None:
+            capacitances[pin.name] = tuple(float(pin.attr(key))
+                                           for key in ("capacitance", "rise_capacitance", "fall_capacitance"))
+        for timing in pin.all("timing"):
+            key = (pin.name, timing.attr("related_pin"), timing.attr("timing_type"))
+            if timing.attr("timing_sense") is None:
+                for edge, kind in CONSTRAINT_KINDS.items():
+                    if timing.one(kind) is not None:
+                        table = timing.one(kind)
+                        found = [liberty.numbers(table.attr(f"index_{number}")[0]) for number in (1, 2)
+                                 if table.attr(f"index_{number}") is not None]
+                        values = _rows(table)
+                        constraints[pin.name, key[2], edge] = (found, values[0] if len(found) == 1 else values)
+                continue
+            senses[key] = timing.attr("timing_sense")
+            pairs = {}
+            for table in timing.groups:
+                edge, index = KINDS[table.kind]
+                if table.attr("index_1") is not None:
+                    axes[pin.name] = tuple(liberty.numbers(table.attr(f"index_{number}")[0]) for number in (1, 2))
+                pairs.setdefault(edge, [None, None])[index] = _rows(table)
+            tables.update({key + (edge,): tuple(pair) for edge, pair in pairs.items()})
+    return kit_group, axes, tables, capacitances, senses, constraints
+
+
+@pytest.mark.parametrize("path", sorted(LIB.glob("*.lib")) + sorted((LIB / "sample").glob("*.lib")),
+                         ids=lambda path: str(path.relative_to(LIB)))
+def test_committed_library_is_what_the_writer_writes(path):
+    text = path.read_text()
+    comment = re.match(r"/\* (.*?) \*/", text, re.S).group(1).split("\n   ")
+    names = liberty.cell_names(path)
+    written = liberty.read(path, names)
+    shipped = liberty.read(kit.tt_liberty(), names)
+    cells = [_inputs(written, name, shipped.one("cell", name)) for name in names]
+    header = liberty.read(kit.tt_liberty(), [])
+    assert liberty.library_text(written.name, comment, header, cells) == text
+
+    # a cell with no constraints may leave them off
+    if not any(cell[5] for cell in cells):
+        assert liberty.library_text(written.name, comment, header, [cell[:5] for cell in cells]) == text
+
+
+def test_the_constraint_check_finds_every_written_table(tmp_path):
+    case = json.loads(FLOP.read_text())
+    found = constraint_check.tables(constraint_check.read_library(flop_library(tmp_path), "fresh"))
+    assert sorted(table.name for table in found) == sorted(case["constraints"])
+    for table in found:
+        axes, values = case["constraints"][table.name]
+        assert table.axes == axes and np.array_equal(table.values, values)

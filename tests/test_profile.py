@@ -199,3 +199,102 @@ def test_oxide_with_supply_and_constants():
     assert mission.mechanism("nbti", "g5v0d10v5").a == 1e-4
     with pytest.raises(ProfileError, match="hca.g5v0d10v5"):
         mission.mechanism("hca", "g5v0d10v5")
+
+
+# per-pin workload
+def pin_table(cell="sdfxtp_1", pin="SCE", **chain):
+    def change(data):
+        data["workload"]["pin"] = {cell: {pin: chain}}
+    return edited(change)
+
+
+def test_default_ties_scan_enable_low():
+    workload = load(DEFAULT).workload
+    assert workload.chain("sdfxtp_1", "SCE") == (0.0, 0.0)
+    assert workload.chain("sky130_fd_sc_hd__sdfxtp_1", "SCE") == (0.0, 0.0)
+    assert workload.chain("sdfxtp_1", "D") == (0.5, 0.2)
+    assert workload.chain("clkinv_8", "SCE") == (0.5, 0.2)
+    assert list(workload.pins_of("sdfxtp_1")) == ["SCE"]
+
+
+@pytest.mark.parametrize("p", [0.0, 1.0])
+def test_rail_pin_must_not_toggle(p):
+    # 5e-324 is the smallest positive float, which the range check and a margin of 1e-12 would both pass
+    smallest = 5e-324
+    refused(pin_table(signal_probability=p, toggle_probability=smallest),
+            "workload.pin.sdfxtp_1.SCE.toggle_probability")
+    assert parse(pin_table(signal_probability=p, toggle_probability=0.0)).workload.chain("sdfxtp_1", "SCE") == (p, 0.0)
+
+
+@pytest.mark.parametrize("p", [0.0, 1.0])
+def test_rail_global_probability_must_not_toggle(p):
+    refused(edited(lambda data: data["workload"].update(signal_probability=p, toggle_probability=5e-324)),
+            "workload.toggle_probability")
+    mission = parse(edited(lambda data: data["workload"].update(signal_probability=p, toggle_probability=0.0)))
+    assert mission.workload.toggle_probability == 0.0
+
+
+@pytest.mark.parametrize("p", [1e-9, 1 - 1e-9])
+def test_toggle_limit_next_to_a_rail(p):
+    limit = 2 * min(p, 1 - p)
+    refused(pin_table(signal_probability=p, toggle_probability=limit * (1 + 1e-9)),
+            "workload.pin.sdfxtp_1.SCE.toggle_probability")
+    assert parse(pin_table(signal_probability=p, toggle_probability=limit)).workload.chain("sdfxtp_1", "SCE") == (
+        p, limit)
+
+
+@pytest.mark.parametrize("p", [0.3, 0.7])
+def test_pin_toggle_limit(p):
+    refused(pin_table(signal_probability=p, toggle_probability=0.6 + 1e-9),
+            "workload.pin.sdfxtp_1.SCE.toggle_probability")
+    assert parse(pin_table(signal_probability=p, toggle_probability=0.6 - 1e-9)).workload.chain(
+        "sdfxtp_1", "SCE") == (p, 0.6 - 1e-9)
+
+
+def test_unequal_pins_keep_their_own_chains():
+    def change(data):
+        data["workload"]["pin"] = {"sdfxtp_1": {"D": {"signal_probability": 0.3, "toggle_probability": 0.1},
+                                                "SCD": {"signal_probability": 0.7, "toggle_probability": 0.4}}}
+    workload = parse(edited(change)).workload
+    assert workload.chain("sdfxtp_1", "D") == (0.3, 0.1)
+    assert workload.chain("sdfxtp_1", "SCD") == (0.7, 0.4)
+    assert workload.chain("sdfxtp_1", "SCE") == (0.5, 0.2)
+
+
+@pytest.mark.parametrize("key", ["signal_probability", "toggle_probability"])
+@pytest.mark.parametrize("value", [-1e-9, 1 + 1e-9])
+def test_pin_probability_just_outside(key, value):
+    chain = {"signal_probability": 0.5, "toggle_probability": 0.0, key: value}
+    refused(pin_table(**chain), f"workload.pin.sdfxtp_1.SCE.{key}")
+
+
+@pytest.mark.parametrize("key", ["signal_probability", "toggle_probability"])
+def test_pin_key_missing(key):
+    chain = {"signal_probability": 0.5, "toggle_probability": 0.0}
+    del chain[key]
+    refused(pin_table(**chain), f"workload.pin.sdfxtp_1.SCE.{key} is missing")
+
+
+def test_pin_unknown_key():
+    refused(pin_table(signal_probability=0.0, toggle_probability=0.0, duty=0.5), "workload.pin.sdfxtp_1.SCE.duty")
+
+
+def test_pin_tables_that_are_not_tables():
+    refused(edited(lambda data: data["workload"].update(pin=1)), "workload.pin must be a table")
+    refused(edited(lambda data: data["workload"].update(pin={"sdfxtp_1": 0})), "workload.pin.sdfxtp_1 must be a table")
+    refused(edited(lambda data: data["workload"].update(pin={"sdfxtp_1": {"SCE": 0}})),
+            "workload.pin.sdfxtp_1.SCE must be a table")
+
+
+def test_pin_cell_named_twice():
+    chain = {"signal_probability": 0.0, "toggle_probability": 0.0}
+    refused(edited(lambda data: data["workload"].update(
+        pin={"sdfxtp_1": {"SCE": chain}, "sky130_fd_sc_hd__sdfxtp_1": {"SCD": chain}})),
+        "names sky130_fd_sc_hd__sdfxtp_1 a second time")
+
+
+def test_pin_table_in_a_file(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text(TEXT.replace("[workload.pin.sdfxtp_1.SCE]", "[workload.pin.sdfxtp_1.SCE]\nsignal = 0"))
+    with pytest.raises(ProfileError, match=re.escape(f"{path}: workload.pin.sdfxtp_1.SCE.signal")):
+        load(path)

@@ -217,7 +217,7 @@ def test_garbled_provenance_refused(tmp_path):
 
 def test_every_stressed_device_above_its_mean():
     cells = sorted(path.stem for path in (ROOT / "build/stress").glob("*.csv"))
-    assert len(cells) == 5
+    assert len(cells) == 6
     mission = profile.load(DEFAULT)
     arguments = (cells, ROOT / "build/stress", ROOT / "build/extracted", ROOT / "reports/eta.csv")
     median = shift.table(mission, *arguments, "eol_median")

@@ -204,9 +204,53 @@ def test_read_waveforms_missing_file(tmp_path):
 
 # cells and deck
 
-def test_sequential_cell_is_refused():
-    with pytest.raises(stress.StressError, match="ff"):
-        stress.cell_of("sdfxtp_1", EXTRACTED)
+def _stub(folder, name, ports):
+    (folder / f"sky130_fd_sc_hd__{name}.spice").write_text(
+        f".subckt sky130_fd_sc_hd__{name} {ports}\n.ends\n")
+
+
+def test_latch_is_refused(tmp_path):
+    _stub(tmp_path, "dlxtp_1", "D GATE VGND VNB VPB VPWR Q")
+    with pytest.raises(stress.StressError, match="latch"):
+        stress.cell_of("dlxtp_1", tmp_path)
+
+
+def test_flip_flop_with_a_clear_is_refused(tmp_path):
+    _stub(tmp_path, "dfrtp_1", "CLK D RESET_B VGND VNB VPB VPWR Q")
+    with pytest.raises(stress.StressError, match="clear"):
+        stress.cell_of("dfrtp_1", tmp_path)
+
+
+def _flop_group(clock_pins, flop):
+    pins = "".join(f'pin ("{name}") {{ direction : "input"; clock : "{clock}"; }}\n'
+                   for name, clock in clock_pins)
+    return liberty.parse(f'cell ("flop") {{\n{pins}pin ("Q") {{ direction : "output"; function : "IQ"; }}\n'
+                         f'ff ("IQ", "IQ_N") {{\n{flop}}}\n}}\n')
+
+
+@pytest.mark.parametrize("clock_pins, flop, message", [
+    ([("CLK_N", "true"), ("D", "false")], 'clocked_on : "!CLK_N"; next_state : "D";', "clocked_on"),
+    ([("CLK", "false"), ("D", "false")], 'clocked_on : "CLK"; next_state : "D";', "clocked_on"),
+    ([("CLK", "true"), ("D", "false")], 'clocked_on : "CLK";', "next_state"),
+    ([("CLK", "true"), ("GATE", "true"), ("D", "false")], 'clocked_on : "CLK"; next_state : "D";', "clock pins"),
+])
+def test_garbled_flip_flop_is_refused(clock_pins, flop, message):
+    with pytest.raises(stress.StressError, match=message):
+        stress._flip_flop("flop", _flop_group(clock_pins, flop))
+
+
+def test_flip_flop_group_is_read():
+    group = _flop_group([("CLK", "true"), ("D", "false")], 'clocked_on : "CLK"; next_state : "D";')
+    assert stress._flip_flop("flop", group) == ("CLK", "D", ("IQ", "IQ_N"))
+
+
+def test_scan_flip_flop_pins():
+    cell = stress.cell_of("sdfxtp_1", EXTRACTED)
+    assert cell.clock == "CLK"
+    assert cell.inputs == ["D", "SCD", "SCE"]
+    assert cell.next_state == "(D&!SCE) | (SCD&SCE)"
+    assert cell.state == ("IQ", "IQ_N")
+    assert cell.functions["Q"] == ("IQ", None)
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -410,3 +454,227 @@ def test_a_disabled_three_state_output_is_not_judged():
     stress.check_settled(_logic_inverter(three_state="A | !A"), time, floating, [0, 1], 1.0, 1.8)
     with pytest.raises(stress.StressError):
         stress.check_settled(_logic_inverter(), time, floating, [0, 1], 1.0, 1.8)
+
+
+# pins tied to a rail and per-pin chains
+
+DEFAULT = profile.load(ROOT / "profiles" / "default.toml")
+
+
+def _with_pins(mission, **chains):
+    pins = tuple(profile.PinWorkload("sky130_fd_sc_hd__sdfxtp_1", pin, p, toggle)
+                 for pin, (p, toggle) in chains.items())
+    return dataclasses.replace(mission, workload=dataclasses.replace(mission.workload, pins=pins))
+
+
+@pytest.fixture(scope="module")
+def scan_cell():
+    return stress.cell_of("sdfxtp_1", EXTRACTED)
+
+
+def test_default_walks_d_and_scd(scan_cell):
+    plan = stress.stimulus(scan_cell, DEFAULT.workload)
+    assert plan.free == ["D", "SCD"] and plan.tied == {"SCE": 0}
+    walk = stress.eulerian_walk(len(plan.free))
+    assert set(walk) == set(range(4)) and len(walk) == 17
+
+
+@pytest.mark.parametrize("level", [0, 1])
+@pytest.mark.parametrize("tied, walked", [("D", "SCD"), ("SCD", "D")])
+def test_tied_pin_leaves_the_walk(scan_cell, tied, walked, level):
+    mission = _with_pins(DEFAULT, SCE=(0.0, 0.0), **{tied: (float(level), 0.0), walked: (0.3, 0.2)})
+    plan = stress.stimulus(scan_cell, mission.workload)
+    assert plan.free == [walked] and plan.probabilities == [0.3] and plan.toggles == [0.2]
+    assert plan.tied == {tied: level, "SCE": 0}
+    walk = stress.eulerian_walk(len(plan.free))
+    assert set(walk) == {0, 1}
+    weights = [stress.pair_weight(before, after, 1, plan.probabilities, plan.toggles)
+               for before, after in zip(walk[:-1], walk[1:])]
+    assert all(np.isfinite(weights)) and sum(weights) == pytest.approx(1.0, abs=1e-12)
+
+
+def test_every_input_tied_leaves_one_state(scan_cell):
+    mission = _with_pins(DEFAULT, D=(1.0, 0.0), SCD=(0.0, 0.0), SCE=(0.0, 0.0))
+    plan = stress.stimulus(scan_cell, mission.workload)
+    assert plan.free == [] and plan.tied == {"D": 1, "SCD": 0, "SCE": 0}
+    walk = stress.eulerian_walk(0)
+    assert walk == [0, 0]
+    assert stress.pair_weight(0, 0, 0, plan.probabilities, plan.toggles) == 1.0
+
+
+@pytest.mark.parametrize("chains", [[(0.3, 0.1), (0.8, 0.4)], [(0.8, 0.4), (0.3, 0.1)]])
+def test_pair_weights_of_unequal_pins(chains):
+    probabilities = [p for p, _ in chains]
+    toggles = [toggle for _, toggle in chains]
+    total = 0.0
+    high = np.zeros(2)
+    toggled = np.zeros(2)
+    for before in range(4):
+        for after in range(4):
+            weight = stress.pair_weight(before, after, 2, probabilities, toggles)
+            total += weight
+            high += weight * np.array(stress.bits(after, 2))
+            toggled += weight * (np.array(stress.bits(before, 2)) != np.array(stress.bits(after, 2)))
+    assert total == pytest.approx(1.0, abs=1e-12)
+    assert high == pytest.approx(probabilities, abs=1e-12)
+    assert toggled == pytest.approx(toggles, abs=1e-12)
+
+
+def test_pair_weight_refuses_a_chain_per_input_miscount():
+    with pytest.raises(stress.StressError):
+        stress.pair_weight(0, 1, 2, [0.5], [0.2, 0.2])
+
+
+@pytest.mark.parametrize("pin, message", [
+    ("SCX", "has no input pin SCX"),
+    ("Q", "has no input pin Q"),
+    ("CLK", "is the clock"),
+])
+def test_pin_table_must_name_a_data_input(scan_cell, pin, message):
+    mission = _with_pins(DEFAULT, **{pin: (0.0, 0.0)})
+    with pytest.raises(stress.StressError, match=f"workload.pin.sdfxtp_1.{pin}: .*{message}"):
+        stress.stimulus(scan_cell, mission.workload)
+    with pytest.raises(stress.StressError, match=f"workload.pin.sdfxtp_1.{pin}: .*{message}"):
+        stress.check_pin_tables(mission.workload)
+
+
+def test_pin_table_of_a_cell_the_liberty_lacks():
+    stranger = profile.PinWorkload("sky130_fd_sc_hd__nocell_1", "A", 0.0, 0.0)
+    workload = dataclasses.replace(DEFAULT.workload, pins=(stranger,))
+    with pytest.raises(stress.StressError, match="nocell_1"):
+        stress.check_pin_tables(workload)
+
+
+def test_write_checks_every_pin_table_before_a_run(tmp_path, monkeypatch):
+    def simulate(*arguments, **keywords):
+        raise AssertionError("simulate ran before the pin tables were checked")
+
+    monkeypatch.setattr(stress, "simulate", simulate)
+    with pytest.raises(stress.StressError, match="SCX"):
+        stress.write(_with_pins(DEFAULT, SCX=(0.0, 0.0)), ["clkinv_8"], EXTRACTED, tmp_path)
+
+
+def test_rail_pin_that_toggles_is_refused(scan_cell):
+    # the profile refuses this, and a workload built in code must not pass it either
+    mission = _with_pins(DEFAULT, SCE=(0.0, 5e-324))
+    with pytest.raises(stress.StressError, match="SCE"):
+        stress.stimulus(scan_cell, mission.workload)
+
+
+# sequential deck and settle check
+
+def _pwl(deck, source):
+    text = deck.split(f"{source} ")[1].split(")")[0]
+    return [tuple(float(word) for word in line.split()) for line in text.split("\n+ ")[1:] if line.strip()]
+
+
+def test_scan_deck_ties_sce_and_runs_the_clock(scan_cell):
+    plan = stress.stimulus(scan_cell, DEFAULT.workload)
+    walk = stress.eulerian_walk(len(plan.free))
+    cycles = [walk[-2]] + walk
+    deck = stress.render(scan_cell, DEFAULT, cycles, EXTRACTED / f"{scan_cell.name}.spice", plan)
+    assert "Vtied_SCE SCE 0 0\n" in deck
+    assert "Vinput_SCE" not in deck and "Vinput_CLK" not in deck
+    period = DEFAULT.workload.period_s
+    ramp = DEFAULT.workload.input_slew_ps * 1e-12 / 0.6
+    clock = _pwl(deck, "Vclock_CLK")
+    data = _pwl(deck, "Vinput_D")
+    assert clock[:3] == [(0.0, 0.0), (period / 2, 0.0), pytest.approx((period / 2 + ramp, 1.8))]
+    assert clock[-1] == pytest.approx(((len(cycles) - 0.5) * period + ramp, 1.8))
+    assert len(clock) == 1 + 2 * len(cycles) + 2 * (len(cycles) - 1)
+
+    # the clock falls on exactly the corners of the data ramps
+    data_corners = {time for time, _ in data[1:]}
+    falls = {time for index, (time, _) in enumerate(clock) if index > 2 and (index - 3) % 4 < 2}
+    assert falls == data_corners
+
+    # D holds the closing pair's first state through the held cycle, then ramps into the walk
+    assert data[0] == (0.0, 1.8 * stress.bits(walk[-2], 2)[0])
+    assert data[1] == pytest.approx((period, 1.8 * stress.bits(walk[-2], 2)[0]))
+    assert data[2] == pytest.approx((period + ramp, 1.8 * stress.bits(walk[0], 2)[0]))
+
+
+def _logic_flop():
+    return stress.Cell("flop_1", ["D"], ["Q"], {}, None, {"Q": ("IQ", None)}, "CLK", "D", ("IQ", "IQ_N"))
+
+
+def test_flop_output_must_hold_the_captured_state():
+    # walk 0, 1, 1, 0: Q must be low, high, high, low at the ends of the cycles
+    time = np.array([0.0, 0.5, 0.6, 1.0, 1.5, 1.6, 2.0, 3.0, 3.5, 3.6, 4.0])
+    walk = [0, 1, 1, 0]
+    settled = np.array([0.0, 0.0, 0.0, 0.0, 0.0, 1.8, 1.8, 1.8, 1.8, 0.0, 0.0])
+    stress.check_settled(_logic_flop(), time, {"Q": settled}, walk, 1.0, 1.8)
+    just_inside = settled.copy()
+    just_inside[6] = 1.8 - 0.089
+    stress.check_settled(_logic_flop(), time, {"Q": just_inside}, walk, 1.0, 1.8)
+    just_past = settled.copy()
+    just_past[6] = 1.8 - 0.091
+    with pytest.raises(stress.StressError, match="end of cycle 1"):
+        stress.check_settled(_logic_flop(), time, {"Q": just_past}, walk, 1.0, 1.8)
+
+    # Q a cycle late, as from an edge that missed the capture
+    late = np.array([0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.8, 1.8, 1.8, 1.8])
+    with pytest.raises(stress.StressError, match="did not capture"):
+        stress.check_settled(_logic_flop(), time, {"Q": late}, walk, 1.0, 1.8)
+
+
+def test_flop_settle_check_reads_tied_pins():
+    cell = stress.Cell("mux_flop_1", ["D", "SCD", "SCE"], ["Q"], {}, None, {"Q": ("IQ", None)}, "CLK",
+                       "(D&!SCE) | (SCD&SCE)", ("IQ", "IQ_N"))
+    time = np.array([0.0, 1.0, 2.0])
+    # walk over D and SCD, state 1 is D low and SCD high, so Q follows SCD only while SCE is tied high
+    for level, expected in ((0, 0.0), (1, 1.8)):
+        plan = stress.Stimulus(["D", "SCD"], [0.5, 0.5], [0.2, 0.2], {"SCE": level})
+        stress.check_settled(cell, time, {"Q": np.array([expected] * 3)}, [1, 1], 1.0, 1.8, plan)
+        with pytest.raises(stress.StressError):
+            stress.check_settled(cell, time, {"Q": np.array([1.8 - expected] * 3)}, [1, 1], 1.0, 1.8, plan)
+
+
+def test_cycle_stress_after_two_settling_cycles():
+    time, voltages, transistors = _inverter()
+    nbti, hca = stress.cycle_stress(time, voltages, transistors, 1.8, 1.0, 1, settling=2)
+    assert nbti[0] == pytest.approx([0.05]) and nbti[2] == pytest.approx([0.95])
+    assert hca[2] == pytest.approx([0.15])
+    with pytest.raises(stress.StressError):
+        stress.cycle_stress(time, voltages, transistors, 1.8, 1.0, 2, settling=2)
+
+
+# sdfxtp_1 workload transient
+
+@pytest.fixture(scope="module")
+def scan_run(tmp_path_factory):
+    return stress.simulate(DEFAULT, "sdfxtp_1", EXTRACTED, tmp_path_factory.mktemp("scan"))
+
+
+def test_scan_duties_are_finite_with_sce_tied_low(scan_run):
+    assert scan_run.tied == {"SCE": 0} and scan_run.inputs == ["D", "SCD"]
+    assert len(scan_run.weights) == 16 and scan_run.weights.sum() == pytest.approx(1.0, abs=1e-12)
+    assert len(scan_run.transistors) == 32
+    assert np.all(np.isfinite(scan_run.nbti)) and np.all(np.isfinite(scan_run.hca))
+    assert np.all((scan_run.nbti >= 0) & (scan_run.nbti <= 1)) and np.all((scan_run.hca >= 0) & (scan_run.hca <= 1))
+    special = [row for row, device in enumerate(scan_run.transistors) if "special_nfet_01v8" in device.model]
+    assert len(special) == 4
+
+
+def test_clock_stage_pfets_are_stressed_half_the_time(scan_run):
+    clock_pfets = [row for row, device in enumerate(scan_run.transistors)
+                   if device.polarity == "p" and device.gate == "CLK"]
+    assert len(clock_pfets) >= 1
+    for row in clock_pfets:
+        assert abs(scan_run.nbti[row] - 0.5) < 0.01
+
+
+def test_pfets_gated_by_tied_sce_are_always_stressed(scan_run):
+    # SCE held at VGND keeps these pFETs on for the whole walk, which a swapped sense would give as 0
+    rows = [row for row, device in enumerate(scan_run.transistors) if device.gate == "SCE"]
+    assert {scan_run.transistors[row].polarity for row in rows} == {"n", "p"}
+    for row in rows:
+        expected = 1.0 if scan_run.transistors[row].polarity == "p" else 0.0
+        assert scan_run.nbti[row] == pytest.approx(expected, abs=1e-9)
+        assert scan_run.hca[row] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_scan_run_counts_the_walk_after_the_warm_up(scan_run):
+    assert scan_run.settling == 2
+    assert scan_run.edges()[0] == pytest.approx(2 * scan_run.period)
+    assert scan_run.time[-1] == pytest.approx((len(scan_run.walk) + 1) * scan_run.period, rel=1e-9)

@@ -11,7 +11,12 @@ class CharacteriseError(RuntimeError):
 COMBINATIONAL = "combinational"
 ENABLE = "three_state_enable"
 DISABLE = "three_state_disable"
+RISING_EDGE = "rising_edge"
+CONSTRAINTS = ("setup_rising", "hold_rising", "min_pulse_width")
 EDGES = ("rise", "fall")
+
+# Liberty's nextstate_type of an input whose value is stored; an input without one is data
+CARRIED = ("data", "scan_in")
 
 
 @dataclass
@@ -37,15 +42,35 @@ class Cell:
     axes: dict
     group: liberty.Group = field(repr=False)
     three_state: dict = field(default_factory=dict)
+    clock: str = None
+    next_state: str = None
+    state_names: tuple = ()
+    carried: list = field(default_factory=list)
+    constraint_groups: list = field(default_factory=list)
 
     def arc(self, output, pin, timing_type):
         return next(arc for arc in self.arcs if arc.key == (output, pin, timing_type))
+
+    @property
+    def data(self):
+        """Inputs other than the clock."""
+        return [pin for pin in self.inputs if pin != self.clock]
+
+    def stored_after(self, state):
+        """The value the clock edge stores from the data inputs."""
+        return logic.compile_function(self.next_state)(state)
+
+    def output_value(self, output, stored, state):
+        return logic.compile_function(self.outputs[output])(
+            {**state, self.state_names[0]: stored, self.state_names[1]: 1 - stored})
 
 
 def _axes(cell_group):
     """{output: (slews, loads)} of the cell's tables, one pair an output."""
     found = {}
     for pin in cell_group.all("pin"):
+        if pin.attr("direction") != "output":
+            continue
         axes = set()
         for timing in pin.all("timing"):
             for table in timing.groups:
@@ -70,11 +95,57 @@ def _driven(three_state, state):
     return three_state is None or not logic.compile_function(three_state)(state)
 
 
-def _states(name, output, function, three_state, pin, timing_type, inputs):
+def _flip_flop(name, group, inputs):
+    """(clock, next_state, state names, carried inputs) of the cell's ff group, or None without one."""
+    ff = group.one("ff")
+    if ff is None:
+        return None
+    for kind in ("clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+        if ff.attr(kind) is not None:
+            raise CharacteriseError(f"{name}: the ff group has a {kind}, which is not characterised in this release")
+    clock, next_state = ff.attr("clocked_on"), ff.attr("next_state")
+    if clock not in inputs:
+        raise CharacteriseError(f"{name}: the ff group is clocked_on {clock!r}, which is not the rising edge of "
+                                f"an input pin")
+    if not next_state:
+        raise CharacteriseError(f"{name}: the ff group has no next_state")
+    strays = sorted(set(logic.names(next_state)) - (set(inputs) - {clock}))
+    if strays:
+        raise CharacteriseError(f"{name}: next_state names {', '.join(strays)}, which are not data inputs")
+    if len(ff.args) != 2:
+        raise CharacteriseError(f"{name}: the ff group names {ff.args}, not one state and its complement")
+    carried = [pin.name for pin in group.all("pin") if pin.name in inputs and pin.name != clock
+               and pin.attr("nextstate_type", "data") in CARRIED]
+    return clock, next_state, tuple(ff.args), carried
+
+
+def _clock_states(name, output, function, flip_flop, inputs):
+    """Every assignment of the data inputs in which the output follows the stored value.
+
+    The value stored before the edge is the other one, so each state gives one output edge.
+    """
+    if flip_flop is None:
+        raise CharacteriseError(f"{name}: {output} has a {RISING_EDGE} arc, and the cell has no ff group")
+    clock, next_state, (stored, complement), _ = flip_flop
+    evaluate, store = logic.compile_function(function), logic.compile_function(next_state)
+    states = []
+    for state in _assignments([pin for pin in inputs if pin != clock]):
+        new = store(state)
+        before, after = (evaluate({**state, stored: value, complement: 1 - value}) for value in (1 - new, new))
+        if before != after:
+            states.append((state, "non_unate"))
+    return states
+
+
+def _states(name, output, function, three_state, pin, timing_type, inputs, flip_flop=None):
     """Sensitising side states of one arc with the sense of each."""
     if timing_type == COMBINATIONAL:
         return [(state, sense) for state, sense in logic.side_states(function, pin, inputs)
                 if _driven(three_state, {**state, pin: 0}) and _driven(three_state, {**state, pin: 1})]
+    if timing_type == RISING_EDGE:
+        if flip_flop is not None and pin != flip_flop[0]:
+            raise CharacteriseError(f"{name}: {output} has a {RISING_EDGE} arc from {pin}, which is not the clock")
+        return _clock_states(name, output, function, flip_flop, inputs)
     if timing_type not in (ENABLE, DISABLE):
         raise CharacteriseError(f"{name}: timing_type {timing_type} is not characterised in this release")
     if three_state is None:
@@ -95,27 +166,41 @@ def read_cell(name, netlist_path, library=None, axes=None):
     """Pins, functions and arcs from the shipped tt Liberty; axes from it unless given.
 
     A non-unate arc that the Liberty splits into a positive and a negative timing group is read as one arc.
+    Setup, hold and pulse-width groups are not arcs; they are listed as (pin, timing_type) in
+    constraint_groups.
     """
     library = library or liberty.read(kit.tt_liberty(), [name])
     group = library.one("cell", name)
     if group is None:
         raise CharacteriseError(f"{name}: not in the Liberty")
-    for kind in ("ff", "latch", "statetable"):
+    for kind in ("latch", "statetable", "ff_bank", "latch_bank"):
         if group.one(kind) is not None:
-            raise CharacteriseError(f"{name}: sequential cells are not characterised in this release")
+            raise CharacteriseError(f"{name}: cells with a {kind} group are not characterised in this release")
+    if len(group.all("ff")) > 1:
+        raise CharacteriseError(f"{name}: cells with more than one ff group are not characterised in this release")
     inputs = [pin.name for pin in group.all("pin") if pin.attr("direction") == "input"]
     outputs = {pin.name: pin.attr("function") for pin in group.all("pin") if pin.attr("direction") == "output"}
     three_state = {pin.name: pin.attr("three_state") for pin in group.all("pin")
                    if pin.attr("direction") == "output" and pin.attr("three_state") is not None}
+    flip_flop = _flip_flop(name, group, inputs)
+    if flip_flop is not None and three_state:
+        raise CharacteriseError(f"{name}: three-state outputs of a flip-flop are not characterised in this release")
 
-    senses = {}
+    senses, constraint_groups = {}, []
     for pin in group.all("pin"):
         for timing in pin.all("timing"):
-            key = (pin.name, timing.attr("related_pin"), timing.attr("timing_type", COMBINATIONAL))
-            senses.setdefault(key, []).append(timing.attr("timing_sense"))
+            timing_type = timing.attr("timing_type", COMBINATIONAL)
+            if timing_type in CONSTRAINTS:
+                constraint_groups.append((pin.name, timing_type))
+                continue
+            senses.setdefault((pin.name, timing.attr("related_pin"), timing_type), []).append(
+                timing.attr("timing_sense"))
     arcs = []
     for (output, related, timing_type), listed in senses.items():
-        states = _states(name, output, outputs[output], three_state.get(output), related, timing_type, inputs)
+        if output not in outputs:
+            raise CharacteriseError(f"{name}: {output} has a {timing_type} group and is not an output")
+        states = _states(name, output, outputs[output], three_state.get(output), related, timing_type, inputs,
+                         flip_flop)
         if not states:
             raise CharacteriseError(f"{name}: {related} to {output} has no sensitising side state")
         found = {sense for _, sense in states}
@@ -130,7 +215,9 @@ def read_cell(name, netlist_path, library=None, axes=None):
     missing = sorted({arc.output for arc in arcs} - set(axes))
     if missing:
         raise CharacteriseError(f"{name}: no table axes for {', '.join(missing)}")
-    return Cell(name, subckt.ports, inputs, outputs, arcs, axes, group, three_state)
+    clock, next_state, state_names, carried = flip_flop or (None, None, (), [])
+    return Cell(name, subckt.ports, inputs, outputs, arcs, axes, group, three_state, clock, next_state, state_names,
+                carried, constraint_groups)
 
 
 def _state_name(state):
@@ -138,10 +225,12 @@ def _state_name(state):
 
 
 def input_edges(cell, arc, state):
-    """Input edges that exercise the arc in a side state: both for a combinational arc, else the one that
-    drives or releases the output."""
+    """Input edges that exercise the arc in a side state: both for a combinational arc, the clock's rise for a
+    rising_edge arc, else the one that drives or releases the output."""
     if arc.timing_type == COMBINATIONAL:
         return EDGES
+    if arc.timing_type == RISING_EDGE:
+        return ("rise",)
     three_state = cell.three_state[arc.output]
     rising_drives = _driven(three_state, {**state, arc.pin: 1})
     wanted = rising_drives if arc.timing_type == ENABLE else not rising_drives
@@ -150,6 +239,8 @@ def input_edges(cell, arc, state):
 
 def _output_edge(cell, arc, state, input_edge):
     """Liberty's edge of the output: a disable arc's rise is 0 to Z and its fall 1 to Z."""
+    if arc.timing_type == RISING_EDGE:
+        return "rise" if cell.output_value(arc.output, cell.stored_after(state), state) else "fall"
     function = logic.compile_function(cell.outputs[arc.output])
     if arc.timing_type == DISABLE:
         return "fall" if function({**state, arc.pin: int(input_edge == "fall")}) else "rise"
@@ -164,11 +255,16 @@ def capacitance_id(pin, state, input_edge):
     return ("capacitance", pin, _state_name(state), input_edge)
 
 
+def capacitance_others(cell, pin):
+    """Inputs whose states a pin's charge is measured in: the others, less a flip-flop's clock."""
+    return [other for other in cell.inputs if other not in (pin, cell.clock)]
+
+
 def capacitance_ids(cell):
     """Every input in every state of the others, and a three-state output in every state that releases it."""
     ids = []
     for pin in cell.inputs:
-        for state in _assignments([other for other in cell.inputs if other != pin]):
+        for state in _assignments(capacitance_others(cell, pin)):
             ids.extend(capacitance_id(pin, state, input_edge) for input_edge in EDGES)
     for output, three_state in cell.three_state.items():
         for state in _assignments(cell.inputs):

@@ -6,8 +6,9 @@ import joblib
 import numpy as np
 
 from .. import kit, spice
-from . import three_state
-from .arcs import DISABLE, ENABLE, CharacteriseError, _output_edge, _state_name, arc_id, input_edges
+from . import sequential, three_state
+from .arcs import (DISABLE, ENABLE, RISING_EDGE, CharacteriseError, _output_edge, _state_name, arc_id,
+                   capacitance_others, input_edges)
 
 DECKS = Path(__file__).resolve().parents[2] / "decks"
 START = 50e-12
@@ -35,14 +36,23 @@ def _point(cell, point_id, vdd):
         _, pin, state_name, input_edge = point_id
         arc, output = None, None
         slew, load = CAPACITANCE_SLEW, None
-        others = [other for other in cell.inputs if other != pin]
+        others = capacitance_others(cell, pin)
         state = next(dict(zip(others, values)) for values in itertools.product((0, 1), repeat=len(others))
                      if _state_name(dict(zip(others, values))) == state_name)
     ramp = _ramp(slew)
-    begin = three_state.ENABLE_START if arc is not None and arc.timing_type == ENABLE else START
-    start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
-    waves = {name.lower(): _wave(start, end, ramp, begin) if name == pin
-             else _wave(state[name] * vdd, state[name] * vdd, ramp) for name in cell.inputs}
+
+    # a flip-flop's points start with a clock pulse that stores the old value, and measure from EDGE_START
+    if cell.clock is not None:
+        begin = sequential.EDGE_START
+        waves, holds = (sequential.clock_to_output(cell, state, slew, vdd) if arc is not None
+                        else sequential.charge(cell, pin, state, input_edge, slew, vdd))
+    else:
+        begin = three_state.ENABLE_START if arc is not None and arc.timing_type == ENABLE else START
+        start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+        waves = {name.lower(): _wave(start, end, ramp, begin) if name == pin
+                 else _wave(state[name] * vdd, state[name] * vdd, ramp) for name in cell.inputs}
+        holds = three_state.holds(cell, arc, state, input_edge, pin, vdd, _wave, ramp)
+
     # outputs off the arc carry their smallest load, and an output whose charge is measured carries none
     smallest = {name: cell.axes[name][1][0] for name in cell.outputs if name in cell.axes}
     loads = {name: load if name == output else 0.0 if name == pin else smallest.get(name, 0.0)
@@ -50,7 +60,8 @@ def _point(cell, point_id, vdd):
     point = dict(kind=kind, pin=pin.lower(), waves=waves, ramp=ramp, ramp_end=begin + ramp,
                  tstop=begin + ramp + 3 * WEAKEST_OHM * max(loads.values()) * 1e-12 + 1e-9,
                  loads={name.lower(): f"{value * 1e-12:.6e}" for name, value in loads.items()},
-                 holds=three_state.holds(cell, arc, state, input_edge, pin, vdd, _wave, ramp), input_edge=input_edge)
+                 holds=holds, input_edge=input_edge, trigger_after=begin if cell.clock else 0,
+                 charge_from=begin if cell.clock else 0, start_at=None)
     if kind == "arc":
         output_edge = _output_edge(cell, arc, state, input_edge)
         point.update(output=arc.output.lower(), output_edge=output_edge, timing_type=arc.timing_type)
@@ -62,6 +73,8 @@ def _point(cell, point_id, vdd):
             low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
             point.update(slew_from=low if output_edge == "rise" else high,
                          slew_to=high if output_edge == "rise" else low)
+        if arc.timing_type == RISING_EDGE:
+            point.update(start_at=begin, start_level=0.0 if output_edge == "rise" else vdd)
     elif pin in cell.outputs:
         point.update(kind="output_capacitance", source=f"vhold_{pin.lower()}")
     return point
@@ -79,7 +92,8 @@ def render(cell, corner, netlist_path, point_ids, vdd=kit.VDD):
     text = environment.get_template("arcs.sp.j2").render(
         cell=cell.name, corner=corner, header=spice.header().rstrip(), netlist=Path(netlist_path).resolve(),
         ports=[port.lower() for port in cell.ports], inputs=[pin.lower() for pin in cell.inputs],
-        outputs=[pin.lower() for pin in cell.outputs], released=[pin.lower() for pin in cell.three_state],
+        outputs=[pin.lower() for pin in cell.outputs],
+        held=[pin.lower() for pin in (cell.outputs if cell.clock else cell.three_state)],
         open_ohm=three_state.OPEN_OHM, points=points, vdd=vdd)
     return text, points
 
@@ -111,6 +125,13 @@ def check(points, rows, deck, vdd=kit.VDD):
                 raise CharacteriseError(f"{deck}: {point['label']} ends at {final:.3f} V, not {target} V")
             if not slew > 0:
                 raise CharacteriseError(f"{deck}: {point['label']} has slew {slew}")
+            if point["start_at"] is not None:
+                before = rows.get(f"{point['key']}_start")
+                if before is None:
+                    raise CharacteriseError(f"{deck}: no result for {point['label']} before its clock edge")
+                if abs(before[0] - point["start_level"]) > sequential.START_SHARE * vdd:
+                    raise CharacteriseError(f"{deck}: {point['label']} starts at {before[0]:.4f} V, not "
+                                            f"{point['start_level']} V")
             measured.append((value * 1e9, slew * 1e9))
         else:
             target = vdd if point["input_edge"] == "rise" else 0.0

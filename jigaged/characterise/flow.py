@@ -1,11 +1,15 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
+import joblib
+
 from .. import kit, liberty
-from .arcs import Cell, capacitance_ids, read_cell
+from .arcs import Cell, _state_name, capacitance_ids, read_cell
 from .combinational import capacitances, run_jobs, tables
-from .grid import ARC_BOUND, AXIS_LIMIT, ROUNDS, grid_ids, midpoint_ids, misses, refinement
+from .constraints import axes_of, constraints_of, measure as search_states
+from .grid import (AXIS_LIMIT, ROUNDS, constraint_grid_plan, constraint_midpoint_plan, constraint_refinement,
+                   constraint_values, grid_ids, interpolate, midpoint_ids, misses, refinement, whole_bound)
 
 MIN_PART = 200
 PARTS_PER_WORKER = 4
@@ -20,15 +24,113 @@ class Result:
     capacitances: dict
     missed: list
     points: int
+    constraints: dict = field(default_factory=dict)
 
     @property
     def failing(self):
-        """Midpoints that interpolation misses by more than the whole arc bound."""
-        return [miss for miss in self.missed if misses(miss[3], miss[4], ARC_BOUND)]
+        """Midpoints that interpolation misses by more than the whole bound, 5% or 2 ps for an arc, 1 ps for a
+        constraint."""
+        return [miss for miss in self.missed if misses(miss[3], miss[4], whole_bound(miss))]
 
 
-def build(cells, corners, netlist_path, run_dir, workers, refine=False, log=print):
-    """Characterises every cell at every corner; netlist_path(cell, corner) names the netlist."""
+def _constraint_job(name, corner, netlist, constraint, plan, guesses, folder):
+    states = {_state_name(state): state for state in constraint.states}
+    found = search_states(name, corner, netlist, constraint,
+                          {point: [states[state] for state in names] for point, names in plan.items()}, folder,
+                          guesses=guesses)
+    return {key: result.value for key, result in found.items()}, sum(result.runs for result in found.values())
+
+
+def constraint_tables(cells, corners, netlist_path, run_dir, workers, refine=False, log=print):
+    """{(cell, corner): ({(pin, timing_type, edge): (axes, values)}, [ConstraintMiss])} of the cells with an ff group.
+
+    Each table is searched in its own job and deck. With refine, midpoints are added by the delay tables' rule
+    with the constraint half-bound.
+    """
+    library = liberty.read(kit.tt_liberty(), cells)
+    specs, grids, complete, measured = {}, {}, {}, {}
+    for name in cells:
+        listed = constraints_of(name, library)
+        starting = axes_of(name, library) if listed else {}
+        for corner in corners:
+            for constraint in listed:
+                key = name, corner, constraint.key
+                specs[key] = constraint
+                grids[key] = [list(axis) for axis in starting[constraint.key]]
+                complete[key] = None
+                measured[key] = {}
+    names = {key: [_state_name(state) for state in constraint.states] for key, constraint in specs.items()}
+
+    def search(label, plans):
+        jobs = []
+        for key, plan in plans.items():
+            if not plan:
+                continue
+            name, corner, table = key
+
+            # a point between searched ones starts from what the last whole table says there
+            guesses = {}
+            if complete[key] is not None:
+                values = constraint_values(complete[key], names[key], measured[key])
+                guesses = {point: interpolate(complete[key], values, point) for point in plan}
+            folder = Path(run_dir) / corner / kit.short_name(name) / "constraints" / "_".join(table) / label
+            jobs.append((key, (name, corner, netlist_path(name, corner), specs[key], plan, guesses, folder)))
+        if not jobs:
+            return
+        results = joblib.Parallel(n_jobs=workers, backend="loky")(
+            joblib.delayed(_constraint_job)(*arguments) for _, arguments in jobs)
+        runs = 0
+        for (key, _), (found, count) in zip(jobs, results):
+            measured[key].update(found)
+            runs += count
+        for key in plans:
+            if not constraint_grid_plan(grids[key], names[key], measured[key]):
+                complete[key] = grids[key]
+        log(f"characterise: {label}, {sum(len(found) for found, _ in results)} constraint searches, {runs} transients")
+
+    search("constraints", {key: constraint_grid_plan(grids[key], names[key], measured[key]) for key in specs})
+    missed = {key: [] for key in specs}
+    for round_number in range(1, ROUNDS + 1 if refine else 1):
+        search(f"constraints_round{round_number}",
+               {key: constraint_midpoint_plan(grids[key], names[key], measured[key]) for key in specs})
+        changed = False
+        for key in specs:
+            label = "/".join(key[2])
+            additions, missed[key] = constraint_refinement(label, grids[key], names[key], measured[key])
+            if not any(additions):
+                continue
+            if any(len(axis) + len(added) > AXIS_LIMIT for axis, added in zip(grids[key], additions)):
+                log(f"characterise: {key[0]} {label} at {key[1]} would pass {AXIS_LIMIT} points an axis")
+                continue
+            grids[key] = [sorted(set(axis) | set(added)) for axis, added in zip(grids[key], additions)]
+            changed = True
+            log(f"characterise: {key[0]} {label} at {key[1]}: {len(missed[key])} midpoints miss, axes now "
+                f"{' by '.join(str(len(axis)) for axis in grids[key])}")
+        if not changed:
+            break
+        search(f"constraints_round{round_number}_grid",
+               {key: constraint_grid_plan(grids[key], names[key], measured[key]) for key in specs})
+    if refine:
+        search("constraints_last",
+               {key: constraint_midpoint_plan(grids[key], names[key], measured[key]) for key in specs})
+        for key in specs:
+            missed[key] = constraint_refinement("/".join(key[2]), grids[key], names[key], measured[key])[1]
+
+    found = {}
+    for key in specs:
+        name, corner, table = key
+        entry = found.setdefault((name, corner), ({}, []))
+        axes = tuple(list(axis) for axis in grids[key])
+        entry[0][table] = axes, constraint_values(grids[key], names[key], measured[key])
+        entry[1].extend(missed[key])
+    return found
+
+
+def build(cells, corners, netlist_path, run_dir, workers, refine=False, log=print, constraints=False):
+    """Characterises every cell at every corner; netlist_path(cell, corner) names the netlist.
+
+    With constraints, the setup, hold and pulse-width tables of cells with an ff group are searched too.
+    """
     library = liberty.read(kit.tt_liberty(), cells)
     specs, grids, measured = {}, {}, {}
     for corner in corners:
@@ -89,8 +191,12 @@ def build(cells, corners, netlist_path, run_dir, workers, refine=False, log=prin
         for key in specs:
             missed[key] = refinement(specs[key], measured[key], grids[key])[1]
 
+    searched = constraint_tables(cells, corners, netlist_path, run_dir, workers, refine, log) if constraints else {}
+
     results = {}
     for key, cell in specs.items():
+        found, constraint_missed = searched.get(key, ({}, []))
         results[key] = Result(cell, key[1], grids[key], tables(cell, measured[key], grids[key]),
-                              capacitances(cell, measured[key]), missed[key], len(measured[key]))
+                              capacitances(cell, measured[key]), missed[key] + constraint_missed, len(measured[key]),
+                              found)
     return results

@@ -1,5 +1,6 @@
 import dataclasses
 import itertools
+from typing import NamedTuple
 
 import numpy as np
 
@@ -10,6 +11,22 @@ ARC_BOUND = (0.05, 2e-3)
 HALF_BOUND = (0.025, 1e-3)
 ROUNDS = 3
 AXIS_LIMIT = 25
+
+# setup, hold and pulse width in ns, absolute
+CONSTRAINT_BOUND = (0.0, 1e-3)
+CONSTRAINT_HALF_BOUND = (0.0, 0.5e-3)
+
+
+class ConstraintMiss(NamedTuple):
+    table: str
+    clock_slew: float
+    data_slew: float
+    simulated: float
+    interpolated: float
+
+
+def whole_bound(miss):
+    return CONSTRAINT_BOUND if isinstance(miss, ConstraintMiss) else ARC_BOUND
 
 
 def bilinear(slews, loads, table, slew, load):
@@ -133,3 +150,107 @@ def on_axes(result, axes):
         cut[key] = tuple(array[np.ix_(rows, columns)] for array in arrays)
     return dataclasses.replace(result, axes={output: (list(pair[0]), list(pair[1])) for output, pair in axes.items()},
                                tables=cut, missed=[])
+
+
+def interpolate(axes, values, point):
+    """A constraint table's value between grid points: bilinear on two axes, linear on one."""
+    if len(axes) == 2:
+        return bilinear(axes[0], axes[1], values, *point)
+    if len(axes) != 1 or len(point) != 1:
+        raise ValueError(f"a constraint table has one or two axes, and a point as many values; found {len(axes)} "
+                         f"axes and {point}")
+    axis = np.asarray(axes[0], dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(axis),):
+        raise ValueError(f"table is {values.shape}, the axis has {len(axis)} points")
+    if len(axis) < 2 or np.any(np.diff(axis) <= 0):
+        raise ValueError("an axis needs two increasing points")
+    i = int(np.clip(np.searchsorted(axis, point[0], side="right") - 1, 0, len(axis) - 2))
+    u = (point[0] - axis[i]) / (axis[i + 1] - axis[i])
+    return float((1 - u) * values[i] + u * values[i + 1])
+
+
+def constraint_neighbours(axes):
+    """(midpoint, grid points around it, the value it adds to each axis or None) of a constraint table."""
+    if len(axes) == 1:
+        axis = axes[0]
+        return [((middle,), [(axis[i],), (axis[i + 1],)], (middle,)) for i, middle in enumerate(midpoints(axis))]
+    clock_slews, data_slews = axes
+    found = []
+    for i, clock in enumerate(midpoints(clock_slews)):
+        found += [((clock, data), [(clock_slews[i], data), (clock_slews[i + 1], data)], (clock, None))
+                  for data in data_slews]
+    for j, data in enumerate(midpoints(data_slews)):
+        found += [((clock, data), [(clock, data_slews[j]), (clock, data_slews[j + 1])], (None, data))
+                  for clock in clock_slews]
+    for i, clock in enumerate(midpoints(clock_slews)):
+        for j, data in enumerate(midpoints(data_slews)):
+            around = [(clock_slews[a], data_slews[b]) for a in (i, i + 1) for b in (j, j + 1)]
+            found.append(((clock, data), around, (clock, data)))
+    return found
+
+
+def constraint_entry(measured, point, names, partial=False):
+    """The largest value over the side states at a point; partial skips states not simulated there."""
+    found = []
+    for name in names:
+        if (point, name) in measured:
+            found.append(measured[point, name])
+        elif not partial:
+            raise CharacteriseError(f"no constraint result at {point} in {name}")
+    return max(found) if found else None
+
+
+def constraint_values(axes, names, measured):
+    """The table over its axes, every entry the largest over the side states."""
+    values = [constraint_entry(measured, point, names) for point in itertools.product(*axes)]
+    return np.array(values, dtype=float).reshape([len(axis) for axis in axes])
+
+
+def _unsearched(plan, measured):
+    return {point: [name for name in names if (point, name) not in measured]
+            for point, names in plan.items() if any((point, name) not in measured for name in names)}
+
+
+def constraint_grid_plan(axes, names, measured):
+    """{point: [state name]} of every grid point in every state not yet searched."""
+    return _unsearched({point: list(names) for point in itertools.product(*axes)}, measured)
+
+
+def constraint_midpoint_plan(axes, names, measured):
+    """{midpoint: [state name]} in the states that give the largest value at a grid point around it.
+
+    Every grid point is searched in every state, so a midpoint only needs the states that set the table next to it.
+    """
+    plan = {}
+    for point, around, _ in constraint_neighbours(axes):
+        chosen = set()
+        for grid_point in around:
+            values = {name: measured[grid_point, name] for name in names if (grid_point, name) in measured}
+            if len(values) != len(names):
+                raise CharacteriseError(f"grid point {grid_point} was not searched in every state")
+            chosen.add(max(values, key=values.get))
+        plan[point] = [name for name in names if name in chosen]
+    return _unsearched(plan, measured)
+
+
+def constraint_refinement(label, axes, names, measured):
+    """Midpoints where interpolation misses by more than the half-bound.
+
+    Returns (values to add to each axis, [ConstraintMiss]).
+    """
+    values = constraint_values(axes, names, measured)
+    additions = [set() for _ in axes]
+    missed = []
+    for point, _, adds in constraint_neighbours(axes):
+        simulated = constraint_entry(measured, point, names, partial=True)
+        if simulated is None:
+            raise CharacteriseError(f"{label}: midpoint {point} was not simulated")
+        interpolated = interpolate(axes, values, point)
+        if misses(simulated, interpolated, CONSTRAINT_HALF_BOUND):
+            missed.append(ConstraintMiss(label, point[0], point[1] if len(point) == 2 else float("nan"), simulated,
+                                         interpolated))
+            for axis, value in zip(additions, adds):
+                if value is not None:
+                    axis.add(value)
+    return [sorted(axis) for axis in additions], missed

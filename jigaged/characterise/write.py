@@ -16,6 +16,7 @@ def write_library(results, corner, path, comment):
     cells = []
     for result in chosen:
         senses = {arc.key: arc.sense for arc in result.cell.arcs}
-        cells.append((result.cell.group, result.axes, result.tables, result.capacitances, senses))
+        cells.append((result.cell.group, result.axes, result.tables, result.capacitances, senses,
+                      result.constraints))
     text = liberty.library_text(library_name(corner), comment, header, cells)
     return write_text(path, text)

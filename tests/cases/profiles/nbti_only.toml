@@ -26,5 +26,9 @@ clock_mhz = 100
 input_slew_ps = 100
 output_load_ff_per_drive = 10
 
+[workload.pin.sdfxtp_1.SCE]
+signal_probability = 0
+toggle_probability = 0
+
 [spread]
 high_percentile = 99.865

@@ -1,0 +1,569 @@
+import itertools
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jigaged import kit, liberty, spice
+from jigaged.characterise import CharacteriseError, Result, flow, grid, pulse, write
+from jigaged.characterise import constraints as search
+from jigaged.characterise.constraints import HOLD, PULSE_WIDTH, SETUP, Constraint, Found, Move
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "sky130_fd_sc_hd__sdfxtp_1"
+NETLIST = ROOT / "build/netlists/fresh" / f"{CELL}.sp"
+VDD = 1.8
+KIT_AXIS = [0.01, 0.5, 1.5]
+
+
+def _library():
+    return liberty.read(kit.tt_liberty(), [CELL])
+
+
+def _tanh(root, scale=0.02):
+    return lambda x: math.tanh((root - x) / scale)
+
+
+# search
+
+@pytest.mark.parametrize("root", [0.1234567, -0.4321, 0.0004, 2.75])
+def test_brent_closes_the_bracket_to_the_tolerance(root):
+    seen = {}
+
+    def margin(x):
+        seen[x] = _tanh(root)(x)
+        return seen[x]
+
+    value, count = search.find(margin, -0.3, 0.3)
+    assert abs(value - root) <= search.TOLERANCE_NS
+    assert count == len(seen) <= search.LIMIT
+
+    # the closest pass and fail lie within the tolerance of each other, with the root between them
+    passing = min(x for x, y in seen.items() if y <= 0)
+    failing = max(x for x, y in seen.items() if y > 0)
+    assert failing < root <= passing
+    assert passing - failing <= search.TOLERANCE_NS * (1 + 1e-9)
+
+
+def test_brent_needs_fewer_runs_than_halving_on_a_smooth_margin():
+    # halving 0.6 ns to 0.05 ps takes 14 steps after the two ends
+    _, count = search.find(lambda x: 0.3 - x - 0.5 * x ** 2, 0.0, 0.6)
+    assert count < 14
+
+
+@pytest.mark.parametrize("level", [-1.0, 1.0])
+def test_no_bracket_fails(level):
+    with pytest.raises(CharacteriseError, match="no bracket within 40 simulations"):
+        search.find(lambda x: level, -0.3, 0.3)
+
+
+def test_no_bracket_above_a_floor_fails():
+    with pytest.raises(CharacteriseError, match="no bracket within 12 simulations"):
+        search.find(lambda x: -1.0, 0.1, 0.5, limit=12, floor=0.0)
+
+
+def test_the_count_running_out_fails():
+    with pytest.raises(CharacteriseError, match="no result within 6 simulations"):
+        search.find(_tanh(0.1234567), -0.3, 0.3, limit=6)
+
+    # the same search within its count
+    assert search.find(_tanh(0.1234567), -0.3, 0.3, limit=search.LIMIT)[0] == pytest.approx(0.1234567, abs=5e-5)
+
+
+def test_guesses_that_are_not_a_bracket_fail():
+    with pytest.raises(CharacteriseError, match="not a bracket"):
+        search.find(_tanh(0.1), 0.3, 0.3)
+    with pytest.raises(CharacteriseError, match="not a bracket"):
+        search.find(_tanh(0.1), 0.0, 0.3, floor=0.0)
+
+
+# pass and fail
+
+def test_ten_percent_just_inside_and_just_past():
+    reference = 0.400e-9
+    assert search.passes(reference * 1.0999, reference)
+    assert not search.passes(reference * 1.1001, reference)
+    assert not search.passes(None, reference)
+    window = 2e-9
+    assert search.margin(reference * 1.0999, reference, window) < 0 < search.margin(reference * 1.1001, reference,
+                                                                                    window)
+
+    # a Q that never arrives counts as arriving at the end of the window
+    assert search.margin(None, reference, window) == pytest.approx(window - 1.1 * reference)
+
+
+def test_a_window_too_short_to_judge_fails():
+    with pytest.raises(CharacteriseError, match="cannot judge"):
+        search.margin(0.4e-9, 0.4e-9, 0.44e-9)
+    with pytest.raises(CharacteriseError, match="cannot judge"):
+        search.margin(0.4e-9, 0.0, 2e-9)
+
+
+def _edge_wave(times, levels, stop=5e-9, points=5001):
+    time = np.linspace(0, stop, points)
+    return time, np.interp(time, times, levels)
+
+
+def test_clock_to_q_on_synthetic_waveforms():
+    # Q rises from 1.0 ns to 1.2 ns, crossing VDD/2 at 1.1 ns, after a clock edge at 0.8 ns
+    time, q = _edge_wave([0, 1.0e-9, 1.2e-9], [0, 0, VDD])
+    assert search.clock_to_q(time, q, 0.8e-9, 0.7e-9, 0, VDD) == pytest.approx(0.3e-9, rel=1e-6)
+
+    # falling, Q from VDD to 0
+    time, q = _edge_wave([0, 1.0e-9, 1.4e-9], [VDD, VDD, 0])
+    assert search.clock_to_q(time, q, 0.8e-9, 0.7e-9, 1, VDD) == pytest.approx(0.4e-9, rel=1e-6)
+
+    # a glitch that falls back to the old value does not count, and one that comes back counts at its last crossing
+    time, q = _edge_wave([0, 1.0e-9, 1.2e-9, 1.5e-9, 1.7e-9], [0, 0, VDD, VDD, 0])
+    assert search.clock_to_q(time, q, 0.8e-9, 0.7e-9, 0, VDD) is None
+    time, q = _edge_wave([0, 1.0e-9, 1.2e-9, 1.5e-9, 1.7e-9, 2.0e-9, 2.2e-9], [0, 0, VDD, VDD, 0, 0, VDD])
+    assert search.clock_to_q(time, q, 0.8e-9, 0.7e-9, 0, VDD) == pytest.approx(1.3e-9, rel=1e-6)
+
+    # Q stopping 0.19 V short of the rail has arrived, 0.17 V short has not
+    time, q = _edge_wave([0, 1.0e-9, 1.2e-9], [0, 0, VDD - 0.17])
+    assert search.clock_to_q(time, q, 0.8e-9, 0.7e-9, 0, VDD) is not None
+    time, q = _edge_wave([0, 1.0e-9, 1.2e-9], [0, 0, VDD - 0.19])
+    assert search.clock_to_q(time, q, 0.8e-9, 0.7e-9, 0, VDD) is None
+
+
+def test_q_away_from_its_old_value_before_the_edge_fails():
+    time, q = _edge_wave([0, 1.0e-9, 1.2e-9], [0.5, 0.5, VDD])
+    with pytest.raises(CharacteriseError, match="not at its old value"):
+        search.clock_to_q(time, q, 0.8e-9, 0.7e-9, 0, VDD)
+
+
+# side states
+
+def _found(values):
+    return {(point, name): Found(value, 10, 0.4) for (point, name), value in values.items()}
+
+
+@pytest.mark.parametrize("larger_first", [True, False])
+def test_an_entry_is_the_largest_over_the_side_states(larger_first):
+    constraint = Constraint("D", SETUP, "rise", [{"SCD": 0, "SCE": 0}, {"SCD": 1, "SCE": 0}])
+    first, second = (0.2, 0.1) if larger_first else (0.1, 0.2)
+    points = [(0.01, 0.01), (0.5, 0.5)]
+    found = _found({(points[0], "SCD=0,SCE=0"): first, (points[0], "SCD=1,SCE=0"): second,
+                    (points[1], "SCD=0,SCE=0"): second - 0.3, (points[1], "SCD=1,SCE=0"): first - 0.3})
+    assert search.entries(constraint, points, found) == {points[0]: pytest.approx(0.2),
+                                                         points[1]: pytest.approx(-0.1)}
+
+
+def test_a_missing_or_garbled_result_fails():
+    constraint = Constraint("D", SETUP, "rise", [{"SCD": 0, "SCE": 0}, {"SCD": 1, "SCE": 0}])
+    point = (0.5, 0.5)
+    whole = _found({(point, "SCD=0,SCE=0"): 0.18, (point, "SCD=1,SCE=0"): 0.17})
+    assert search.entries(constraint, [point], whole) == {point: 0.18}
+    with pytest.raises(CharacteriseError, match="no result at .* in SCD=1,SCE=0"):
+        search.entries(constraint, [point], {(point, "SCD=0,SCE=0"): whole[point, "SCD=0,SCE=0"]})
+    for garbled in (float("nan"), float("inf"), "0.18", None):
+        with pytest.raises(CharacteriseError, match="result"):
+            search.entries(constraint, [point], {**whole, (point, "SCD=1,SCE=0"): Found(garbled, 10, 0.4)})
+
+
+def test_a_missing_garbled_or_short_waveform_fails(tmp_path):
+    path = tmp_path / "waveform.txt"
+    path.write_text(" 0.00000000e+00  1.80000000e+00 \n 1.00000000e-09  1.79000000e+00 \n"
+                    " 2.00000000e-09  2.00000000e-03 \n")
+    time, volts = search.read_waveform(path, 2e-9)
+    assert time.tolist() == [0.0, 1e-9, 2e-9] and volts[-1] == pytest.approx(0.002)
+    with pytest.raises(CharacteriseError, match="short of"):
+        search.read_waveform(path, 3e-9)
+    with pytest.raises(CharacteriseError, match="no waveform"):
+        search.read_waveform(tmp_path / "none.txt", 2e-9)
+    for text, message in ((" 0.0 1.8\n 1.0e-09 1.7\n 2.0e-09\n", "expected a finite time"),
+                          (" 0.0 1.8\n 1.0e-09 nan\n 2.0e-09 0.0\n", "expected a finite time"),
+                          (" 0.0 1.8\n 1.0e-09 1.7x\n 2.0e-09 0.0\n", "not a number"),
+                          (" 0.0 1.8\n 2.0e-09 1.7\n 1.0e-09 0.0\n", "backwards"),
+                          (" 2.0e-09 0.0\n", "1 rows")):
+        path.write_text(text)
+        with pytest.raises(CharacteriseError, match=message):
+            search.read_waveform(path, 2e-9)
+
+
+def test_constraints_of_sdfxtp_1_in_the_kit_order():
+    library = _library()
+    found = search.constraints_of(CELL, library)
+    assert [constraint.key for constraint in found] == [
+        ("CLK", PULSE_WIDTH, "fall"), ("CLK", PULSE_WIDTH, "rise"),
+        *[(pin, timing_type, edge) for pin in ("D", "SCD", "SCE") for timing_type in (SETUP, HOLD)
+          for edge in ("fall", "rise")]]
+    states = {constraint.key: constraint.states for constraint in found}
+    assert states["D", SETUP, "rise"] == [{"SCD": 0, "SCE": 0}, {"SCD": 1, "SCE": 0}]
+    assert states["SCD", HOLD, "fall"] == [{"D": 0, "SCE": 1}, {"D": 1, "SCE": 1}]
+    assert states["SCE", SETUP, "rise"] == [{"D": 0, "SCD": 1}, {"D": 1, "SCD": 0}]
+    assert states["CLK", PULSE_WIDTH, "rise"] == [{"SCD": scd, "SCE": 0, "D": d} for scd in (0, 1) for d in (0, 1)]
+
+    axes = search.axes_of(CELL, library)
+    assert axes["D", SETUP, "rise"] == (KIT_AXIS, KIT_AXIS)
+    assert axes["CLK", PULSE_WIDTH, "fall"] == (KIT_AXIS,)
+
+
+def test_a_combinational_cell_has_no_constraints():
+    name = "sky130_fd_sc_hd__o2bb2ai_1"
+    assert search.constraints_of(name, liberty.read(kit.tt_liberty(), [name])) == []
+
+
+def test_a_constraint_on_another_clock_fails():
+    library = _library()
+    timing = next(timing for timing in library.one("cell", CELL).one("pin", "D").all("timing"))
+    timing.attrs = [(key, "SCE" if key == "related_pin" else value) for key, value in timing.attrs]
+    with pytest.raises(CharacteriseError, match="related to SCE, not the clock CLK"):
+        search.constraints_of(CELL, library)
+
+
+def test_moves_of_each_kind():
+    ff = search.flip_flop(_library().one("cell", CELL))
+    assert (ff.clock, ff.inputs, ff.output) == ("CLK", ["D", "SCD", "SCE"], "Q")
+    assert ff.loads == {"Q": pytest.approx(0.0005)}
+
+    # SCE rising before the clock hands Q from D to SCD
+    constraint = Constraint("SCE", SETUP, "rise", [])
+    assert search.move(ff, constraint, {"D": 1, "SCD": 0}) == Move("SCE", 0, 1, 1, 0)
+
+    # D rising after the clock leaves a captured 0; D is high while the old value 1 is captured
+    constraint = Constraint("D", HOLD, "rise", [])
+    assert search.move(ff, constraint, {"SCD": 0, "SCE": 0}) == Move("D", 1, 0, 1, 0)
+
+    # a pulse width moves D to the value to capture
+    constraint = Constraint("CLK", PULSE_WIDTH, "fall", [])
+    assert search.move(ff, constraint, {"D": 1, "SCD": 0, "SCE": 0}) == Move("D", 0, 1, 0, 1)
+    with pytest.raises(CharacteriseError, match="does not move"):
+        search.move(ff, Constraint("D", SETUP, "rise", []), {"SCD": 0, "SCE": 1})
+
+
+def _crossing(corners, level, rising, after=0.0):
+    for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+        if t1 > after and (v0 < level <= v1 if rising else v0 > level >= v1):
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return None
+
+
+@pytest.mark.parametrize("offset", [0.3, -0.2, 4.0])
+def test_setup_data_edge_comes_the_offset_before_the_clock(offset):
+    wave = search.waves(SETUP, "rise", offset, 0.5, 1.5, (0, 1), VDD)
+    pulse.pwl(wave.clock)
+    pulse.pwl(wave.data)
+    data = _crossing(wave.data, VDD / 2, True)
+    assert wave.edge - data == pytest.approx(offset * 1e-9)
+    assert _crossing(wave.clock, VDD / 2, True, after=wave.edge - 1e-12) == pytest.approx(wave.edge)
+
+    # the first capture has settled when the data moves
+    first_rise = _crossing(wave.clock, VDD / 2, True)
+    assert data - pulse.ramp_s(1.5) / 2 >= first_rise + pulse.ramp_s(0.5) / 2 + search.SETTLE - 1e-15
+
+
+def test_hold_data_leaves_the_offset_after_the_clock():
+    wave = search.waves(HOLD, "rise", -0.25, 0.5, 0.5, (1, 0), VDD)
+    pulse.pwl(wave.data)
+    arrives = _crossing(wave.data, VDD / 2, False)
+    leaves = _crossing(wave.data, VDD / 2, True, after=arrives)
+    assert leaves - wave.edge == pytest.approx(-0.25e-9)
+    assert wave.edge - arrives == pytest.approx(search.reference_ns(HOLD, 0.5, 0.5) * 1e-9)
+    assert wave.data[0][1] == VDD
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_a_pulse_just_below_its_ramp_is_a_clipped_triangle(edge):
+    slew = 1.5
+    width = pulse.ramp_s(slew) * (1 - 1e-3)
+    wave = search.waves(PULSE_WIDTH, edge, width * 1e9, slew, slew, (0, 1), VDD)
+    pulse.pwl(wave.clock)
+    measured = [corner for corner in wave.clock if corner[0] > wave.edge - pulse.ramp_s(slew)]
+    extreme = max(volts for _, volts in measured) if edge == "rise" else min(volts for _, volts in measured)
+    share = 0.5 + width / (2 * pulse.ramp_s(slew))
+    assert extreme == pytest.approx(VDD * share if edge == "rise" else VDD * (1 - share))
+
+    # the pulse is width wide at VDD/2 and ends (high) or starts (low) at the measured edge
+    rising = edge == "fall"
+    start = _crossing(wave.clock, VDD / 2, not rising, after=wave.edge - 2 * width)
+    end = _crossing(wave.clock, VDD / 2, rising, after=start)
+    assert end - start == pytest.approx(width)
+    assert (end if rising else start) == pytest.approx(wave.edge)
+
+
+class _Recorder:
+    """Takes the commands of each transient and writes a Q that rises 0.3 ns after the measured clock edge; the
+    first transients end with a timestep too small at the stop time."""
+
+    def __init__(self, folder, wave, ended=0):
+        self.folder, self.wave, self.ended, self.lines, self.transients = folder, wave, ended, [], 0
+
+    def command(self, lines, stop=None):
+        self.lines += lines
+        if self.ended:
+            self.ended -= 1
+            raise search.EndOfRun("deck: Timestep too small")
+        time = np.linspace(0.0, stop, 20001)
+        q = np.interp(time, [0.0, self.wave.edge + 0.2e-9, self.wave.edge + 0.4e-9], [0.0, 0.0, VDD])
+        (self.folder / search.WAVEFORM).write_text("".join(f" {a:.8e}  {b:.8e} \n" for a, b in zip(time, q)))
+        return ""
+
+
+def _setup_transient(folder, ended=0):
+    ff = search.flip_flop(_library().one("cell", CELL))
+    constraint = Constraint("D", SETUP, "rise", [{"SCD": 1, "SCE": 0}])
+    levels = search.move(ff, constraint, {"SCD": 1, "SCE": 0})
+    wave = search.waves(SETUP, "rise", 0.2, 0.5, 0.5, (levels.start, levels.end), VDD)
+    session = _Recorder(folder, wave, ended)
+    delay, _ = search._transient(session, ff, constraint, {"SCD": 1, "SCE": 0}, levels, 0.2, 0.5, 0.5, VDD)
+    return session, wave, delay
+
+
+def test_one_transient_sets_every_input_and_reads_q(tmp_path):
+    session, wave, delay = _setup_transient(tmp_path)
+    assert delay == pytest.approx(0.3e-9, rel=1e-4)
+    sources = {}
+    for line in session.lines:
+        found = re.fullmatch(r"alter @v(\w+)\[pwl\] = \[ (.*) \]", line)
+        if found:
+            sources[found.group(1)] = [float(word) for word in found.group(2).split()[::2]]
+    assert sorted(sources) == ["clk", "d", "scd", "sce"]
+    assert f"tran {wave.stop / 2000:.6e} {wave.stop:.6e} 0 2.000000e-12" in session.lines
+    assert session.transients == 1
+
+
+def test_a_run_that_ends_at_its_stop_time_is_repeated_once(tmp_path):
+    session, wave, delay = _setup_transient(tmp_path, ended=1)
+    assert delay == pytest.approx(0.3e-9, rel=1e-4)
+    assert [line for line in session.lines if line.startswith("tran")] == [
+        f"tran {wave.stop / 2000:.6e} {stop:.6e} 0 2.000000e-12" for stop in (wave.stop, wave.stop + 2e-12 / 3)]
+    assert session.transients == 2
+    with pytest.raises(search.EndOfRun):
+        _setup_transient(tmp_path, ended=2)
+
+
+def test_only_a_timestep_fault_at_the_stop_time_ends_a_run():
+    line = 'doAnalyses: TRAN:  Timestep too small; time = 6.601e-09, timestep = 2.5e-24: trouble with node "vsce#branch"'
+    assert search._at_stop(line, 6.601e-9)
+    assert not search._at_stop(line, 6.61e-9)
+    assert not search._at_stop("Warning : voltage source v1 has non-increasing PWL time points.", 6.601e-9)
+
+
+def test_a_pulse_width_that_ended_with_a_timestep_too_small(tmp_path):
+    # this width ended at its stop time with a timestep too small in ngspice 45
+    ff = search.flip_flop(_library().one("cell", CELL))
+    constraint = Constraint("CLK", PULSE_WIDTH, "fall", [{"D": 0, "SCD": 0, "SCE": 0}])
+    state = constraint.states[0]
+    levels = search.move(ff, constraint, state)
+    deck = tmp_path / "constraints.sp"
+    deck.write_text(search.render(ff, "fresh", NETLIST, constraint, 1, ["CLK", "D", "SCD", "SCE", "VGND", "VNB",
+                                                                       "VPB", "VPWR", "Q"], VDD))
+    with search.Session(deck, tmp_path) as session:
+        delay, wave = search._transient(session, ff, constraint, state, levels, 0.431875, 0.346875, 0.346875, VDD)
+    assert wave.clock[-2][1] == pytest.approx(0.227676, abs=1e-6)
+    assert delay is not None
+
+
+def test_a_hold_offset_below_the_arrival_fails():
+    with pytest.raises(CharacteriseError, match="not positive"):
+        search.waves(HOLD, "rise", -search.reference_ns(HOLD, 0.5, 0.5) - 1e-3, 0.5, 0.5, (1, 0), VDD)
+
+
+# refinement
+
+def _states_measured(axes, function, names=("a", "b"), lower=0.01):
+    """Every grid point in every state, the first state the largest by lower ns."""
+    measured = {}
+    for point in itertools.product(*axes):
+        measured[point, names[0]] = function(*point)
+        measured[point, names[1]] = function(*point) - lower
+    return measured
+
+
+def test_one_axis_refinement_takes_the_midpoints_that_miss():
+    axes = ([0.01, 0.5, 1.5],)
+    measured = _states_measured(axes, lambda clock: 0.2 + 0.1 * clock)
+
+    # linear, so interpolation is exact; then 0.49 ps off at 0.255 and 0.51 ps off at 1.0
+    measured[(0.255,), "a"] = 0.2 + 0.1 * 0.255 + 0.49e-3
+    measured[(1.0,), "a"] = 0.2 + 0.1 * 1.0 - 0.51e-3
+    additions, missed = grid.constraint_refinement("CLK/min_pulse_width/rise", axes, ["a", "b"], measured)
+    assert additions == [[1.0]]
+    assert [(miss.clock_slew, miss.simulated - miss.interpolated) for miss in missed] == [
+        (1.0, pytest.approx(-0.51e-3))]
+    assert math.isnan(missed[0].data_slew)
+
+
+def test_two_axis_refinement_takes_the_midpoints_that_miss():
+    axes = ([0.01, 0.5, 1.5], [0.01, 0.5, 1.5])
+
+    def plane(clock, data):
+        return 0.1 - 0.05 * clock + 0.3 * data
+
+    measured = _states_measured(axes, plane)
+    for point, _, _ in grid.constraint_neighbours(axes):
+        measured[point, "a"] = plane(*point)
+
+    # a clock midpoint, a data midpoint and a centre just past the half-bound, a centre just inside
+    measured[(0.255, 0.01), "a"] += 0.51e-3
+    measured[(1.5, 1.0), "a"] -= 0.51e-3
+    measured[(1.0, 0.255), "a"] += 0.6e-3
+    measured[(0.255, 1.0), "a"] += 0.49e-3
+    additions, missed = grid.constraint_refinement("D/setup_rising/rise", axes, ["a", "b"], measured)
+    assert additions == [[0.255, 1.0], [0.255, 1.0]]
+    assert sorted((miss.clock_slew, miss.data_slew) for miss in missed) == [(0.255, 0.01), (1.0, 0.255), (1.5, 1.0)]
+
+
+@pytest.mark.parametrize("first_larger", [True, False])
+def test_midpoints_take_the_largest_states_around_them(first_larger):
+    axes = ([0.01, 0.5],)
+    measured = {((0.01,), "a"): 0.20, ((0.01,), "b"): 0.10, ((0.5,), "a"): 0.30, ((0.5,), "b"): 0.40}
+    if not first_larger:
+        measured = {(point, "b" if name == "a" else "a"): value for (point, name), value in measured.items()}
+    assert grid.constraint_midpoint_plan(axes, ["a", "b"], measured) == {(0.255,): ["a", "b"]}
+
+    # one state the largest at both ends
+    measured[(0.5,), "b" if first_larger else "a"] = 0.25
+    assert grid.constraint_midpoint_plan(axes, ["a", "b"], measured) == {(0.255,): ["a"] if first_larger else ["b"]}
+
+    # a grid point not searched in every state fails
+    del measured[(0.5,), "a"]
+    with pytest.raises(CharacteriseError, match="not searched in every state"):
+        grid.constraint_midpoint_plan(axes, ["a", "b"], measured)
+
+
+def test_linear_interpolation_on_one_axis():
+    assert grid.interpolate(([0.01, 0.5, 1.5],), [0.1, 0.2, 0.6], (1.0,)) == pytest.approx(0.4)
+    with pytest.raises(ValueError):
+        grid.interpolate(([0.01, 0.5, 1.5],), [0.1, 0.2], (1.0,))
+    with pytest.raises(ValueError):
+        grid.interpolate(([0.01, 0.5, 1.5],), [0.1, 0.2, 0.6], (1.0, 0.5))
+
+
+def _miss(simulated, interpolated):
+    return grid.ConstraintMiss("D/setup_rising/rise", 1.0, 0.255, simulated, interpolated)
+
+
+def test_a_constraint_table_just_past_1_ps_fails_the_cell():
+    result = Result(None, "fresh", {}, {}, {}, [_miss(0.300, 0.300 + 0.99e-3), _miss(0.300, 0.300 - 1.01e-3),
+                                               ("A-Y/rise/delay", 0.1, 0.01, 0.100, 0.1049)], 0)
+    assert result.failing == [_miss(0.300, 0.300 - 1.01e-3)]
+
+
+def test_the_flow_refines_a_constraint_table(monkeypatch):
+    # curved along the clock slew, straight along the data slew, and the second state never the largest
+    searched = []
+
+    def measure(name, corner, netlist, constraint, plan, folder, guesses=None):
+        found = {}
+        for point, states in plan.items():
+            for state in states:
+                value = 0.1 + 0.02 * point[0] ** 2 + 0.3 * point[1] - 0.05 * state["SCD"]
+                found[point, f"SCD={state['SCD']},SCE=0"] = Found(value, 3, 0.4)
+                searched.append((point, state["SCD"]))
+        return found
+
+    monkeypatch.setattr(flow, "search_states", measure)
+    monkeypatch.setattr(flow, "constraints_of", lambda name, library: [
+        Constraint("D", SETUP, "rise", [{"SCD": 0, "SCE": 0}, {"SCD": 1, "SCE": 0}])])
+    found = flow.constraint_tables([CELL], ["fresh"], lambda name, corner: NETLIST, "unused", 1, refine=True,
+                                   log=lambda line: None)
+    tables, missed = found[CELL, "fresh"]
+    (clock_slews, data_slews), values = tables["D", SETUP, "rise"]
+
+    # 0.02·c² misses linear interpolation by 0.005·h² at the middle of an interval h wide, which passes 0.5 ps
+    # above h = 0.316 ns; a centre that misses adds to both axes, so the data axis takes the centres' values
+    assert clock_slews == pytest.approx([0.01, 0.255, 0.5, 0.75, 1.0, 1.25, 1.5])
+    assert data_slews == pytest.approx([0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1.0, 1.25, 1.5])
+    assert values == pytest.approx(np.array([[0.1 + 0.02 * clock ** 2 + 0.3 * data for data in data_slews]
+                                             for clock in clock_slews]))
+    assert missed == []
+
+    # grid points in both states, midpoints off the grid in the larger state alone, and nothing twice
+    assert len(searched) == len(set(searched))
+    grid_points = set(itertools.product(clock_slews, data_slews))
+    assert {scd for point, scd in searched if point not in grid_points} == {0}
+    assert all((point, 1) in searched for point in grid_points)
+
+
+def test_write_library_passes_the_constraints(monkeypatch):
+    seen = []
+    monkeypatch.setattr(write.liberty, "library_text", lambda name, comment, header, cells: seen.append(cells) or "")
+    monkeypatch.setattr(write, "write_text", lambda path, text: path)
+    group = liberty.Group("cell", [CELL])
+    cell = type("Cell", (), {"group": group, "arcs": []})()
+    table = {("D", SETUP, "rise"): (([0.01, 0.5], [0.01, 0.5]), np.zeros((2, 2)))}
+    results = {(CELL, "fresh"): Result(cell, "fresh", {}, {}, {}, [], 0, table),
+               ("sky130_fd_sc_hd__nokit_1", "fresh"): Result(cell, "fresh", {}, {}, {}, [], 0)}
+    write.write_library(results, "fresh", Path("unused.lib"), ["test"])
+    assert [entry[5] for entry in seen[0]] == [table, {}]
+
+
+# ngspice
+
+RC = """* rc
+v1 in 0 pwl(0 0 1 0)
+r1 in out 1k
+c1 out 0 1p
+.end
+"""
+
+
+def test_a_source_warning_voids_the_point(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC)
+    with search.Session(deck, tmp_path) as session:
+        session.command(["alter @v1[pwl] = [ 0 0 1e-9 1.8 ]", "tran 1e-11 2e-9", "destroy all"])
+
+        # equal times, which the pulse generator never writes
+        with pytest.raises(CharacteriseError, match="rc.sp: Warning : voltage source v1 has non-increasing PWL"):
+            session.command(["alter @v1[pwl] = [ 0 0 1e-9 1.8 1e-9 0 ]", "tran 1e-11 2e-9"])
+
+
+def test_a_stopped_ngspice_fails(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC)
+    session = search.Session(deck, tmp_path)
+    session.process.kill()
+    session.process.wait()
+    with pytest.raises(CharacteriseError, match="ngspice stopped"):
+        session.command(["tran 1e-11 2e-9"])
+    session.close(failed=True)
+
+
+def _plain_transients(folder, offsets, states, slew=0.5):
+    """Verdicts {(state index, offset): passes} from a batch deck of its own: D rises offset ns before the
+    second clock edge at 8 ns, against a reference with D rising 4 ns before it, in each state."""
+    ramp = pulse.ramp_s(slew)
+    stop = 8e-9 + ramp / 2 + 2e-9
+    clock = pulse.pwl(pulse.pulse(1e-9, 2.5e-9, slew, VDD) + pulse.edge(8e-9, 0.0, VDD, slew))
+    lines = [f"* plain transients of {CELL}", spice.header().rstrip(), f'.include "{NETLIST}"',
+             f"xdut clk d scd sce vgnd vnb vpb vpwr q {CELL}", "vvgnd vgnd 0 0", "vvnb vnb 0 0",
+             f"vvpb vpb 0 {VDD}", f"vvpwr vpwr 0 {VDD}", f"vclk clk 0 pwl({clock})", "vscd scd 0 pwl(0 0 1 0)",
+             "vsce sce 0 pwl(0 0 1 0)", "vd d 0 pwl(0 0 1 0)", "cq q 0 0.5f", ".control"]
+    runs = []
+    for index, state in enumerate(states):
+        for pin in ("SCD", "SCE"):
+            level = state[pin] * VDD
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ {pulse.pwl([(0.0, level), (stop, level)])} ]")
+        for number, offset in enumerate([4.0, *offsets]):
+            data = pulse.pwl(pulse.edge(8e-9 - offset * 1e-9, 0.0, VDD, slew))
+            name = f"q{index}_{number}.txt"
+            lines += [f"alter @vd[pwl] = [ {data} ]", f"tran 1e-11 {stop:.6e} 0 2e-12", f"wrdata {name} v(q)",
+                      "destroy all"]
+            runs.append((index, offset, name))
+    lines += ["quit", ".endc", ".end"]
+    deck = folder / "plain.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    spice.run(deck)
+    delays = {(index, offset): search.clock_to_q(*search.read_waveform(folder / name, stop), 8e-9, 8e-9 - ramp / 2, 0,
+                                                 VDD) for index, offset, name in runs}
+    return {(index, offset): search.passes(delays[index, offset], delays[index, 4.0])
+            for index, offset, _ in runs if offset != 4.0}
+
+
+def test_d_setup_rise_at_one_point_against_plain_transients(tmp_path):
+    library = _library()
+    constraint = next(item for item in search.constraints_of(CELL, library) if item.key == ("D", SETUP, "rise"))
+    point = (0.5, 0.5)
+    value = search.search(CELL, "fresh", NETLIST, constraint, [point], tmp_path / "search")[point]
+    assert 0.0 < value < 0.5
+
+    # 1 ps later the data passes in both states, 1 ps earlier it fails in at least one
+    later, earlier = value + 1e-3, value - 1e-3
+    verdicts = _plain_transients(tmp_path, [later, earlier], constraint.states)
+    assert verdicts[0, later] and verdicts[1, later]
+    assert not (verdicts[0, earlier] and verdicts[1, earlier])

@@ -26,6 +26,10 @@ This release holds five combinational cells of sky130_fd_sc_hd.
 | fa_1 | A, B, CIN to COUT, and to SUM as non_unate arcs | all three |
 | ebufn_4 | A to Z, TE_B to Z as three_state_enable and three_state_disable | all three |
 
+The flip-flop sdfxtp_1 has its workload (SCE held low, as in mission mode), its clock-to-Q arcs, its pin
+capacitances and the searches of its setup, hold and minimum pulse width, but it is not written to the
+libraries yet, because its constraint tables are not refined to their bound (signoff/pending).
+
 Each table entry holds the slowest delay over the side states of its arc and the largest output slew
 over them, which can be another state's. The slew of the slowest state alone jumps where the slowest
 state changes: mux2i_2's select and fa_1's SUM change it between an input edge with a slow output and
@@ -46,7 +50,8 @@ Each command does all set-up on a fresh machine, the Python environment included
 
 `make PROFILE=path/to/profile.toml` runs the flow on another mission profile. `make bench` prints the CPU
 seconds a table point costs. `make accuracy` writes reports/accuracy.md from the report of the last whole
-`signoff run`. The design of the method is in doc/method.rst, and the project's review of
+`signoff run`. `make constraint-check` searches every constraint table of the libraries again a third
+of the way into its last intervals and requires the table to agree within 1 ps. The design of the method is in doc/method.rst, and the project's review of
 it in doc/design_review.rst.
 
 ## Tools
@@ -74,7 +79,7 @@ the first-line comment that names the generator, so the text writer is kept.
 
 | path | contents |
 |---|---|
-| jigaged/ | the package: profile, model, fit, eta, spread, stress, shift, age, characterise/ (arcs, grid, combinational, three_state, flow, write), liberty, cli |
+| jigaged/ | the package: profile, model, fit, eta, spread, stress, shift, age, characterise/ (arcs, grid, combinational, sequential, constraints, pulse, three_state, flow, write), liberty, constraint_check, accuracy, cli |
 | decks/ | ngspice deck templates (Jinja2) |
 | profiles/default.toml | the illustrative mission profile |
 | lib/, lib/sample/ | the committed libraries and the CI sample |
