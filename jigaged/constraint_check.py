@@ -9,7 +9,7 @@ import joblib
 import numpy as np
 
 from . import kit, liberty
-from .characterise.grid import bilinear
+from .characterise.grid import interpolate
 from .files import write_text
 
 LIMIT_PS = 1.0
@@ -98,12 +98,7 @@ def probe(axes):
 
 def interpolated(table, point):
     """Liberty's value between grid points: bilinear on two axes, linear on one."""
-    if len(table.axes) == 2:
-        return bilinear(table.axes[0], table.axes[1], table.values, *point)
-    axis = table.axes[0]
-    index = int(np.clip(np.searchsorted(axis, point[0], side="right") - 1, 0, len(axis) - 2))
-    share = (point[0] - axis[index]) / (axis[index + 1] - axis[index])
-    return float((1 - share) * table.values[index] + share * table.values[index + 1])
+    return interpolate(table.axes, table.values, point)
 
 
 def read_library(path, corner):

@@ -1,21 +1,25 @@
 # Budget
 
-The figures below come from one run of `.ci/run` on a clean clone of commit f6f656f, restricted to two
+The figures below come from one run of `.ci/run` on a clean clone of commit 796d8ba, restricted to two
 cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-20. Each stage prints its own wall
 time. Other jobs ran on the machine's remaining cores during the run. The bound for the whole run is 45
 minutes on two cores.
 
 | CI stage | what runs | wall on 2 cores |
 |---|---|---|
-| installs | Python environment from requirements.txt | 27 s |
+| installs | Python environment from requirements.txt | 25 s |
 | extract | `signoff extract` of the six cells | 4 s |
 | eta-check | mismatch Monte Carlo of 22 devices, 100 samples in 2 workers, and the comparison with reports/eta.csv | 25 s |
-| stress | workload transients of the five combinational cells, 2 workers | 41 s |
+| stress | workload transients of the five combinational cells and sdfxtp_1, 2 workers | 53 s |
 | shift and age | shift tables and provenance, fresh, eol_median and eol_high netlists | 6 s |
-| sample | clkinv_8 and o2bb2ai_1 at the three corners on the kit's 7 by 7 axes | 261 s |
-| pytest | 328 tests and 7 listed misses | 115 s |
-| `signoff run` | every check of the five cells at three corners, with the three faults | 60 s |
-| total | | 540 s (9.0 min) |
+| sample | clkinv_8 and o2bb2ai_1 at the three corners on the kit's 7 by 7 axes | 277 s |
+| pytest | 506 tests and 7 listed misses, with one real setup search and the clock-to-Q second simulations of sdfxtp_1 | 270 s |
+| `signoff run` | every check of the five cells at three corners, with the three faults | 81 s |
+| total | | 740 s (12.3 min) |
+
+The 1 ps constraint check is not in CI yet, because no library holds sdfxtp_1. Its 42 searches at three
+corners, at about 16 transients of 0.5 to 1.2 s each and a 6 s model parse a table, come to roughly 10
+to 15 minutes on two cores.
 
 The sample is written on the kit's axes, which the refined axes of `make library` contain, so it holds
 the same table values at a third of the points. On the refined axes (clkinv_8 16 by 17, o2bb2ai_1 10 by
