@@ -17,9 +17,9 @@ minutes on two cores.
 | `signoff run` | every check of the five cells at three corners, with the three faults | 81 s |
 | total | | 740 s (12.3 min) |
 
-The 1 ps constraint check is not in CI yet, because no library holds sdfxtp_1. Its 42 searches at three
-corners, at about 16 transients of 0.5 to 1.2 s each and a 6 s model parse a table, come to roughly 10
-to 15 minutes on two cores.
+The 1 ps constraint check is not in CI yet, because no library holds sdfxtp_1. It searches 42 tables at
+three corners, each in 2 or 4 side states, at about 16 transients of 0.5 to 1.2 s a search and a 6 s model
+parse a table, which is an estimated 10 to 15 minutes on two cores. It has not been run.
 
 The sample is written on the kit's axes, which the refined axes of `make library` contain, so it holds
 the same table values at a third of the points. On the refined axes (clkinv_8 16 by 17, o2bb2ai_1 10 by
