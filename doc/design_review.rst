@@ -5,8 +5,9 @@ This table holds every finding against the design: R1 to R11 from the review of 
 to S6 from a second reading of the plan and the specification, T1 to T5 from a third reading, P1 to P5
 from the review of the changes to the method for exact workload weighting, constants per oxide and
 required load and slew, Q1 to Q4 from building the η step, U1 to U4 from building the spread and the
-eol_high corner, V1 to V7 from building mux2i_2, fa_1 and ebufn_4, and W1 and W2 from building the
-workload and the searches of sdfxtp_1.
+eol_high corner, V1 to V7 from building mux2i_2, fa_1 and ebufn_4, W1 and W2 from building the
+workload and the searches of sdfxtp_1, and X1 to X4 from the review of the changes to the entry's slew,
+the warm-up and the constraint searches.
 A finding whose part is not built yet points at its row in signoff/pending, where the rule it sets is
 written down.
 
@@ -332,3 +333,36 @@ written down.
        take the constraint search's rule, with a test at the stop time and one just before it. Until then
        a failing deck stops the step.
      - pending spec:stress:closing_pair_warm_up
+   * - X1
+     - A midpoint runs only in the states that give the slowest delay or the largest slew at a grid point
+       around it. A state that is a few percent faster at both grid points but bends more can be the
+       slowest at the midpoint, where it is never simulated, so the table reads fast there and no point
+       is added.
+     - high
+     - Open. Every state at every midpoint costs about four times the runs of fa_1's SUM (V6). The cheaper
+       rule is every state within the arc bound of the slowest at a grid point around the midpoint.
+       ``signoff`` simulates every state at one point between grid points of each table.
+     - ``signoff run`` (arcs between grid points, every state at one point a table)
+   * - X2
+     - The closing-pair warm-up runs for no cell that ships, so the first weighted cycle of every
+       combinational cell starts from a held state, and an internal stack node can carry the wrong charge.
+     - high
+     - Open, as W2. The fix is the warm-up for every cell, with the end-of-run rule of the constraint
+       search in the workload and arcs decks, and a library rebuild.
+     - pending spec:stress:closing_pair_warm_up
+   * - X3
+     - The pulse-width misses left after three rounds may come from noise in the search rather than from
+       curvature, which more points cannot remove.
+     - medium
+     - Open. A failing midpoint is to be searched again with a smaller maximum step, and its result must
+       repeat to well under 0.5 ps before the misses are taken as curvature. The repeated transient of
+       the end-of-run rule keeps the explicit maximum step and compares the failure time with the stop
+       within one part in a million, so it does not change the step grid of the search.
+     - pending spec:constraints:setup_hold
+   * - X4
+     - The 1 ps check searches a third into the last interval, where refined setup and hold tables are
+       flattest, so an error at small slews passes unseen.
+     - medium
+     - Open. The check point is to move to the interval with the largest error left by refinement, or a
+       second point is to be added in the first interval, before the check gates CI.
+     - pending spec:constraints:setup_hold
