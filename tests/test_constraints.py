@@ -567,3 +567,13 @@ def test_d_setup_rise_at_one_point_against_plain_transients(tmp_path):
     verdicts = _plain_transients(tmp_path, [later, earlier], constraint.states)
     assert verdicts[0, later] and verdicts[1, later]
     assert not (verdicts[0, earlier] and verdicts[1, earlier])
+
+
+def test_flip_flop_is_read_as_read_cell_reads_it():
+    library = _library()
+    library.one("cell", CELL).one("ff").attrs.append(("clear", "!RESET_B"))
+    with pytest.raises(CharacteriseError, match="has a clear"):
+        search.flip_flop(library.one("cell", CELL))
+
+    ff = search.flip_flop(_library().one("cell", CELL))
+    assert (ff.clock, ff.inputs, ff.output) == ("CLK", ["D", "SCD", "SCE"], "Q")

@@ -12,7 +12,7 @@ from scipy import optimize
 
 from .. import kit, liberty, logic, netlist, spice
 from . import pulse
-from .arcs import CharacteriseError, _state_name
+from .arcs import CharacteriseError, _flip_flop, _state_name
 
 DECKS = Path(__file__).resolve().parents[2] / "decks"
 SETUP, HOLD, PULSE_WIDTH = "setup_rising", "hold_rising", "min_pulse_width"
@@ -85,25 +85,17 @@ class Waves(NamedTuple):
 
 
 def flip_flop(group):
-    """Clock, next state, data inputs and loaded outputs of a cell's ff group."""
-    ff = group.one("ff")
-    if ff is None:
-        raise CharacteriseError(f"{group.name}: no ff group")
-    clock, next_state = ff.attr("clocked_on"), ff.attr("next_state")
-    if clock is None or next_state is None:
-        raise CharacteriseError(f"{group.name}: the ff group needs clocked_on and next_state")
-    if logic.names(clock) != [clock.strip()]:
-        raise CharacteriseError(f"{group.name}: clocked_on {clock!r} is not one rising clock pin")
-    clock = clock.strip()
+    """Clock, next state, data inputs and loaded outputs of a cell's ff group, read as read_cell reads them."""
     pins = group.all("pin")
+    read = _flip_flop(group.name, group, [pin.name for pin in pins if pin.attr("direction") == "input"])
+    if read is None:
+        raise CharacteriseError(f"{group.name}: no ff group")
+    clock, next_state, (stored, _), _ = read
     inputs = [pin.name for pin in pins if pin.attr("direction") == "input" and pin.name != clock]
-    strays = sorted(set(logic.names(next_state)) - set(inputs))
-    if strays:
-        raise CharacteriseError(f"{group.name}: next_state names {', '.join(strays)}, which are not data inputs")
     outputs = [pin for pin in pins if pin.attr("direction") == "output"]
-    state = [pin.name for pin in outputs if pin.attr("function") == ff.args[0]]
+    state = [pin.name for pin in outputs if pin.attr("function") == stored]
     if len(state) != 1:
-        raise CharacteriseError(f"{group.name}: {len(state)} outputs follow {ff.args[0]}, expected one")
+        raise CharacteriseError(f"{group.name}: {len(state)} outputs follow {stored}, expected one")
 
     # every output carries the smallest load of its own tables
     loads = {}
