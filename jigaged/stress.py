@@ -91,8 +91,8 @@ def transitions(probability, toggle):
         raise StressError(f"toggle probability {toggle} is out of reach at signal probability {probability}")
     rise = toggle / (2 * (1 - probability)) if toggle > 0 else 0.0
     fall = toggle / (2 * probability) if toggle > 0 else 0.0
-    # the profile allows the limit to a relative 1e-12, so rounding just above 1 is taken as 1
-    if not (0 <= rise <= 1 + 1e-9 and 0 <= fall <= 1 + 1e-9):
+    # the profile allows the limit to a relative 1e-12, so up to that and a few ulps above 1 is taken as 1
+    if not (0 <= rise <= 1 + 2e-12 and 0 <= fall <= 1 + 2e-12):
         raise StressError(f"toggle probability {toggle} is out of reach at signal probability {probability}")
     return min(rise, 1.0), min(fall, 1.0)
 

@@ -50,6 +50,9 @@ def test_transitions_at_and_past_the_toggle_limit():
         stress.transitions(0.2, 0.41)
     with pytest.raises(stress.StressError):
         stress.transitions(0.8, 0.41)
+    assert stress.transitions(0.2, 0.4 * (1 + 1e-12)) == pytest.approx((0.25, 1.0))
+    with pytest.raises(stress.StressError, match="out of reach"):
+        stress.transitions(0.2, 0.4 * (1 + 1e-11))
     assert stress.transitions(0.0, 0.0) == (0.0, 0.0)
     with pytest.raises(stress.StressError):
         stress.transitions(0.0, 0.01)
