@@ -42,9 +42,11 @@ age: shift
 	$(TIMED) $(JIGAGED) age --cells $(EXTRACTED) --corners fresh
 	$(TIMED) $(JIGAGED) age --cells $(STRESSED) --corners $(filter-out fresh,$(CORNERS))
 
+# every point and search is kept as a record under build/library, so a repeated or interrupted build simulates
+# only what changed
 library: age
 	$(TIMED) $(JIGAGED) characterise --cells $(LIBRARY) --corners $(CORNERS) --profile $(PROFILE) --refine \
-		--workers $(WORKERS) --out lib --sample lib/sample --command "make library"
+		--workers $(WORKERS) --run build/library --out lib --sample lib/sample --command "make library"
 
 # the sample is written on the kit's axes, which the refined tables of make library contain
 sample: age

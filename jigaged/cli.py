@@ -5,7 +5,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import accuracy, age, characterise, constraint_check, eta, kit, liberty, netlist, profile, shift, spice, stress
+from . import (accuracy, age, characterise, constraint_check, eta, kit, liberty, netlist, profile, records, shift,
+               spice, stress)
 
 # cells extracted and aged in every run, and those with Liberty in this release
 EXTRACTED = ("clkinv_8", "o2bb2ai_1", "mux2i_2", "fa_1", "ebufn_4", "sdfxtp_1")
@@ -75,8 +76,9 @@ def run_characterise(arguments):
     def netlist_path(name, corner):
         return Path(arguments.netlists) / corner / f"{name}.sp"
 
+    records_folder = arguments.records or Path(arguments.run) / "records"
     results = characterise.build(cells, arguments.corners, netlist_path, arguments.run, arguments.workers,
-                                 refine=arguments.refine)
+                                 refine=arguments.refine, records_folder=records_folder)
     for corner in arguments.corners:
         for (name, result_corner), result in sorted(results.items()):
             if result_corner == corner:
@@ -143,12 +145,11 @@ def bench(arguments):
         jobs.append((cell, "fresh", netlist, characterise.grid_ids(cell, cell.axes),
                      Path(arguments.run) / kit.short_name(name)))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    characterise.run_jobs(jobs, 1)
+    _, tally = characterise.run_jobs(jobs, 1)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    points = sum(len(job[3]) for job in jobs)
-    print(f"bench: {points} points in {len(jobs)} decks, {seconds:.1f} CPU s, "
-          f"{seconds / points:.3f} CPU s a point with the model parse shared")
+    print(f"bench: {tally.points} points in {tally.decks} decks, {tally.transients} transients, {seconds:.1f} CPU s, "
+          f"{seconds / tally.points:.3f} CPU s a point with the model parse shared")
 
 
 def main(argv=None):
@@ -209,6 +210,8 @@ def main(argv=None):
                          help="the profile that build/shift must have been written from")
     command.add_argument("--shifts", default="build/shift")
     command.add_argument("--refine", action="store_true", help="add axis points by the midpoint rule")
+    command.add_argument("--records", help="folder of the point records that a repeated build takes, RUN/records "
+                                           "unless given")
     command.add_argument("--workers", type=int, default=2)
     command.add_argument("--command", dest="make_command", default="make library",
                          help="the command named in the first line")
@@ -248,7 +251,7 @@ def main(argv=None):
     except (profile.ProfileError, kit.KitError, characterise.CharacteriseError, shift.ShiftError,
             age.AgeError, stress.StressError, spice.SpiceError, netlist.NetlistError,
             liberty.LibertyError, eta.EtaError, accuracy.AccuracyError,
-            constraint_check.ConstraintCheckError) as error:
+            constraint_check.ConstraintCheckError, records.RecordError) as error:
         print(f"jigaged {arguments.command}: {error}", file=sys.stderr)
         return 1
     print(f"jigaged {arguments.command}: {time.monotonic() - start:.1f} s wall")

@@ -16,9 +16,20 @@ _FAULT = re.compile(r"error|warning|failed|no such vector|not available|singular
 _STEPPING = re.compile(r"(dynamic gmin|true gmin|source) stepping failed", re.I)
 _TRANSIENT_OP = "Transient op finished successfully"
 
+_TIMESTEP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+_ABORTED = "simulation(s) aborted"
+
+# ngspice 45 ends about one transient in a thousand with a timestep too small at the stop time itself, after
+# the whole window was simulated; such a run is repeated this many times, each stop a third of a step later
+REPEATS = 3
+
 
 class SpiceError(RuntimeError):
     pass
+
+
+class EndOfRun(SpiceError):
+    """ngspice stopped with a timestep too small at the stop time itself."""
 
 
 def faults(text):
@@ -37,33 +48,158 @@ def faults(text):
     return found + stepping
 
 
+def at_stop(line, stop):
+    """The line is ngspice's timestep-too-small stop at the given stop time, within one part in a million."""
+    found = _TIMESTEP.search(line)
+    return found is not None and abs(float(found.group(1)) - stop) <= 1e-6 * stop
+
+
+def ended_at_stop(found, stop):
+    """Every fault line belongs to one end-of-run stop at the stop time."""
+    return (stop is not None and any(at_stop(line, stop) for line in found)
+            and all(_ABORTED in line or at_stop(line, stop) for line in found))
+
+
+def stops(stop, step):
+    """Stop times of a transient and of its repeats."""
+    return [stop + attempt * step / 3 for attempt in range(REPEATS + 1)]
+
+
 def header(temperature=25):
     return (f".lib {kit.model_library()} tt\n"
             f".temp {temperature}\n"
             ".option klu\n")
 
 
-def run(deck, folder=None):
-    """Runs one deck in batch mode in its own folder, one thread, and returns the log text."""
+def _one_thread(folder):
+    # ngspice sets its own OpenMP thread count (two unless told), which overrides OMP_NUM_THREADS
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    return dict(os.environ, OMP_NUM_THREADS="1")
+
+
+def run(deck, folder=None, stop=None):
+    """Runs one deck in batch mode in its own folder, one thread, and returns the log text.
+
+    With stop, a run whose only fault is a timestep too small at that time raises EndOfRun.
+    """
     deck = Path(deck).resolve()
     folder = Path(folder).resolve() if folder else deck.parent
     folder.mkdir(parents=True, exist_ok=True)
     ngspice = kit.tool("ngspice")
-
-    # ngspice sets its own OpenMP thread count (two unless told), which overrides OMP_NUM_THREADS
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment = _one_thread(folder)
     log_path = folder / (deck.stem + ".log")
     with open(log_path, "w") as log:
         result = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                 env=environment)
     text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SpiceError(f"{deck}: ngspice exited with {result.returncode}; see {log_path}")
     found = faults(text)
     if found:
-        raise SpiceError(f"{deck}: {found[0]} ({len(found)} such lines in {log_path})")
+        message = f"{deck}: {found[0]} ({len(found)} such lines in {log_path})"
+        raise (EndOfRun if ended_at_stop(found, stop) else SpiceError)(message)
+    if result.returncode != 0:
+        raise SpiceError(f"{deck}: ngspice exited with {result.returncode}; see {log_path}")
     return text
+
+
+def run_transient(write_deck, stop, step, folder=None):
+    """Runs the deck that write_deck(stop) writes, repeated at a later stop after an end-of-run stop.
+
+    Returns (log text, the stop that ran).
+    """
+    ends = stops(stop, step)
+    for end in ends:
+        try:
+            return run(write_deck(end), folder, end), end
+        except EndOfRun:
+            if end == ends[-1]:
+                raise
+
+
+class Session:
+    """One ngspice in pipe mode, which parses the deck's models once; each batch of commands ends at an echo."""
+
+    def __init__(self, deck, folder):
+        self.deck = Path(deck).resolve()
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        environment = _one_thread(self.folder)
+        self.log_path = self.folder / (self.deck.stem + ".log")
+        self.log = open(self.log_path, "w")
+        self.count = 0
+        self.transients = 0
+        self.process = subprocess.Popen([kit.tool("ngspice"), "-p", str(self.deck)], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True, env=environment)
+        try:
+            self.command(["set noaskquit"])
+        except BaseException:
+            self.close(failed=True)
+            raise
+
+    def command(self, lines, stop=None):
+        """Output of the lines, after a check that no line of it voids the run.
+
+        With stop, a transient that ended with a timestep too small at that time raises EndOfRun.
+        """
+        self.count += 1
+        mark = f"@@done {self.count}"
+        try:
+            self.process.stdin.write("\n".join([*lines, f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SpiceError(f"{self.deck}: ngspice stopped; see {self.log_path}") from None
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(output))
+                raise SpiceError(f"{self.deck}: ngspice stopped; see {self.log_path}")
+            if line.strip() == mark:
+                break
+            output.append(line)
+        text = "".join(output)
+        self.log.write(text)
+        self.log.flush()
+        found = faults(text)
+        if found:
+            message = f"{self.deck}: {found[0]} ({len(found)} such lines in {self.log_path})"
+            raise (EndOfRun if ended_at_stop(found, stop) else SpiceError)(message)
+        return text
+
+    def transient(self, lines, stop, step):
+        """Output of lines(stop), which run one transient to stop with maximum step, repeated at an end-of-run stop.
+
+        Returns (output, the stop that ran).
+        """
+        ends = stops(stop, step)
+        for end in ends:
+            self.transients += 1
+            try:
+                return self.command(lines(end), end), end
+            except EndOfRun:
+                if end == ends[-1]:
+                    raise
+
+    def close(self, failed=False):
+        if failed:
+            self.process.kill()
+            self.process.wait()
+        else:
+            try:
+                output, _ = self.process.communicate("quit\n")
+                self.log.write(output)
+            except BrokenPipeError:
+                self.process.wait()
+        self.log.close()
+        if not failed and self.process.returncode != 0:
+            raise SpiceError(f"{self.deck}: ngspice exited with {self.process.returncode}; see {self.log_path}")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        self.close(failed=kind is not None)
+        return False
 
 
 def results(path, fields):

@@ -451,8 +451,8 @@ def _clock(cycles, period, ramp, vdd):
     return [(f"{time:.15g}", f"{volts:.15g}") for time, volts in points]
 
 
-def render(cell, profile, walk, netlist_path, plan=None):
-    """Deck of one transient, walk holding the input state of every cycle."""
+def render(cell, profile, walk, netlist_path, plan=None, stop=None):
+    """Deck of one transient, walk holding the input state of every cycle; stop is the walk's end unless given."""
     workload = profile.workload
     vdd = profile.supply["01v8"]
     ramp = ramp_s(workload)
@@ -473,7 +473,7 @@ def render(cell, profile, walk, netlist_path, plan=None):
         loads=[(name, f"{load_f(cell.name, workload):.15g}") for name in cell.outputs],
         ports=cell.subckt.ports,
         step=f"{ramp / STEPS_PER_RAMP:.15g}",
-        stop=f"{len(walk) * workload.period_s:.15g}",
+        stop=f"{len(walk) * workload.period_s if stop is None else stop:.15g}",
         waveforms=WAVEFORMS,
         vectors=[_vector(cell, net) for net in _terminal_nets(cell)],
     )
@@ -514,6 +514,16 @@ def read_waveforms(path, vectors):
     return table[:, 0], {vector: table[:, column + 1] for column, vector in enumerate(vectors)}
 
 
+def until(time, columns, stop):
+    """The waveforms cut at stop, where a repeated run went on a little past it, with the value at stop last."""
+    time = np.asarray(time, dtype=float)
+    if time[-1] <= stop:
+        return time, columns
+    keep = int(np.searchsorted(time, stop, side="left"))
+    cut = np.append(time[:keep], stop)
+    return cut, {name: np.append(values[:keep], np.interp(stop, time, values)) for name, values in columns.items()}
+
+
 def simulate(profile, name, extracted_dir, run_dir, liberty_path=None):
     """Runs the workload transient of one cell and returns its per-cycle stress."""
     cell = cell_of(name, extracted_dir, liberty_path)
@@ -523,27 +533,28 @@ def simulate(profile, name, extracted_dir, run_dir, liberty_path=None):
     count = len(plan.free)
     walk = eulerian_walk(count)
 
-    # a flip-flop gets a cycle held at the closing pair's first state, which settles its stored state, then the
-    # closing pair unweighted, so that the first counted pair starts as the walk implies; a combinational cell
-    # keeps its one settling cycle until its libraries are rebuilt (signoff/pending)
-    if cell.clock is None:
-        cycles, settling = walk, 1
-    else:
-        cycles, settling = [walk[-2]] + walk, 2
+    # one cycle held at the closing pair's first state settles the cell, and the closing pair runs unweighted,
+    # so that the first counted pair starts from the state the walk implies
+    cycles, settling = [walk[-2]] + walk, 2
 
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck = run_dir / "workload.sp"
     waveform_path = run_dir / WAVEFORMS
-    waveform_path.unlink(missing_ok=True)
     netlist_path = Path(extracted_dir) / f"{cell.name}.spice"
-    deck.write_text(render(cell, profile, cycles, netlist_path, plan))
-    spice.run(deck, run_dir)
+    stop = len(cycles) * workload.period_s
+
+    def write_deck(end):
+        waveform_path.unlink(missing_ok=True)
+        deck.write_text(render(cell, profile, cycles, netlist_path, plan, end))
+        return deck
+
+    spice.run_transient(write_deck, stop, ramp_s(workload) / STEPS_PER_RAMP, run_dir)
 
     nets = _terminal_nets(cell)
     vectors = [_vector(cell, net) for net in nets]
     try:
-        time, columns = read_waveforms(waveform_path, vectors)
+        time, columns = until(*read_waveforms(waveform_path, vectors), stop)
         voltages = {net: columns[vector] for net, vector in zip(nets, vectors)}
         check_settled(cell, time, voltages, cycles, workload.period_s, vdd, plan)
         nbti, hca = cycle_stress(time, voltages, cell.subckt.transistors, vdd, workload.period_s, len(walk) - 1,

@@ -122,18 +122,14 @@ def test_capacitance_input_must_reach_its_rail(tmp_path):
         characterise.check(points, {**inside, "p1": (-3.6e-15, 0.0, 0.00181)}, "deck")
 
 
-def test_garbled_results_fail(tmp_path):
-    path = tmp_path / "results.txt"
-    path.write_text("* cell fresh\np0 1e-11 2e-11 0.0\n")
-    assert characterise.read_results(path, "deck") == {"p0": (1e-11, 2e-11, 0.0)}
-    path.write_text("* cell fresh\np0 1e-11 2e-11\n")
-    with pytest.raises(CharacteriseError, match="expected 4 words"):
-        characterise.read_results(path, "deck")
-    path.write_text("p0 1e-11 nan? 0.0\n")
-    with pytest.raises(CharacteriseError, match="not a number"):
-        characterise.read_results(path, "deck")
-    with pytest.raises(CharacteriseError, match="no results"):
-        characterise.read_results(tmp_path / "none.txt", "deck")
+def test_echoed_numbers_of_a_session():
+    output = "ngspice 12 -> echo @@result $&delay $&slew $&final\n@@result 1.04925E-10 2E-11 1.8\n"
+    assert characterise.combinational.echoed(output, "@@result", 3, "deck") == [1.04925e-10, 2e-11, 1.8]
+    for garbled, words in [("", "found \\[\\]"), ("@@result 1 2\n", "with 3 numbers"),
+                           ("@@result 1 2 3\n@@result 1 2 3\n", "one line"), ("@@result 1 nan? 3\n", "not a number"),
+                           ("@@result 1 nan 3\n", "not a finite number")]:
+        with pytest.raises(CharacteriseError, match=words):
+            characterise.combinational.echoed(garbled, "@@result", 3, "deck")
 
 
 def test_side_states_and_senses_from_the_kit():
@@ -278,12 +274,66 @@ def test_midpoints_take_the_slowest_states_around_them(slow_first):
     assert sorted(ids) == sorted(characterise.arc_id(arc, state, edge, middle, loads[0])
                                  for state in (first, second) for edge in ("rise", "fall"))
 
-    # with one state slowest at both ends, the midpoint runs in that state alone
+    # with one state slowest and of the largest slew at both ends, and the other far from it, the midpoint runs
+    # in that state alone
     for edge in ("rise", "fall"):
-        measured[characterise.arc_id(arc, second, edge, slews[1], loads[0])] = (0.10, 0.05)
-        measured[characterise.arc_id(arc, second, edge, slews[0], loads[0])] = (0.10, 0.05)
+        measured[characterise.arc_id(arc, second, edge, slews[1], loads[0])] = (0.10, 0.02)
+        measured[characterise.arc_id(arc, second, edge, slews[0], loads[0])] = (0.10, 0.02)
     ids = characterise.grid.midpoint_ids(cell, cell.axes, measured)
     assert sorted(ids) == sorted(characterise.arc_id(arc, first, edge, middle, loads[0]) for edge in ("rise", "fall"))
+
+
+def test_near_the_slowest_just_inside_and_just_past_the_bound():
+    near = characterise.grid.near
+    assert near(0.2851, 0.30, characterise.grid.ARC_BOUND) and not near(0.2849, 0.30, characterise.grid.ARC_BOUND)
+    assert near(0.0181, 0.020, characterise.grid.ARC_BOUND) and not near(0.0179, 0.020, characterise.grid.ARC_BOUND)
+    assert near(0.3, 0.3, characterise.grid.ARC_BOUND)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+@pytest.mark.parametrize("fast, simulated", [(0.2851, True), (0.2849, False), (0.2999, True)])
+def test_midpoints_take_every_state_within_the_bound_of_the_slowest(slow_first, fast, simulated):
+    cell = _two_state_cell()
+    arc = cell.arcs[0]
+    first, second = (state for state, _ in arc.states)
+    slow, other = (first, second) if slow_first else (second, first)
+    slews, loads = SLEWS[:2], LOADS[:1]
+    cell.axes = {"Y": (slews, loads)}
+
+    # the other state is a little faster at both ends, with a slew far below the slowest state's
+    measured = {}
+    for slew in slews:
+        for edge in ("rise", "fall"):
+            measured[characterise.arc_id(arc, slow, edge, slew, loads[0])] = (0.30, 0.05)
+            measured[characterise.arc_id(arc, other, edge, slew, loads[0])] = (fast, 0.02)
+    ids = characterise.grid.midpoint_ids(cell, cell.axes, measured)
+    middle = (slews[0] + slews[1]) / 2
+    wanted = (slow, other) if simulated else (slow,)
+    assert sorted(ids) == sorted(characterise.arc_id(arc, state, edge, middle, loads[0])
+                                 for state in wanted for edge in ("rise", "fall"))
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+@pytest.mark.parametrize("slew, simulated", [(0.0476, True), (0.0474, False)])
+def test_midpoints_take_every_state_within_the_bound_of_the_largest_slew(slow_first, slew, simulated):
+    cell = _two_state_cell()
+    arc = cell.arcs[0]
+    first, second = (state for state, _ in arc.states)
+    slow, other = (first, second) if slow_first else (second, first)
+    slews, loads = SLEWS[:2], LOADS[:1]
+    cell.axes = {"Y": (slews, loads)}
+
+    # the slowest state has the larger slew too, 0.05 ns, and the other is far faster
+    measured = {}
+    for grid_slew in slews:
+        for edge in ("rise", "fall"):
+            measured[characterise.arc_id(arc, slow, edge, grid_slew, loads[0])] = (0.30, 0.05)
+            measured[characterise.arc_id(arc, other, edge, grid_slew, loads[0])] = (0.10, slew)
+    ids = characterise.grid.midpoint_ids(cell, cell.axes, measured)
+    middle = (slews[0] + slews[1]) / 2
+    wanted = (slow, other) if simulated else (slow,)
+    assert sorted(ids) == sorted(characterise.arc_id(arc, state, edge, middle, loads[0])
+                                 for state in wanted for edge in ("rise", "fall"))
 
 
 @pytest.mark.parametrize("slow_first", [True, False])

@@ -284,7 +284,7 @@ def test_a_pulse_just_below_its_ramp_is_a_clipped_triangle(edge):
     assert (end if rising else start) == pytest.approx(wave.edge)
 
 
-class _Recorder:
+class _Recorder(spice.Session):
     """Takes the commands of each transient and writes a Q that rises 0.3 ns after the measured clock edge; the
     first transients end with a timestep too small at the stop time."""
 
@@ -295,7 +295,7 @@ class _Recorder:
         self.lines += lines
         if self.ended:
             self.ended -= 1
-            raise search.EndOfRun("deck: Timestep too small")
+            raise spice.EndOfRun("deck: Timestep too small")
         time = np.linspace(0.0, stop, 20001)
         q = np.interp(time, [0.0, self.wave.edge + 0.2e-9, self.wave.edge + 0.4e-9], [0.0, 0.0, VDD])
         (self.folder / search.WAVEFORM).write_text("".join(f" {a:.8e}  {b:.8e} \n" for a, b in zip(time, q)))
@@ -325,21 +325,19 @@ def test_one_transient_sets_every_input_and_reads_q(tmp_path):
     assert session.transients == 1
 
 
-def test_a_run_that_ends_at_its_stop_time_is_repeated_once(tmp_path):
-    session, wave, delay = _setup_transient(tmp_path, ended=1)
+@pytest.mark.parametrize("ended", [1, 3])
+def test_a_run_that_ends_at_its_stop_time_is_repeated(tmp_path, ended):
+    session, wave, delay = _setup_transient(tmp_path, ended)
     assert delay == pytest.approx(0.3e-9, rel=1e-4)
     assert [line for line in session.lines if line.startswith("tran")] == [
-        f"tran {wave.stop / 2000:.6e} {stop:.6e} 0 2.000000e-12" for stop in (wave.stop, wave.stop + 2e-12 / 3)]
-    assert session.transients == 2
-    with pytest.raises(search.EndOfRun):
-        _setup_transient(tmp_path, ended=2)
+        f"tran {wave.stop / 2000:.6e} {wave.stop + attempt * 2e-12 / 3:.6e} 0 2.000000e-12"
+        for attempt in range(ended + 1)]
+    assert session.transients == ended + 1
 
 
-def test_only_a_timestep_fault_at_the_stop_time_ends_a_run():
-    line = 'doAnalyses: TRAN:  Timestep too small; time = 6.601e-09, timestep = 2.5e-24: trouble with node "vsce#branch"'
-    assert search._at_stop(line, 6.601e-9)
-    assert not search._at_stop(line, 6.61e-9)
-    assert not search._at_stop("Warning : voltage source v1 has non-increasing PWL time points.", 6.601e-9)
+def test_a_fourth_end_of_run_fails_the_search(tmp_path):
+    with pytest.raises(spice.EndOfRun):
+        _setup_transient(tmp_path, ended=4)
 
 
 def test_a_pulse_width_that_ended_with_a_timestep_too_small(tmp_path):
@@ -351,7 +349,7 @@ def test_a_pulse_width_that_ended_with_a_timestep_too_small(tmp_path):
     deck = tmp_path / "constraints.sp"
     deck.write_text(search.render(ff, "fresh", NETLIST, constraint, 1, ["CLK", "D", "SCD", "SCE", "VGND", "VNB",
                                                                        "VPB", "VPWR", "Q"], VDD))
-    with search.Session(deck, tmp_path) as session:
+    with spice.Session(deck, tmp_path) as session:
         delay, wave = search._transient(session, ff, constraint, state, levels, 0.431875, 0.346875, 0.346875, VDD)
     assert wave.clock[-2][1] == pytest.approx(0.227676, abs=1e-6)
     assert delay is not None
@@ -415,14 +413,28 @@ def test_midpoints_take_the_largest_states_around_them(first_larger):
         measured = {(point, "b" if name == "a" else "a"): value for (point, name), value in measured.items()}
     assert grid.constraint_midpoint_plan(axes, ["a", "b"], measured) == {(0.255,): ["a", "b"]}
 
-    # one state the largest at both ends
+    # one state the largest at both ends, and more than 1 ps above the other
     measured[(0.5,), "b" if first_larger else "a"] = 0.25
     assert grid.constraint_midpoint_plan(axes, ["a", "b"], measured) == {(0.255,): ["a"] if first_larger else ["b"]}
 
     # a grid point not searched in every state fails
+    measured[(0.5,), "b" if first_larger else "a"] = 0.30
     del measured[(0.5,), "a"]
     with pytest.raises(CharacteriseError, match="not searched in every state"):
         grid.constraint_midpoint_plan(axes, ["a", "b"], measured)
+
+
+@pytest.mark.parametrize("first_larger", [True, False])
+@pytest.mark.parametrize("below, searched", [(0.9999e-3, True), (1.0001e-3, False)])
+def test_midpoints_take_every_state_within_1_ps_of_the_largest(first_larger, below, searched):
+    axes = ([0.01, 0.5],)
+    larger, smaller = ("a", "b") if first_larger else ("b", "a")
+    measured = {}
+    for point, value in (((0.01,), -0.010), ((0.5,), 0.020)):
+        measured[point, larger] = value
+        measured[point, smaller] = value - below
+    assert grid.constraint_midpoint_plan(axes, ["a", "b"], measured) == {
+        (0.255,): ["a", "b"] if searched else [larger]}
 
 
 def test_linear_interpolation_on_one_axis():
@@ -505,21 +517,21 @@ c1 out 0 1p
 def test_a_source_warning_voids_the_point(tmp_path):
     deck = tmp_path / "rc.sp"
     deck.write_text(RC)
-    with search.Session(deck, tmp_path) as session:
+    with spice.Session(deck, tmp_path) as session:
         session.command(["alter @v1[pwl] = [ 0 0 1e-9 1.8 ]", "tran 1e-11 2e-9", "destroy all"])
 
         # equal times, which the pulse generator never writes
-        with pytest.raises(CharacteriseError, match="rc.sp: Warning : voltage source v1 has non-increasing PWL"):
+        with pytest.raises(spice.SpiceError, match="rc.sp: Warning : voltage source v1 has non-increasing PWL"):
             session.command(["alter @v1[pwl] = [ 0 0 1e-9 1.8 1e-9 0 ]", "tran 1e-11 2e-9"])
 
 
 def test_a_stopped_ngspice_fails(tmp_path):
     deck = tmp_path / "rc.sp"
     deck.write_text(RC)
-    session = search.Session(deck, tmp_path)
+    session = spice.Session(deck, tmp_path)
     session.process.kill()
     session.process.wait()
-    with pytest.raises(CharacteriseError, match="ngspice stopped"):
+    with pytest.raises(spice.SpiceError, match="ngspice stopped"):
         session.command(["tran 1e-11 2e-9"])
     session.close(failed=True)
 

@@ -14,7 +14,7 @@ def _entries(cell, netlist_path, folder):
     arc = next(arc for arc in cell.arcs if arc.pin == "B1")
     ids = [characterise.arc_id(arc, state, edge, SLEW_NS, LOAD_PF) for state, _ in arc.states
            for edge in ("rise", "fall")]
-    measured = characterise.run_jobs([(cell, "sense", netlist_path, ids, folder)], 1)[0]
+    measured = characterise.run_jobs([(cell, "sense", netlist_path, ids, folder)], 1)[0][0]
     return {edge: characterise.entry(cell, measured, arc, edge, SLEW_NS, LOAD_PF)[0] for edge in ("rise", "fall")}
 
 

@@ -238,6 +238,18 @@ def test_a_q_that_does_not_switch_fails():
         combinational.check(points, {**good, "p0_start": (0.00181, 0.0, 0.0)}, "deck")
 
 
+class _Echoes(spice.Session):
+    """A session that answers the coarse run with a step and stop and the fine run with a case file."""
+
+    def __init__(self, case):
+        self.deck, self.case, self.transients = Path("deck.sp"), CASES / case, 0
+
+    def command(self, lines, stop=None):
+        if any(line.startswith("echo @@fine") for line in lines):
+            return "@@fine 2.5E-13 2.9E-09\n"
+        return self.case.read_text()
+
+
 def test_a_missing_result_fails(tmp_path):
     points = _rising_point()
     good = {"p0": (0.38e-9, 0.11e-9, VDD), "p0_start": (0.0, 0.0, 0.0)}
@@ -245,15 +257,14 @@ def test_a_missing_result_fails(tmp_path):
         combinational.check(points, {"p0_start": good["p0_start"]}, "deck")
     with pytest.raises(CharacteriseError, match="before its clock edge"):
         combinational.check(points, {"p0": good["p0"]}, "deck")
-    with pytest.raises(CharacteriseError, match="no results"):
-        combinational.read_results(tmp_path / "none.txt", "deck")
 
-    # a deck that stopped before the start row, and one whose start row lost a word
-    rows = combinational.read_results(CASES / "no_start.txt", "deck")
-    with pytest.raises(CharacteriseError, match="before its clock edge"):
-        combinational.check(points, rows, "deck")
-    with pytest.raises(CharacteriseError, match="expected 4 words"):
-        combinational.read_results(CASES / "short_start.txt", "deck")
+    # a fine run that echoed no start level, and one whose start lost its number
+    with pytest.raises(CharacteriseError, match="expected one line '@@start'"):
+        combinational.simulate(_Echoes("no_start.txt"), combinational.commands(), points[0])
+    with pytest.raises(CharacteriseError, match="'@@start' with 1 numbers"):
+        combinational.simulate(_Echoes("short_start.txt"), combinational.commands(), points[0])
+    rows = combinational.simulate(_Echoes("start.txt"), combinational.commands(), points[0])
+    assert rows == {"p0": (3.7878e-10, 1.1092e-10, 1.79995), "p0_start": (1.18e-8, 0.0, 0.0)}
 
     cell = _cell()
     measured = _measured(cell, *cell.axes["Q"], lambda name, slew: (0.3, 0.1))
@@ -317,7 +328,7 @@ def test_clock_to_q_against_a_second_simulation(tmp_path, load):
     cell = arcs.read_cell(CELL, FRESH)
     states = {"rise": {"D": 1, "SCD": 0, "SCE": 0}, "fall": {"D": 0, "SCD": 0, "SCE": 0}}
     point_ids = {edge: arcs.arc_id(cell.arcs[0], state, "rise", SLEW_NS, load) for edge, state in states.items()}
-    measured = combinational._job(cell, "fresh", FRESH, list(point_ids.values()), tmp_path / "product")
+    measured, _ = combinational._job(cell, "fresh", FRESH, list(point_ids.values()), tmp_path / "product")
     for edge, point_id in point_ids.items():
         delay, slew = measured[point_id]
         print(f"Q {edge} at {SLEW_NS} ns, {load * 1e3:.3f} fF: delay {delay * 1e3:.2f} ps, slew {slew * 1e3:.2f} ps "

@@ -100,3 +100,110 @@ def test_stepping_failure_at_the_end_voids_the_run():
     text = (FIXTURES / "transient_op.txt").read_text().split("Note: Transient op started")[0]
     assert spice.faults(text) == ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
                                   "Warning: source stepping failed"]
+
+
+# end-of-run stops
+
+STOP = 6.601e-9
+END_OF_RUN = f'doAnalyses: TRAN:  Timestep too small; time = {{:.6e}}, timestep = 2.5e-24: trouble with node "vsce#branch"'
+ABORTED = "tran simulation(s) aborted"
+
+
+def test_a_timestep_stop_at_the_stop_time_and_just_before_it():
+    assert spice.at_stop(END_OF_RUN.format(STOP), STOP)
+    assert spice.at_stop(END_OF_RUN.format(STOP * (1 - 0.9e-6)), STOP)
+    assert not spice.at_stop(END_OF_RUN.format(STOP * (1 - 1.1e-6)), STOP)
+    assert not spice.at_stop(END_OF_RUN.format(6.5e-9), STOP)
+    assert not spice.at_stop("Warning : voltage source v1 has non-increasing PWL time points.", STOP)
+
+
+@pytest.mark.parametrize("lines, ended", [
+    ([END_OF_RUN.format(STOP), ABORTED], True),
+    ([ABORTED, END_OF_RUN.format(STOP)], True),
+    ([END_OF_RUN.format(STOP * 0.99), ABORTED], False),
+    ([ABORTED], False),
+    ([END_OF_RUN.format(STOP), ABORTED, "Error: measure delay failed"], False),
+])
+def test_only_a_stop_at_the_stop_time_ends_a_run(lines, ended):
+    assert spice.faults("\n".join(lines)) == lines
+    assert spice.ended_at_stop(lines, STOP) is ended
+    assert not spice.ended_at_stop(lines, None)
+
+
+class _Ends(spice.Session):
+    """A session whose first transients end at their stop time; it runs no ngspice."""
+
+    def __init__(self, ended, fault=None):
+        self.ended, self.fault, self.stops, self.transients = ended, fault, [], 0
+        self.deck = Path("deck.sp")
+
+    def command(self, lines, stop=None):
+        self.stops.append(stop)
+        if self.fault:
+            raise spice.SpiceError(self.fault)
+        if len(self.stops) <= self.ended:
+            raise spice.EndOfRun(END_OF_RUN.format(stop))
+        return "@@result 1"
+
+
+@pytest.mark.parametrize("ended", [0, 1, 2, 3])
+def test_a_transient_is_repeated_up_to_three_times(ended):
+    session = _Ends(ended)
+    output, stop = session.transient(lambda end: [f"tran 1p {end}"], STOP, 3e-12)
+    assert output == "@@result 1"
+    assert session.stops == pytest.approx([STOP + attempt * 1e-12 for attempt in range(ended + 1)], abs=1e-24)
+    assert stop == session.stops[-1]
+    assert session.transients == ended + 1
+
+
+def test_a_fourth_end_of_run_fails_the_step():
+    session = _Ends(4)
+    with pytest.raises(spice.EndOfRun):
+        session.transient(lambda end: [f"tran 1p {end}"], STOP, 3e-12)
+    assert len(session.stops) == 4
+
+
+def test_another_fault_is_not_repeated():
+    session = _Ends(0, fault="deck.sp: Error: measure delay failed")
+    with pytest.raises(spice.SpiceError, match="measure delay failed"):
+        session.transient(lambda end: [f"tran 1p {end}"], STOP, 3e-12)
+    assert len(session.stops) == 1
+
+
+@pytest.mark.parametrize("ended", [0, 3, 4])
+def test_a_batch_deck_is_written_again_with_a_later_stop(tmp_path, monkeypatch, ended):
+    written, runs = [], []
+
+    def write_deck(stop):
+        written.append(stop)
+        return tmp_path / "deck.sp"
+
+    def run(deck, folder, stop):
+        runs.append(stop)
+        if len(runs) <= ended:
+            raise spice.EndOfRun(END_OF_RUN.format(stop))
+        return "log"
+
+    monkeypatch.setattr(spice, "run", run)
+    if ended > spice.REPEATS:
+        with pytest.raises(spice.EndOfRun):
+            spice.run_transient(write_deck, STOP, 3e-12, tmp_path)
+    else:
+        assert spice.run_transient(write_deck, STOP, 3e-12, tmp_path) == ("log", written[-1])
+    assert written == runs == pytest.approx([STOP + attempt * 1e-12 for attempt in range(min(ended, 3) + 1)],
+                                            abs=1e-24)
+
+
+def test_a_batch_run_that_ends_at_its_stop_raises_end_of_run(tmp_path, monkeypatch):
+    # ngspice stands in for a run whose log holds the stop at its stop time
+    script = tmp_path / "ngspice"
+    script.write_text(f"#!/bin/sh\necho '{END_OF_RUN.format(STOP)}'\necho '{ABORTED}'\nexit 1\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.end\n")
+    with pytest.raises(spice.EndOfRun):
+        spice.run(deck, tmp_path, STOP)
+    with pytest.raises(spice.SpiceError) as error:
+        spice.run(deck, tmp_path, STOP * 1.01)
+    assert not isinstance(error.value, spice.EndOfRun)

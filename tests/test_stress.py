@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jigaged import liberty, netlist, profile, stress
+from jigaged import liberty, netlist, profile, spice, stress
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
@@ -302,6 +302,52 @@ def clkinv(tmp_path_factory):
         light_run = pool.submit(stress.simulate, low, "clkinv_8", EXTRACTED, folder / "light")
         heavy_run = pool.submit(stress.simulate, heavy, "clkinv_8", EXTRACTED, folder / "heavy")
         return low, light_run.result(), heavy_run.result()
+
+
+def test_every_cell_runs_the_closing_pair_first(clkinv):
+    # clkinv_8 walks 0, 0, 1, 1, 0: a cycle held at 1, then the closing pair 1 to 0 unweighted
+    result = clkinv[1]
+    assert result.walk == [0, 0, 1, 1, 0] and result.settling == 2
+    assert result.edges()[0] == pytest.approx(2 * result.period)
+    assert result.time[-1] == pytest.approx((len(result.walk) + 1) * result.period, rel=1e-9)
+    assert result.voltages["A"][0] == pytest.approx(1.8)
+    held = np.searchsorted(result.time, 0.9 * result.period)
+    closing = np.searchsorted(result.time, 1.9 * result.period)
+    assert result.voltages["Y"][held] == pytest.approx(0.0, abs=0.01)
+    assert result.voltages["Y"][closing] == pytest.approx(1.8, abs=0.01)
+
+
+def test_a_workload_that_ends_at_its_stop_is_run_again_later(clkinv, tmp_path, monkeypatch):
+    low, first = clkinv[0], clkinv[1]
+    stops, real_run = [], spice.run
+
+    def run(deck, folder=None, stop=None):
+        stops.append(stop)
+        if len(stops) == 1:
+            raise spice.EndOfRun(f"{deck}: Timestep too small; time = {stop:.6e}")
+        return real_run(deck, folder, stop)
+
+    monkeypatch.setattr(spice, "run", run)
+    again = stress.simulate(low, "clkinv_8", EXTRACTED, tmp_path)
+    step = stress.ramp_s(low.workload) / stress.STEPS_PER_RAMP
+    assert stops == pytest.approx([stops[0], stops[0] + step / 3], rel=1e-12)
+    assert f"{stops[1]:.15g}" in (tmp_path / "workload.sp").read_text()
+
+    # the waveforms are cut at the walk's end, and the duties do not move
+    assert again.time[-1] == pytest.approx(first.time[-1], rel=1e-12)
+    assert again.nbti == pytest.approx(first.nbti, abs=1e-6)
+    assert again.hca == pytest.approx(first.hca, rel=1e-3)
+
+
+def test_waveforms_past_the_stop_are_cut_at_it():
+    time = np.array([0.0, 1.0, 2.0, 2.5])
+    columns = {"a": np.array([0.0, 1.0, 3.0, 4.0])}
+    cut, values = stress.until(time, columns, 2.25)
+    assert cut.tolist() == [0.0, 1.0, 2.0, 2.25] and values["a"].tolist() == [0.0, 1.0, 3.0, 3.5]
+    cut, values = stress.until(time, columns, 2.0)
+    assert cut.tolist() == [0.0, 1.0, 2.0] and values["a"].tolist() == [0.0, 1.0, 3.0]
+    cut, values = stress.until(time, columns, 2.5)
+    assert cut is time and values is columns
 
 
 def _of(result, polarity):

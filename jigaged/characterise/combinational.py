@@ -1,11 +1,13 @@
 import itertools
+import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
 import joblib
 import numpy as np
 
-from .. import kit, spice
+from .. import kit, records, spice
 from . import sequential, three_state
 from .arcs import (DISABLE, ENABLE, RISING_EDGE, CharacteriseError, _output_edge, _state_name, arc_id,
                    capacitance_others, input_edges)
@@ -61,7 +63,8 @@ def _point(cell, point_id, vdd):
                  tstop=begin + ramp + 3 * WEAKEST_OHM * max(loads.values()) * 1e-12 + 1e-9,
                  loads={name.lower(): f"{value * 1e-12:.6e}" for name, value in loads.items()},
                  holds=holds, input_edge=input_edge, trigger_after=begin if cell.clock else 0,
-                 charge_from=begin if cell.clock else 0, start_at=None)
+                 charge_from=begin if cell.clock else 0, start_at=None, max_step=ramp / 20)
+    point["coarse_step"] = point["tstop"] / 200
     if kind == "arc":
         output_edge = _output_edge(cell, arc, state, input_edge)
         point.update(output=arc.output.lower(), output_edge=output_edge, timing_type=arc.timing_type)
@@ -80,30 +83,77 @@ def _point(cell, point_id, vdd):
     return point
 
 
+def _environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
+                              trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+
+
 def render(cell, corner, netlist_path, point_ids, vdd=kit.VDD):
+    """The deck of a cell and corner, and every point's settings; the points' commands go through the pipe."""
     points = []
     for index, point_id in enumerate(point_ids):
         point = _point(cell, point_id, vdd)
         point["key"] = f"p{index}"
         point["label"] = " ".join(str(part) for part in point_id)
         points.append(point)
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
-                                     trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
-    text = environment.get_template("arcs.sp.j2").render(
+    text = _environment().get_template("arcs.sp.j2").render(
         cell=cell.name, corner=corner, header=spice.header().rstrip(), netlist=Path(netlist_path).resolve(),
         ports=[port.lower() for port in cell.ports], inputs=[pin.lower() for pin in cell.inputs],
         outputs=[pin.lower() for pin in cell.outputs],
         held=[pin.lower() for pin in (cell.outputs if cell.clock else cell.three_state)],
-        open_ohm=three_state.OPEN_OHM, points=points, vdd=vdd)
+        open_ohm=three_state.OPEN_OHM, vdd=vdd)
     return text, points
 
 
-def read_results(path, deck):
+def commands():
+    """The macros that write one point's commands (decks/arcs_point.j2)."""
+    return _environment().get_template("arcs_point.j2").module
+
+
+def _lines(text):
+    return [line for line in text.splitlines() if line.strip()]
+
+
+def first_commands(macros, point, stop, vdd=kit.VDD):
+    """The commands of a point's first transient: the coarse run of an arc, else its one run."""
+    if point["kind"] == "arc":
+        return _lines(macros.coarse(point, stop, vdd))
+    if point["kind"] == "disable":
+        return _lines(macros.disable(point, stop, vdd))
+    return _lines(macros.charge(point, stop, vdd))
+
+
+def echoed(output, tag, count, where):
+    """The count numbers of the one line that starts with tag in a session's output."""
+    found = [line.split()[1:] for line in output.splitlines() if line.split()[:1] == [tag]]
+    if len(found) != 1 or len(found[0]) != count:
+        raise CharacteriseError(f"{where}: expected one line '{tag}' with {count} numbers, found {found}")
     try:
-        rows = spice.results(path, ("value", "slew", "final"))
-    except spice.SpiceError as error:
-        raise CharacteriseError(f"{deck}: {error}") from None
-    return {key: (row["value"], row["slew"], row["final"]) for key, row in rows.items()}
+        values = [float(word) for word in found[0]]
+    except ValueError:
+        raise CharacteriseError(f"{where}: not a number in {tag} {' '.join(found[0])}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise CharacteriseError(f"{where}: not a finite number in {tag} {' '.join(found[0])}")
+    return values
+
+
+def simulate(session, macros, point, vdd=kit.VDD):
+    """{row key: (value, slew, final)} of one point, with its clock-edge start level where it has one.
+
+    An arc runs twice: a coarse transient finds the edge, and a fine one measures it with a step of a
+    fortieth of the faster of the input ramp and the output slew.
+    """
+    where = f"{session.deck}: {point['label']}"
+    first_step = point["coarse_step"] if point["kind"] == "arc" else point["max_step"]
+    output, _ = session.transient(lambda stop: first_commands(macros, point, stop, vdd), point["tstop"], first_step)
+    if point["kind"] != "arc":
+        return {point["key"]: tuple(echoed(output, "@@result", 3, where))}
+    step, settled = echoed(output, "@@fine", 2, where)
+    output, _ = session.transient(lambda stop: _lines(macros.fine(point, stop, step, vdd)), settled, step)
+    rows = {point["key"]: tuple(echoed(output, "@@result", 3, where))}
+    if point["start_at"] is not None:
+        rows[f"{point['key']}_start"] = (echoed(output, "@@start", 1, where)[0], 0.0, 0.0)
+    return rows
 
 
 def check(points, rows, deck, vdd=kit.VDD):
@@ -141,24 +191,76 @@ def check(points, rows, deck, vdd=kit.VDD):
     return measured
 
 
-def _job(cell, corner, netlist_path, point_ids, folder):
+SOURCES = [Path(__file__).parent / name for name in
+           ("arcs.py", "combinational.py", "sequential.py", "three_state.py", "pulse.py")] + [
+    Path(spice.__file__), DECKS / "arcs.sp.j2", DECKS / "arcs_point.j2"]
+
+
+@dataclass
+class Tally:
+    points: int = 0
+    recorded: int = 0
+    transients: int = 0
+    decks: int = 0
+
+    def __add__(self, other):
+        return Tally(*(getattr(self, name) + getattr(other, name) for name in ("points", "recorded", "transients",
+                                                                            "decks")))
+
+
+def _job(cell, corner, netlist_path, point_ids, folder, records_folder=None):
+    """({point id: measured}, Tally) of one part; points with a matching record are not simulated."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "arcs.sp"
     text, points = render(cell, corner, netlist_path, point_ids)
-    deck.write_text(text)
-    results = folder / "results.txt"
-    if results.exists():
-        results.unlink()
-    spice.run(deck, folder)
-    return dict(zip(point_ids, check(points, read_results(results, deck), deck)))
+    macros = commands()
+    store = records.Records(records_folder) if records_folder else None
+    base = (records.digest("arcs point", text, Path(netlist_path).read_text(), records.sources(*SOURCES),
+                           records.environment()) if store else None)
+
+    measured, waiting, keys = {}, [], {}
+    for point_id, point in zip(point_ids, points):
+        if store is not None:
+            keys[point_id] = records.digest(base, "\n".join(first_commands(macros, point, point["tstop"])))
+            found = store.get(keys[point_id])
+            if found is not None:
+                measured[point_id] = _recorded(found, keys[point_id], store)
+                continue
+        waiting.append((point_id, point))
+
+    tally = Tally(points=len(waiting), recorded=len(point_ids) - len(waiting))
+    if waiting:
+        deck = folder / "arcs.sp"
+        deck.write_text(text)
+        try:
+            with spice.Session(deck, folder) as session:
+                for point_id, point in waiting:
+                    value = check([point], simulate(session, macros, point), deck)[0]
+                    if store is not None:
+                        store.put(keys[point_id], list(value), point["label"])
+                    measured[point_id] = value
+        except spice.SpiceError as error:
+            raise CharacteriseError(str(error)) from None
+        tally.transients, tally.decks = session.transients, 1
+    return {point_id: measured[point_id] for point_id in point_ids}, tally
 
 
-def run_jobs(jobs, workers):
-    """jobs: [(cell, corner, netlist_path, point_ids, folder)], one deck and one run folder each."""
+def _recorded(found, key, store):
+    if not (isinstance(found, list) and len(found) == 2 and all(isinstance(value, (int, float)) and
+                                                                not isinstance(value, bool) for value in found)):
+        raise records.RecordError(f"{store.path(key)}: {found!r} is not a value and a slew")
+    return tuple(float(value) for value in found)
+
+
+def run_jobs(jobs, workers, records_folder=None):
+    """jobs: [(cell, corner, netlist_path, point_ids, folder)], one deck and one run folder each.
+
+    Returns ([{point id: measured}], Tally of all).
+    """
     jobs = [job for job in jobs if job[3]]
-    results = joblib.Parallel(n_jobs=workers, backend="loky")(joblib.delayed(_job)(*job) for job in jobs)
-    return [dict(result) for result in results]
+    results = joblib.Parallel(n_jobs=workers, backend="loky")(
+        joblib.delayed(_job)(*job, records_folder) for job in jobs)
+    return [dict(found) for found, _ in results], sum((tally for _, tally in results), Tally())
 
 
 def _candidates(cell, measured, arc, output_edge, slew, load, partial):
@@ -177,18 +279,6 @@ def _candidates(cell, measured, arc, output_edge, slew, load, partial):
             delay, transition = measured[point_id]
             found.append((delay, transition, tuple(sorted(state.items())), input_edge))
     return found
-
-
-def slowest(cell, measured, arc, output_edge, slew, load, partial=False):
-    """(state items, input edge) of the slowest simulated edge that gives output_edge, or None."""
-    found = _candidates(cell, measured, arc, output_edge, slew, load, partial)
-    return max(found, key=lambda candidate: candidate[0])[2:] if found else None
-
-
-def largest(cell, measured, arc, output_edge, slew, load, partial=False):
-    """(state items, input edge) of the simulated edge with the largest output slew, or None."""
-    found = _candidates(cell, measured, arc, output_edge, slew, load, partial)
-    return max(found, key=lambda candidate: candidate[1])[2:] if found else None
 
 
 def entry(cell, measured, arc, output_edge, slew, load, partial=False):

@@ -1,7 +1,4 @@
 import math
-import os
-import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
@@ -10,7 +7,7 @@ import jinja2
 import numpy as np
 from scipy import optimize
 
-from .. import kit, liberty, logic, netlist, spice
+from .. import kit, liberty, logic, netlist, records, spice
 from . import pulse
 from .arcs import CharacteriseError, _flip_flop, _state_name
 
@@ -36,8 +33,8 @@ WINDOW = 2e-9
 STEP = 2e-12
 
 WAVEFORM = "waveform.txt"
-_TIMESTEP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
-_ABORTED = "tran simulation(s) aborted"
+SOURCES = [Path(__file__).parent / name for name in ("constraints.py", "pulse.py")] + [
+    Path(spice.__file__), Path(logic.__file__), DECKS / "constraints.sp.j2"]
 
 
 @dataclass
@@ -383,93 +380,6 @@ def find(function, low, high, limit=LIMIT, floor=None, tolerance=TOLERANCE_NS):
     return float(root), len(values)
 
 
-class EndOfRun(CharacteriseError):
-    """ngspice stopped with a timestep too small at the stop time itself, after the whole window was simulated."""
-
-
-class Session:
-    """One ngspice in pipe mode, which parses the deck's models once; each batch of commands ends at an echo."""
-
-    def __init__(self, deck, folder):
-        self.deck = Path(deck).resolve()
-        self.folder = Path(folder).resolve()
-        self.folder.mkdir(parents=True, exist_ok=True)
-
-        # ngspice sets its own OpenMP thread count, which overrides OMP_NUM_THREADS
-        (self.folder / ".spiceinit").write_text("set num_threads=1\n")
-        self.log_path = self.folder / (self.deck.stem + ".log")
-        self.log = open(self.log_path, "w")
-        self.count = 0
-        self.transients = 0
-        self.process = subprocess.Popen([kit.tool("ngspice"), "-p", str(self.deck)], cwd=self.folder,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                        text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        try:
-            self.command(["set noaskquit"])
-        except BaseException:
-            self.close(failed=True)
-            raise
-
-    def command(self, lines, stop=None):
-        """Output of the lines, after a check that no line of it voids the run.
-
-        With stop, a transient that ended with a timestep too small at that time raises EndOfRun.
-        """
-        self.count += 1
-        mark = f"@@done {self.count}"
-        try:
-            self.process.stdin.write("\n".join([*lines, f"echo {mark}"]) + "\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise CharacteriseError(f"{self.deck}: ngspice stopped; see {self.log_path}") from None
-        output = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.write("".join(output))
-                raise CharacteriseError(f"{self.deck}: ngspice stopped; see {self.log_path}")
-            if line.strip() == mark:
-                break
-            output.append(line)
-        text = "".join(output)
-        self.log.write(text)
-        self.log.flush()
-        found = spice.faults(text)
-        if found:
-            message = f"{self.deck}: {found[0]} ({len(found)} such lines in {self.log_path})"
-            if stop is not None and any(_at_stop(line, stop) for line in found) and all(
-                    _ABORTED in line or _at_stop(line, stop) for line in found):
-                raise EndOfRun(message)
-            raise CharacteriseError(message)
-        return text
-
-    def close(self, failed=False):
-        if failed:
-            self.process.kill()
-            self.process.wait()
-        else:
-            try:
-                output, _ = self.process.communicate("quit\n")
-                self.log.write(output)
-            except BrokenPipeError:
-                self.process.wait()
-        self.log.close()
-        if not failed and self.process.returncode != 0:
-            raise CharacteriseError(f"{self.deck}: ngspice exited with {self.process.returncode}; see {self.log_path}")
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, error, trace):
-        self.close(failed=kind is not None)
-        return False
-
-
-def _at_stop(line, stop):
-    found = _TIMESTEP.search(line)
-    return found is not None and abs(float(found.group(1)) - stop) <= 1e-6 * stop
-
-
 def render(ff, corner, netlist_path, constraint, count, ports, vdd):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
                                      trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
@@ -492,21 +402,15 @@ def _transient(session, ff, constraint, state, levels, value_ns, clock_slew, dat
             level = state[pin] * vdd
             lines.append(f"alter @v{pin.lower()}[pwl] = [ {pulse.pwl([(0.0, level), (2 * wave.stop, level)])} ]")
 
-    # ngspice 45 ends about one run in a thousand with a timestep too small at the stop time itself, after the
-    # window has been simulated, so such a run is repeated once with the stop a third of a step later
     step = min(STEP, pulse.ramp_s(clock_slew) / 10, pulse.ramp_s(data_slew) / 10)
     path = session.folder / WAVEFORM
-    for attempt, stop in enumerate((wave.stop, wave.stop + step / 3)):
-        if path.exists():
-            path.unlink()
-        session.transients += 1
-        try:
-            session.command(lines + [f"tran {wave.stop / 2000:.6e} {stop:.6e} 0 {step:.6e}",
-                                     f"wrdata {WAVEFORM} v({ff.output.lower()})", "destroy all"], stop)
-            break
-        except EndOfRun:
-            if attempt:
-                raise
+
+    def commands(stop):
+        path.unlink(missing_ok=True)
+        return lines + [f"tran {wave.stop / 2000:.6e} {stop:.6e} 0 {step:.6e}",
+                        f"wrdata {WAVEFORM} v({ff.output.lower()})", "destroy all"]
+
+    session.transient(commands, wave.stop, step)
     time, q = read_waveform(path, wave.stop)
     return clock_to_q(time, q, wave.edge, wave.start, levels.old, vdd), wave
 
@@ -539,10 +443,12 @@ def _search(session, ff, constraint, state, point, vdd, limit, guess=None):
     return Found(value, session.transients - first, reference * 1e9)
 
 
-def measure(cell_name, corner, netlist_path, constraint, plan, folder, vdd=kit.VDD, limit=LIMIT, guesses=None):
+def measure(cell_name, corner, netlist_path, constraint, plan, folder, vdd=kit.VDD, limit=LIMIT, guesses=None,
+            records_folder=None):
     """{(point, state name): Found} for plan {point: [state]}, every search in one deck and one ngspice.
 
-    guesses {point: ns} centre the first bracket, where a table already says roughly where the value lies.
+    guesses {point: ns} centre the first bracket, where a table already says roughly where the value lies. With
+    records_folder, a search with a matching record is taken from it, and ngspice starts only for the rest.
     """
     guesses = guesses or {}
     group = _cell(cell_name, liberty.read(kit.tt_liberty(), [cell_name]))
@@ -551,25 +457,59 @@ def measure(cell_name, corner, netlist_path, constraint, plan, folder, vdd=kit.V
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "constraints.sp"
-    deck.write_text(render(ff, corner, netlist_path, constraint, len(plan), subckt.ports, vdd))
-    record = folder / "searches.txt"
-    record.write_text(f"* {cell_name} {corner} {' '.join(constraint.key)}: point, state, value ns, runs, "
-                      "clock-to-Q ns with a distant edge\n")
+    text = render(ff, corner, netlist_path, constraint, len(plan), subckt.ports, vdd)
+    store = records.Records(records_folder) if records_folder else None
+    base = (records.digest("constraint search", text, Path(netlist_path).read_text(), records.sources(*SOURCES),
+                           records.environment(), *constraint.key, vdd, limit) if store else None)
+    log = folder / "searches.txt"
+    log.write_text(f"* {cell_name} {corner} {' '.join(constraint.key)}: point, state, value ns, runs, "
+                   "clock-to-Q ns with a distant edge\n")
 
     # one state at a time, in the constraint's order
     found = {}
-    with Session(deck, folder) as session:
+    session = None
+    try:
         for state in constraint.states:
             name = _state_name(state)
             for point in sorted(plan):
                 if name not in (_state_name(wanted) for wanted in plan[point]):
                     continue
-                result = _search(session, ff, constraint, state, point, vdd, limit, guesses.get(point))
+                guess = guesses.get(point)
+                key = records.digest(base, name, repr(tuple(point)), repr(guess)) if store else None
+                result = _recorded(store, key)
+                if result is None:
+                    if session is None:
+                        deck.write_text(text)
+                        session = spice.Session(deck, folder)
+                    result = _search(session, ff, constraint, state, point, vdd, limit, guess)
+                    if store is not None:
+                        store.put(key, result._asdict(), f"{cell_name} {corner} {' '.join(constraint.key)} "
+                                                          f"{point} {name}")
                 found[point, name] = result
-                with open(record, "a") as file:
+                with open(log, "a") as file:
                     file.write(f"{' '.join(f'{value:g}' for value in point)} {name} {result.value:.6f} "
                                f"{result.runs} {result.reference:.6f}\n")
+    except BaseException:
+        if session is not None:
+            session.close(failed=True)
+        raise
+    if session is not None:
+        session.close()
     return found
+
+
+def _recorded(store, key):
+    """The Found of a record, or None; a record that holds anything else is refused."""
+    if store is None:
+        return None
+    found = store.get(key)
+    if found is None:
+        return None
+    fields = set(Found._fields)
+    if not isinstance(found, dict) or set(found) != fields or not all(
+            isinstance(found[name], (int, float)) and not isinstance(found[name], bool) for name in fields):
+        raise records.RecordError(f"{store.path(key)}: {found!r} is not a search result")
+    return Found(float(found["value"]), 0, float(found["reference"]))
 
 
 def entries(constraint, points, found):

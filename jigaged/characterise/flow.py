@@ -126,10 +126,12 @@ def constraint_tables(cells, corners, netlist_path, run_dir, workers, refine=Fal
     return found
 
 
-def build(cells, corners, netlist_path, run_dir, workers, refine=False, log=print, constraints=False):
+def build(cells, corners, netlist_path, run_dir, workers, refine=False, log=print, constraints=False,
+          records_folder=None):
     """Characterises every cell at every corner; netlist_path(cell, corner) names the netlist.
 
-    With constraints, the setup, hold and pulse-width tables of cells with an ff group are searched too.
+    With constraints, the setup, hold and pulse-width tables of cells with an ff group are searched too. With
+    records_folder, every point is kept there as a record and a matching record is taken instead of a run.
     """
     library = liberty.read(kit.tt_liberty(), cells)
     specs, grids, measured = {}, {}, {}
@@ -160,15 +162,16 @@ def build(cells, corners, netlist_path, run_dir, workers, refine=False, log=prin
                 chunk = missing[part * size:(part + 1) * size]
                 parts.append((cell, corner, path, chunk, folder / f"part{part}" if count > 1 else folder))
         jobs = sorted(parts, key=lambda job: -len(job[3]))
-        for job, result in zip(jobs, run_jobs(jobs, workers)):
+        results, tally = run_jobs(jobs, workers, records_folder)
+        for job, result in zip(jobs, results):
             measured[job[0].name, job[1]].update(result)
-        return sum(len(job[3]) for job in jobs)
+        log(f"characterise: {label}, {tally.points + tally.recorded} points, {tally.recorded} from records, "
+            f"{tally.transients} transients in {tally.decks} decks")
 
-    count = measure("grid", {key: grid_ids(specs[key], grids[key]) + capacitance_ids(specs[key]) for key in specs})
-    log(f"characterise: {count} points on the starting axes")
+    measure("grid", {key: grid_ids(specs[key], grids[key]) + capacitance_ids(specs[key]) for key in specs})
     missed = {key: [] for key in specs}
     for round_number in range(1, ROUNDS + 1 if refine else 1):
-        count = measure(f"round{round_number}", {key: midpoint_ids(specs[key], grids[key], measured[key]) for key in specs})
+        measure(f"round{round_number}", {key: midpoint_ids(specs[key], grids[key], measured[key]) for key in specs})
         changed = False
         for key in specs:
             additions, missed[key] = refinement(specs[key], measured[key], grids[key])
@@ -181,11 +184,9 @@ def build(cells, corners, netlist_path, run_dir, workers, refine=False, log=prin
                 changed = True
                 log(f"characterise: {key[0]} {output} at {key[1]}: {len(missed[key])} midpoints miss, "
                     f"axes now {len(grids[key][output][0])} by {len(grids[key][output][1])}")
-        log(f"characterise: round {round_number}, {count} midpoint runs")
         if not changed:
             break
-        count = measure(f"round{round_number}_grid", {key: grid_ids(specs[key], grids[key]) for key in specs})
-        log(f"characterise: round {round_number}, {count} new grid points")
+        measure(f"round{round_number}_grid", {key: grid_ids(specs[key], grids[key]) for key in specs})
     if refine:
         measure("last", {key: midpoint_ids(specs[key], grids[key], measured[key]) for key in specs})
         for key in specs:

@@ -5,7 +5,7 @@ from typing import NamedTuple
 import numpy as np
 
 from .arcs import COMBINATIONAL, DISABLE, CharacteriseError, arc_id, input_edges
-from .combinational import entry, largest, slowest, tables
+from .combinational import _candidates, entry, tables
 
 ARC_BOUND = (0.05, 2e-3)
 HALF_BOUND = (0.025, 1e-3)
@@ -83,11 +83,28 @@ def _neighbours(slews, loads):
     return found
 
 
-def midpoint_ids(cell, axes, measured):
-    """Midpoints in the side states and input edges that give the entry at a grid point around them.
+def near(value, top, bound):
+    """value comes within the bound (relative, absolute) of top, the slowest or the largest."""
+    relative, absolute = bound
+    return top - value <= max(relative * abs(top), absolute)
 
-    A grid point is simulated in every state, so a midpoint only needs the states that give the slowest delay
-    or the largest slew next to it.
+
+def contenders(cell, measured, arc, output_edge, slew, load):
+    """(state items, input edge) of every simulated edge within the arc bound of the slowest delay or of the
+    largest slew at a grid point."""
+    found = _candidates(cell, measured, arc, output_edge, slew, load, False)
+    if not found:
+        return set()
+    slowest, largest = max(item[0] for item in found), max(item[1] for item in found)
+    return {item[2:] for item in found if near(item[0], slowest, ARC_BOUND) or near(item[1], largest, ARC_BOUND)}
+
+
+def midpoint_ids(cell, axes, measured):
+    """Midpoints in every side state and input edge that comes within the arc bound of the entry at a grid point
+    around them.
+
+    A grid point is simulated in every state. A state a little faster at both grid points can still bend past
+    the slowest between them, so every state near the slowest delay or the largest slew is simulated.
     """
     ids = []
     for arc in cell.arcs:
@@ -96,10 +113,7 @@ def midpoint_ids(cell, axes, measured):
             chosen = set()
             for output_edge in ("rise", "fall"):
                 for grid_slew, grid_load in around:
-                    for pick in (slowest, largest):
-                        found = pick(cell, measured, arc, output_edge, grid_slew, grid_load)
-                        if found is not None:
-                            chosen.add(found)
+                    chosen |= contenders(cell, measured, arc, output_edge, grid_slew, grid_load)
             ids.extend(arc_id(arc, dict(state), input_edge, slew, load) for state, input_edge in sorted(chosen))
     return ids
 
@@ -218,9 +232,9 @@ def constraint_grid_plan(axes, names, measured):
 
 
 def constraint_midpoint_plan(axes, names, measured):
-    """{midpoint: [state name]} in the states that give the largest value at a grid point around it.
+    """{midpoint: [state name]} in every state within 1 ps of the largest at a grid point around it.
 
-    Every grid point is searched in every state, so a midpoint only needs the states that set the table next to it.
+    Every grid point is searched in every state, so a midpoint needs only the states that can set the table there.
     """
     plan = {}
     for point, around, _ in constraint_neighbours(axes):
@@ -229,7 +243,8 @@ def constraint_midpoint_plan(axes, names, measured):
             values = {name: measured[grid_point, name] for name in names if (grid_point, name) in measured}
             if len(values) != len(names):
                 raise CharacteriseError(f"grid point {grid_point} was not searched in every state")
-            chosen.add(max(values, key=values.get))
+            largest = max(values.values())
+            chosen |= {name for name, value in values.items() if near(value, largest, CONSTRAINT_BOUND)}
         plan[point] = [name for name in names if name in chosen]
     return _unsearched(plan, measured)
 
