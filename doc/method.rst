@@ -204,10 +204,10 @@ or the step stops, because a cycle that starts unsettled would credit stress to 
 states.
 
 A pin at signal probability 0 or 1 is tied to its rail and left out of the walk, so that no 0/0 enters
-the weights (the default profile holds SCE of sdfxtp_1 low, as in mission mode). A combinational cell
-runs one unweighted cycle held at the walk's first state. A flip-flop runs two: one held at the first
-state of the walk's closing pair and then the closing pair itself, so that the first weighted cycle
-starts from the state the walk implies. The clock of a flip-flop runs at
+the weights (the default profile holds SCE of sdfxtp_1 low, as in mission mode). Every cell runs two
+unweighted cycles first: one held at the first state of the walk's closing pair and then the closing
+pair itself, so that the first weighted cycle starts from the state the walk implies, internal stack
+nodes included. The clock of a flip-flop runs at
 clock_mhz in every cycle, low in the first half and rising in the middle, while its data and scan inputs
 move at the start of the cycle. Its output must end each cycle at the next state of that cycle's
 inputs, and the state stored at the start of a cycle is the one captured in the cycle before, so the
@@ -240,11 +240,11 @@ the states that ``signoff`` accepts.
 An arc that is positive in some states and negative in others is written as one timing group with
 ``timing_sense : non_unate``, where the shipped Liberty splits it into a positive and a negative group
 (the select of mux2i_2, every input to SUM of fa_1). Each output keeps its own axes, because the shipped
-fa_1 gives COUT and SUM different loads. Each cell and corner has one deck rendered from
-decks/arcs.sp.j2, whose control block runs every point, so the device models are parsed once a deck. The
-points of a step are split into about four decks a worker, at one more parse a deck, and the longest
-decks start first. Each deck runs in its own folder with one ngspice thread, and the decks run as joblib
-processes.
+fa_1 gives COUT and SUM different loads. The circuit of a cell and corner is rendered from
+decks/arcs.sp.j2 and held open in ngspice's pipe mode, so the device models are parsed once a deck, and
+the commands of each point (decks/arcs_point.j2) are sent one transient at a time. The points of a step
+are split into about four decks a worker, at one more parse a deck, and the longest decks start first.
+Each deck runs in its own folder with one ngspice thread, and the decks run as joblib processes.
 
 Each point takes two transients. The first, with a step of a two-hundredth of its stop time, finds the
 delay and output slew. The second runs to three slews past the output's crossing with a maximum step
@@ -252,12 +252,42 @@ of a fortieth of the shorter of the input ramp and the output slew, and its dela
 A fixed step would read a 17 ps slew several ps long. Gear integration with a transient tolerance of
 0.15 is used throughout, and DC iterations are allowed up to 1,000 so that no operating point needs
 gmin stepping. A point whose output does not end within 5% of its rail, whose measure fails, or whose
-run prints an error or warning voids the deck, and the step stops with the deck's path. One sequence of
+run prints an error or warning stops the step with the deck's path. One sequence of
 warnings is kept: gmin and source stepping that fail where ngspice's transient operating point then
 succeeds. It happens at eol_high on the floating node between o2bb2ai_1's two off pFETs, and only after
 other points have run in the same deck. Each of the four points of o2bb2ai_1 at eol_high that took this
 path in one deck gave the same delay, slew or charge to six digits when run alone in a fresh deck, where
 the operating point converges directly.
+
+ngspice 45 ends about one transient in a thousand with "Timestep too small" at the stop time itself,
+after the whole window has run. Such a transient, in the workload, arcs and constraint decks alike, is
+repeated up to three times, each time with its stop a further third of its maximum step later, and the
+step fails after the third repeat. Any other fault, or the same message at another time, fails at once.
+A workload transient that ran past its stop is cut at the walk's end before its duties are taken.
+
+Records
+-------
+
+Every arcs point and every constraint search is kept as one JSON record under the build's run folder
+(build/library/records for ``make library``), written under a temporary name and renamed, so an
+interrupted build leaves only whole records. A record's key is the SHA-256 of what ngspice receives and
+runs with:
+
+================ ==========================================================================================
+part             contents
+================ ==========================================================================================
+deck             the rendered circuit and the text of the netlist it includes
+point            the commands of the point's first transient, or a search's table, side state, point, guess,
+                 supply and transient limit
+sources          the modules that make the waveforms and judge a run (arcs, combinational, sequential,
+                 three_state, pulse, constraints, logic and spice) and the deck templates
+simulator        what ``ngspice -v`` prints
+kit              the kit's model library with every file it includes, and the shipped tt Liberty
+================ ==========================================================================================
+
+A repeated or interrupted build takes every record whose key matches and simulates only the rest. A
+record that does not parse, or that holds another key or a result of another shape, is refused and the
+build stops with its path.
 
 Pin capacitance is charge over swing: the charge through the pin's source over a 0.1 ns edge at the
 smallest load, divided by VDD, in every state of the other inputs. ``capacitance`` is the mean of all
@@ -292,9 +322,12 @@ second simulation in tests/test_three_state.py (one deck, both states of A, at 5
 must agree within 0.5% or 1 ps.
 
 ``make library`` refines the axes. After the tables are filled, every midpoint of every table interval
-is simulated, along each axis and at the centres, once. A midpoint runs only in the side states and input
-edges that give the slowest delay or the largest slew at a grid point around it, because fa_1 would
-otherwise simulate every midpoint of SUM in four states and two edges. New grid points run in every state. Where bilinear interpolation misses a midpoint
+is simulated, along each axis and at the centres, once. A midpoint runs in every side state and input
+edge whose delay comes within the arc bound (5% or 2 ps) of the slowest, or whose slew comes within it
+of the largest, at a grid point around it. A state a little faster at both grid points can bend past the
+slowest between them, so the slowest state alone is not enough, while every state of every midpoint
+would simulate each midpoint of fa_1's SUM in four states and two edges. New grid points run in every
+state. Where bilinear interpolation misses a midpoint
 by more than half the arc bound (2.5% or 1 ps, whichever is larger), the midpoint is added to that
 axis, and only the new rows and columns are simulated, for at most three rounds and 25 points an axis.
 The tables of one output at one corner share their axes. A cell that still misses the whole arc bound
@@ -358,10 +391,9 @@ min_pulse_width the CLK pulse width at 50%, high for ``rise_constraint`` and low
 
 The search widens a first guess, doubling its step, until it brackets a passing and a failing value,
 and Brent's method closes the bracket to 0.05 ps within 40 transients. The measured window is simulated
-with a 2 ps maximum step, or a tenth of the faster ramp. ngspice 45 ends about one transient in a
-thousand with "Timestep too small" at the stop time itself, after the whole window has run, and such a
-transient is repeated once with its stop a third of a step later. Any other error or warning fails the
-table.
+with a 2 ps maximum step, or a tenth of the faster ramp. A transient that ends with "Timestep too
+small" at its stop time is repeated as every transient is (Characterisation), and any other error or
+warning fails the table.
 
 ``make library`` refines constraint tables by the midpoint rule of the delay tables, with a 0.5 ps
 half-bound and a 1 ps whole bound. ``make constraint-check`` searches every constraint table of a library

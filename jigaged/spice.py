@@ -49,9 +49,19 @@ def faults(text):
 
 
 def at_stop(line, stop):
-    """The line is ngspice's timestep-too-small stop at the given stop time, within one part in a million."""
+    """The line is ngspice's timestep-too-small stop at the given stop time.
+
+    ngspice prints the time to six digits, so the time must match the stop within one part in a million or
+    half the printed last digit, whichever is larger.
+    """
     found = _TIMESTEP.search(line)
-    return found is not None and abs(float(found.group(1)) - stop) <= 1e-6 * stop
+    if found is None:
+        return False
+    text = found.group(1)
+    mantissa, _, exponent = text.lower().partition("e")
+    digits = len(mantissa.partition(".")[2])
+    resolution = 0.5 * 10.0 ** (int(exponent or 0) - digits)
+    return abs(float(text) - stop) <= max(1e-6 * stop, resolution)
 
 
 def ended_at_stop(found, stop):

@@ -109,6 +109,19 @@ END_OF_RUN = f'doAnalyses: TRAN:  Timestep too small; time = {{:.6e}}, timestep 
 ABORTED = "tran simulation(s) aborted"
 
 
+@pytest.mark.parametrize("stop, at", [
+    (1.7310739833333334e-09, True),
+    (1.731074999e-09, True),
+    (1.731075001e-09, False),
+    (1.731065001e-09, True),
+    (1.731064999e-09, False),
+])
+def test_a_time_printed_to_six_digits_is_at_the_stop_within_half_its_last_digit(stop, at):
+    # a mux2i_2 point at eol_high of the make library run ended so, at its stop of 1.7310739833 ns
+    line = 'doAnalyses: TRAN:  Timestep too small; time = 1.73107e-09, timestep = 1.08192e-23: trouble with node "vs#branch"'
+    assert spice.at_stop(line, stop) is at
+
+
 def test_a_timestep_stop_at_the_stop_time_and_just_before_it():
     assert spice.at_stop(END_OF_RUN.format(STOP), STOP)
     assert spice.at_stop(END_OF_RUN.format(STOP * (1 - 0.9e-6)), STOP)
