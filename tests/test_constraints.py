@@ -79,6 +79,96 @@ def test_guesses_that_are_not_a_bracket_fail():
         search.find(_tanh(0.1), 0.0, 0.3, floor=0.0)
 
 
+class _Margin:
+    """Stands in for one transient: clock-to-Q is 0.35 ns with a distant edge and 10% longer at root ns."""
+
+    def __init__(self, root):
+        self.root, self.values = root, []
+
+    def __call__(self, session, ff, constraint, state, levels, value_ns, clock_slew, data_slew, vdd, timeline):
+        session.transients += 1
+        self.values.append(value_ns)
+        wave = search.waves(constraint.timing_type, constraint.edge, value_ns, clock_slew, data_slew,
+                            (levels.start, levels.end), vdd, timeline)
+        return 0.35e-9 * (1 + 0.1 * math.exp(min((self.root - value_ns) / 0.01, 50))), wave
+
+
+def _fake_search(monkeypatch, timing_type, root, guess=None, point=(0.25, 0.25)):
+    transient = _Margin(root)
+    monkeypatch.setattr(search, "_transient", transient)
+    ff = search.flip_flop(_library().one("cell", CELL))
+    constraint = Constraint("D", timing_type, "rise", [{"SCD": 0, "SCE": 0}])
+    session = type("Session", (), {"transients": 0})()
+    found = search._search(session, ff, constraint, constraint.states[0], point, VDD, search.LIMIT, guess)
+    return found, transient.values
+
+
+@pytest.mark.parametrize("timing_type, root", [(SETUP, 0.1484), (HOLD, -0.1147)])
+def test_a_search_runs_its_reference_once(monkeypatch, timing_type, root):
+    found, values = _fake_search(monkeypatch, timing_type, root)
+    assert values.count(search.reference_ns(timing_type, 0.25, 0.25)) == 1 and values[0] > 2.0
+    assert found.runs == len(values) and found.reference == pytest.approx(0.35)
+    assert abs(found.value - root) <= search.TOLERANCE_NS
+
+
+@pytest.mark.parametrize("error", [1.5e-3, -1.5e-3, 0.03, -0.03])
+def test_a_guess_starts_a_few_ps_around_it(monkeypatch, error):
+    root = 0.1484
+    found, values = _fake_search(monkeypatch, SETUP, root, guess=root + error)
+    assert values[1] == pytest.approx(root + error + search.GUESS_NS)
+    if error > -search.GUESS_NS:
+        assert values[2] == pytest.approx(root + error - search.GUESS_NS)
+    assert abs(found.value - root) <= search.TOLERANCE_NS
+    assert found.runs <= (8 if abs(error) < search.GUESS_NS else 12)
+
+
+@pytest.mark.parametrize("guess", [float("nan"), float("inf"), "0.15", True])
+def test_a_garbled_guess_fails_before_any_transient(monkeypatch, guess):
+    with pytest.raises(CharacteriseError, match="is not a number"):
+        _fake_search(monkeypatch, SETUP, 0.1484, guess=guess)
+    assert search._transient.values == []
+
+
+def test_a_hold_guess_at_its_floor_fails(monkeypatch):
+    floor = -search.reference_ns(HOLD, 0.25, 0.25)
+    with pytest.raises(CharacteriseError, match="is not above"):
+        _fake_search(monkeypatch, HOLD, -0.1147, guess=floor)
+    found, _ = _fake_search(monkeypatch, HOLD, -0.1147, guess=-0.1147 + 1e-3)
+    assert found.value == pytest.approx(-0.1147, abs=search.TOLERANCE_NS)
+
+
+@pytest.mark.parametrize("state_first", [True, False])
+def test_a_guess_for_the_state_comes_before_one_for_the_point(monkeypatch, tmp_path, state_first):
+    seen = {}
+
+    class Quiet:
+        transients = 0
+
+        def __init__(self, deck, folder):
+            pass
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *error):
+            return False
+
+    def recorded(session, ff, constraint, state, point, vdd, limit, guess, timeline):
+        seen[point, state["SCD"]] = guess
+        return Found(0.1, 5, 0.35)
+
+    monkeypatch.setattr(search, "Session", Quiet)
+    monkeypatch.setattr(search, "_search", recorded)
+    constraint = Constraint("D", SETUP, "rise", [{"SCD": 0, "SCE": 0}, {"SCD": 1, "SCE": 0}])
+    point, other = (0.25, 0.25), (0.5, 0.5)
+    guesses = {(point, "SCD=1,SCE=0"): 0.2, point: 0.15}
+    if not state_first:
+        guesses = dict(reversed(list(guesses.items())))
+    search.measure(CELL, "fresh", NETLIST, constraint, {point: constraint.states, other: constraint.states},
+                   tmp_path, guesses=guesses)
+    assert seen == {(point, 0): 0.15, (point, 1): 0.2, (other, 0): None, (other, 1): None}
+
+
 # pass and fail
 
 def test_ten_percent_just_inside_and_just_past():
@@ -252,7 +342,7 @@ def test_setup_data_edge_comes_the_offset_before_the_clock(offset):
 
     # the first capture has settled when the data moves
     first_rise = _crossing(wave.clock, VDD / 2, True)
-    assert data - pulse.ramp_s(1.5) / 2 >= first_rise + pulse.ramp_s(0.5) / 2 + search.SETTLE - 1e-15
+    assert data - pulse.ramp_s(1.5) / 2 >= first_rise + pulse.ramp_s(0.5) / 2 + search.TIMELINE.settle - 1e-15
 
 
 def test_hold_data_leaves_the_offset_after_the_clock():

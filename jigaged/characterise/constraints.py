@@ -25,15 +25,8 @@ AT_RAIL = 0.1
 
 TOLERANCE_NS = 0.05e-3
 LIMIT = 40
-# half the first bracket around a guess, as from interpolation in a table
-GUESS_NS = 0.01
-
-# timeline in seconds
-LEAD = 0.1e-9
-SETTLE = 1e-9
-DISTANT = 2e-9
-WINDOW = 2e-9
-STEP = 2e-12
+# half the first bracket around a known value, from a table or another corner
+GUESS_NS = 0.002
 
 WAVEFORM = "waveform.txt"
 _TIMESTEP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
@@ -74,6 +67,19 @@ class Move(NamedTuple):
     end: int
     old: int
     new: int
+
+
+class Timeline(NamedTuple):
+    """Seconds before the first clock edge, of settling after each edge of the first clock pulse, between the
+    far end of a ramp and a distant edge, of Q after the measured clock edge, and the maximum step."""
+    lead: float
+    settle: float
+    distant: float
+    window: float
+    step: float
+
+
+TIMELINE = Timeline(lead=0.1e-9, settle=1e-9, distant=2e-9, window=2e-9, step=2e-12)
 
 
 class Waves(NamedTuple):
@@ -220,25 +226,25 @@ def slews(constraint, point):
     return (point[0], point[0]) if len(point) == 1 else point
 
 
-def reference_ns(timing_type, clock_slew, data_slew):
+def reference_ns(timing_type, clock_slew, data_slew, timeline=TIMELINE):
     """The offset or width at which the data edge or the pulse's far edge is distant."""
     clock, data = pulse.ramp_s(clock_slew), pulse.ramp_s(data_slew)
     if timing_type == PULSE_WIDTH:
-        return (clock + DISTANT) * 1e9
-    return (clock / 2 + data / 2 + DISTANT) * 1e9
+        return (clock + timeline.distant) * 1e9
+    return (clock / 2 + data / 2 + timeline.distant) * 1e9
 
 
-def bracket_ns(timing_type, clock_slew, data_slew):
+def bracket_ns(timing_type, clock_slew, data_slew, timeline=TIMELINE):
     """(low, high, floor): a first guess at a failing and a passing offset or width, and a bound below both."""
     clock, data = pulse.ramp_s(clock_slew) * 1e9, pulse.ramp_s(data_slew) * 1e9
     if timing_type == PULSE_WIDTH:
         return 0.1 * clock + 0.01, clock + 0.3, 0.0
     span = (clock + data) / 2 + 0.2
-    floor = -reference_ns(timing_type, clock_slew, data_slew) if timing_type == HOLD else None
+    floor = -reference_ns(timing_type, clock_slew, data_slew, timeline) if timing_type == HOLD else None
     return -span, span, floor
 
 
-def waves(timing_type, edge, value_ns, clock_slew, data_slew, levels, vdd):
+def waves(timing_type, edge, value_ns, clock_slew, data_slew, levels, vdd, timeline=TIMELINE):
     """Clock and data corners of one transient, the measured clock edge, the start of its ramp, and the stop time.
 
     Setup: the data edge comes value_ns before the clock edge. Hold: the data reaches its captured level well
@@ -248,38 +254,39 @@ def waves(timing_type, edge, value_ns, clock_slew, data_slew, levels, vdd):
     clock, data = pulse.ramp_s(clock_slew), pulse.ramp_s(data_slew)
     value = value_ns * 1e-9
     start, end = (level * vdd for level in levels)
-    first = LEAD + clock / 2
-    opening = pulse.pulse(first, clock + SETTLE, clock_slew, vdd)
+    settle, distant, window = timeline.settle, timeline.distant, timeline.window
+    first = timeline.lead + clock / 2
+    opening = pulse.pulse(first, clock + settle, clock_slew, vdd)
 
     # the data may move once the first capture has settled, and the measured edge needs a settled low phase
-    data_free = first + clock / 2 + SETTLE + data / 2
-    edge_free = first + 2 * clock + 2 * SETTLE
+    data_free = first + clock / 2 + settle + data / 2
+    edge_free = first + 2 * clock + 2 * settle
     if timing_type == SETUP:
         moved = max(data_free, edge_free - value)
         measured = moved + value
         corners = opening + pulse.edge(measured, 0.0, vdd, clock_slew)
         return Waves(corners, pulse.edge(moved, start, end, data_slew), measured, measured - clock / 2,
-                     measured + clock / 2 + WINDOW)
+                     measured + clock / 2 + window)
     if timing_type == HOLD:
-        reach = reference_ns(HOLD, clock_slew, data_slew) * 1e-9
+        reach = reference_ns(HOLD, clock_slew, data_slew, timeline) * 1e-9
         measured = max(data_free + reach, edge_free)
         corners = opening + pulse.edge(measured, 0.0, vdd, clock_slew)
         data_corners = pulse.pulse(measured - reach, reach + value, data_slew, vdd, high=end > start)
-        stop = max(measured + clock / 2, measured + value + data / 2) + WINDOW
+        stop = max(measured + clock / 2, measured + value + data / 2) + window
         return Waves(corners, data_corners, measured, measured - clock / 2, stop)
     if timing_type != PULSE_WIDTH:
         raise CharacteriseError(f"timing_type {timing_type} is not characterised in this release")
     data_corners = pulse.edge(data_free, start, end, data_slew)
     if edge == "rise":
-        measured = max(edge_free, data_free + data / 2 + DISTANT + clock / 2)
+        measured = max(edge_free, data_free + data / 2 + distant + clock / 2)
         corners = opening + pulse.pulse(measured, value, clock_slew, vdd)
-        return Waves(corners, data_corners, measured, measured - clock / 2, measured + value + clock / 2 + WINDOW)
+        return Waves(corners, data_corners, measured, measured - clock / 2, measured + value + clock / 2 + window)
 
     # a low pulse opens after the data has settled, and its rising end is the measured edge
-    falling = data_free + data / 2 + DISTANT + clock / 2
+    falling = data_free + data / 2 + distant + clock / 2
     corners = pulse.edge(first, 0.0, vdd, clock_slew) + pulse.pulse(falling, value, clock_slew, vdd, high=False)
     measured = falling + value
-    return Waves(corners, data_corners, measured, measured - clock / 2, measured + clock / 2 + WINDOW)
+    return Waves(corners, data_corners, measured, measured - clock / 2, measured + clock / 2 + window)
 
 
 def read_waveform(path, stop):
@@ -481,10 +488,10 @@ def render(ff, corner, netlist_path, constraint, count, ports, vdd):
         loads={pin.lower(): f"{load * 1e-12:.6e}" for pin, load in ff.loads.items()}, vdd=vdd)
 
 
-def _transient(session, ff, constraint, state, levels, value_ns, clock_slew, data_slew, vdd):
+def _transient(session, ff, constraint, state, levels, value_ns, clock_slew, data_slew, vdd, timeline=TIMELINE):
     """Clock-to-Q in s (None where Q does not switch), the wave, for one offset or width."""
     wave = waves(constraint.timing_type, constraint.edge, value_ns, clock_slew, data_slew,
-                 (levels.start, levels.end), vdd)
+                 (levels.start, levels.end), vdd, timeline)
     lines = [f"alter @v{ff.clock.lower()}[pwl] = [ {pulse.pwl(wave.clock)} ]",
              f"alter @v{levels.pin.lower()}[pwl] = [ {pulse.pwl(wave.data)} ]"]
     for pin in ff.inputs:
@@ -494,7 +501,7 @@ def _transient(session, ff, constraint, state, levels, value_ns, clock_slew, dat
 
     # ngspice 45 ends about one run in a thousand with a timestep too small at the stop time itself, after the
     # window has been simulated, so such a run is repeated once with the stop a third of a step later
-    step = min(STEP, pulse.ramp_s(clock_slew) / 10, pulse.ramp_s(data_slew) / 10)
+    step = min(timeline.step, pulse.ramp_s(clock_slew) / 10, pulse.ramp_s(data_slew) / 10)
     path = session.folder / WAVEFORM
     for attempt, stop in enumerate((wave.stop, wave.stop + step / 3)):
         if path.exists():
@@ -511,21 +518,27 @@ def _transient(session, ff, constraint, state, levels, value_ns, clock_slew, dat
     return clock_to_q(time, q, wave.edge, wave.start, levels.old, vdd), wave
 
 
-def _search(session, ff, constraint, state, point, vdd, limit, guess=None):
+def _search(session, ff, constraint, state, point, vdd, limit, guess=None, timeline=TIMELINE):
     clock_slew, data_slew = slews(constraint, point)
     levels = move(ff, constraint, state)
     label = f"{ff.name} {constraint.pin} {constraint.timing_type} {constraint.edge} at {point} in {_state_name(state)}"
-    distant = reference_ns(constraint.timing_type, clock_slew, data_slew)
+    if guess is not None and (isinstance(guess, bool) or not isinstance(guess, (int, float, np.floating))
+                              or not math.isfinite(guess)):
+        raise CharacteriseError(f"{label}: guess {guess!r} is not a number")
+
+    # the reference depends on the slews alone, so it is run once for the whole search
+    distant = reference_ns(constraint.timing_type, clock_slew, data_slew, timeline)
     first = session.transients
-    reference, _ = _transient(session, ff, constraint, state, levels, distant, clock_slew, data_slew, vdd)
+    reference, _ = _transient(session, ff, constraint, state, levels, distant, clock_slew, data_slew, vdd, timeline)
     if reference is None:
         raise CharacteriseError(f"{label}: Q does not reach {levels.new} with a distant data edge")
 
     def judged(value_ns):
-        delay, wave = _transient(session, ff, constraint, state, levels, value_ns, clock_slew, data_slew, vdd)
+        delay, wave = _transient(session, ff, constraint, state, levels, value_ns, clock_slew, data_slew, vdd,
+                                 timeline)
         return margin(delay, reference, wave.stop - wave.edge)
 
-    low, high, floor = bracket_ns(constraint.timing_type, clock_slew, data_slew)
+    low, high, floor = bracket_ns(constraint.timing_type, clock_slew, data_slew, timeline)
     if guess is not None:
         low, high = guess - GUESS_NS, guess + GUESS_NS
         if floor is not None:
@@ -539,10 +552,12 @@ def _search(session, ff, constraint, state, point, vdd, limit, guess=None):
     return Found(value, session.transients - first, reference * 1e9)
 
 
-def measure(cell_name, corner, netlist_path, constraint, plan, folder, vdd=kit.VDD, limit=LIMIT, guesses=None):
+def measure(cell_name, corner, netlist_path, constraint, plan, folder, vdd=kit.VDD, limit=LIMIT, guesses=None,
+            timeline=TIMELINE):
     """{(point, state name): Found} for plan {point: [state]}, every search in one deck and one ngspice.
 
-    guesses {point: ns} centre the first bracket, where a table already says roughly where the value lies.
+    guesses {(point, state name): ns} or {point: ns} centre the first bracket where a value is already known
+    roughly, from a table, a neighbouring point or another corner. A guess for the state comes first.
     """
     guesses = guesses or {}
     group = _cell(cell_name, liberty.read(kit.tt_liberty(), [cell_name]))
@@ -564,7 +579,8 @@ def measure(cell_name, corner, netlist_path, constraint, plan, folder, vdd=kit.V
             for point in sorted(plan):
                 if name not in (_state_name(wanted) for wanted in plan[point]):
                     continue
-                result = _search(session, ff, constraint, state, point, vdd, limit, guesses.get(point))
+                guess = guesses.get((point, name), guesses.get(point))
+                result = _search(session, ff, constraint, state, point, vdd, limit, guess, timeline)
                 found[point, name] = result
                 with open(record, "a") as file:
                     file.write(f"{' '.join(f'{value:g}' for value in point)} {name} {result.value:.6f} "
@@ -589,12 +605,14 @@ def entries(constraint, points, found):
     return values
 
 
-def search(cell_name, corner, netlist_path, constraint, points, folder, vdd=kit.VDD):
+def search(cell_name, corner, netlist_path, constraint, points, folder, vdd=kit.VDD, guesses=None):
     """{point: ns} of one constraint, the largest over its side states, with every point in one ngspice.
 
-    A point is (clock slew, data slew) in ns for setup and hold, and (clock slew,) for a pulse width.
+    A point is (clock slew, data slew) in ns for setup and hold, and (clock slew,) for a pulse width. guesses
+    {point: ns} centre the first bracket of every state there.
     """
     points = [tuple(float(value) for value in point) for point in points]
+    guesses = {tuple(float(value) for value in point): guess for point, guess in (guesses or {}).items()}
     found = measure(cell_name, corner, netlist_path, constraint, {point: constraint.states for point in points},
-                    folder, vdd)
+                    folder, vdd, guesses=guesses)
     return entries(constraint, points, found)
