@@ -128,7 +128,7 @@ def _searched(table, point, found):
 def check(library, corner, netlists, folder, search, constraints_of, workers=1):
     """One search per constraint table, a third into its last intervals, as [Row] in the library's order.
 
-    search(cell, corner, netlist, constraint, points, folder) -> {point: ns} and
+    search(cell, corner, netlist, constraint, points, folder, guesses={point: ns}) -> {point: ns} and
     constraints_of(cell, library) -> [constraint with pin, timing_type and edge] are the characteriser's.
     """
     found = tables(library)
@@ -155,8 +155,10 @@ def check(library, corner, netlists, folder, search, constraints_of, workers=1):
             place = Path(folder) / corner / kit.short_name(cell) / table.name.replace("/", "_")
             jobs.append((table, probe(table.axes), netlist, listed[table.key], place))
 
+    # the table's own value starts the search's bracket, which widens until it holds a pass and a fail
     results = joblib.Parallel(n_jobs=workers)(
-        joblib.delayed(search)(table.cell, corner, netlist, constraint, [point], place)
+        joblib.delayed(search)(table.cell, corner, netlist, constraint, [point], place,
+                               guesses={point: interpolated(table, point)})
         for table, point, netlist, constraint, place in jobs)
     return [Row(table.cell, corner, table.name, point, _searched(table, point, result), interpolated(table, point))
             for (table, point, *_), result in zip(jobs, results)]

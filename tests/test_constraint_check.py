@@ -41,9 +41,11 @@ class Search:
         self.offsets = offsets or {}
         self.answer = answer
         self.calls = []
+        self.guesses = {}
 
-    def __call__(self, cell, corner, netlist, constraint, points, folder):
+    def __call__(self, cell, corner, netlist, constraint, points, folder, guesses=None):
         self.calls.append((cell, corner, Path(netlist), constraint, points, Path(folder)))
+        self.guesses[f"{constraint.pin}/{constraint.timing_type}/{constraint.edge}"] = guesses
         name = f"{constraint.pin}/{constraint.timing_type}/{constraint.edge}"
         if self.answer is not None:
             return self.answer(name, points)
@@ -93,6 +95,15 @@ def test_every_table_searched_once_between_grid_points(tmp_path, netlists):
     assert (setup["clock_slew_ns"], setup["data_slew_ns"]) == ("0.833333", "0.833333")
     assert (setup["searched_ns"], setup["interpolated_ns"], setup["error_ps"]) == ("0.225956", "0.225556", 0.4)
     assert rows[0]["data_slew_ns"] == "" and {row["verdict"] for row in rows} == {"pass"}
+
+
+def test_each_search_starts_from_the_interpolated_value(tmp_path, netlists):
+    search = Search()
+    run(tmp_path, netlists, search)
+    assert set(search.guesses) == set(EXPECTED)
+    for name, (point, value) in EXPECTED.items():
+        ((guessed, guess),) = search.guesses[name].items()
+        assert guessed == pytest.approx(point) and guess == pytest.approx(value, abs=1e-12)
 
 
 @pytest.mark.parametrize("table", ["D/hold_rising/fall", "CLK/min_pulse_width/rise"])
@@ -237,7 +248,7 @@ def test_cli_exits_non_zero_on_a_miss(tmp_path, netlists, monkeypatch, capsys):
     assert cli.main(arguments) == 1
     assert "1 of 6 constraint tables miss" in capsys.readouterr().err
 
-    def failing(*arguments):
+    def failing(*arguments, **keywords):
         raise CharacteriseError("no bracket")
 
     monkeypatch.setattr(constraint_check, "searches", lambda: (failing, listed))
