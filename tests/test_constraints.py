@@ -515,6 +515,56 @@ def test_midpoints_take_the_largest_states_around_them(first_larger):
         grid.constraint_midpoint_plan(axes, ["a", "b"], measured)
 
 
+@pytest.mark.parametrize("first_larger", [True, False])
+def test_states_within_a_twentieth_of_a_ps_are_one(first_larger):
+    axes = ([0.01, 0.5, 1.5],)
+    measured = {}
+    for clock in axes[0]:
+        base = 0.1 + 0.05 * clock
+        measured[(clock,), "a"] = base
+        measured[(clock,), "b"] = base
+        measured[(clock,), "c"] = base + 0.04e-3
+        measured[(clock,), "d"] = base - 0.02e-3
+
+    # at one grid point b is 0.0499 ps above a and d is 0.0501 ps below c
+    measured[(0.5,), "b" if first_larger else "a"] += 0.0499e-3
+    measured[(1.5,), "d"] = measured[(1.5,), "c"] - 0.0501e-3
+    groups = grid.constraint_groups(axes, ["a", "b", "c", "d"], measured)
+    assert groups == [["c", "a", "b"], ["d"]]
+
+    # the state searched for a group is the one largest at the most points, in either order
+    measured[(0.01,), "a" if first_larger else "b"] += 0.045e-3
+    measured[(1.5,), "a" if first_larger else "b"] += 0.045e-3
+    groups = grid.constraint_groups(axes, ["a", "b", "c", "d"], measured)
+    assert groups[0][0] == ("a" if first_larger else "b") and sorted(groups[0]) == ["a", "b", "c"]
+
+
+def test_states_that_cannot_be_grouped_fail():
+    axes = ([0.01, 0.5],)
+    measured = {((0.01,), "a"): 0.1, ((0.5,), "a"): 0.2, ((0.01,), "b"): 0.1}
+    with pytest.raises(CharacteriseError, match=r"no constraint result at \(0.5,\) in b"):
+        grid.constraint_groups(axes, ["a", "b"], measured)
+    measured[(0.5,), "b"] = float("nan")
+    with pytest.raises(CharacteriseError, match="not a finite number"):
+        grid.constraint_groups(axes, ["a", "b"], measured)
+
+
+@pytest.mark.parametrize("first_larger", [True, False])
+def test_an_entry_is_the_largest_over_the_states_searched_there(first_larger):
+    axes = ([0.01, 0.5],)
+    larger, smaller = ("a", "b") if first_larger else ("b", "a")
+
+    # b was searched only on the first grid, where it comes out larger in one order
+    measured = {((0.01,), "a"): 0.1, ((0.5,), "a"): 0.2, ((0.01,), "b"): 0.1, ((0.5,), "b"): 0.2}
+    measured[(0.5,), larger] += 0.04e-3
+    measured[(0.255,), "a"] = 0.15
+    assert grid.constraint_values(axes, ["a"], measured) == pytest.approx([0.1, 0.2 + 0.04e-3])
+    assert grid.constraint_entry(measured, (0.255,), ["a"]) == 0.15
+    assert grid.constraint_values(axes, [smaller], measured)[1] == pytest.approx(0.2 + 0.04e-3)
+    with pytest.raises(CharacteriseError, match="no constraint result at .* in b"):
+        grid.constraint_entry(measured, (0.255,), ["a", "b"])
+
+
 def test_linear_interpolation_on_one_axis():
     assert grid.interpolate(([0.01, 0.5, 1.5],), [0.1, 0.2, 0.6], (1.0,)) == pytest.approx(0.4)
     with pytest.raises(ValueError):
@@ -567,6 +617,49 @@ def test_the_flow_refines_a_constraint_table(monkeypatch):
     grid_points = set(itertools.product(clock_slews, data_slews))
     assert {scd for point, scd in searched if point not in grid_points} == {0}
     assert all((point, 1) in searched for point in grid_points)
+
+
+def test_the_flow_searches_agreeing_states_once_and_other_corners_from_fresh(monkeypatch):
+    # SCD=1 is 0.02 ps above SCD=0 everywhere, and eol_high 20 ps above fresh
+    calls = []
+
+    def value(corner, point, scd):
+        return 0.1 + 0.02 * point[0] ** 2 + 0.3 * point[1] + 0.02e-3 * scd + (0.02 if corner == "eol_high" else 0)
+
+    def measure(name, corner, netlist, constraint, plan, folder, guesses=None):
+        found = {}
+        for point, states in plan.items():
+            for state in states:
+                key = point, f"SCD={state['SCD']},SCE=0"
+                calls.append((corner, point, state["SCD"], (guesses or {}).get(key)))
+                found[key] = Found(value(corner, point, state["SCD"]), 3, 0.4)
+        return found
+
+    monkeypatch.setattr(flow, "search_states", measure)
+    monkeypatch.setattr(flow, "constraints_of", lambda name, library: [
+        Constraint("D", SETUP, "rise", [{"SCD": 0, "SCE": 0}, {"SCD": 1, "SCE": 0}])])
+    lines = []
+    found = flow.constraint_tables([CELL], ["eol_high", "fresh"], lambda name, corner: NETLIST, "unused", 1,
+                                   refine=True, log=lines.append)
+
+    # fresh runs first and starts from the kit's bracket, eol_high from fresh at the same point and state
+    kit_grid = set(itertools.product(KIT_AXIS, KIT_AXIS))
+    assert [corner for corner, *_ in calls[:36]] == ["fresh"] * 18 + ["eol_high"] * 18
+    assert all(guess is None for corner, point, _, guess in calls if corner == "fresh" and point in kit_grid)
+    for corner, point, scd, guess in calls:
+        if corner == "eol_high" and any(call[:3] == ("fresh", point, scd) for call in calls):
+            assert guess == pytest.approx(value("fresh", point, scd))
+        else:
+            assert guess is not None or point in kit_grid
+
+    # off the first grid only SCD=1 is searched, and every entry is the SCD=1 value
+    assert {scd for corner, point, scd, _ in calls if point not in kit_grid} == {1}
+    assert sum("searched as 1" in line for line in lines) == 2
+    for corner in ("fresh", "eol_high"):
+        (clock_slews, data_slews), values = found[CELL, corner][0]["D", SETUP, "rise"]
+        assert len(clock_slews) > 3
+        assert values == pytest.approx(np.array([[value(corner, (clock, data), 1) for data in data_slews]
+                                                 for clock in clock_slews]), abs=1e-12)
 
 
 def test_write_library_passes_the_constraints(monkeypatch):

@@ -8,11 +8,13 @@ from .. import kit, liberty
 from .arcs import Cell, _state_name, capacitance_ids, read_cell
 from .combinational import capacitances, run_jobs, tables
 from .constraints import axes_of, constraints_of, measure as search_states
-from .grid import (AXIS_LIMIT, ROUNDS, constraint_grid_plan, constraint_midpoint_plan, constraint_refinement,
-                   constraint_values, grid_ids, interpolate, midpoint_ids, misses, refinement, whole_bound)
+from .grid import (AXIS_LIMIT, ROUNDS, constraint_grid_plan, constraint_groups, constraint_midpoint_plan,
+                   constraint_refinement, constraint_values, grid_ids, interpolate, midpoint_ids, misses, refinement,
+                   state_values, whole_bound)
 
 MIN_PART = 200
 PARTS_PER_WORKER = 4
+LEADING_CORNER = "fresh"
 
 
 @dataclass
@@ -45,9 +47,11 @@ def constraint_tables(cells, corners, netlist_path, run_dir, workers, refine=Fal
     """{(cell, corner): ({(pin, timing_type, edge): (axes, values)}, [ConstraintMiss])} of the cells with an ff group.
 
     Each table is searched in its own job and deck. With refine, midpoints are added by the delay tables' rule
-    with the constraint half-bound.
+    with the constraint half-bound. The fresh corner, or else the first, is searched first in every step, and
+    the other corners start each search from its value at the same point and state.
     """
     library = liberty.read(kit.tt_liberty(), cells)
+    leading = LEADING_CORNER if LEADING_CORNER in corners else corners[0]
     specs, grids, complete, measured = {}, {}, {}, {}
     for name in cells:
         listed = constraints_of(name, library)
@@ -60,43 +64,65 @@ def constraint_tables(cells, corners, netlist_path, run_dir, workers, refine=Fal
                 complete[key] = None
                 measured[key] = {}
     names = {key: [_state_name(state) for state in constraint.states] for key, constraint in specs.items()}
+    searched = dict(names)
+
+    def guesses_of(key, plan):
+        """{(point, state name): ns} from the leading corner at the same point and state, or else from the state's
+        own values on the last whole grid of the table."""
+        name, corner, table = key
+        known = measured[name, leading, table] if corner != leading else {}
+        guesses = {}
+        for point, states in plan.items():
+            for state in states:
+                if (point, state) in known:
+                    guesses[point, state] = known[point, state]
+                elif complete[key] is not None:
+                    own = state_values(complete[key], state, measured[key])
+                    guesses[point, state] = interpolate(complete[key], own, point)
+        return guesses
 
     def search(label, plans):
-        jobs = []
-        for key, plan in plans.items():
-            if not plan:
+        found, runs = 0, 0
+        for first in (True, False):
+            jobs = []
+            for key, plan in plans.items():
+                name, corner, table = key
+                if not plan or (corner == leading) != first:
+                    continue
+                folder = Path(run_dir) / corner / kit.short_name(name) / "constraints" / "_".join(table) / label
+                jobs.append((key, (name, corner, netlist_path(name, corner), specs[key], plan,
+                                   guesses_of(key, plan), folder)))
+            if not jobs:
                 continue
-            name, corner, table = key
-
-            # a point between searched ones starts from what the last whole table says there
-            guesses = {}
-            if complete[key] is not None:
-                values = constraint_values(complete[key], names[key], measured[key])
-                guesses = {point: interpolate(complete[key], values, point) for point in plan}
-            folder = Path(run_dir) / corner / kit.short_name(name) / "constraints" / "_".join(table) / label
-            jobs.append((key, (name, corner, netlist_path(name, corner), specs[key], plan, guesses, folder)))
-        if not jobs:
-            return
-        results = joblib.Parallel(n_jobs=workers, backend="loky")(
-            joblib.delayed(_constraint_job)(*arguments) for _, arguments in jobs)
-        runs = 0
-        for (key, _), (found, count) in zip(jobs, results):
-            measured[key].update(found)
-            runs += count
+            results = joblib.Parallel(n_jobs=workers, backend="loky")(
+                joblib.delayed(_constraint_job)(*arguments) for _, arguments in jobs)
+            for (key, _), (values, count) in zip(jobs, results):
+                measured[key].update(values)
+                found += len(values)
+                runs += count
         for key in plans:
-            if not constraint_grid_plan(grids[key], names[key], measured[key]):
+            if not constraint_grid_plan(grids[key], searched[key], measured[key]):
                 complete[key] = grids[key]
-        log(f"characterise: {label}, {sum(len(found) for found, _ in results)} constraint searches, {runs} transients")
+        if found:
+            log(f"characterise: {label}, {found} constraint searches, {runs} transients")
 
     search("constraints", {key: constraint_grid_plan(grids[key], names[key], measured[key]) for key in specs})
+
+    # states that agree on the first grid are searched as one from here on
+    for key in specs:
+        groups = constraint_groups(grids[key], names[key], measured[key])
+        searched[key] = [group[0] for group in groups]
+        if len(groups) < len(names[key]):
+            log(f"characterise: {key[0]} {'/'.join(key[2])} at {key[1]}: side states "
+                f"{'; '.join(' and '.join(group) for group in groups)} searched as {len(groups)}")
     missed = {key: [] for key in specs}
     for round_number in range(1, ROUNDS + 1 if refine else 1):
         search(f"constraints_round{round_number}",
-               {key: constraint_midpoint_plan(grids[key], names[key], measured[key]) for key in specs})
+               {key: constraint_midpoint_plan(grids[key], searched[key], measured[key]) for key in specs})
         changed = False
         for key in specs:
             label = "/".join(key[2])
-            additions, missed[key] = constraint_refinement(label, grids[key], names[key], measured[key])
+            additions, missed[key] = constraint_refinement(label, grids[key], searched[key], measured[key])
             if not any(additions):
                 continue
             if any(len(axis) + len(added) > AXIS_LIMIT for axis, added in zip(grids[key], additions)):
@@ -109,19 +135,19 @@ def constraint_tables(cells, corners, netlist_path, run_dir, workers, refine=Fal
         if not changed:
             break
         search(f"constraints_round{round_number}_grid",
-               {key: constraint_grid_plan(grids[key], names[key], measured[key]) for key in specs})
+               {key: constraint_grid_plan(grids[key], searched[key], measured[key]) for key in specs})
     if refine:
         search("constraints_last",
-               {key: constraint_midpoint_plan(grids[key], names[key], measured[key]) for key in specs})
+               {key: constraint_midpoint_plan(grids[key], searched[key], measured[key]) for key in specs})
         for key in specs:
-            missed[key] = constraint_refinement("/".join(key[2]), grids[key], names[key], measured[key])[1]
+            missed[key] = constraint_refinement("/".join(key[2]), grids[key], searched[key], measured[key])[1]
 
     found = {}
     for key in specs:
         name, corner, table = key
         entry = found.setdefault((name, corner), ({}, []))
         axes = tuple(list(axis) for axis in grids[key])
-        entry[0][table] = axes, constraint_values(grids[key], names[key], measured[key])
+        entry[0][table] = axes, constraint_values(grids[key], searched[key], measured[key])
         entry[1].extend(missed[key])
     return found
 

@@ -16,6 +16,9 @@ AXIS_LIMIT = 25
 CONSTRAINT_BOUND = (0.0, 1e-3)
 CONSTRAINT_HALF_BOUND = (0.0, 0.5e-3)
 
+# side states whose searches agree this closely at every point of the first grid are searched as one
+AGREE_NS = 0.05e-3
+
 
 class ConstraintMiss(NamedTuple):
     table: str
@@ -190,21 +193,65 @@ def constraint_neighbours(axes):
     return found
 
 
-def constraint_entry(measured, point, names, partial=False):
-    """The largest value over the side states at a point; partial skips states not simulated there."""
-    found = []
-    for name in names:
-        if (point, name) in measured:
-            found.append(measured[point, name])
-        elif not partial:
-            raise CharacteriseError(f"no constraint result at {point} in {name}")
-    return max(found) if found else None
+def _by_point(measured):
+    found = {}
+    for (point, name), value in measured.items():
+        found.setdefault(point, {})[name] = value
+    return found
+
+
+def constraint_entry(measured, point, names, partial=False, searched=None):
+    """The largest value over every side state searched at a point, which must include names unless partial."""
+    searched = _by_point(measured).get(point, {}) if searched is None else searched
+    missing = [name for name in names if name not in searched]
+    if missing and not partial:
+        raise CharacteriseError(f"no constraint result at {point} in {missing[0]}")
+    return max(searched.values()) if searched else None
 
 
 def constraint_values(axes, names, measured):
-    """The table over its axes, every entry the largest over the side states."""
-    values = [constraint_entry(measured, point, names) for point in itertools.product(*axes)]
+    """The table over its axes, every entry the largest over the side states searched there."""
+    by_point = _by_point(measured)
+    values = [constraint_entry(measured, point, names, searched=by_point.get(point, {}))
+              for point in itertools.product(*axes)]
     return np.array(values, dtype=float).reshape([len(axis) for axis in axes])
+
+
+def state_values(axes, name, measured):
+    """One side state's own values over the axes."""
+    missing = [point for point in itertools.product(*axes) if (point, name) not in measured]
+    if missing:
+        raise CharacteriseError(f"no constraint result at {missing[0]} in {name}")
+    values = [measured[point, name] for point in itertools.product(*axes)]
+    return np.array(values, dtype=float).reshape([len(axis) for axis in axes])
+
+
+def constraint_groups(axes, names, measured, agree=AGREE_NS):
+    """Side states that agree within agree ns at every grid point, as lists of names with the one to search first.
+
+    A state joins the first group whose every member it agrees with. The state searched for a group is the one
+    largest at the most grid points, the first of equals.
+    """
+    points = list(itertools.product(*axes))
+    values = {name: state_values(axes, name, measured).reshape(-1) for name in names}
+    for name, found in values.items():
+        if not np.all(np.isfinite(found)):
+            raise CharacteriseError(f"a constraint result in {name} is not a finite number")
+    groups = []
+    for name in names:
+        for group in groups:
+            if all(np.all(np.abs(values[name] - values[other]) <= agree) for other in group):
+                group.append(name)
+                break
+        else:
+            groups.append([name])
+    chosen = []
+    for group in groups:
+        wins = {name: sum(values[name][index] == max(values[other][index] for other in group)
+                          for index in range(len(points))) for name in group}
+        first = max(group, key=lambda name: (wins[name], -group.index(name)))
+        chosen.append([first] + [name for name in group if name != first])
+    return chosen
 
 
 def _unsearched(plan, measured):
@@ -240,10 +287,11 @@ def constraint_refinement(label, axes, names, measured):
     Returns (values to add to each axis, [ConstraintMiss]).
     """
     values = constraint_values(axes, names, measured)
+    by_point = _by_point(measured)
     additions = [set() for _ in axes]
     missed = []
     for point, _, adds in constraint_neighbours(axes):
-        simulated = constraint_entry(measured, point, names, partial=True)
+        simulated = constraint_entry(measured, point, names, partial=True, searched=by_point.get(point, {}))
         if simulated is None:
             raise CharacteriseError(f"{label}: midpoint {point} was not simulated")
         interpolated = interpolate(axes, values, point)
