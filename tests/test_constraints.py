@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jigaged import kit, liberty, spice
+from jigaged import cli, kit, liberty, spice
 from jigaged.characterise import CharacteriseError, Result, flow, grid, pulse, write
 from jigaged.characterise import constraints as search
 from jigaged.characterise.constraints import HOLD, PULSE_WIDTH, SETUP, Constraint, Found, Move
@@ -16,6 +16,9 @@ CELL = "sky130_fd_sc_hd__sdfxtp_1"
 NETLIST = ROOT / "build/netlists/fresh" / f"{CELL}.sp"
 VDD = 1.8
 KIT_AXIS = [0.01, 0.5, 1.5]
+
+# the timeline before it was cut, which each cut is held against
+TODAY = search.Timeline(lead=0.1e-9, settle=1e-9, distant=2e-9, window=2e-9, step=2e-12)
 
 
 def _library():
@@ -167,6 +170,34 @@ def test_a_guess_for_the_state_comes_before_one_for_the_point(monkeypatch, tmp_p
     search.measure(CELL, "fresh", NETLIST, constraint, {point: constraint.states, other: constraint.states},
                    tmp_path, guesses=guesses)
     assert seen == {(point, 0): 0.15, (point, 1): 0.2, (other, 0): None, (other, 1): None}
+
+
+def test_the_bench_searches_again_from_a_displaced_guess(monkeypatch, tmp_path, capsys):
+    calls = []
+
+    def measure(cell, corner, netlist, constraint, plan, folder, guesses=None):
+        calls.append((constraint.key, plan, guesses))
+        return {(point, "state"): Found(0.15 + 0.01 * len(calls), 5, 0.35) for point in plan}
+
+    monkeypatch.setattr(search, "measure", measure)
+    arguments = ["bench", "--parts", "constraints", "--run", str(tmp_path)]
+    assert cli.main(arguments) == 0
+
+    # a deck that only parses, then each search from the kit's bracket and from its value 1.5 ps away
+    assert calls[0][1] == {} and len(calls) == 1 + 2 * len(cli.BENCH_SEARCHES)
+    for index, (key, point) in enumerate(cli.BENCH_SEARCHES):
+        first, second = calls[1 + 2 * index], calls[2 + 2 * index]
+        assert (first[0], list(first[1]), first[2]) == (key, [point], None)
+        assert second[:2] == first[:2] and second[2] == {point: pytest.approx(0.15 + 0.01 * (2 + 2 * index) + 1.5e-3)}
+    printed = capsys.readouterr().out
+    assert "from the kit bracket, 5.0 transients" in printed and "from the guess, 5.0 transients" in printed
+
+    def failing(*arguments, **keywords):
+        raise CharacteriseError("no bracket within 40 simulations")
+
+    monkeypatch.setattr(search, "measure", failing)
+    assert cli.main(arguments) == 1
+    assert "no bracket" in capsys.readouterr().err
 
 
 # pass and fail
@@ -750,6 +781,58 @@ def test_d_setup_rise_at_one_point_against_plain_transients(tmp_path):
     verdicts = _plain_transients(tmp_path, [later, earlier], constraint.states)
     assert verdicts[0, later] and verdicts[1, later]
     assert not (verdicts[0, earlier] and verdicts[1, earlier])
+
+
+@pytest.fixture(scope="module")
+def session(tmp_path_factory):
+    """One ngspice with the fresh flip-flop, shared by the searches below to parse the models once."""
+    folder = tmp_path_factory.mktemp("searches")
+    constraint = Constraint("D", SETUP, "rise", [])
+    deck = folder / "constraints.sp"
+    deck.write_text(search.render(search.flip_flop(_library().one("cell", CELL)), "fresh", NETLIST, constraint, 1,
+                                  ["CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"], VDD))
+    with search.Session(deck, folder) as opened:
+        yield opened
+
+
+def _searched(session, key, state, point, guess=None, timeline=search.TIMELINE):
+    ff = search.flip_flop(_library().one("cell", CELL))
+    constraint = next(item for item in search.constraints_of(CELL, _library()) if item.key == key)
+    return search._search(session, ff, constraint, state, point, VDD, search.LIMIT, guess, timeline)
+
+
+# the settling and the distant edge at the points they move most, and both searches from one bracket so that
+# Brent's method takes the same path; the window moved none of the three by 0.0001 ps
+CUTS = [("settle", ("D", SETUP, "rise"), {"SCD": 0, "SCE": 0}, (0.25, 0.25), 0.1485),
+        ("distant", ("CLK", PULSE_WIDTH, "rise"), {"D": 1, "SCD": 0, "SCE": 0}, (0.102,), 0.1751),
+        ("window", ("D", HOLD, "rise"), {"SCD": 0, "SCE": 0}, (0.25, 0.25), -0.1147)]
+
+
+@pytest.mark.parametrize("field, key, state, point, guess", CUTS, ids=[cut[0] for cut in CUTS])
+def test_a_cut_of_the_timeline_moves_a_value_by_no_more_than_a_twentieth_of_a_ps(session, field, key, state, point,
+                                                                                  guess):
+    before = _searched(session, key, state, point, guess, TODAY)
+    after = _searched(session, key, state, point, guess, TODAY._replace(**{field: getattr(search.TIMELINE, field)}))
+    assert getattr(search.TIMELINE, field) < getattr(TODAY, field)
+    assert abs(after.value - before.value) <= 0.05e-3
+
+
+def test_a_pulse_width_from_the_kit_bracket(session):
+    # the kit's smallest slew, where a bracket with its ends swapped refuses to start
+    state, point = {"D": 1, "SCD": 0, "SCE": 0}, (0.01,)
+    found = _searched(session, ("CLK", PULSE_WIDTH, "rise"), state, point)
+    ramp = pulse.ramp_s(0.01) * 1e9
+    assert ramp < found.value < ramp + 0.3
+
+    # 1 ps wider passes and 1 ps narrower fails
+    ff = search.flip_flop(_library().one("cell", CELL))
+    constraint = Constraint("CLK", PULSE_WIDTH, "rise", [state])
+    levels = search.move(ff, constraint, state)
+    verdicts = []
+    for width in (found.value + 1e-3, found.value - 1e-3):
+        delay, _ = search._transient(session, ff, constraint, state, levels, width, 0.01, 0.01, VDD)
+        verdicts.append(search.passes(delay, found.reference * 1e-9))
+    assert verdicts == [True, False]
 
 
 def test_flip_flop_is_read_as_read_cell_reads_it():
