@@ -1,17 +1,27 @@
 import argparse
 import resource
+import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
 from . import accuracy, age, characterise, constraint_check, eta, kit, liberty, netlist, profile, shift, spice, stress
+from .characterise import constraints
 
 # cells extracted and aged in every run, and those with Liberty in this release
 EXTRACTED = ("clkinv_8", "o2bb2ai_1", "mux2i_2", "fa_1", "ebufn_4", "sdfxtp_1")
 LIBRARY = ("clkinv_8", "o2bb2ai_1", "mux2i_2", "fa_1", "ebufn_4")
 SAMPLE = ("clkinv_8", "o2bb2ai_1")
 CORNERS = ("fresh", "eol_median", "eol_high")
+
+# constraint searches of the bench, each in the first side state of its table
+FLIP_FLOP = "sky130_fd_sc_hd__sdfxtp_1"
+BENCH_SEARCHES = ((("D", "setup_rising", "rise"), (0.25, 0.25)), (("D", "hold_rising", "rise"), (0.25, 0.25)),
+                  (("CLK", "min_pulse_width", "rise"), (0.102,)))
+
+# the guessed search starts this far from the first search's value, so that it does not start at its answer
+BENCH_OFFSET_NS = 1.5e-3
 
 
 def _cells(names):
@@ -132,7 +142,19 @@ def check_constraints(arguments):
                            arguments.workers, arguments.make_command)
 
 
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def bench(arguments):
+    if "points" in arguments.parts:
+        bench_points(arguments)
+    if "constraints" in arguments.parts:
+        bench_constraints(arguments)
+
+
+def bench_points(arguments):
     """CPU seconds a table point costs: one side state an arc, both edges, every grid point, one worker."""
     jobs = []
     for name in _cells(arguments.cells):
@@ -149,6 +171,43 @@ def bench(arguments):
     points = sum(len(job[3]) for job in jobs)
     print(f"bench: {points} points in {len(jobs)} decks, {seconds:.1f} CPU s, "
           f"{seconds / points:.3f} CPU s a point with the model parse shared")
+
+
+def bench_constraints(arguments):
+    """Transients and CPU seconds a constraint search of the fresh flip-flop costs, from the kit's bracket and
+    from a guess, one worker. Every search has a deck of its own, so the model parse is measured alone and left
+    out."""
+    library = liberty.read(kit.tt_liberty(), [FLIP_FLOP])
+    listed = {item.key: item for item in constraints.constraints_of(FLIP_FLOP, library)}
+    netlist = Path(arguments.netlists) / "fresh" / f"{FLIP_FLOP}.sp"
+    folder = Path(arguments.run) / kit.short_name(FLIP_FLOP)
+    shutil.rmtree(folder, ignore_errors=True)
+
+    # a deck with no search parses the models and stops
+    cpu, wall = _children_cpu(), time.monotonic()
+    constraints.measure(FLIP_FLOP, "fresh", netlist, listed[BENCH_SEARCHES[0][0]], {}, folder / "parse")
+    parse, parse_wall = _children_cpu() - cpu, time.monotonic() - wall
+
+    totals = {"kit bracket": [], "guess": []}
+    for key, point in BENCH_SEARCHES:
+        constraint = listed[key]
+        state = constraint.states[0]
+        guesses = None
+        for start in totals:
+            cpu, wall = _children_cpu(), time.monotonic()
+            (found,) = constraints.measure(FLIP_FLOP, "fresh", netlist, constraint, {point: [state]},
+                                           folder / "_".join(key) / start.split()[-1], guesses=guesses).values()
+            cpu, wall = _children_cpu() - cpu - parse, time.monotonic() - wall - parse_wall
+            totals[start].append((found.runs, cpu, wall))
+            print(f"bench: {'/'.join(key)} at {', '.join(f'{value:g}' for value in point)} ns in "
+                  f"{','.join(f'{pin}={level}' for pin, level in state.items())} from the {start}: {found.value * 1e3:.4f} ps, "
+                  f"{found.runs} transients, {cpu:.1f} CPU s, {wall:.1f} s wall")
+            guesses = {point: found.value + BENCH_OFFSET_NS}
+    for start, rows in totals.items():
+        runs, cpu, wall = (sum(row[index] for row in rows) / len(rows) for index in range(3))
+        print(f"bench: from the {start}, {runs:.1f} transients, {cpu:.1f} CPU s and {wall:.1f} s wall a search, "
+              f"{cpu / runs:.2f} CPU s a transient")
+    print(f"bench: {parse:.1f} CPU s and {parse_wall:.1f} s wall a model parse, left out above")
 
 
 def main(argv=None):
@@ -235,7 +294,8 @@ def main(argv=None):
                          help="the command named in the first line")
     command.set_defaults(function=check_constraints)
 
-    command = commands.add_parser("bench", help="CPU seconds a table point costs")
+    command = commands.add_parser("bench", help="CPU seconds a table point and a constraint search cost")
+    command.add_argument("--parts", nargs="+", choices=("points", "constraints"), default=["points", "constraints"])
     command.add_argument("--cells", nargs="+", default=list(SAMPLE))
     command.add_argument("--netlists", default="build/netlists")
     command.add_argument("--run", default="build/bench")
