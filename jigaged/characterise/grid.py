@@ -232,7 +232,6 @@ def constraint_groups(axes, names, measured, agree=AGREE_NS):
     A state joins the first group whose every member it agrees with. The state searched for a group is the one
     largest at the most grid points, the first of equals.
     """
-    points = list(itertools.product(*axes))
     values = {name: state_values(axes, name, measured).reshape(-1) for name in names}
     for name, found in values.items():
         if not np.all(np.isfinite(found)):
@@ -247,8 +246,8 @@ def constraint_groups(axes, names, measured, agree=AGREE_NS):
             groups.append([name])
     chosen = []
     for group in groups:
-        wins = {name: sum(values[name][index] == max(values[other][index] for other in group)
-                          for index in range(len(points))) for name in group}
+        largest = np.max([values[name] for name in group], axis=0)
+        wins = {name: int(np.sum(values[name] == largest)) for name in group}
         first = max(group, key=lambda name: (wins[name], -group.index(name)))
         chosen.append([first] + [name for name in group if name != first])
     return chosen
