@@ -342,8 +342,25 @@ largest over them.
 
 Each transient first stores the old value with a clock pulse, and Q carries the smallest load of its
 tables (0.5 fF). A point passes when Q ends within 10% of VDD of its new value and its clock-to-Q (50% to
-50%) is no more than 10% above the clock-to-Q with a distant data edge, 2 ns plus half of each ramp away,
-measured in the same deck at the same slews.
+50%) is no more than 10% above the clock-to-Q with a distant data edge, 1.5 ns plus half of each ramp
+away. That reference depends on the slews alone, so it is simulated once a point and side state, in the
+same deck, before the search begins.
+
+=============== ================================================================================
+time            constraint transient
+=============== ================================================================================
+0.1 ns          the storing CLK pulse starts, high for its ramp plus 0.8 ns
+0.8 ns          of settling after each edge of that pulse before the data or the measured edge moves
+1.5 ns          between the end of one ramp and the start of the other for a distant edge, which
+                is also how early the data of a hold point and of a pulse width arrives
+0.5 ns          simulated after the end of the measured CLK ramp (after the pulse for a width)
+=============== ================================================================================
+
+Each of these was cut from the 1 ns, 2 ns and 2 ns used before, and each cut is held by a test at the
+point where it moved the value most: the settling moved D's rising setup at (0.25, 0.25) ns by
+-0.03 ps, the distant edge moved CLK's high pulse width at 0.102 ns by -0.03 ps, and the window moved
+no value by 0.0001 ps. A shorter settling fails the 0.05 ps limit, because the setup moved by -0.06 ps
+at 0.7 ns and -0.21 ps at 0.5 ns, and a distant edge at 1 ns moved D's rising hold by +0.15 ps.
 
 =============== ================================================================================
 constraint      what is searched
@@ -357,16 +374,25 @@ min_pulse_width the CLK pulse width at 50%, high for ``rise_constraint`` and low
 =============== ================================================================================
 
 The search widens a first guess, doubling its step, until it brackets a passing and a failing value,
-and Brent's method closes the bracket to 0.05 ps within 40 transients. The measured window is simulated
+and Brent's method closes the bracket to 0.05 ps within 40 transients. The first grid of a table at the
+first corner starts from a bracket of the slews, which takes about 15 transients. Every other search
+starts 2 ps either side of a value already known for the same side state: at another corner, the fresh
+value at the same point, or else the state's own table interpolated at the point, and in the 1 ps check
+the table's interpolated value. Such a search takes 6 or 7 transients, the reference included. The measured window is simulated
 with a 2 ps maximum step, or a tenth of the faster ramp. ngspice 45 ends about one transient in a
 thousand with "Timestep too small" at the stop time itself, after the whole window has run, and such a
 transient is repeated once with its stop a third of a step later. Any other error or warning fails the
 table.
 
 ``make library`` refines constraint tables by the midpoint rule of the delay tables, with a 0.5 ps
-half-bound and a 1 ps whole bound. ``make constraint-check`` searches every constraint table of a library
+half-bound and a 1 ps whole bound. The fresh corner is searched first at each step, so that the aged
+corners can start from its values. Side states whose values agree within 0.05 ps at every point of the
+first grid are one state for the rest of the table's build. Only the state that is largest at the most
+of those points is searched at later points, and an entry is the largest over the states searched at
+its point. D's setup with SCD at either level while SCE is low is such a pair. ``make constraint-check`` searches every constraint table of a library
 once more, a third of the way into the last interval of each axis, which refinement never simulates,
-and requires the search to agree with Liberty's interpolation of the table within 1 ps.
+in every side state, and requires the search to agree with Liberty's interpolation of the table within
+1 ps.
 
 Sense of the shift
 ------------------
