@@ -354,11 +354,13 @@ written down.
      - The pulse-width misses left after three rounds may come from noise in the search rather than from
        curvature, which more points cannot remove.
      - medium
-     - Open. A failing midpoint is to be searched again with a smaller maximum step, and its result must
-       repeat to well under 0.5 ps before the misses are taken as curvature. The repeated transient of
-       the end-of-run rule keeps the explicit maximum step and compares the failure time with the stop
-       within one part in a million, so it does not change the step grid of the search.
-     - pending spec:constraints:setup_hold
+     - Closed. CLK's high pulse width at 0.102 ns (fresh, commit 3311fe8 with only the maximum step
+       changed) is 151.530, 175.149, 151.530 and 175.344 ps in the four side states at a 2 ps step and
+       151.546, 175.156, 151.547 and 175.351 ps at 0.5 ps, so the search repeats to 0.02 ps and the misses
+       of up to 2.3 ps are curvature. The four searches took 78 s at 2 ps and 279 s at 0.5 ps. The
+       repeated transient of the end-of-run rule keeps the explicit maximum step and compares the failure
+       time with the stop within one part in a million, so it does not change the step grid of the search.
+     - two searches of the four states at commit 3311fe8, one ngspice each
    * - X4
      - The 1 ps check searches a third into the last interval, where refined setup and hold tables are
        flattest, so an error at small slews passes unseen.
