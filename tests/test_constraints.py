@@ -109,7 +109,8 @@ def _fake_search(monkeypatch, timing_type, root, guess=None, point=(0.25, 0.25))
 @pytest.mark.parametrize("timing_type, root", [(SETUP, 0.1484), (HOLD, -0.1147)])
 def test_a_search_runs_its_reference_once(monkeypatch, timing_type, root):
     found, values = _fake_search(monkeypatch, timing_type, root)
-    assert values.count(search.reference_ns(timing_type, 0.25, 0.25)) == 1 and values[0] > 2.0
+    distant = search.reference_ns(timing_type, 0.25, 0.25)
+    assert values[0] == distant and values.count(distant) == 1
     assert found.runs == len(values) and found.reference == pytest.approx(0.35)
     assert abs(found.value - root) <= search.TOLERANCE_NS
 
