@@ -32,6 +32,28 @@ edges, on the kit's axes, in one worker. Its run on 2026-12-19 took 86.7 CPU s f
 or 0.177 CPU s a point with the two model parses (about 9 s each) included and 0.14 CPU s a point without
 them. A point is two transients: a coarse one that finds the edge and a fine one that measures it.
 
+## Cost of a constraint search
+
+`jigaged bench --parts constraints` runs three searches of the fresh sdfxtp_1 in one worker, each in the
+first side state of its table: D's rising setup and rising hold at (0.25, 0.25) ns and CLK's high pulse
+width at 0.102 ns. Each is searched once from the kit's bracket and once from a guess 1.5 ps above the
+value it found, every search in a deck of its own. A deck that only parses the models is timed apart and
+left out of the figures, but the setup of each deck's first transient is not. The two runs below were made
+one after the other on 2026-12-20, while about nine other processes shared the eight cores.
+
+| commit | start | transients a search | CPU s a search | CPU s a transient |
+|---|---|---|---|---|
+| 3311fe8 | kit bracket | 17.3 | 23.5 | 1.35 |
+| 3311fe8 | guess, 10 ps either side | 9.7 | 11.7 | 1.21 |
+| 9ebfe71 | kit bracket | 15.3 | 12.5 | 0.81 |
+| 9ebfe71 | guess, 2 ps either side | 6.7 | 5.1 | 0.77 |
+
+The model parse took 10.8 and 9.4 CPU s. The shorter timeline moved the three values from the kit's
+bracket by -0.007, +0.021 and -0.006 ps. In one ngspice, where the first transient's setup is shared, a
+search from the guess took 4.6 to 7.1 CPU s. The searches that tests/test_constraints.py added after the
+CI run above (three cuts of the timeline and one pulse width from the kit's bracket) take about 80 s in
+one ngspice.
+
 ## Library
 
 `make library` on eight workers took 2,274 s of wall time on 2026-12-20 for the five cells at the three
