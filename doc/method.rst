@@ -349,8 +349,8 @@ same deck, before the search begins.
 =============== ================================================================================
 time            constraint transient
 =============== ================================================================================
-0.1 ns          the storing CLK pulse starts, high for its ramp plus 0.8 ns
-0.8 ns          of settling after each edge of that pulse before the data or the measured edge moves
+0.1 ns          the storing CLK pulse starts, high for its ramp plus 0.9 ns
+0.9 ns          of settling after each edge of that pulse before the data or the measured edge moves
 1.5 ns          between the end of one ramp and the start of the other for a distant edge, which
                 is also how early the data of a hold point and of a pulse width arrives
 0.5 ns          simulated after the end of the measured CLK ramp (after the pulse for a width)
@@ -358,9 +358,12 @@ time            constraint transient
 
 Each of these was cut from the 1 ns, 2 ns and 2 ns used before, and each cut is held by a test at the
 point where it moved the value most: the settling moved D's rising setup at (0.25, 0.25) ns by
--0.03 ps, the distant edge moved CLK's high pulse width at 0.102 ns by -0.03 ps, and the window moved
-no value by 0.0001 ps. A shorter settling fails the 0.05 ps limit, because the setup moved by -0.06 ps
-at 0.7 ns and -0.21 ps at 0.5 ns, and a distant edge at 1 ns moved D's rising hold by +0.15 ps.
+-0.01 ps, the distant edge moved CLK's high pulse width at 0.102 ns by -0.03 ps, and the window moved
+no value by 0.0001 ps. The setup moved by -0.03 ps with 0.8 ns of settling, -0.06 ps with 0.7 ns and
+-0.21 ps with 0.5 ns, and a distant edge at 1 ns moved D's rising hold by +0.15 ps. With 0.8 ns of
+settling ngspice also stopped one step of SCD's rising setup at (1.5, 1.5) ns with a timestep too small
+at the start of the measured clock ramp, which 0.81 ns and more avoid. Such a stop is not at the stop
+time, so it is not repeated and fails the table.
 
 =============== ================================================================================
 constraint      what is searched

@@ -818,6 +818,20 @@ def test_a_cut_of_the_timeline_moves_a_value_by_no_more_than_a_twentieth_of_a_ps
     assert abs(after.value - before.value) <= 0.05e-3
 
 
+def test_a_setup_step_that_stopped_at_the_clock_edge_with_less_settling(session):
+    # with 0.8 ns of settling ngspice 45 stops this transient at the start of the measured clock ramp with a
+    # timestep too small, and with 0.81 ns and more it runs clean
+    ff = search.flip_flop(_library().one("cell", CELL))
+    constraint = Constraint("SCD", SETUP, "rise", [{"D": 1, "SCE": 1}])
+    state = constraint.states[0]
+    levels = search.move(ff, constraint, state)
+    delay, _ = search._transient(session, ff, constraint, state, levels, 2.387, 1.5, 1.5, VDD)
+    assert delay is not None
+    with pytest.raises(CharacteriseError, match="Timestep too small; time = 6.7e-09"):
+        search._transient(session, ff, constraint, state, levels, 2.387, 1.5, 1.5, VDD,
+                          search.TIMELINE._replace(settle=0.8e-9))
+
+
 def test_a_pulse_width_from_the_kit_bracket(session):
     # the kit's smallest slew, where a bracket with its ends swapped refuses to start
     state, point = {"D": 1, "SCD": 0, "SCE": 0}, (0.01,)

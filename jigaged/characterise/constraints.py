@@ -79,7 +79,7 @@ class Timeline(NamedTuple):
     step: float
 
 
-TIMELINE = Timeline(lead=0.1e-9, settle=0.8e-9, distant=1.5e-9, window=0.5e-9, step=2e-12)
+TIMELINE = Timeline(lead=0.1e-9, settle=0.9e-9, distant=1.5e-9, window=0.5e-9, step=2e-12)
 
 
 class Waves(NamedTuple):
