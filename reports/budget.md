@@ -41,18 +41,18 @@ value it found, every search in a deck of its own. A deck that only parses the m
 left out of the figures, but the setup of each deck's first transient is not. The two runs below were made
 one after the other on 2026-12-20, while about nine other processes shared the eight cores.
 
-| commit | start | transients a search | CPU s a search | CPU s a transient |
-|---|---|---|---|---|
-| 3311fe8 | kit bracket | 17.3 | 23.5 | 1.35 |
-| 3311fe8 | guess, 10 ps either side | 9.7 | 11.7 | 1.21 |
-| 9ebfe71 | kit bracket | 15.3 | 12.5 | 0.81 |
-| 9ebfe71 | guess, 2 ps either side | 6.7 | 5.1 | 0.77 |
+| commit | start | transients a search | CPU s a search | wall a search | CPU s a transient |
+|---|---|---|---|---|---|
+| 3311fe8 | kit bracket | 17.3 | 22.7 | 23.3 s | 1.31 |
+| 3311fe8 | guess, 10 ps either side | 9.7 | 13.6 | 14.1 s | 1.41 |
+| c0caae0 | kit bracket | 15.3 | 14.4 | 14.8 s | 0.94 |
+| c0caae0 | guess, 2 ps either side | 6.7 | 5.8 | 6.0 s | 0.86 |
 
-The model parse took 10.8 and 9.4 CPU s. The shorter timeline moved the three values from the kit's
-bracket by -0.007, +0.021 and -0.006 ps. In one ngspice, where the first transient's setup is shared, a
+The model parse took 9.6 and 10.8 CPU s. The shorter timeline moved the three values from the kit's
+bracket by +0.010, +0.021 and -0.006 ps. In one ngspice, where the first transient's setup is shared, a
 search from the guess took 4.6 to 7.1 CPU s. The searches that tests/test_constraints.py added after the
-CI run above (three cuts of the timeline and one pulse width from the kit's bracket) take about 80 s in
-one ngspice.
+CI run above (three cuts of the timeline, one pulse width from the kit's bracket and one setup step) take
+about 85 s in one ngspice.
 
 ## Library
 
