@@ -50,7 +50,7 @@ one after the other on 2026-12-20, while about nine other processes shared the e
 
 The model parse took 9.6 and 10.8 CPU s. The shorter timeline moved the three values from the kit's
 bracket by +0.010, +0.021 and -0.006 ps. In one ngspice, where the first transient's setup is shared, a
-search from the guess took 4.6 to 7.1 CPU s. The searches that tests/test_constraints.py added after the
+search from the guess took 5.2 to 7.2 CPU s. The searches that tests/test_constraints.py added after the
 CI run above (three cuts of the timeline, one pulse width from the kit's bracket and one setup step) take
 about 85 s in one ngspice.
 
