@@ -379,9 +379,12 @@ min_pulse_width the CLK pulse width at 50%, high for ``rise_constraint`` and low
 The search widens a first guess, doubling its step, until it brackets a passing and a failing value,
 and Brent's method closes the bracket to 0.05 ps within 40 transients. The first grid of a table at the
 first corner starts from a bracket of the slews, which takes about 15 transients. Every other search
-starts 2 ps either side of a value already known for the same side state: at another corner, the fresh
-value at the same point, or else the state's own table interpolated at the point, and in the 1 ps check
-the table's interpolated value. Such a search takes 6 or 7 transients, the reference included. The measured window is simulated
+starts 2 ps either side of a value already known for the same side state. A later point of a table
+starts from the state's own table interpolated at the point, and at an aged corner the fresh corner's
+miss of its own table at that point is added. The first grid of an aged corner starts from the fresh
+value at the same point, and the 1 ps check from the table's interpolated value. A search whose guess is
+within 2 ps takes 6 or 7 transients, the reference included, and the bracket doubles its step for every
+further factor of two, so an ageing shift of 50 to 130 ps costs about as much as the kit's bracket. The measured window is simulated
 with a 2 ps maximum step, or a tenth of the faster ramp. ngspice 45 ends about one transient in a
 thousand with "Timestep too small" at the stop time itself, after the whole window has run, and such a
 transient is repeated once with its stop a third of a step later. Any other error or warning fails the

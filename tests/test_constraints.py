@@ -674,15 +674,21 @@ def test_the_flow_searches_agreeing_states_once_and_other_corners_from_fresh(mon
     found = flow.constraint_tables([CELL], ["eol_high", "fresh"], lambda name, corner: NETLIST, "unused", 1,
                                    refine=True, log=lines.append)
 
-    # fresh runs first and starts from the kit's bracket, eol_high from fresh at the same point and state
+    # fresh runs first and starts from the kit's bracket, eol_high from fresh at the same point and state, and
+    # later from its own table with fresh's miss of its table at the point, which finds the shifted plane exactly
     kit_grid = set(itertools.product(KIT_AXIS, KIT_AXIS))
     assert [corner for corner, *_ in calls[:36]] == ["fresh"] * 18 + ["eol_high"] * 18
     assert all(guess is None for corner, point, _, guess in calls if corner == "fresh" and point in kit_grid)
+    later = 0
     for corner, point, scd, guess in calls:
-        if corner == "eol_high" and any(call[:3] == ("fresh", point, scd) for call in calls):
+        if corner == "eol_high" and point in kit_grid:
             assert guess == pytest.approx(value("fresh", point, scd))
+        elif corner == "eol_high" and any(call[:3] == ("fresh", point, scd) for call in calls):
+            assert guess == pytest.approx(value("eol_high", point, scd), abs=1e-12)
+            later += 1
         else:
             assert guess is not None or point in kit_grid
+    assert later > 20
 
     # off the first grid only SCD=1 is searched, and every entry is the SCD=1 value
     assert {scd for corner, point, scd, _ in calls if point not in kit_grid} == {1}

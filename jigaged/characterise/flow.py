@@ -1,3 +1,4 @@
+import itertools
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -48,7 +49,7 @@ def constraint_tables(cells, corners, netlist_path, run_dir, workers, refine=Fal
 
     Each table is searched in its own job and deck. With refine, midpoints are added by the delay tables' rule
     with the constraint half-bound. The fresh corner, or else the first, is searched first in every step, and
-    the other corners start each search from its value at the same point and state.
+    the other corners start each search from its values.
     """
     library = liberty.read(kit.tt_liberty(), cells)
     leading = LEADING_CORNER if LEADING_CORNER in corners else corners[0]
@@ -66,19 +67,34 @@ def constraint_tables(cells, corners, netlist_path, run_dir, workers, refine=Fal
     names = {key: [_state_name(state) for state in constraint.states] for key, constraint in specs.items()}
     searched = dict(names)
 
+    def interpolated(key, state, point):
+        """The state's own values on the last whole grid of a table at the point, or None without them."""
+        axes = complete[key]
+        if axes is None or any((grid_point, state) not in measured[key] for grid_point in itertools.product(*axes)):
+            return None
+        return interpolate(axes, state_values(axes, state, measured[key]), point)
+
     def guesses_of(key, plan):
-        """{(point, state name): ns} from the leading corner at the same point and state, or else from the state's
-        own values on the last whole grid of the table."""
+        """{(point, state name): ns} from the leading corner's value at the same point and state, or else from
+        the state's own table.
+
+        Once the table has a whole grid, the leading corner only adds how far its own value at the point lies
+        from its interpolation, because the ageing shift is tens of ps and the interpolation misses by a few.
+        """
         name, corner, table = key
-        known = measured[name, leading, table] if corner != leading else {}
+        leading_key = name, leading, table
+        known = measured[leading_key] if corner != leading else {}
         guesses = {}
         for point, states in plan.items():
             for state in states:
-                if (point, state) in known:
+                own = interpolated(key, state, point)
+                across = interpolated(leading_key, state, point) if (point, state) in known else None
+                if own is not None and across is not None:
+                    guesses[point, state] = own + known[point, state] - across
+                elif (point, state) in known:
                     guesses[point, state] = known[point, state]
-                elif complete[key] is not None:
-                    own = state_values(complete[key], state, measured[key])
-                    guesses[point, state] = interpolate(complete[key], own, point)
+                elif own is not None:
+                    guesses[point, state] = own
         return guesses
 
     def search(label, plans):
