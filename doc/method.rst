@@ -398,7 +398,7 @@ first grid are one state for the rest of the table's build. Only the state that 
 of those points is searched at later points, and an entry is the largest over the states searched at
 its point. On the kit's grid of the fresh corner, D's falling setup and rising hold with SCD at either
 level are such pairs (0.007 and 0.006 ps apart), and so are the two pulse-width states with D low, which
-leaves 32 of 38 states. D's rising setup and falling hold are not (0.23 and 0.27 ps). ``make constraint-check`` searches every constraint table of a library
+leaves 28 of 32 states. D's rising setup and falling hold are not (0.23 and 0.27 ps). ``make constraint-check`` searches every constraint table of a library
 once more, a third of the way into the last interval of each axis, which refinement never simulates,
 in every side state, and requires the search to agree with Liberty's interpolation of the table within
 1 ps.
