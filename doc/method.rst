@@ -385,7 +385,8 @@ miss of its own table at that point is added. The first grid of an aged corner s
 value at the same point, and the 1 ps check from the table's interpolated value. A search whose guess is
 within 2 ps takes 6 or 7 transients, the reference included, and the bracket doubles its step for every
 further factor of two. The ageing shift at eol_high is 67 ps at the median point of the kit's grid and up
-to 440 ps, so the first grid of eol_high took 12.3 transients a search against 15.6 for the fresh one. The measured window is simulated
+to 440 ps, so the first grid of eol_high took 12.3 transients a search against 15.6 for the fresh one.
+The measured window is simulated
 with a 2 ps maximum step, or a tenth of the faster ramp. ngspice 45 ends about one transient in a
 thousand with "Timestep too small" at the stop time itself, after the whole window has run, and such a
 transient is repeated once with its stop a third of a step later. Any other error or warning fails the
@@ -398,10 +399,11 @@ first grid are one state for the rest of the table's build. Only the state that 
 of those points is searched at later points, and an entry is the largest over the states searched at
 its point. On the kit's grid of the fresh corner, D's falling setup and rising hold with SCD at either
 level are such pairs (0.007 and 0.006 ps apart), and so are the two pulse-width states with D low, which
-leaves 28 of 32 states. D's rising setup and falling hold are not (0.23 and 0.27 ps). ``make constraint-check`` searches every constraint table of a library
-once more, a third of the way into the last interval of each axis, which refinement never simulates,
-in every side state, and requires the search to agree with Liberty's interpolation of the table within
-1 ps.
+leaves 28 of 32 states. D's rising setup and falling hold are not (0.23 and 0.27 ps).
+
+``make constraint-check`` searches every constraint table of a library once more, a third of the way
+into the last interval of each axis, which refinement never simulates, in every side state, and requires
+the search to agree with Liberty's interpolation of the table within 1 ps.
 
 Sense of the shift
 ------------------
