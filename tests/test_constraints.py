@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jigaged import kit, liberty, spice
+from jigaged import cli, kit, liberty, spice
 from jigaged.characterise import CharacteriseError, Result, flow, grid, pulse, write
 from jigaged.characterise import constraints as search
 from jigaged.characterise.constraints import HOLD, PULSE_WIDTH, SETUP, Constraint, Found, Move
@@ -16,6 +16,9 @@ CELL = "sky130_fd_sc_hd__sdfxtp_1"
 NETLIST = ROOT / "build/netlists/fresh" / f"{CELL}.sp"
 VDD = 1.8
 KIT_AXIS = [0.01, 0.5, 1.5]
+
+# the timeline before it was cut, which each cut is held against
+TODAY = search.Timeline(lead=0.1e-9, settle=1e-9, distant=2e-9, window=2e-9, step=2e-12)
 
 
 def _library():
@@ -77,6 +80,132 @@ def test_guesses_that_are_not_a_bracket_fail():
         search.find(_tanh(0.1), 0.3, 0.3)
     with pytest.raises(CharacteriseError, match="not a bracket"):
         search.find(_tanh(0.1), 0.0, 0.3, floor=0.0)
+
+
+class _Margin:
+    """Stands in for one transient: clock-to-Q is 0.35 ns with a distant edge and 10% longer at root ns."""
+
+    def __init__(self, root):
+        self.root, self.values = root, []
+
+    def __call__(self, session, ff, constraint, state, levels, value_ns, clock_slew, data_slew, vdd, timeline):
+        session.transients += 1
+        self.values.append(value_ns)
+        wave = search.waves(constraint.timing_type, constraint.edge, value_ns, clock_slew, data_slew,
+                            (levels.start, levels.end), vdd, timeline)
+        return 0.35e-9 * (1 + 0.1 * math.exp(min((self.root - value_ns) / 0.01, 50))), wave
+
+
+def _fake_search(monkeypatch, timing_type, root, guess=None, point=(0.25, 0.25)):
+    transient = _Margin(root)
+    monkeypatch.setattr(search, "_transient", transient)
+    ff = search.flip_flop(_library().one("cell", CELL))
+    constraint = Constraint("D", timing_type, "rise", [{"SCD": 0, "SCE": 0}])
+    session = type("Session", (), {"transients": 0})()
+    found = search._search(session, ff, constraint, constraint.states[0], point, VDD, search.LIMIT, guess)
+    return found, transient.values
+
+
+@pytest.mark.parametrize("timing_type, root", [(SETUP, 0.1484), (HOLD, -0.1147)])
+def test_a_search_runs_its_reference_once(monkeypatch, timing_type, root):
+    found, values = _fake_search(monkeypatch, timing_type, root)
+    distant = search.reference_ns(timing_type, 0.25, 0.25)
+    assert values[0] == distant and values.count(distant) == 1
+    assert found.runs == len(values) and found.reference == pytest.approx(0.35)
+    assert abs(found.value - root) <= search.TOLERANCE_NS
+
+
+@pytest.mark.parametrize("error", [1.5e-3, -1.5e-3, 0.03, -0.03])
+def test_a_guess_starts_a_few_ps_around_it(monkeypatch, error):
+    root = 0.1484
+    found, values = _fake_search(monkeypatch, SETUP, root, guess=root + error)
+    assert values[1] == pytest.approx(root + error + search.GUESS_NS)
+    if error > -search.GUESS_NS:
+        assert values[2] == pytest.approx(root + error - search.GUESS_NS)
+    assert abs(found.value - root) <= search.TOLERANCE_NS
+    assert found.runs <= (8 if abs(error) < search.GUESS_NS else 12)
+
+
+@pytest.mark.parametrize("guess", [float("nan"), float("inf"), "0.15", True])
+def test_a_garbled_guess_fails_before_any_transient(monkeypatch, guess):
+    with pytest.raises(CharacteriseError, match="is not a number"):
+        _fake_search(monkeypatch, SETUP, 0.1484, guess=guess)
+    assert search._transient.values == []
+
+
+def test_a_hold_guess_at_its_floor_fails(monkeypatch):
+    floor = -search.reference_ns(HOLD, 0.25, 0.25)
+    with pytest.raises(CharacteriseError, match="is not above"):
+        _fake_search(monkeypatch, HOLD, -0.1147, guess=floor)
+    found, _ = _fake_search(monkeypatch, HOLD, -0.1147, guess=-0.1147 + 1e-3)
+    assert found.value == pytest.approx(-0.1147, abs=search.TOLERANCE_NS)
+
+
+class _Quiet:
+    """A session that starts no ngspice."""
+
+    transients = 0
+
+    def __init__(self, deck, folder):
+        pass
+
+    def close(self, failed=False):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        return False
+
+
+@pytest.mark.parametrize("state_first", [True, False])
+def test_a_guess_for_the_state_comes_before_one_for_the_point(monkeypatch, tmp_path, state_first):
+    seen = {}
+
+    def recorded(session, ff, constraint, state, point, vdd, limit, guess, timeline):
+        seen[point, state["SCD"]] = guess
+        return Found(0.1, 5, 0.35)
+
+    monkeypatch.setattr(spice, "Session", _Quiet)
+    monkeypatch.setattr(search, "_search", recorded)
+    constraint = Constraint("D", SETUP, "rise", [{"SCD": 0, "SCE": 0}, {"SCD": 1, "SCE": 0}])
+    point, other = (0.25, 0.25), (0.5, 0.5)
+    guesses = {(point, "SCD=1,SCE=0"): 0.2, point: 0.15}
+    if not state_first:
+        guesses = dict(reversed(list(guesses.items())))
+    search.measure(CELL, "fresh", NETLIST, constraint, {point: constraint.states, other: constraint.states},
+                   tmp_path, guesses=guesses)
+    assert seen == {(point, 0): 0.15, (point, 1): 0.2, (other, 0): None, (other, 1): None}
+
+
+def test_the_bench_searches_again_from_a_displaced_guess(monkeypatch, tmp_path, capsys):
+    calls = []
+
+    def measure(cell, corner, netlist, constraint, plan, folder, guesses=None):
+        calls.append((constraint.key, plan, guesses))
+        return {(point, "state"): Found(0.15 + 0.01 * len(calls), 5, 0.35) for point in plan}
+
+    monkeypatch.setattr(search, "measure", measure)
+    monkeypatch.setattr(spice, "Session", _Quiet)
+    arguments = ["bench", "--parts", "constraints", "--run", str(tmp_path)]
+    assert cli.main(arguments) == 0
+
+    # each search from the kit's bracket and from its value 1.5 ps away, after a session that only parses
+    assert len(calls) == 2 * len(cli.BENCH_SEARCHES)
+    for index, (key, point) in enumerate(cli.BENCH_SEARCHES):
+        first, second = calls[2 * index], calls[1 + 2 * index]
+        assert (first[0], list(first[1]), first[2]) == (key, [point], None)
+        assert second[:2] == first[:2] and second[2] == {point: pytest.approx(0.15 + 0.01 * (1 + 2 * index) + 1.5e-3)}
+    printed = capsys.readouterr().out
+    assert "from the kit bracket, 5.0 transients" in printed and "from the guess, 5.0 transients" in printed
+
+    def failing(*arguments, **keywords):
+        raise CharacteriseError("no bracket within 40 simulations")
+
+    monkeypatch.setattr(search, "measure", failing)
+    assert cli.main(arguments) == 1
+    assert "no bracket" in capsys.readouterr().err
 
 
 # pass and fail
@@ -252,7 +381,7 @@ def test_setup_data_edge_comes_the_offset_before_the_clock(offset):
 
     # the first capture has settled when the data moves
     first_rise = _crossing(wave.clock, VDD / 2, True)
-    assert data - pulse.ramp_s(1.5) / 2 >= first_rise + pulse.ramp_s(0.5) / 2 + search.SETTLE - 1e-15
+    assert data - pulse.ramp_s(1.5) / 2 >= first_rise + pulse.ramp_s(0.5) / 2 + search.TIMELINE.settle - 1e-15
 
 
 def test_hold_data_leaves_the_offset_after_the_clock():
@@ -437,6 +566,56 @@ def test_midpoints_take_every_state_within_1_ps_of_the_largest(first_larger, bel
         (0.255,): ["a", "b"] if searched else [larger]}
 
 
+@pytest.mark.parametrize("first_larger", [True, False])
+def test_states_within_a_twentieth_of_a_ps_are_one(first_larger):
+    axes = ([0.01, 0.5, 1.5],)
+    measured = {}
+    for clock in axes[0]:
+        base = 0.1 + 0.05 * clock
+        measured[(clock,), "a"] = base
+        measured[(clock,), "b"] = base
+        measured[(clock,), "c"] = base + 0.04e-3
+        measured[(clock,), "d"] = base - 0.02e-3
+
+    # at one grid point b is 0.0499 ps above a and d is 0.0501 ps below c
+    measured[(0.5,), "b" if first_larger else "a"] += 0.0499e-3
+    measured[(1.5,), "d"] = measured[(1.5,), "c"] - 0.0501e-3
+    groups = grid.constraint_groups(axes, ["a", "b", "c", "d"], measured)
+    assert groups == [["c", "a", "b"], ["d"]]
+
+    # the state searched for a group is the one largest at the most points, in either order
+    measured[(0.01,), "a" if first_larger else "b"] += 0.045e-3
+    measured[(1.5,), "a" if first_larger else "b"] += 0.045e-3
+    groups = grid.constraint_groups(axes, ["a", "b", "c", "d"], measured)
+    assert groups[0][0] == ("a" if first_larger else "b") and sorted(groups[0]) == ["a", "b", "c"]
+
+
+def test_states_that_cannot_be_grouped_fail():
+    axes = ([0.01, 0.5],)
+    measured = {((0.01,), "a"): 0.1, ((0.5,), "a"): 0.2, ((0.01,), "b"): 0.1}
+    with pytest.raises(CharacteriseError, match=r"no constraint result at \(0.5,\) in b"):
+        grid.constraint_groups(axes, ["a", "b"], measured)
+    measured[(0.5,), "b"] = float("nan")
+    with pytest.raises(CharacteriseError, match="not a finite number"):
+        grid.constraint_groups(axes, ["a", "b"], measured)
+
+
+@pytest.mark.parametrize("first_larger", [True, False])
+def test_an_entry_is_the_largest_over_the_states_searched_there(first_larger):
+    axes = ([0.01, 0.5],)
+    larger, smaller = ("a", "b") if first_larger else ("b", "a")
+
+    # b was searched only on the first grid, where it comes out larger in one order
+    measured = {((0.01,), "a"): 0.1, ((0.5,), "a"): 0.2, ((0.01,), "b"): 0.1, ((0.5,), "b"): 0.2}
+    measured[(0.5,), larger] += 0.04e-3
+    measured[(0.255,), "a"] = 0.15
+    assert grid.constraint_values(axes, ["a"], measured) == pytest.approx([0.1, 0.2 + 0.04e-3])
+    assert grid.constraint_entry(measured, (0.255,), ["a"]) == 0.15
+    assert grid.constraint_values(axes, [smaller], measured)[1] == pytest.approx(0.2 + 0.04e-3)
+    with pytest.raises(CharacteriseError, match="no constraint result at .* in b"):
+        grid.constraint_entry(measured, (0.255,), ["a", "b"])
+
+
 def test_linear_interpolation_on_one_axis():
     assert grid.interpolate(([0.01, 0.5, 1.5],), [0.1, 0.2, 0.6], (1.0,)) == pytest.approx(0.4)
     with pytest.raises(ValueError):
@@ -457,9 +636,10 @@ def test_a_constraint_table_just_past_1_ps_fails_the_cell():
 
 def test_the_flow_refines_a_constraint_table(monkeypatch):
     # curved along the clock slew, straight along the data slew, and the second state never the largest
-    searched = []
+    searched, folders = [], set()
 
-    def measure(name, corner, netlist, constraint, plan, folder, guesses=None):
+    def measure(name, corner, netlist, constraint, plan, folder, guesses=None, records_folder=None):
+        folders.add(records_folder)
         found = {}
         for point, states in plan.items():
             for state in states:
@@ -472,9 +652,10 @@ def test_the_flow_refines_a_constraint_table(monkeypatch):
     monkeypatch.setattr(flow, "constraints_of", lambda name, library: [
         Constraint("D", SETUP, "rise", [{"SCD": 0, "SCE": 0}, {"SCD": 1, "SCE": 0}])])
     found = flow.constraint_tables([CELL], ["fresh"], lambda name, corner: NETLIST, "unused", 1, refine=True,
-                                   log=lambda line: None)
+                                   log=lambda line: None, records_folder="records")
     tables, missed = found[CELL, "fresh"]
     (clock_slews, data_slews), values = tables["D", SETUP, "rise"]
+    assert folders == {"records"}
 
     # 0.02·c² misses linear interpolation by 0.005·h² at the middle of an interval h wide, which passes 0.5 ps
     # above h = 0.316 ns; a centre that misses adds to both axes, so the data axis takes the centres' values
@@ -489,6 +670,55 @@ def test_the_flow_refines_a_constraint_table(monkeypatch):
     grid_points = set(itertools.product(clock_slews, data_slews))
     assert {scd for point, scd in searched if point not in grid_points} == {0}
     assert all((point, 1) in searched for point in grid_points)
+
+
+def test_the_flow_searches_agreeing_states_once_and_other_corners_from_fresh(monkeypatch):
+    # SCD=1 is 0.02 ps above SCD=0 everywhere, and eol_high 20 ps above fresh
+    calls = []
+
+    def value(corner, point, scd):
+        return 0.1 + 0.02 * point[0] ** 2 + 0.3 * point[1] + 0.02e-3 * scd + (0.02 if corner == "eol_high" else 0)
+
+    def measure(name, corner, netlist, constraint, plan, folder, guesses=None, records_folder=None):
+        found = {}
+        for point, states in plan.items():
+            for state in states:
+                key = point, f"SCD={state['SCD']},SCE=0"
+                calls.append((corner, point, state["SCD"], (guesses or {}).get(key)))
+                found[key] = Found(value(corner, point, state["SCD"]), 3, 0.4)
+        return found
+
+    monkeypatch.setattr(flow, "search_states", measure)
+    monkeypatch.setattr(flow, "constraints_of", lambda name, library: [
+        Constraint("D", SETUP, "rise", [{"SCD": 0, "SCE": 0}, {"SCD": 1, "SCE": 0}])])
+    lines = []
+    found = flow.constraint_tables([CELL], ["eol_high", "fresh"], lambda name, corner: NETLIST, "unused", 1,
+                                   refine=True, log=lines.append)
+
+    # fresh runs first and starts from the kit's bracket, eol_high from fresh at the same point and state, and
+    # later from its own table with fresh's miss of its table at the point, which finds the shifted plane exactly
+    kit_grid = set(itertools.product(KIT_AXIS, KIT_AXIS))
+    assert [corner for corner, *_ in calls[:36]] == ["fresh"] * 18 + ["eol_high"] * 18
+    assert all(guess is None for corner, point, _, guess in calls if corner == "fresh" and point in kit_grid)
+    later = 0
+    for corner, point, scd, guess in calls:
+        if corner == "eol_high" and point in kit_grid:
+            assert guess == pytest.approx(value("fresh", point, scd))
+        elif corner == "eol_high" and any(call[:3] == ("fresh", point, scd) for call in calls):
+            assert guess == pytest.approx(value("eol_high", point, scd), abs=1e-12)
+            later += 1
+        else:
+            assert guess is not None or point in kit_grid
+    assert later > 20
+
+    # off the first grid only SCD=1 is searched, and every entry is the SCD=1 value
+    assert {scd for corner, point, scd, _ in calls if point not in kit_grid} == {1}
+    assert sum("searched as 1" in line for line in lines) == 2
+    for corner in ("fresh", "eol_high"):
+        (clock_slews, data_slews), values = found[CELL, corner][0]["D", SETUP, "rise"]
+        assert len(clock_slews) > 3
+        assert values == pytest.approx(np.array([[value(corner, (clock, data), 1) for data in data_slews]
+                                                 for clock in clock_slews]), abs=1e-12)
 
 
 def test_write_library_passes_the_constraints(monkeypatch):
@@ -579,6 +809,72 @@ def test_d_setup_rise_at_one_point_against_plain_transients(tmp_path):
     verdicts = _plain_transients(tmp_path, [later, earlier], constraint.states)
     assert verdicts[0, later] and verdicts[1, later]
     assert not (verdicts[0, earlier] and verdicts[1, earlier])
+
+
+@pytest.fixture(scope="module")
+def session(tmp_path_factory):
+    """One ngspice with the fresh flip-flop, shared by the searches below to parse the models once."""
+    folder = tmp_path_factory.mktemp("searches")
+    constraint = Constraint("D", SETUP, "rise", [])
+    deck = folder / "constraints.sp"
+    deck.write_text(search.render(search.flip_flop(_library().one("cell", CELL)), "fresh", NETLIST, constraint, 1,
+                                  ["CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"], VDD))
+    with spice.Session(deck, folder) as opened:
+        yield opened
+
+
+def _searched(session, key, state, point, guess=None, timeline=search.TIMELINE):
+    ff = search.flip_flop(_library().one("cell", CELL))
+    constraint = next(item for item in search.constraints_of(CELL, _library()) if item.key == key)
+    return search._search(session, ff, constraint, state, point, VDD, search.LIMIT, guess, timeline)
+
+
+# the settling and the distant edge at the points they move most, and both searches from one bracket so that
+# Brent's method takes the same path; the window moved none of the three by 0.0001 ps
+CUTS = [("settle", ("D", SETUP, "rise"), {"SCD": 0, "SCE": 0}, (0.25, 0.25), 0.1485),
+        ("distant", ("CLK", PULSE_WIDTH, "rise"), {"D": 1, "SCD": 0, "SCE": 0}, (0.102,), 0.1751),
+        ("window", ("D", HOLD, "rise"), {"SCD": 0, "SCE": 0}, (0.25, 0.25), -0.1147)]
+
+
+@pytest.mark.parametrize("field, key, state, point, guess", CUTS, ids=[cut[0] for cut in CUTS])
+def test_a_cut_of_the_timeline_moves_a_value_by_no_more_than_a_twentieth_of_a_ps(session, field, key, state, point,
+                                                                                  guess):
+    before = _searched(session, key, state, point, guess, TODAY)
+    after = _searched(session, key, state, point, guess, TODAY._replace(**{field: getattr(search.TIMELINE, field)}))
+    assert getattr(search.TIMELINE, field) < getattr(TODAY, field)
+    assert abs(after.value - before.value) <= 0.05e-3
+
+
+def test_a_setup_step_that_stopped_at_the_clock_edge_with_less_settling(session):
+    # with 0.8 ns of settling ngspice 45 stops this transient at the start of the measured clock ramp with a
+    # timestep too small, and with 0.81 ns and more it runs clean
+    ff = search.flip_flop(_library().one("cell", CELL))
+    constraint = Constraint("SCD", SETUP, "rise", [{"D": 1, "SCE": 1}])
+    state = constraint.states[0]
+    levels = search.move(ff, constraint, state)
+    delay, _ = search._transient(session, ff, constraint, state, levels, 2.387, 1.5, 1.5, VDD)
+    assert delay is not None
+    with pytest.raises(spice.SpiceError, match="Timestep too small; time = 6.7e-09"):
+        search._transient(session, ff, constraint, state, levels, 2.387, 1.5, 1.5, VDD,
+                          search.TIMELINE._replace(settle=0.8e-9))
+
+
+def test_a_pulse_width_from_the_kit_bracket(session):
+    # the kit's smallest slew, where a bracket with its ends swapped refuses to start
+    state, point = {"D": 1, "SCD": 0, "SCE": 0}, (0.01,)
+    found = _searched(session, ("CLK", PULSE_WIDTH, "rise"), state, point)
+    ramp = pulse.ramp_s(0.01) * 1e9
+    assert ramp < found.value < ramp + 0.3
+
+    # 1 ps wider passes and 1 ps narrower fails
+    ff = search.flip_flop(_library().one("cell", CELL))
+    constraint = Constraint("CLK", PULSE_WIDTH, "rise", [state])
+    levels = search.move(ff, constraint, state)
+    verdicts = []
+    for width in (found.value + 1e-3, found.value - 1e-3):
+        delay, _ = search._transient(session, ff, constraint, state, levels, width, 0.01, 0.01, VDD)
+        verdicts.append(search.passes(delay, found.reference * 1e-9))
+    assert verdicts == [True, False]
 
 
 def test_flip_flop_is_read_as_read_cell_reads_it():

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from jigaged import kit, records, spice
-from jigaged.characterise import CharacteriseError, combinational, flow, read_cell
+from jigaged import kit, liberty, records, spice
+from jigaged.characterise import CharacteriseError, combinational, constraints, flow, read_cell
 from jigaged.characterise.arcs import capacitance_ids
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -211,3 +211,86 @@ def test_a_repeated_build_of_a_small_table_runs_no_transient(tmp_path, monkeypat
         assert again.tables[key][0].tolist() == delay.tolist()
         assert again.tables[key][1].tolist() == transition.tolist()
     assert again.capacitances == first.capacitances
+
+
+# records of constraint searches, against a search that runs no ngspice
+
+FLIP_FLOP = "sky130_fd_sc_hd__sdfxtp_1"
+FLIP_FLOP_NETLIST = ROOT / "build/netlists/fresh" / f"{FLIP_FLOP}.sp"
+
+
+class _Idle(spice.Session):
+    started = 0
+
+    def __init__(self, deck, folder):
+        type(self).started += 1
+        self.transients = 0
+
+    def close(self, failed=False):
+        pass
+
+
+@pytest.fixture
+def searches(monkeypatch):
+    """(count of sessions started, [searched (point, state, guess, timeline)]) of measure with a made-up search."""
+    done = []
+
+    def searched(session, ff, constraint, state, point, vdd, limit, guess, timeline):
+        done.append((point, constraints._state_name(state), guess, timeline))
+        return constraints.Found(0.1485 + 0.001 * len(done), 7, 0.352)
+
+    monkeypatch.setattr(_Idle, "started", 0)
+    monkeypatch.setattr(spice, "Session", _Idle)
+    monkeypatch.setattr(constraints, "_search", searched)
+    return done
+
+
+def _setup():
+    return next(item for item in constraints.constraints_of(FLIP_FLOP, liberty.read(kit.tt_liberty(), [FLIP_FLOP]))
+                if item.key == ("D", "setup_rising", "rise"))
+
+
+def _measure(tmp_path, netlist=FLIP_FLOP_NETLIST, **keywords):
+    constraint = _setup()
+    plan = {(0.25, 0.25): constraint.states, (0.5, 0.5): constraint.states[:1]}
+    return constraints.measure(FLIP_FLOP, "fresh", netlist, constraint, plan, tmp_path / "run",
+                               records_folder=tmp_path / "records", **keywords)
+
+
+def test_a_repeated_search_takes_its_record(tmp_path, searches):
+    first = _measure(tmp_path)
+    assert len(searches) == 3 and _Idle.started == 1
+    again = _measure(tmp_path)
+    assert len(searches) == 3 and _Idle.started == 1
+    assert {key: found.value for key, found in again.items()} == {key: found.value for key, found in first.items()}
+    assert all(found.runs == 0 for found in again.values()) and all(found.runs == 7 for found in first.values())
+
+
+@pytest.mark.parametrize("change", ["netlist", "waveform module", "guess", "timeline", "limit"])
+def test_a_changed_search_misses_its_record(tmp_path, searches, monkeypatch, change):
+    _measure(tmp_path)
+    keywords, netlist = {}, FLIP_FLOP_NETLIST
+    if change == "netlist":
+        netlist = tmp_path / f"{FLIP_FLOP}.sp"
+        netlist.write_text(FLIP_FLOP_NETLIST.read_text() + "* one more line\n")
+    elif change == "waveform module":
+        monkeypatch.setattr(constraints, "SOURCES", [
+            _changed_pulse_module(tmp_path) if path.name == "pulse.py" else path for path in constraints.SOURCES])
+    elif change == "guess":
+        keywords["guesses"] = {(0.25, 0.25): 0.1485}
+    elif change == "timeline":
+        keywords["timeline"] = constraints.TIMELINE._replace(window=0.6e-9)
+    else:
+        keywords["limit"] = 39
+    _measure(tmp_path, netlist, **keywords)
+    missed = 2 if change == "guess" else 3
+    assert len(searches) == 3 + missed
+
+
+def test_a_search_record_of_another_shape_is_refused(tmp_path, searches):
+    _measure(tmp_path)
+    path = next((tmp_path / "records").glob("*/*.json"))
+    record = json.loads(path.read_text())
+    path.write_text(json.dumps({**record, "result": {"value": 0.1485, "runs": 7}}))
+    with pytest.raises(records.RecordError, match="not a search result"):
+        _measure(tmp_path)
