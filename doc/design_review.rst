@@ -6,8 +6,9 @@ to S6 from a second reading of the plan and the specification, T1 to T5 from a t
 from the review of the changes to the method for exact workload weighting, constants per oxide and
 required load and slew, Q1 to Q4 from building the η step, U1 to U4 from building the spread and the
 eol_high corner, V1 to V7 from building mux2i_2, fa_1 and ebufn_4, W1 and W2 from building the
-workload and the searches of sdfxtp_1, and X1 to X4 from the review of the changes to the entry's slew,
-the warm-up and the constraint searches.
+workload and the searches of sdfxtp_1, X1 to X4 from the review of the changes to the entry's slew,
+the warm-up and the constraint searches, Y1 to Y5 from the fourth review of the design, which changed the
+constraint searches and added the records, and D1 to D4 from building those changes.
 A finding whose part is not built yet points at its row in signoff/pending, where the rule it sets is
 written down.
 
@@ -183,11 +184,10 @@ written down.
      - A pin held at one level gives 0/0 in the Markov weights, and the walk's first cycle starts from an
        arbitrary state.
      - medium
-     - A pin at a rail must have τ = 0, is tied to that rail and leaves the walk. A flip-flop runs the
-       closing pair first, unweighted, after one cycle held at its first state. A combinational cell keeps
-       its one settling cycle at the walk's first state until its libraries are rebuilt.
+     - A pin at a rail must have τ = 0, is tied to that rail and leaves the walk. Every cell runs the
+       closing pair first, unweighted, after one cycle held at its first state (X2).
      - tests/test_profile.py (refusal at τ = 5e-324), tests/test_stress.py (finite duties of sdfxtp_1
-       with SCE tied low, the CLK pFET at duty 1/2), pending spec:stress:closing_pair_warm_up
+       with SCE tied low, the CLK pFET at duty 1/2, clkinv_8's held cycle and closing pair)
    * - T5
      - A flavour with no measurable mismatch would divide by η = 0, and nfet_g5v0d10v5 was missing from
        the η table.
@@ -329,27 +329,34 @@ written down.
        slew to six digits. The constraint search meets the same end-of-run message about once in a
        thousand transients and repeats such a run with its stop a third of a step later.
      - medium
-     - Open. The combinational cells keep one settling cycle until a rebuild passes. The arcs deck can
-       take the constraint search's rule, with a test at the stop time and one just before it. Until then
-       a failing deck stops the step.
-     - pending spec:stress:closing_pair_warm_up
+     - Closed. The arcs run through ngspice's pipe mode one transient at a time, and a transient of the
+       workload, arcs or constraint decks that ends at its stop time is repeated up to three times, each
+       stop a third of its maximum step later, before the step fails (Y4). The first rebuild with the rule
+       stopped at the same point, because ngspice prints the time to six digits (D1).
+     - tests/test_spice.py (the stop time, just before it, the six-digit print, three repeats and a
+       fourth failure), tests/test_stress.py (a workload run again later), the ``make library`` run of
+       2026-12-20 in reports/budget.md
    * - X1
      - A midpoint runs only in the states that give the slowest delay or the largest slew at a grid point
        around it. A state that is a few percent faster at both grid points but bends more can be the
        slowest at the midpoint, where it is never simulated, so the table reads fast there and no point
        is added.
      - high
-     - Open. Every state at every midpoint costs about four times the runs of fa_1's SUM (V6). The cheaper
-       rule is every state within the arc bound of the slowest at a grid point around the midpoint.
-       ``signoff`` simulates every state at one point between grid points of each table.
-     - ``signoff run`` (arcs between grid points, every state at one point a table)
+     - Closed. A midpoint runs in every state whose delay comes within the arc bound (5% or 2 ps) of the
+       slowest, or whose slew comes within it of the largest, at a grid point around it, and a constraint
+       midpoint in every state within 1 ps of the largest. The first round of the rebuild ran 24,635
+       midpoints, against 17,793 in the previous build, which took the slowest and largest states alone.
+     - tests/test_characterise.py (two unequal states in both orders, just inside and just past 5% and
+       2 ps, for the delay and the slew), tests/test_constraints.py (1 ps), the ``make library`` run of
+       2026-12-20, ``signoff run`` in reports/accuracy.md
    * - X2
      - The closing-pair warm-up runs for no cell that ships, so the first weighted cycle of every
        combinational cell starts from a held state, and an internal stack node can carry the wrong charge.
      - high
-     - Open, as W2. The fix is the warm-up for every cell, with the end-of-run rule of the constraint
-       search in the workload and arcs decks, and a library rebuild.
-     - pending spec:stress:closing_pair_warm_up
+     - Closed. Every cell runs the closing pair first, and the three libraries and the CI sample were
+       rebuilt by ``make library`` through the records.
+     - tests/test_stress.py (clkinv_8's held cycle and closing pair, its HCA duty within 2% of τ/2·t_pHL·f
+       after them), the ``make library`` run of 2026-12-20, ``signoff run`` in reports/accuracy.md
    * - X3
      - The pulse-width misses left after three rounds may come from noise in the search rather than from
        curvature, which more points cannot remove.
@@ -358,8 +365,8 @@ written down.
        changed) is 151.530, 175.149, 151.530 and 175.344 ps in the four side states at a 2 ps step and
        151.546, 175.156, 151.547 and 175.351 ps at 0.5 ps, so the search repeats to 0.02 ps and the misses
        of up to 2.3 ps are curvature. The four searches took 78 s at 2 ps and 279 s at 0.5 ps. The
-       repeated transient of the end-of-run rule keeps the explicit maximum step and compares the failure
-       time with the stop within one part in a million, so it does not change the step grid of the search.
+       repeated transient of the end-of-run rule keeps the explicit maximum step, so it does not change
+       the step grid of the search.
      - two searches of the four states at commit 3311fe8, one ngspice each
    * - X4
      - The 1 ps check searches a third into the last interval, where refined setup and hold tables are
@@ -368,3 +375,77 @@ written down.
      - Open. The check point is to move to the interval with the largest error left by refinement, or a
        second point is to be added in the first interval, before the check gates CI.
      - pending spec:constraints:setup_hold
+   * - Y1
+     - Refinement by halving from the kit's axes gives 17 points an axis on D's setup where about 13
+       suffice, a centre miss adds to both axes, and the budget of the constraint tables was four to six
+       times short.
+     - high
+     - Partly built. Side states that agree within 0.05 ps on the first grid are searched as one, the
+       reference transient runs once a point and state, and a search from a known value starts 2 ps
+       either side of it (6.7 transients a search against 17.3 from the kit's bracket before). The axis
+       attribution and the spacing from the measured bend come with the flip-flop's tables.
+     - tests/test_constraints.py (states 0.0499 ps and 0.0501 ps apart, the searched state in both
+       orders), reports/budget.md (cost of a constraint search), pending spec:constraints:setup_hold
+   * - Y2
+     - A record keyed by the deck alone would be reused after a change to the waveform generator, the
+       pass rule, the models or ngspice, which reach the run through Python and through paths.
+     - high
+     - The key hashes the rendered deck, the netlist text, the point's commands or the search's
+       parameters, the source of the modules that make the waveforms and judge a run, ``ngspice -v``, and
+       the kit's model files with the shipped tt Liberty.
+     - tests/test_records.py (a changed waveform module, netlist text, load, output resistance bound,
+       guess, timeline or transient limit misses, a repeated build of one small table in ngspice runs no
+       transient, a half-written record is never taken)
+   * - Y3
+     - Raising the constraint refinement threshold towards the 1 ps bound lets a kink miss by twice its
+       interval's midpoint error.
+     - medium
+     - The threshold stays at half the bound. The point where the pulse width meets slew/0.6 comes with the
+       flip-flop's tables.
+     - pending spec:constraints:min_pulse_width
+   * - Y4
+     - One end-of-run stop in a thousand transients, repeated once, would stop about a third of the
+       library builds, and a stopped build lost its work.
+     - high
+     - Up to three repeats at later stops, and every point and search is recorded as it finishes, so a
+       stopped build resumes from its records.
+     - tests/test_spice.py (three repeats pass, a fourth failure fails), tests/test_records.py (a
+       repeated build runs no transient)
+   * - Y5
+     - The CI budget's total was not the sum of its lines.
+     - low
+     - The budget is measured on two cores.
+     - reports/budget.md
+   * - D1
+     - ngspice prints the time of a timestep-too-small stop to six digits, so the rule of one part in a
+       million did not match a stop of 1.7310739833 ns printed as 1.73107e-09 (2.3 parts in a million),
+       and the first rebuild stopped at the mux2i_2 point of W2 after 75,000 points.
+     - high
+     - The time must match the stop within one part in a million or half the printed last digit,
+       whichever is larger. The change to the judging module changed every record's key, so the build was
+       run again from the start.
+     - tests/test_spice.py (the printed time against stops just inside and just past half a digit either
+       side)
+   * - D2
+     - With 0.8 ns of settling, ngspice 45 stops one step of SCD's rising setup at (1.5, 1.5) ns with a
+       timestep too small at the start of the measured clock ramp, which is not the stop time, so the
+       table fails.
+     - medium
+     - The settling stays at 0.9 ns, where the step runs clean (0.81 ns is enough). Such a stop elsewhere
+       in a long build fails its table, as any fault other than the end-of-run stop does.
+     - tests/test_constraints.py (the step at 0.9 ns passes and at 0.8 ns fails)
+   * - D3
+     - The design takes D's setup with SCD at either level as one state (within 0.01 ps), but on the fresh
+       kit grid the rising setup and the falling hold differ by up to 0.23 and 0.27 ps, so they stay two
+       states. The falling setup and the rising hold merge (0.007 and 0.006 ps).
+     - low
+     - None. States merge only where they agree within 0.05 ps at every grid point.
+     - the fresh and eol_high kit grids of sdfxtp_1 searched on 2026-12-20 (doc/method.rst)
+   * - D4
+     - The first grid of an aged corner starts from the fresh value at the same point, which the ageing
+       shift puts 67 ps away at the median point of eol_high and up to 440 ps, so those searches take 12.3
+       transients against 6.7 from a close guess.
+     - low
+     - None yet. Searching a table's corners first and interpolating the shift to the other points gave a
+       median guess error of 1.7 ps on the two searched kit grids.
+     - doc/method.rst (Setup, hold and pulse width)

@@ -290,9 +290,13 @@ def test_near_the_slowest_just_inside_and_just_past_the_bound():
     assert near(0.3, 0.3, characterise.grid.ARC_BOUND)
 
 
+# the other state is a little faster at both ends with a slew far below, or far faster with a slew a little
+# below; the slowest state has a 0.30 ns delay and a 0.05 ns slew
 @pytest.mark.parametrize("slow_first", [True, False])
-@pytest.mark.parametrize("fast, simulated", [(0.2851, True), (0.2849, False), (0.2999, True)])
-def test_midpoints_take_every_state_within_the_bound_of_the_slowest(slow_first, fast, simulated):
+@pytest.mark.parametrize("other_entry, simulated", [
+    ((0.2851, 0.02), True), ((0.2849, 0.02), False), ((0.2999, 0.02), True),
+    ((0.10, 0.0476), True), ((0.10, 0.0474), False)])
+def test_midpoints_take_every_state_within_the_bound_of_the_slowest_or_largest(slow_first, other_entry, simulated):
     cell = _two_state_cell()
     arc = cell.arcs[0]
     first, second = (state for state, _ in arc.states)
@@ -300,35 +304,11 @@ def test_midpoints_take_every_state_within_the_bound_of_the_slowest(slow_first, 
     slews, loads = SLEWS[:2], LOADS[:1]
     cell.axes = {"Y": (slews, loads)}
 
-    # the other state is a little faster at both ends, with a slew far below the slowest state's
     measured = {}
     for slew in slews:
         for edge in ("rise", "fall"):
             measured[characterise.arc_id(arc, slow, edge, slew, loads[0])] = (0.30, 0.05)
-            measured[characterise.arc_id(arc, other, edge, slew, loads[0])] = (fast, 0.02)
-    ids = characterise.grid.midpoint_ids(cell, cell.axes, measured)
-    middle = (slews[0] + slews[1]) / 2
-    wanted = (slow, other) if simulated else (slow,)
-    assert sorted(ids) == sorted(characterise.arc_id(arc, state, edge, middle, loads[0])
-                                 for state in wanted for edge in ("rise", "fall"))
-
-
-@pytest.mark.parametrize("slow_first", [True, False])
-@pytest.mark.parametrize("slew, simulated", [(0.0476, True), (0.0474, False)])
-def test_midpoints_take_every_state_within_the_bound_of_the_largest_slew(slow_first, slew, simulated):
-    cell = _two_state_cell()
-    arc = cell.arcs[0]
-    first, second = (state for state, _ in arc.states)
-    slow, other = (first, second) if slow_first else (second, first)
-    slews, loads = SLEWS[:2], LOADS[:1]
-    cell.axes = {"Y": (slews, loads)}
-
-    # the slowest state has the larger slew too, 0.05 ns, and the other is far faster
-    measured = {}
-    for grid_slew in slews:
-        for edge in ("rise", "fall"):
-            measured[characterise.arc_id(arc, slow, edge, grid_slew, loads[0])] = (0.30, 0.05)
-            measured[characterise.arc_id(arc, other, edge, grid_slew, loads[0])] = (0.10, slew)
+            measured[characterise.arc_id(arc, other, edge, slew, loads[0])] = other_entry
     ids = characterise.grid.midpoint_ids(cell, cell.axes, measured)
     middle = (slews[0] + slews[1]) / 2
     wanted = (slow, other) if simulated else (slow,)
