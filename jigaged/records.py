@@ -99,7 +99,8 @@ class Records:
 
     def put(self, key, result, about=""):
         _check(result, key)
-        write_text(self.path(key), json.dumps({"key": key, "about": about, "result": result}, allow_nan=False) + "\n")
+        write_text(self.path(key), json.dumps({"key": key, "about": about, "result": result}, allow_nan=False) + "\n",
+                   sync=True)
         self.written += 1
         return result
 

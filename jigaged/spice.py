@@ -51,17 +51,18 @@ def faults(text):
 def at_stop(line, stop):
     """The line is ngspice's timestep-too-small stop at the given stop time.
 
-    ngspice prints the time to six digits, so the time must match the stop within one part in a million or
-    half the printed last digit, whichever is larger.
+    ngspice prints the time with %g, six significant digits less trailing zeros, so the time must match the
+    stop within half a unit of its sixth digit (1e-09 stands for 1.00000e-09), or one part in a million if
+    that is larger.
     """
     found = _TIMESTEP.search(line)
     if found is None:
         return False
-    text = found.group(1)
-    mantissa, _, exponent = text.lower().partition("e")
-    digits = len(mantissa.partition(".")[2])
-    resolution = 0.5 * 10.0 ** (int(exponent or 0) - digits)
-    return abs(float(text) - stop) <= max(1e-6 * stop, resolution)
+    time = float(found.group(1))
+    if not time > 0:
+        return False
+    resolution = 0.5 * 10.0 ** (math.floor(math.log10(time)) - 5)
+    return abs(time - stop) <= max(1e-6 * stop, resolution)
 
 
 def ended_at_stop(found, stop):

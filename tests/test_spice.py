@@ -122,6 +122,18 @@ def test_a_time_printed_to_six_digits_is_at_the_stop_within_half_its_last_digit(
     assert spice.at_stop(line, stop) is at
 
 
+@pytest.mark.parametrize("printed, stop, at", [
+    ("1e-09", 1.000004e-09, True),
+    ("1e-09", 1.000006e-09, False),
+    ("8e-06", 8.192e-06, False),
+    ("8.192e-06", 8.192008e-06, True),
+    ("8.192e-06", 8.1920083e-06, False),
+])
+def test_a_time_that_lost_its_trailing_zeros_keeps_six_digits(printed, stop, at):
+    line = f"doAnalyses: TRAN:  Timestep too small; time = {printed}, timestep = 1e-23: trouble with node \"a\""
+    assert spice.at_stop(line, stop) is at
+
+
 def test_a_timestep_stop_at_the_stop_time_and_just_before_it():
     assert spice.at_stop(END_OF_RUN.format(STOP), STOP)
     assert spice.at_stop(END_OF_RUN.format(STOP * (1 - 0.9e-6)), STOP)

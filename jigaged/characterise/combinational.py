@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 import math
 from dataclasses import dataclass
@@ -7,12 +8,17 @@ import jinja2
 import joblib
 import numpy as np
 
-from .. import kit, records, spice
+from .. import kit, logic, records, spice
 from . import sequential, three_state
 from .arcs import (DISABLE, ENABLE, RISING_EDGE, CharacteriseError, _output_edge, _state_name, arc_id,
                    capacitance_others, input_edges)
 
 DECKS = Path(__file__).resolve().parents[2] / "decks"
+
+# what makes the waveforms and judges a run, which a record's key holds
+SOURCES = [Path(__file__).parent / name for name in
+           ("arcs.py", "combinational.py", "sequential.py", "three_state.py", "pulse.py")] + [
+    Path(logic.__file__), Path(spice.__file__), DECKS / "arcs.sp.j2", DECKS / "arcs_point.j2"]
 START = 50e-12
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 CAPACITANCE_SLEW = 0.1
@@ -191,11 +197,6 @@ def check(points, rows, deck, vdd=kit.VDD):
     return measured
 
 
-SOURCES = [Path(__file__).parent / name for name in
-           ("arcs.py", "combinational.py", "sequential.py", "three_state.py", "pulse.py")] + [
-    Path(spice.__file__), DECKS / "arcs.sp.j2", DECKS / "arcs_point.j2"]
-
-
 @dataclass
 class Tally:
     points: int = 0
@@ -204,8 +205,7 @@ class Tally:
     decks: int = 0
 
     def __add__(self, other):
-        return Tally(*(getattr(self, name) + getattr(other, name) for name in ("points", "recorded", "transients",
-                                                                            "decks")))
+        return Tally(*(getattr(self, item.name) + getattr(other, item.name) for item in dataclasses.fields(self)))
 
 
 def _job(cell, corner, netlist_path, point_ids, folder, records_folder=None):

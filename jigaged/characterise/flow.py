@@ -75,11 +75,11 @@ def constraint_tables(cells, corners, netlist_path, run_dir, workers, refine=Fal
         return interpolate(axes, state_values(axes, state, measured[key]), point)
 
     def guesses_of(key, plan):
-        """{(point, state name): ns} from the leading corner's value at the same point and state, or else from
-        the state's own table.
+        """{(point, state name): ns}: the state's own table interpolated at the point, or the leading corner's
+        value at the same point and state before the table has a whole grid.
 
-        Once the table has a whole grid, the leading corner only adds how far its own value at the point lies
-        from its interpolation, because the ageing shift is tens of ps and the interpolation misses by a few.
+        Where both exist, the leading corner adds how far its own value at the point lies from its
+        interpolation, because the ageing shift is tens of ps and the interpolation misses by a few.
         """
         name, corner, table = key
         leading_key = name, leading, table
@@ -91,10 +91,10 @@ def constraint_tables(cells, corners, netlist_path, run_dir, workers, refine=Fal
                 across = interpolated(leading_key, state, point) if (point, state) in known else None
                 if own is not None and across is not None:
                     guesses[point, state] = own + known[point, state] - across
-                elif (point, state) in known:
-                    guesses[point, state] = known[point, state]
                 elif own is not None:
                     guesses[point, state] = own
+                elif (point, state) in known:
+                    guesses[point, state] = known[point, state]
         return guesses
 
     def search(label, plans):

@@ -51,7 +51,7 @@ Each command does all set-up on a fresh machine, the Python environment included
 `make PROFILE=path/to/profile.toml` runs the flow on another mission profile. `make library` keeps every
 simulated point and constraint search as a record under build/library/records, keyed by a hash of what
 ngspice receives and runs with, so a repeated or interrupted build simulates only what changed
-(doc/method.rst, Records). `make bench` prints the transients and CPU seconds a table point costs. `make accuracy` writes reports/accuracy.md from the report of the last whole
+(doc/method.rst, Records). `make bench` prints the transients and CPU seconds that a table point and a constraint search of sdfxtp_1 cost. `make accuracy` writes reports/accuracy.md from the report of the last whole
 `signoff run`. `make constraint-check` searches every constraint table of the libraries again a third
 of the way into its last intervals and requires the table to agree within 1 ps. The design of the method is in doc/method.rst, and the project's review of
 it in doc/design_review.rst.
