@@ -8,7 +8,8 @@ required load and slew, Q1 to Q4 from building the η step, U1 to U4 from buildi
 eol_high corner, V1 to V7 from building mux2i_2, fa_1 and ebufn_4, W1 and W2 from building the
 workload and the searches of sdfxtp_1, X1 to X4 from the review of the changes to the entry's slew,
 the warm-up and the constraint searches, Y1 to Y5 from the fourth review of the design, which changed the
-constraint searches and added the records, and D1 to D4 from building those changes.
+constraint searches and added the records, D1 to D4 from building those changes, and E1 to E6 from the
+review of the change as built.
 A finding whose part is not built yet points at its row in signoff/pending, where the rule it sets is
 written down.
 
@@ -449,3 +450,44 @@ written down.
      - None yet. Searching a table's corners first and interpolating the shift to the other points gave a
        median guess error of 1.7 ps on the two searched kit grids.
      - doc/method.rst (Setup, hold and pulse width)
+   * - E1
+     - A pipe-mode session keeps every plot it ran, so memory grows by about 14 MB a flip-flop transient and
+       2 MB a small cell's, and a long deck could run a worker out of memory.
+     - medium
+     - None needed. Every batch of commands that runs a transient ends with ``destroy all``, in the arcs
+       commands and in the constraint transient alike, which keeps a session flat (about 90 MB at review).
+     - decks/arcs_point.j2, ``constraints._transient``
+   * - E2
+     - Each deck parses the models once, about 9.3 CPU s, and a step splits its points into about four decks
+       a worker, so a small step can spend more on parsing than on simulation.
+     - low
+     - None. The parse is counted in reports/budget.md, and the four decks a worker keep the longest parts
+       short enough to balance eight workers.
+     - reports/budget.md
+   * - E3
+     - ngspice prints the time of a timestep-too-small stop with %g, which drops trailing zeros, so a rule
+       of half the printed last digit takes "1e-09" as ±0.5 ns and "8e-06" as a stop of 8.192 µs.
+     - medium
+     - The time is read to its sixth significant digit whatever the printed form, or one part in a million
+       if that is larger.
+     - tests/test_spice.py (1e-09 and 8e-06 printed, stops just inside and past half the sixth digit)
+   * - E4
+     - A record renamed before its text reaches the disk can be empty after a host crash, and the resumed
+       build then stops at it.
+     - low
+     - A record is synced before the rename. A record that does not parse still stops the build with its
+       path, because a record is never taken over or simulated over silently.
+     - tests/test_records.py (a record cut short under its own name is refused)
+   * - E5
+     - An aged corner could take the fresh value at a point as its guess although its own table is whole,
+       where the fresh corner has the point but not the state's whole grid.
+     - low
+     - The aged corner's own table comes first. No present table reaches the case, because the fresh
+       corner searches only the merged state off its first grid, and the aged corner then uses its own.
+     - tests/test_constraints.py (aged searches from their own table plus the fresh miss)
+   * - E6
+     - The key of an arcs record left out logic.py, which sets the side states and the output edges.
+     - low
+     - logic.py is hashed with the other sources. Its effect on a point already reaches the key through the
+       point's commands, which hold the side state and the measured edge.
+     - tests/test_records.py (a changed waveform module misses)

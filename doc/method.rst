@@ -418,11 +418,12 @@ miss of its own table at that point is added. The first grid of an aged corner s
 value at the same point, and the 1 ps check from the table's interpolated value. A search whose guess is
 within 2 ps takes 6 or 7 transients, the reference included, and the bracket doubles its step for every
 further factor of two. The ageing shift at eol_high is 67 ps at the median point of the kit's grid and up
-to 440 ps, so the first grid of eol_high took 12.3 transients a search against 15.6 for the fresh one.
-The measured window is simulated
-with a 2 ps maximum step, or a tenth of the faster ramp. A transient that ends with "Timestep too
-small" at its stop time is repeated as every transient is (Characterisation), and any other error or
-warning fails the table.
+to 440 ps, so the first grid of eol_high took 12.3 transients a search against 15.6 for the fresh one
+(``flow.constraint_tables`` on the kit grids of both corners, 480 searches on 2 workers, 2026-12-20).
+
+The measured window is simulated with a 2 ps maximum step, or a tenth of the faster ramp. A transient
+that ends with "Timestep too small" at its stop time is repeated as every transient is
+(Characterisation), and any other error or warning fails the table.
 
 ``make library`` refines constraint tables by the midpoint rule of the delay tables, with a 0.5 ps
 half-bound and a 1 ps whole bound. The fresh corner is searched first at each step, so that the aged
