@@ -81,7 +81,7 @@ the first-line comment that names the generator, so the text writer is kept.
 
 | path | contents |
 |---|---|
-| jigaged/ | the package: profile, model, fit, eta, spread, stress, shift, age, characterise/ (arcs, grid, combinational, sequential, constraints, pulse, three_state, flow, write), liberty, constraint_check, accuracy, cli |
+| jigaged/ | the package: profile, model, fit, eta, spread, stress, shift, age, characterise/ (arcs, grid, combinational, sequential, constraints, pulse, three_state, flow, write), spice (batch runs and pipe sessions), records, liberty, constraint_check, accuracy, cli |
 | decks/ | ngspice deck templates (Jinja2) |
 | profiles/default.toml | the illustrative mission profile |
 | lib/, lib/sample/ | the committed libraries and the CI sample |
