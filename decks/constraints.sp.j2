@@ -1,4 +1,4 @@
-* {{ cell }} at {{ corner }}: {{ pin }} {{ timing_type }} {{ edge }}, {{ points }} points in {{ states }} side states
+* {{ cell }} at {{ corner }}: {{ pin }} {{ timing_type }} {{ edge }} in {{ states }} side states
 {{ header }}
 .option method=gear reltol=1e-3 trtol=0.15 itl1=1000 noinit
 .include "{{ netlist }}"

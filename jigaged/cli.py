@@ -188,7 +188,7 @@ def bench_constraints(arguments):
     ff = constraints.flip_flop(library.one("cell", FLIP_FLOP))
     deck = folder / "parse" / "constraints.sp"
     deck.parent.mkdir(parents=True)
-    deck.write_text(constraints.render(ff, "fresh", netlist, listed[BENCH_SEARCHES[0][0]], 0,
+    deck.write_text(constraints.render(ff, "fresh", netlist, listed[BENCH_SEARCHES[0][0]],
                                        characterise.read_cell(FLIP_FLOP, netlist).ports, kit.VDD))
     cpu, wall = _children_cpu(), time.monotonic()
     with spice.Session(deck, deck.parent):

@@ -476,7 +476,7 @@ def test_a_pulse_width_that_ended_with_a_timestep_too_small(tmp_path):
     state = constraint.states[0]
     levels = search.move(ff, constraint, state)
     deck = tmp_path / "constraints.sp"
-    deck.write_text(search.render(ff, "fresh", NETLIST, constraint, 1, ["CLK", "D", "SCD", "SCE", "VGND", "VNB",
+    deck.write_text(search.render(ff, "fresh", NETLIST, constraint, ["CLK", "D", "SCD", "SCE", "VGND", "VNB",
                                                                        "VPB", "VPWR", "Q"], VDD))
     with spice.Session(deck, tmp_path) as session:
         delay, wave = search._transient(session, ff, constraint, state, levels, 0.431875, 0.346875, 0.346875, VDD)
@@ -817,7 +817,7 @@ def session(tmp_path_factory):
     folder = tmp_path_factory.mktemp("searches")
     constraint = Constraint("D", SETUP, "rise", [])
     deck = folder / "constraints.sp"
-    deck.write_text(search.render(search.flip_flop(_library().one("cell", CELL)), "fresh", NETLIST, constraint, 1,
+    deck.write_text(search.render(search.flip_flop(_library().one("cell", CELL)), "fresh", NETLIST, constraint,
                                   ["CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"], VDD))
     with spice.Session(deck, folder) as opened:
         yield opened

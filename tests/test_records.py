@@ -294,3 +294,12 @@ def test_a_search_record_of_another_shape_is_refused(tmp_path, searches):
     path.write_text(json.dumps({**record, "result": {"value": 0.1485, "runs": 7}}))
     with pytest.raises(records.RecordError, match="not a search result"):
         _measure(tmp_path)
+
+
+def test_a_search_record_does_not_depend_on_the_rest_of_its_plan(tmp_path, searches):
+    _measure(tmp_path)
+    constraint = _setup()
+    found = constraints.measure(FLIP_FLOP, "fresh", FLIP_FLOP_NETLIST, constraint,
+                                {(0.5, 0.5): constraint.states[:1]}, tmp_path / "alone",
+                                records_folder=tmp_path / "records")
+    assert len(searches) == 3 and list(found) == [((0.5, 0.5), constraints._state_name(constraint.states[0]))]

@@ -387,12 +387,12 @@ def find(function, low, high, limit=LIMIT, floor=None, tolerance=TOLERANCE_NS):
     return float(root), len(values)
 
 
-def render(ff, corner, netlist_path, constraint, count, ports, vdd):
+def render(ff, corner, netlist_path, constraint, ports, vdd):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
                                      trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
     return environment.get_template("constraints.sp.j2").render(
         cell=ff.name, corner=corner, pin=constraint.pin, timing_type=constraint.timing_type, edge=constraint.edge,
-        points=count, states=len(constraint.states), header=spice.header().rstrip(),
+        states=len(constraint.states), header=spice.header().rstrip(),
         netlist=Path(netlist_path).resolve(), ports=[port.lower() for port in ports],
         inputs=[ff.clock.lower()] + [pin.lower() for pin in ff.inputs],
         loads={pin.lower(): f"{load * 1e-12:.6e}" for pin, load in ff.loads.items()}, vdd=vdd)
@@ -471,7 +471,7 @@ def measure(cell_name, corner, netlist_path, constraint, plan, folder, vdd=kit.V
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "constraints.sp"
-    text = render(ff, corner, netlist_path, constraint, len(plan), subckt.ports, vdd)
+    text = render(ff, corner, netlist_path, constraint, subckt.ports, vdd)
     store = records.Records(records_folder) if records_folder else None
     base = (records.digest("constraint search", text, Path(netlist_path).read_text(), records.sources(*SOURCES),
                            records.environment(), *constraint.key, vdd, limit, repr(tuple(timeline)))

@@ -18,49 +18,69 @@ minutes on two cores.
 | total | | 740 s (12.3 min) |
 
 The 1 ps constraint check is not in CI yet, because no library holds sdfxtp_1. It searches 42 tables at
-three corners, each in 2 or 4 side states, at about 16 transients of 0.5 to 1.2 s a search and a 6 s model
-parse a table, which is an estimated 10 to 15 minutes on two cores. It has not been run.
+three corners in every side state, 2 or 4 a table (32 a corner), from the table's own value. At 6.7
+transients and 4.1 CPU s a search (below) and a model parse of about 9 CPU s a table, its 96 searches
+and 42 parses come to about 770 CPU s, an estimated 6 to 7 minutes on two cores. It has not been run.
 
 The sample is written on the kit's axes, which the refined axes of `make library` contain, so it holds
-the same table values at a third of the points. On the refined axes (clkinv_8 16 by 17, o2bb2ai_1 10 by
-13) the two corners of the previous release took 724 s, and the three corners would take about 1,090 s.
+the same table values at a third of the points.
 
-## Cost of a table point
+## Cost of a table point and a constraint search
 
 `make bench` characterises one side state of every arc of clkinv_8 and o2bb2ai_1 at the fresh corner, both
-edges, on the kit's axes, in one worker. Its run on 2026-12-19 took 86.7 CPU s for 490 points in 2 decks,
-or 0.177 CPU s a point with the two model parses (about 9 s each) included and 0.14 CPU s a point without
-them. A point is two transients: a coarse one that finds the edge and a fine one that measures it.
+edges, on the kit's axes, in one worker, and then runs three searches of the fresh sdfxtp_1 in one worker,
+each in the first side state of its table: D's rising setup and rising hold at (0.25, 0.25) ns and CLK's
+high pulse width at 0.102 ns. Each search runs once from the kit's bracket and once from a guess 1.5 ps
+above the value it found, in a deck of its own, and a session that only parses the models is timed apart
+and left out. The runs before and after were made one after the other on 2026-12-20, on the same netlists,
+with about one other process on the eight cores. The searches of commit 3311fe8 ran from a copy of that
+commit through the same calls as `make bench`.
 
-## Cost of a constraint search
+| commit | what | transients | CPU s | CPU s a transient |
+|---|---|---|---|---|
+| 3311fe8 | a table point, model parse shared | 2.0 | 0.219 | 0.110 |
+| 6ce0a8c | a table point, model parse shared | 2.0 | 0.210 | 0.105 |
+| 3311fe8 | a search from the kit's bracket | 17.3 | 18.8 | 1.09 |
+| 3311fe8 | a search from a guess, 10 ps either side | 9.7 | 9.5 | 0.99 |
+| 6ce0a8c | a search from the kit's bracket | 15.3 | 10.6 | 0.69 |
+| 6ce0a8c | a search from a guess, 2 ps either side | 6.7 | 4.1 | 0.62 |
 
-`jigaged bench --parts constraints` runs three searches of the fresh sdfxtp_1 in one worker, each in the
-first side state of its table: D's rising setup and rising hold at (0.25, 0.25) ns and CLK's high pulse
-width at 0.102 ns. Each is searched once from the kit's bracket and once from a guess 1.5 ps above the
-value it found, every search in a deck of its own. A deck that only parses the models is timed apart and
-left out of the figures, but the setup of each deck's first transient is not. The two runs below were made
-one after the other on 2026-12-20, while about nine other processes shared the eight cores.
-
-| commit | start | transients a search | CPU s a search | wall a search | CPU s a transient |
-|---|---|---|---|---|---|
-| 3311fe8 | kit bracket | 17.3 | 22.7 | 23.3 s | 1.31 |
-| 3311fe8 | guess, 10 ps either side | 9.7 | 13.6 | 14.1 s | 1.41 |
-| c0caae0 | kit bracket | 15.3 | 14.4 | 14.8 s | 0.94 |
-| c0caae0 | guess, 2 ps either side | 6.7 | 5.8 | 6.0 s | 0.86 |
-
-The model parse took 9.6 and 10.8 CPU s. The shorter timeline moved the three values from the kit's
-bracket by +0.010, +0.021 and -0.006 ps. In one ngspice, where the first transient's setup is shared, a
-search from the guess took 5.2 to 7.2 CPU s. The searches that tests/test_constraints.py added after the
-CI run above (three cuts of the timeline, one pulse width from the kit's bracket and one setup step) take
-about 85 s in one ngspice.
+A table point is two transients in both: a coarse one that finds the edge and a fine one that measures it.
+The arcs now run through ngspice's pipe mode, which costs the same as the former control block. The
+searches are cheaper by the shorter timeline (0.9 ns of settling, 1.5 ns to the distant edge and 0.5 ns
+after the measured edge, against 1, 2 and 2 ns) and by the narrower bracket, and the model parse took
+8.5 to 9.0 CPU s. The shorter timeline moved the three values from the kit's bracket by +0.010, +0.021
+and -0.006 ps. The target of about 5 transients a search is not reached: after the bracket closes in,
+Brent's method takes one more step to reach 0.05 ps.
 
 ## Library
 
-`make library` on eight workers took 2,274 s of wall time on 2026-12-20 for the five cells at the three
-corners: 12,138 points on the kit's axes, 17,793 midpoint runs and 4,756 new grid points in the first
-round of refinement, 34,394 and 931 in the second, and 11,131 midpoint runs in the third, after which no
-axis grew. fa_1 took 6,718 to 10,281 points a corner. The previous build, whose entries took the slew of
-the slowest state, took 5,612 s, because the jumps in that slew kept adding points until the axis limit.
+`make library` on eight workers built the five cells at the three corners on 2026-12-20, at commit
+3ddb663, with the closing-pair warm-up in every cell's workload and every midpoint in each state within
+the arc bound of the entry. The build was stopped after 423 s, during the starting grid, and run again, so
+that it resumed from its records.
+
+| step | points | from records | transients |
+|---|---|---|---|
+| starting grid, the stopped run | 5,368 | | |
+| starting grid | 12,138 | 5,368 | 12,868 |
+| round 1 midpoints | 24,635 | 0 | 48,550 |
+| round 1 new grid points | 1,431 | 0 | 2,862 |
+| round 2 midpoints | 46,931 | 0 | 92,599 |
+| round 2 new grid points | 589 | 0 | 1,178 |
+| round 3 midpoints | 12,441 | 0 | 23,338 |
+
+After round 3 no axis grew, and every table of every cell was within half the arc bound at every
+midpoint. The resumed run took 4,101 s of wall time (4,015 s in `jigaged characterise`), so the build
+took 4,524 s in all, against 2,274 s for the previous build, which ran midpoints only in the slowest and
+largest states. The first round ran 24,635 midpoints against 17,793 then, and the second 46,931 against
+34,394.
+
+A repeated `make library` on the same commit took 126 s of wall time. It ran the six workload transients
+of the stress step again (50 s), and `jigaged characterise` (58 s) took all 98,165 points from their
+records, started no ngspice and ran no transient. It wrote the same three libraries and sample, byte for
+byte.
+
 CharLib's cost per point is not measured yet (pending spec:peer:charlib).
 
 ## η table
