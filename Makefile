@@ -5,7 +5,7 @@ JIGAGED := $(PYTHON) -m jigaged
 TIMED = /usr/bin/time -f "stage $@: %e s wall"
 EXTRACTED := clkinv_8 o2bb2ai_1 mux2i_2 fa_1 ebufn_4 sdfxtp_1
 STRESSED := clkinv_8 o2bb2ai_1 mux2i_2 fa_1 ebufn_4 sdfxtp_1
-LIBRARY := clkinv_8 o2bb2ai_1 mux2i_2 fa_1 ebufn_4
+LIBRARY := clkinv_8 o2bb2ai_1 mux2i_2 fa_1 ebufn_4 sdfxtp_1
 SAMPLE := clkinv_8 o2bb2ai_1
 CORNERS := fresh eol_median eol_high
 export TMPDIR ?= /tmp
@@ -56,19 +56,21 @@ sample: age
 pytest: age
 	$(TIMED) $(PYTHON) -m pytest -q
 
-# every constraint table searched again a third into its last intervals, within 1 ps of the table
+# every constraint table searched again a third into the interval of its largest midpoint error, within 1 ps
 constraint-check: age
 	status=0; for corner in $(CORNERS); do \
-		$(TIMED) $(JIGAGED) check-constraints --corner $$corner --workers $(WORKERS) || status=1; done; exit $$status
+		/usr/bin/time -f "stage $@ $$corner: %e s wall" $(JIGAGED) check-constraints --corner $$corner \
+			--workers $(WORKERS) || status=1; done; exit $$status
 
 signoff:
 	$(TIMED) signoff run signoff/jigaged.toml
 
 # reports/accuracy.md from the last whole signoff run, named by the commit it ran on
 accuracy:
-	$(TIMED) $(JIGAGED) accuracy --run "\`signoff run\` on commit $$(git rev-parse --short HEAD) of $$(date -u +%F)"
+	$(TIMED) $(JIGAGED) accuracy --run "\`signoff run\` on commit $$(git rev-parse --short HEAD) of $$(date -u +%F)" \
+		--constraint-checks $(foreach corner,$(CORNERS),build/constraint_check/$(corner).csv)
 
-test: eta-check sample pytest signoff
+test: eta-check sample pytest constraint-check signoff
 
 bench: age
 	$(TIMED) $(JIGAGED) bench

@@ -125,9 +125,10 @@ def constraint_checks(paths):
 def _constraint_lines(checks):
     corners = list(checks)
     lines = ["", "## Setup, hold and pulse width between grid points", "",
-             "Every constraint table is searched once more a third of the way into the last interval of each of",
-             "its axes, and the search must agree with the table's interpolated value within 1 ps. The error is the",
-             "search minus the table, and a miss is marked. The rows of each corner come from the run named below.",
+             "Every constraint table is searched once more a third of the way into the interval, on both axes,",
+             "where refinement left its largest midpoint error, and the search must agree with the table's",
+             "interpolated value within 1 ps. A cell gives the table's grid and the error, the search minus the",
+             "table; a miss is marked. The rows of each corner come from the run named below.",
              ""]
     for corner, (first_line, worst) in checks.items():
         top = max(worst.values(), key=lambda row: abs(row["error_ps"]))
@@ -142,7 +143,8 @@ def _constraint_lines(checks):
             if row is None:
                 cells.append("none")
             else:
-                cells.append(f"{row['error_ps']:+.2f} ps" + (" (miss)" if row["verdict"] == "miss" else ""))
+                cells.append(f"{row['grid']}, {row['error_ps']:+.2f} ps" + (" (miss)" if row["verdict"] == "miss"
+                                                                              else ""))
         lines.append(f"| {cell} | {table} | " + " | ".join(cells) + " |")
     return lines
 

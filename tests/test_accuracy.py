@@ -98,9 +98,9 @@ def test_constraint_section_per_corner_and_table():
     assert "| cell | table | fresh | eol_high |" in section
 
     # two rows of D setup at fresh, +0.6 and -0.8 ps, give -0.8 ps
-    assert f"| {CELL} | D/setup_rising/rise | -0.80 ps | +1.40 ps (miss) |" in section
-    assert f"| {CELL} | D/hold_rising/rise | -0.30 ps | -0.10 ps |" in section
-    assert f"| {CELL} | CLK/min_pulse_width/rise | +0.20 ps | none |" in section
+    assert f"| {CELL} | D/setup_rising/rise | 9 by 7, -0.80 ps | 9 by 7, +1.40 ps (miss) |" in section
+    assert f"| {CELL} | D/hold_rising/rise | 9 by 7, -0.30 ps | 9 by 7, -0.10 ps |" in section
+    assert f"| {CELL} | CLK/min_pulse_width/rise | 9 by 7, +0.20 ps | none |" in section
     assert ("- fresh: `make constraint-check` (jigaged check-constraints) from one ngspice search per constraint "
             "table of lib/jigaged_nokit_fresh.lib at fresh. The worst error is -0.80 ps, in D/setup_rising/rise of "
             f"{CELL}.") in section

@@ -524,13 +524,14 @@ def test_two_axis_refinement_takes_the_midpoints_that_miss():
     for point, _, _ in grid.constraint_neighbours(axes):
         measured[point, "a"] = plane(*point)
 
-    # a clock midpoint, a data midpoint and a centre just past the half-bound, a centre just inside
+    # a clock midpoint, a data midpoint and a centre just past the half-bound, a centre just inside; the centre
+    # past it has no error on its edges, so it goes to the first axis
     measured[(0.255, 0.01), "a"] += 0.51e-3
     measured[(1.5, 1.0), "a"] -= 0.51e-3
     measured[(1.0, 0.255), "a"] += 0.6e-3
     measured[(0.255, 1.0), "a"] += 0.49e-3
     additions, missed = grid.constraint_refinement("D/setup_rising/rise", axes, ["a", "b"], measured)
-    assert additions == [[0.255, 1.0], [0.255, 1.0]]
+    assert additions == [[0.255, 1.0], [1.0]]
     assert sorted((miss.clock_slew, miss.data_slew) for miss in missed) == [(0.255, 0.01), (1.0, 0.255), (1.5, 1.0)]
 
 
@@ -653,14 +654,18 @@ def test_the_flow_refines_a_constraint_table(monkeypatch):
         Constraint("D", SETUP, "rise", [{"SCD": 0, "SCE": 0}, {"SCD": 1, "SCE": 0}])])
     found = flow.constraint_tables([CELL], ["fresh"], lambda name, corner: NETLIST, "unused", 1, refine=True,
                                    log=lambda line: None, records_folder="records")
-    tables, missed = found[CELL, "fresh"]
+    tables, missed, intervals = found[CELL, "fresh"]
     (clock_slews, data_slews), values = tables["D", SETUP, "rise"]
     assert folders == {"records"}
 
-    # 0.02·c² misses linear interpolation by 0.005·h² at the middle of an interval h wide, which passes 0.5 ps
-    # above h = 0.316 ns; a centre that misses adds to both axes, so the data axis takes the centres' values
+    # 0.02·c² misses linear interpolation by 0.005·h² at the middle of an interval h wide: 1.2 ps over the
+    # first kit interval, which asks for 2 intervals, and 5 ps over the second, which asks for 4; the centres
+    # carry the clock edges' error alone, so the data axis keeps the kit's points
     assert clock_slews == pytest.approx([0.01, 0.255, 0.5, 0.75, 1.0, 1.25, 1.5])
-    assert data_slews == pytest.approx([0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1.0, 1.25, 1.5])
+    assert data_slews == pytest.approx(KIT_AXIS)
+    (worst_clocks, _), error = intervals["D", SETUP, "rise"]
+    assert worst_clocks[1] - worst_clocks[0] == pytest.approx(0.25)
+    assert error == pytest.approx(0.04 * 0.25 ** 2 / 8)
     assert values == pytest.approx(np.array([[0.1 + 0.02 * clock ** 2 + 0.3 * data for data in data_slews]
                                              for clock in clock_slews]))
     assert missed == []
@@ -695,10 +700,14 @@ def test_the_flow_searches_agreeing_states_once_and_other_corners_from_fresh(mon
     found = flow.constraint_tables([CELL], ["eol_high", "fresh"], lambda name, corner: NETLIST, "unused", 1,
                                    refine=True, log=lines.append)
 
-    # fresh runs first and starts from the kit's bracket, eol_high from fresh at the same point and state, and
-    # later from its own table with fresh's miss of its table at the point, which finds the shifted plane exactly
+    # fresh is built first and starts from the kit's bracket, eol_high from fresh at the same point and state,
+    # and later from its own table with fresh's miss of its table at the point, which finds the shifted plane
+    # exactly
     kit_grid = set(itertools.product(KIT_AXIS, KIT_AXIS))
-    assert [corner for corner, *_ in calls[:36]] == ["fresh"] * 18 + ["eol_high"] * 18
+    corners = [corner for corner, *_ in calls]
+    assert corners == sorted(corners, key=lambda corner: corner != "fresh")
+    assert [point for corner, point, *_ in calls if corner == "eol_high"][:18] == [
+        point for corner, point, *_ in calls if corner == "fresh"][:18]
     assert all(guess is None for corner, point, _, guess in calls if corner == "fresh" and point in kit_grid)
     later = 0
     for corner, point, scd, guess in calls:

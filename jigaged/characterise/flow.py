@@ -9,11 +9,13 @@ from .. import kit, liberty
 from .arcs import Cell, _state_name, capacitance_ids, read_cell
 from .combinational import capacitances, run_jobs, tables
 from .constraints import axes_of, constraints_of, measure as search_states
-from .grid import (AXIS_LIMIT, ROUNDS, constraint_grid_plan, constraint_groups, constraint_midpoint_plan,
-                   constraint_refinement, constraint_values, grid_ids, interpolate, midpoint_ids, misses, refinement,
-                   state_values, whole_bound)
+from .grid import (AXIS_LIMIT, ROUNDS, constraint_errors, constraint_grid_plan, constraint_groups,
+                   constraint_midpoint_plan, constraint_refinement, constraint_values, grid_ids, interpolate,
+                   midpoint_ids, misses, refinement, state_values, whole_bound, worst_interval)
 
 MIN_PART = 200
+# a constraint job holds at least this many searches, at one model parse a job
+MIN_SEARCHES = 6
 PARTS_PER_WORKER = 4
 LEADING_CORNER = "fresh"
 
@@ -28,6 +30,7 @@ class Result:
     missed: list
     points: int
     constraints: dict = field(default_factory=dict)
+    intervals: dict = field(default_factory=dict)
 
     @property
     def failing(self):
@@ -44,12 +47,29 @@ def _constraint_job(name, corner, netlist, constraint, plan, guesses, folder, re
     return {key: result.value for key, result in found.items()}, sum(result.runs for result in found.values())
 
 
-def constraint_tables(cells, corners, netlist_path, run_dir, workers, refine=False, log=print, records_folder=None):
-    """{(cell, corner): ({(pin, timing_type, edge): (axes, values)}, [ConstraintMiss])} of the cells with an ff group.
+def split_plan(plan, parts):
+    """A search plan {point: [state]} in at most parts pieces by the point's first value, the clock slew, with
+    every row in one piece and the pieces in order."""
+    rows = sorted({point[0] for point in plan})
+    count = max(1, min(parts, len(rows)))
+    size = math.ceil(len(rows) / count)
+    pieces = []
+    for part in range(count):
+        wanted = set(rows[part * size:(part + 1) * size])
+        piece = {point: states for point, states in plan.items() if point[0] in wanted}
+        if piece:
+            pieces.append(piece)
+    return pieces
 
-    Each table is searched in its own job and deck. With refine, midpoints are added by the delay tables' rule
-    with the constraint half-bound. The fresh corner, or else the first, is searched first in every step, and
-    the other corners start each search from its values.
+
+def constraint_tables(cells, corners, netlist_path, run_dir, workers, refine=False, log=print, records_folder=None):
+    """{(cell, corner): ({(pin, timing_type, edge): (axes, values)}, [ConstraintMiss], {(pin, timing_type, edge):
+    worst interval})} of the cells with an ff group; the worst intervals, grid.worst_interval's, only with refine.
+
+    The fresh corner, or else the first, is built first: its kit grid in every side state, then with refine its
+    rounds of midpoints, each interval that misses gaining points at the spacing of its bend. Every other corner
+    then searches the kit grid in every state, takes the leading corner's axes, and refines from there. A search
+    where a value is known starts from it.
     """
     library = liberty.read(kit.tt_liberty(), cells)
     leading = LEADING_CORNER if LEADING_CORNER in corners else corners[0]
@@ -66,50 +86,64 @@ def constraint_tables(cells, corners, netlist_path, run_dir, workers, refine=Fal
                 measured[key] = {}
     names = {key: [_state_name(state) for state in constraint.states] for key, constraint in specs.items()}
     searched = dict(names)
+    leaders = {}
 
-    def interpolated(key, state, point):
-        """The state's own values on the last whole grid of a table at the point, or None without them."""
-        axes = complete[key]
-        if axes is None or any((grid_point, state) not in measured[key] for grid_point in itertools.product(*axes)):
+    def interpolated(key, state, point, axes):
+        """The state's values on axes interpolated at the point, or its group's searched state's, or None when a
+        grid point lacks both."""
+        if axes is None:
             return None
-        return interpolate(axes, state_values(axes, state, measured[key]), point)
+        for stand_in in (state, leaders.get(key, {}).get(state, state)):
+            if all((grid_point, stand_in) in measured[key] for grid_point in itertools.product(*axes)):
+                return interpolate(axes, state_values(axes, stand_in, measured[key]), point)
+        return None
+
+    def known(key, state, point):
+        """The state's value at the point, or its group's searched state's, or None."""
+        value = measured[key].get((point, state))
+        return measured[key].get((point, leaders.get(key, {}).get(state, state))) if value is None else value
 
     def guesses_of(key, plan):
-        """{(point, state name): ns}: the state's own table interpolated at the point, or the leading corner's
-        value at the same point and state before the table has a whole grid.
+        """{(point, state name): ns}: the state's own table interpolated at the point, moved by how far the
+        leading corner's value there lies from its interpolation on the same axes; or the leading corner's value
+        at the same point before the table has a whole grid.
 
-        Where both exist, the leading corner adds how far its own value at the point lies from its
-        interpolation, because the ageing shift is tens of ps and the interpolation misses by a few.
+        The ageing shift is tens of ps, and interpolation misses by a few.
         """
         name, corner, table = key
         leading_key = name, leading, table
-        known = measured[leading_key] if corner != leading else {}
         guesses = {}
         for point, states in plan.items():
             for state in states:
-                own = interpolated(key, state, point)
-                across = interpolated(leading_key, state, point) if (point, state) in known else None
+                axes = complete[key]
+                own = interpolated(key, state, point, axes)
+                across = None
+                if corner != leading:
+                    across = known(leading_key, state, point)
                 if own is not None and across is not None:
-                    guesses[point, state] = own + known[point, state] - across
+                    base = interpolated(leading_key, state, point, axes)
+                    guesses[point, state] = own + (across - base if base is not None else 0.0)
                 elif own is not None:
                     guesses[point, state] = own
-                elif (point, state) in known:
-                    guesses[point, state] = known[point, state]
+                elif across is not None:
+                    guesses[point, state] = across
         return guesses
 
     def search(label, plans):
+        jobs = []
+        waiting = {key: plan for key, plan in plans.items() if plan}
+        parts = math.ceil(PARTS_PER_WORKER * max(workers, 1) / max(len(waiting), 1))
+        for key, plan in waiting.items():
+            name, corner, table = key
+            folder = Path(run_dir) / corner / kit.short_name(name) / "constraints" / "_".join(table) / label
+            pieces = split_plan(plan, min(parts, math.ceil(len(plan) / MIN_SEARCHES)))
+            for number, piece in enumerate(pieces):
+                jobs.append((key, (name, corner, netlist_path(name, corner), specs[key], piece,
+                                   guesses_of(key, piece), folder / f"part{number}" if len(pieces) > 1 else folder,
+                                   records_folder)))
+        jobs.sort(key=lambda job: -sum(len(states) for states in job[1][4].values()))
         found, runs = 0, 0
-        for first in (True, False):
-            jobs = []
-            for key, plan in plans.items():
-                name, corner, table = key
-                if not plan or (corner == leading) != first:
-                    continue
-                folder = Path(run_dir) / corner / kit.short_name(name) / "constraints" / "_".join(table) / label
-                jobs.append((key, (name, corner, netlist_path(name, corner), specs[key], plan,
-                                   guesses_of(key, plan), folder, records_folder)))
-            if not jobs:
-                continue
+        if jobs:
             results = joblib.Parallel(n_jobs=workers, backend="loky")(
                 joblib.delayed(_constraint_job)(*arguments) for _, arguments in jobs)
             for (key, _), (values, count) in zip(jobs, results):
@@ -122,49 +156,70 @@ def constraint_tables(cells, corners, netlist_path, run_dir, workers, refine=Fal
         if found:
             log(f"characterise: {label}, {found} constraint searches, {runs} transients")
 
-    search("constraints", {key: constraint_grid_plan(grids[key], names[key], measured[key]) for key in specs})
+    def group(keys):
+        """States that agree on the kit grid are searched as one from here on."""
+        for key in keys:
+            groups = constraint_groups(grids[key], names[key], measured[key])
+            searched[key] = [members[0] for members in groups]
+            leaders[key] = {member: members[0] for members in groups for member in members}
+            if len(groups) < len(names[key]):
+                log(f"characterise: {key[0]} {'/'.join(key[2])} at {key[1]}: side states "
+                    f"{'; '.join(' and '.join(members) for members in groups)} searched as {len(groups)}")
 
-    # states that agree on the first grid are searched as one from here on
-    for key in specs:
-        groups = constraint_groups(grids[key], names[key], measured[key])
-        searched[key] = [group[0] for group in groups]
-        if len(groups) < len(names[key]):
-            log(f"characterise: {key[0]} {'/'.join(key[2])} at {key[1]}: side states "
-                f"{'; '.join(' and '.join(group) for group in groups)} searched as {len(groups)}")
-    missed = {key: [] for key in specs}
-    for round_number in range(1, ROUNDS + 1 if refine else 1):
-        search(f"constraints_round{round_number}",
-               {key: constraint_midpoint_plan(grids[key], searched[key], measured[key]) for key in specs})
-        changed = False
-        for key in specs:
-            label = "/".join(key[2])
-            additions, missed[key] = constraint_refinement(label, grids[key], searched[key], measured[key])
-            if not any(additions):
-                continue
-            if any(len(axis) + len(added) > AXIS_LIMIT for axis, added in zip(grids[key], additions)):
-                log(f"characterise: {key[0]} {label} at {key[1]} would pass {AXIS_LIMIT} points an axis")
-                continue
-            grids[key] = [sorted(set(axis) | set(added)) for axis, added in zip(grids[key], additions)]
-            changed = True
-            log(f"characterise: {key[0]} {label} at {key[1]}: {len(missed[key])} midpoints miss, axes now "
-                f"{' by '.join(str(len(axis)) for axis in grids[key])}")
-        if not changed:
-            break
-        search(f"constraints_round{round_number}_grid",
-               {key: constraint_grid_plan(grids[key], searched[key], measured[key]) for key in specs})
-    if refine:
-        search("constraints_last",
-               {key: constraint_midpoint_plan(grids[key], searched[key], measured[key]) for key in specs})
-        for key in specs:
+    def refine_tables(keys, label):
+        for round_number in range(1, ROUNDS + 1):
+            search(f"{label}_round{round_number}",
+                   {key: constraint_midpoint_plan(grids[key], searched[key], measured[key]) for key in keys})
+            changed = False
+            for key in keys:
+                table = "/".join(key[2])
+                additions, missed[key] = constraint_refinement(table, grids[key], searched[key], measured[key],
+                                                               kink=key[2][1] == "min_pulse_width")
+                if not any(additions):
+                    continue
+                if any(len(axis) + len(added) > AXIS_LIMIT for axis, added in zip(grids[key], additions)):
+                    log(f"characterise: {key[0]} {table} at {key[1]} would pass {AXIS_LIMIT} points an axis")
+                    continue
+                grids[key] = [sorted(set(axis) | set(added)) for axis, added in zip(grids[key], additions)]
+                changed = True
+                log(f"characterise: {key[0]} {table} at {key[1]}: {len(missed[key])} midpoints miss, axes now "
+                    f"{' by '.join(str(len(axis)) for axis in grids[key])}")
+            if not changed:
+                break
+            search(f"{label}_round{round_number}_grid",
+                   {key: constraint_grid_plan(grids[key], searched[key], measured[key]) for key in keys})
+        search(f"{label}_last",
+               {key: constraint_midpoint_plan(grids[key], searched[key], measured[key]) for key in keys})
+        for key in keys:
             missed[key] = constraint_refinement("/".join(key[2]), grids[key], searched[key], measured[key])[1]
+
+    missed = {key: [] for key in specs}
+    first = [key for key in specs if key[1] == leading]
+    rest = [key for key in specs if key[1] != leading]
+    search("constraints", {key: constraint_grid_plan(grids[key], names[key], measured[key]) for key in first})
+    group(first)
+    if refine:
+        refine_tables(first, "constraints")
+    if rest:
+        search("constraints", {key: constraint_grid_plan(grids[key], names[key], measured[key]) for key in rest})
+        group(rest)
+        for key in rest:
+            grids[key] = [list(axis) for axis in grids[key[0], leading, key[2]]]
+        search("constraints_axes", {key: constraint_grid_plan(grids[key], searched[key], measured[key])
+                                    for key in rest})
+        if refine:
+            refine_tables(rest, "constraints_aged")
 
     found = {}
     for key in specs:
         name, corner, table = key
-        entry = found.setdefault((name, corner), ({}, []))
+        entry = found.setdefault((name, corner), ({}, [], {}))
         axes = tuple(list(axis) for axis in grids[key])
         entry[0][table] = axes, constraint_values(grids[key], searched[key], measured[key])
         entry[1].extend(missed[key])
+        if refine:
+            entry[2][table] = worst_interval(grids[key], constraint_errors("/".join(table), grids[key], searched[key],
+                                                                          measured[key]))
     return found
 
 
@@ -239,8 +294,8 @@ def build(cells, corners, netlist_path, run_dir, workers, refine=False, log=prin
 
     results = {}
     for key, cell in specs.items():
-        found, constraint_missed = searched.get(key, ({}, []))
+        found, constraint_missed, intervals = searched.get(key, ({}, [], {}))
         results[key] = Result(cell, key[1], grids[key], tables(cell, measured[key], grids[key]),
                               capacitances(cell, measured[key]), missed[key] + constraint_missed, len(measured[key]),
-                              found)
+                              found, intervals)
     return results

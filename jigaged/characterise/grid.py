@@ -1,5 +1,6 @@
 import dataclasses
 import itertools
+import math
 from typing import NamedTuple
 
 import numpy as np
@@ -16,8 +17,22 @@ AXIS_LIMIT = 25
 CONSTRAINT_BOUND = (0.0, 1e-3)
 CONSTRAINT_HALF_BOUND = (0.0, 0.5e-3)
 
+# a pulse width bends where it meets the ramp, at width = slew / KINK_SHARE; no kink point within KINK_NS of an
+# axis point, and new constraint axis points rounded to AXIS_DIGITS decimals of a ns
+KINK_SHARE = 0.6
+KINK_NS = 0.1e-3
+AXIS_DIGITS = 4
+
 # side states whose searches agree this closely at every point of the first grid are searched as one
 AGREE_NS = 0.05e-3
+
+
+class Miss(NamedTuple):
+    table: str
+    slew: float
+    load: float
+    simulated: float
+    interpolated: float
 
 
 class ConstraintMiss(NamedTuple):
@@ -30,6 +45,28 @@ class ConstraintMiss(NamedTuple):
 
 def whole_bound(miss):
     return CONSTRAINT_BOUND if isinstance(miss, ConstraintMiss) else ARC_BOUND
+
+
+def past_bound(miss, bound=None):
+    """How far a miss lies past its whole bound in ns, negative within it; nothing is divided by a table value,
+    which for a hold can be zero."""
+    relative, absolute = bound or whole_bound(miss)
+    return abs(miss.interpolated - miss.simulated) - max(relative * abs(miss.simulated), absolute)
+
+
+def worst_miss(missed):
+    """The miss farthest past its whole bound, the first of equals."""
+    if not missed:
+        raise CharacteriseError("no misses")
+    return max(missed, key=past_bound)
+
+
+def describe(miss):
+    """A miss in words, in ps."""
+    where = f"{miss.slew:.6g} ns, {miss.load:.6g} pF" if isinstance(miss, Miss) else (
+        f"{miss.clock_slew:.6g} ns" + ("" if math.isnan(miss.data_slew) else f", {miss.data_slew:.6g} ns"))
+    return (f"{miss.table} at {where}: {miss.simulated * 1e3:.2f} ps simulated, {miss.interpolated * 1e3:.2f} ps "
+            f"interpolated, {(miss.interpolated - miss.simulated) * 1e3:+.2f} ps")
 
 
 def bilinear(slews, loads, table, slew, load):
@@ -143,7 +180,7 @@ def refinement(cell, measured, axes):
                 interpolated = bilinear(slews, loads, table, slew, load)
                 if misses(simulated, interpolated):
                     name = pin if timing_type == COMBINATIONAL else f"{pin}({timing_type})"
-                    missed.append((f"{name}-{output}/{edge}/{kind}", slew, load, simulated, interpolated))
+                    missed.append(Miss(f"{name}-{output}/{edge}/{kind}", slew, load, simulated, interpolated))
                     if new_slew is not None:
                         add_slews.add(new_slew)
                     if new_load is not None:
@@ -295,24 +332,172 @@ def constraint_midpoint_plan(axes, names, measured):
     return _unsearched(plan, measured)
 
 
-def constraint_refinement(label, axes, names, measured):
-    """Midpoints where interpolation misses by more than the half-bound.
-
-    Returns (values to add to each axis, [ConstraintMiss]).
-    """
+def constraint_searches(label, axes, names, measured):
+    """{midpoint: (searched entry, the table's interpolation) in ns} of every midpoint of a constraint table."""
     values = constraint_values(axes, names, measured)
     by_point = _by_point(measured)
-    additions = [set() for _ in axes]
-    missed = []
-    for point, _, adds in constraint_neighbours(axes):
+    errors = {}
+    for point, _, _ in constraint_neighbours(axes):
         simulated = constraint_entry(measured, point, names, partial=True, searched=by_point.get(point, {}))
         if simulated is None:
             raise CharacteriseError(f"{label}: midpoint {point} was not simulated")
-        interpolated = interpolate(axes, values, point)
-        if misses(simulated, interpolated, CONSTRAINT_HALF_BOUND):
-            missed.append(ConstraintMiss(label, point[0], point[1] if len(point) == 2 else float("nan"), simulated,
-                                         interpolated))
-            for axis, value in zip(additions, adds):
-                if value is not None:
-                    axis.add(value)
-    return [sorted(axis) for axis in additions], missed
+        errors[point] = simulated, interpolate(axes, values, point)
+    return errors
+
+
+def constraint_errors(label, axes, names, measured):
+    """{midpoint: searched entry less the table's interpolation, ns}."""
+    return {point: simulated - interpolated
+            for point, (simulated, interpolated) in constraint_searches(label, axes, names, measured).items()}
+
+
+def interval_errors(axes, errors, bound=CONSTRAINT_HALF_BOUND[1]):
+    """[{interval index: ns}] a table axis, the largest error past the bound that each interval carries.
+
+    A midpoint on a grid line belongs to the interval of its own axis. A centre belongs to the axis whose edge
+    midpoints carry its error, or to both when each carries more than half of it, each then with its share; the
+    first axis takes a centre whose shares are equal and neither more than half.
+    """
+    found = [{} for _ in axes]
+
+    def take(axis, index, error):
+        found[axis][index] = max(found[axis].get(index, 0.0), abs(error))
+
+    if len(axes) == 1:
+        for i, middle in enumerate(midpoints(axes[0])):
+            error = _error_at(errors, (middle,))
+            if abs(error) > bound:
+                take(0, i, error)
+        return found
+    clocks, datas = axes
+    clock_middles, data_middles = midpoints(clocks), midpoints(datas)
+    for i, clock in enumerate(clock_middles):
+        for data in datas:
+            error = _error_at(errors, (clock, data))
+            if abs(error) > bound:
+                take(0, i, error)
+    for j, data in enumerate(data_middles):
+        for clock in clocks:
+            error = _error_at(errors, (clock, data))
+            if abs(error) > bound:
+                take(1, j, error)
+    for i, clock in enumerate(clock_middles):
+        for j, data in enumerate(data_middles):
+            error = _error_at(errors, (clock, data))
+            if not abs(error) > bound:
+                continue
+            shares = (abs(_error_at(errors, (clock, datas[j])) + _error_at(errors, (clock, datas[j + 1]))) / 2,
+                      abs(_error_at(errors, (clocks[i], data)) + _error_at(errors, (clocks[i + 1], data))) / 2)
+            if all(share > abs(error) / 2 for share in shares):
+                take(0, i, shares[0])
+                take(1, j, shares[1])
+            else:
+                axis = 0 if shares[0] >= shares[1] else 1
+                take(axis, (i, j)[axis], error)
+    return found
+
+
+def _error_at(errors, point):
+    if point not in errors:
+        raise CharacteriseError(f"no midpoint error at {point}")
+    return errors[point]
+
+
+def spacing(error, bound=CONSTRAINT_HALF_BOUND[1]):
+    """Intervals that a bend needs, from the error of its midpoint.
+
+    With f'' = 8·error/L² over an interval of length L, a spacing of h = √(8·bound/|f''|) = L·√(bound/|error|)
+    leaves every midpoint within the bound. Never fewer than two.
+    """
+    if not math.isfinite(error) or not bound > 0:
+        raise CharacteriseError(f"a midpoint error of {error} ns has no spacing")
+    return max(2, math.ceil(math.sqrt(abs(error) / bound) - 1e-9))
+
+
+def split(low, high, count):
+    """count equal intervals between low and high, as the points inside, rounded to the axis digits."""
+    points = sorted({round(low + (high - low) * k / count, AXIS_DIGITS) for k in range(1, count)})
+    return [point for point in points if low < point < high]
+
+
+def kinks(axis, measured, names, share=KINK_SHARE, near_ns=KINK_NS):
+    """Slews between two searched points of a pulse-width table where the width crosses slew/share.
+
+    The crossing is where the width meets the ramp, a kink that interpolation misses by up to twice its
+    interval's midpoint error. The width of full pulses, on the side above slew/share, is extended by the line
+    through its two searched points nearest the crossing, and meets slew/share there; with one point on that
+    side, the crossing is found linearly between the two points around it. None is kept within near_ns of an
+    axis point.
+    """
+    by_point = _by_point(measured)
+    searched = sorted((point[0], constraint_entry(measured, point, names, partial=True, searched=found))
+                      for point, found in by_point.items() if found)
+    gaps = [width - slew / share for slew, width in searched]
+    found = []
+    for i in range(len(searched) - 1):
+        if gaps[i] * gaps[i + 1] >= 0:
+            continue
+        (slew_a, _), (slew_b, _) = searched[i], searched[i + 1]
+        crossing = slew_a + (slew_b - slew_a) * gaps[i] / (gaps[i] - gaps[i + 1])
+        full = [i - 1, i] if gaps[i] > 0 else [i + 1, i + 2]
+        if 0 <= min(full) and max(full) < len(searched) and all(gaps[k] > 0 for k in full):
+            (s1, w1), (s2, w2) = searched[full[0]], searched[full[1]]
+            slope = (w2 - w1) / (s2 - s1)
+            if slope != 1 / share:
+                met = (w1 - slope * s1) / (1 / share - slope)
+                if slew_a <= met <= slew_b:
+                    crossing = met
+        if all(abs(crossing - point) > near_ns for point in axis):
+            found.append(round(crossing, AXIS_DIGITS))
+    return found
+
+
+def constraint_refinement(label, axes, names, measured, kink=False):
+    """Points to add to each axis where midpoints miss by more than the half-bound, at the spacing that each
+    interval's bend asks for, and with kink the slews where a pulse width meets slew/0.6.
+
+    Returns ([values to add] an axis, [ConstraintMiss]).
+    """
+    searches = constraint_searches(label, axes, names, measured)
+    errors = {point: simulated - interpolated for point, (simulated, interpolated) in searches.items()}
+    missed = [ConstraintMiss(label, point[0], point[1] if len(point) == 2 else float("nan"), simulated, interpolated)
+              for point, (simulated, interpolated) in searches.items()
+              if misses(simulated, interpolated, CONSTRAINT_HALF_BOUND)]
+    # an interval that holds a kink gains the kink alone, which its bend does not describe
+    crossings = []
+    if kink:
+        if len(axes) != 1:
+            raise CharacteriseError(f"{label}: a kink is looked for on one axis, the table has {len(axes)}")
+        crossings = kinks(axes[0], measured, names)
+    additions = []
+    for axis, carried in zip(axes, interval_errors(axes, errors)):
+        added = set(crossings)
+        for index, error in carried.items():
+            if not any(axis[index] < crossing < axis[index + 1] for crossing in crossings):
+                added.update(split(axis[index], axis[index + 1], spacing(error)))
+        additions.append(added)
+    return [sorted(added - set(axis)) for axis, added in zip(axes, additions)], missed
+
+
+def worst_interval(axes, errors):
+    """(low, high) an axis of the interval, a cell of a two-axis table, where refinement left its largest
+    midpoint error, with that error in ns; the first of equals.
+
+    A cell's error is the largest over its centre and the four midpoints on its edges.
+    """
+    if len(axes) == 1:
+        candidates = [(((axes[0][i], axes[0][i + 1]),), abs(_error_at(errors, (middle,))))
+                      for i, middle in enumerate(midpoints(axes[0]))]
+    else:
+        clocks, datas = axes
+        candidates = []
+        for i, clock in enumerate(midpoints(clocks)):
+            for j, data in enumerate(midpoints(datas)):
+                around = [(clock, data), (clock, datas[j]), (clock, datas[j + 1]), (clocks[i], data),
+                          (clocks[i + 1], data)]
+                candidates.append((((clocks[i], clocks[i + 1]), (datas[j], datas[j + 1])),
+                                   max(abs(_error_at(errors, point)) for point in around)))
+    if not candidates:
+        raise CharacteriseError("a table with one point an axis has no interval")
+    top = max(error for _, error in candidates)
+    return next(candidate for candidate in candidates if candidate[1] == top)
