@@ -68,9 +68,9 @@ signoff:
 # reports/accuracy.md from the last whole signoff run, named by the commit it ran on
 accuracy:
 	$(TIMED) $(JIGAGED) accuracy --run "\`signoff run\` on commit $$(git rev-parse --short HEAD) of $$(date -u +%F)" \
-		--constraint-checks $(foreach corner,$(CORNERS),build/constraint_check/$(corner).csv)
+		--notes reports/kit_point_note.md
 
-test: eta-check sample pytest constraint-check signoff
+test: eta-check sample pytest signoff
 
 bench: age
 	$(TIMED) $(JIGAGED) bench

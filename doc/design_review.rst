@@ -8,8 +8,9 @@ required load and slew, Q1 to Q4 from building the η step, U1 to U4 from buildi
 eol_high corner, V1 to V7 from building mux2i_2, fa_1 and ebufn_4, W1 and W2 from building the
 workload and the searches of sdfxtp_1, X1 to X4 from the review of the changes to the entry's slew,
 the warm-up and the constraint searches, Y1 to Y5 from the fourth review of the design, which changed the
-constraint searches and added the records, D1 to D4 from building those changes, and E1 to E6 from the
-review of the change as built.
+constraint searches and added the records, D1 to D4 from building those changes, E1 to E6 from the
+review of the change as built, and F1 to F4 from building the flip-flop's refined tables and the second
+simulation of ebufn_4 against the kit.
 A finding whose part is not built yet points at its row in signoff/pending, where the rule it sets is
 written down.
 
@@ -317,11 +318,15 @@ written down.
        on 2 workers, and still missed at 8 midpoints, by up to 2.3 ps (high pulse at 0.102 ns). A 3 by 3
        setup or hold table heads for 17 by 17, some 600 searches a table.
      - high
-     - Open. sdfxtp_1 stays out of the library. A cheaper search (brackets from the neighbouring points,
-       a coarser step away from the edges) and a smoother quantity to refine are the candidates.
-     - pending spec:constraints:setup_hold. The figures come from one ``constraints.search`` of the
+     - Open. sdfxtp_1 stays out of the committed libraries. The searches from known values (Y1) and the
+       refinement at the spacing of the bend are built. In the ``make library`` run of 2026-12-20 the
+       first round of the fresh corner ran 261 midpoint searches at 7.1 transients a search, and the
+       twelve setup and hold tables grew to 10 to 16 points an axis, both axes bending, against the 10 to
+       13 on the data axis alone that the design's budget assumed. The build keeps every search as a
+       record and resumes from them.
+     - pending spec:constraints:setup_hold. The first figures come from one ``constraints.search`` of the
        fourteen fresh tables on 3 workers and one ``flow.constraint_tables`` refinement of the two
-       pulse-width tables on 2 workers, both of 2026-12-20
+       pulse-width tables on 2 workers, the later ones from the ``make library`` run, all of 2026-12-20
    * - W2
      - Running the walk's closing pair first changes the duties of o2bb2ai_1, mux2i_2 and fa_1 (fa_1 X12
        HCA by -16%), so their libraries must be rebuilt. The rebuild stopped when one deck of mux2i_2 at
@@ -373,20 +378,27 @@ written down.
      - The 1 ps check searches a third into the last interval, where refined setup and hold tables are
        flattest, so an error at small slews passes unseen.
      - medium
-     - Open. The check point is to move to the interval with the largest error left by refinement, or a
-       second point is to be added in the first interval, before the check gates CI.
-     - pending spec:constraints:setup_hold
+     - Closed. The check searches a third of the way into the interval, on both axes, where refinement
+       left its largest midpoint error. A cell's error is the largest over its centre and the midpoints on
+       its edges. ``make library`` writes the interval of every table next to its library, and the check
+       refuses a table without one. It runs in ``make test``.
+     - tests/test_refinement.py (the worst interval on one and two axes with unequal errors in both orders,
+       the first of equals), tests/test_constraint_check.py (the search a third into the given interval,
+       an interval off the axes, a missing or garbled intervals file)
    * - Y1
      - Refinement by halving from the kit's axes gives 17 points an axis on D's setup where about 13
        suffice, a centre miss adds to both axes, and the budget of the constraint tables was four to six
        times short.
      - high
-     - Partly built. Side states that agree within 0.05 ps on the first grid are searched as one, the
-       reference transient runs once a point and state, and a search from a known value starts 2 ps
-       either side of it (6.7 transients a search against 17.3 from the kit's bracket before). The axis
-       attribution and the spacing from the measured bend come with the flip-flop's tables.
-     - tests/test_constraints.py (states 0.0499 ps and 0.0501 ps apart, the searched state in both
-       orders), reports/budget.md (cost of a constraint search), pending spec:constraints:setup_hold
+     - Built, but the budget is still short (W1). Side states that agree within 0.05 ps on the kit's grid
+       are searched as one, the reference transient runs once a point and state, and a search from a
+       known value starts 2 ps either side of it (6.7 transients a search against 17.3 from the kit's
+       bracket before). A centre miss goes to the
+       axis whose edge midpoints carry it, to both only when each carries more than half, and an interval
+       is split into ⌈√(|e|/0.5 ps)⌉ parts, the spacing of its measured bend.
+     - tests/test_refinement.py (attribution with unequal edge errors in both orders, both axes past half,
+       exactly half, the spacing of a -400 ps/ns² bend, a hold of zero), tests/test_constraints.py (the
+       flow keeps the kit's data slews on a table bent along the clock slew), reports/budget.md
    * - Y2
      - A record keyed by the deck alone would be reused after a change to the waveform generator, the
        pass rule, the models or ngspice, which reach the run through Python and through paths.
@@ -401,9 +413,11 @@ written down.
      - Raising the constraint refinement threshold towards the 1 ps bound lets a kink miss by twice its
        interval's midpoint error.
      - medium
-     - The threshold stays at half the bound. The point where the pulse width meets slew/0.6 comes with the
-       flip-flop's tables.
-     - pending spec:constraints:min_pulse_width
+     - Closed. The threshold stays at half the bound. A pulse-width axis gains the slew where the line
+       through the two nearest full-pulse widths meets slew/0.6, unless an axis point is within 0.1 ps of
+       it, and that interval takes the kink alone in its round.
+     - tests/test_refinement.py (a synthetic width with a kink refines to 0.5 ps with a point within 0.5 ps
+       of the kink, no kink near an axis point, none on two axes)
    * - Y4
      - One end-of-run stop in a thousand transients, repeated once, would stop about a third of the
        library builds, and a stopped build lost its work.
@@ -491,3 +505,35 @@ written down.
      - logic.py is hashed with the other sources. Its effect on a point already reaches the key through the
        point's commands, which hold the side state and the measured edge.
      - tests/test_records.py (a changed waveform module misses)
+   * - F1
+     - A record's key holds the rendered deck, which names the netlist by its absolute path, so a build
+       from another checkout misses every record. A build from a second worktree re-simulated 7,802 arcs
+       points of the five cells before it was stopped.
+     - low
+     - None. The netlist text is keyed apart, so the path could be left out of the key, but that would
+       drop the 98,165 records of the present build. A build reuses its records only in its own checkout.
+     - the stopped build from a second worktree of 2026-12-20
+   * - F2
+     - OpenSTA adds a three-state driver's own pin capacitance to the net it drives, and the kit indexes
+       ebufn_4's Z tables by that total (5.204 fF above the load outside), while the characteriser
+       indexes them by the load outside. OpenSTA therefore reads the project's ebufn_4 tables 8.9 fF, the
+       project's capacitance of Z, above the load they were simulated at. This is also why ebufn_4 lies
+       13.3% from the kit's tables against 4 to 8% for the other cells.
+     - high
+     - Open. The convention must be settled before whole timed paths run through the enable.
+     - reports/kit_point.md (``python -m jigaged.kit_point`` of 2026-12-20), ``report_net`` of one
+       ebufn_4 in OpenSTA, pending spec:arcs:three_state_load
+   * - F3
+     - The CI sample took 387 s on two cores at commit 1ca6985 against 277 s at commit 796d8ba. Run side
+       by side under the same load, 796d8ba took 484 s and 1ca6985 took 575 s, while ``make bench`` gives
+       both the same CPU time a point (0.219 and 0.215 s, jigaged's own 1.5 s included).
+     - low
+     - None found. The cause of the extra wall time is not known, and the CI run stays well inside its
+       45 minutes.
+     - reports/budget.md, the two sample runs of 2026-12-20
+   * - F4
+     - ``make bench`` counted only ngspice's CPU time for a table point, while the pipe-mode arcs are
+       driven from jigaged's own process.
+     - low
+     - The bench adds jigaged's own CPU time (1.5 s of 105 s for 490 points).
+     - ``make bench`` of 2026-12-20

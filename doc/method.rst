@@ -425,18 +425,45 @@ The measured window is simulated with a 2 ps maximum step, or a tenth of the fas
 that ends with "Timestep too small" at its stop time is repeated as every transient is
 (Characterisation), and any other error or warning fails the table.
 
-``make library`` refines constraint tables by the midpoint rule of the delay tables, with a 0.5 ps
-half-bound and a 1 ps whole bound. The fresh corner is searched first at each step, so that the aged
-corners can start from its values. Side states whose values agree within 0.05 ps at every point of the
-first grid are one state for the rest of the table's build. Only the state that is largest at the most
-of those points is searched at later points, and an entry is the largest over the states searched at
-its point. On the kit's grid of the fresh corner, D's falling setup and rising hold with SCD at either
-level are such pairs (0.007 and 0.006 ps apart), and so are the two pulse-width states with D low, which
-leaves 28 of 32 states. D's rising setup and falling hold are not (0.23 and 0.27 ps).
+``make library`` refines constraint tables to a 0.5 ps half-bound and a 1 ps whole bound. After each
+round the midpoint of every interval is searched, and nothing is divided by a table value, because hold
+values cross zero inside the kit's axes. A midpoint on a grid line that misses the table's bilinear value
+by more than 0.5 ps gives its error to the interval of its own axis. A miss at the centre of a cell goes
+to the axis whose two edge midpoints carry it (the mean of their errors), and to both axes only when each
+carries more than half of it, each then with its own share. A table that bends along the data slew alone
+therefore keeps the kit's clock slews. An interval with error e is split into
+n = ⌈√(|e| / 0.5 ps)⌉ equal parts, at least two. With f'' = 8e/L² over an interval L long, this is the
+spacing h = √(8 · 0.5 ps / |f''|) that leaves every midpoint of a uniform bend within the half-bound.
+New points are rounded to 0.1 ps. Three rounds are run, then a last search of every midpoint gives the
+errors that are left. In the first round of the fresh corner (``make library`` of 2026-12-20) every
+setup and hold table of sdfxtp_1 bent along both axes, and they grew from 3 by 3 to between 10 by 9
+and 16 by 13 (D's rising setup to 14 by 13).
+
+A pulse width bends where it meets the ramp, because a narrower pulse is a clipped triangle that never
+reaches the rail. Wherever the searched width minus slew/0.6 changes sign between two searched slews, the
+line through the two nearest searched widths on the full-pulse side is extended to meet slew/0.6, and the
+slew where it does is added to the axis, unless an axis point lies within 0.1 ps of it. That interval
+takes the kink point alone in that round. A kink can miss by twice its interval's midpoint error, so the
+threshold is never raised towards the bound.
+
+The fresh corner is built first, with its kit grid in every side state. Side states whose values agree
+within 0.05 ps at every point of the kit's grid are one state for the rest of the table's build. Only the
+state that is largest at the most of those points is searched at later points, and an entry is the
+largest over the states searched at its point. On the kit's grid of the fresh corner, D's falling setup
+and rising hold with SCD at either level are such pairs (0.007 and 0.006 ps apart), and so are the two
+pulse-width states with D low, which leaves 28 of 32 states. D's rising setup and falling hold are not
+(0.23 and 0.27 ps). Each aged corner then searches the kit's grid in every state, groups its states the
+same way, takes the fresh corner's refined axes and searches their points and midpoints from the fresh
+values, and refines further where it misses. A table's searches are split over the workers by clock-slew
+row, at one model parse a part and at least six searches a part.
 
 ``make constraint-check`` searches every constraint table of a library once more, a third of the way
-into the last interval of each axis, which refinement never simulates, in every side state, and requires
-the search to agree with Liberty's interpolation of the table within 1 ps.
+into the interval on both axes where refinement left its largest midpoint error, in every side state,
+and requires the search to agree with Liberty's interpolation of the table within 1 ps. A cell's error
+is the largest over its centre and the four midpoints on its edges, and the first of equal cells is
+taken. ``make library`` writes each interval next to its library (lib/NAME.intervals.csv), and the
+check refuses a table without one. The check joins ``make test`` when the committed libraries hold
+constraint tables.
 
 Sense of the shift
 ------------------

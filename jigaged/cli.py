@@ -139,7 +139,7 @@ def run_characterise(arguments):
 
 def run_accuracy(arguments):
     path = accuracy.write(arguments.report, arguments.reference, arguments.out, arguments.run,
-                          arguments.constraint_checks)
+                          arguments.constraint_checks, arguments.notes)
     print(f"accuracy: {path}")
 
 
@@ -302,6 +302,8 @@ def main(argv=None):
     command.add_argument("--run", required=True, help="the signoff run that wrote the report, in words")
     command.add_argument("--constraint-checks", nargs="*", default=[],
                          help="the CSV files of check-constraints, one a corner, when the library holds constraints")
+    command.add_argument("--notes", nargs="*", default=[],
+                         help="Markdown sections written by hand, each from a level-two heading, added at the end")
     command.set_defaults(function=run_accuracy)
 
     command = commands.add_parser("check-constraints",

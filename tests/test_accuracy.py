@@ -146,3 +146,23 @@ def test_missing_or_garbled_constraint_checks_refused(tmp_path):
 def test_write_without_constraint_tables_has_no_constraint_section(tmp_path):
     out = accuracy.write(CASE, REFERENCE, tmp_path / "accuracy.md", "`signoff run` at commit nokit", [])
     assert "Setup, hold and pulse width" not in out.read_text()
+
+
+def test_notes_are_added_at_the_end(tmp_path):
+    note = tmp_path / "note.md"
+    note.write_text("## A note\n\nText of the note.\n")
+    out = accuracy.write(CASES / "report.json", CASES / "reference.fresh.csv", tmp_path / "accuracy.md", "a run",
+                         [], [note])
+    written = out.read_text()
+    assert written.endswith("\n## A note\n\nText of the note.\n")
+    assert "with notes written by hand" in written.splitlines()[0]
+
+
+@pytest.mark.parametrize("text, words", [(None, "no such notes file"), ("A note\n", "level-two heading"),
+                                         ("", "level-two heading")])
+def test_a_missing_or_headless_note_is_refused(tmp_path, text, words):
+    note = tmp_path / "note.md"
+    if text is not None:
+        note.write_text(text)
+    with pytest.raises(accuracy.AccuracyError, match=words):
+        accuracy.notes([note])

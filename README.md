@@ -26,9 +26,11 @@ This release holds five combinational cells of sky130_fd_sc_hd.
 | fa_1 | A, B, CIN to COUT, and to SUM as non_unate arcs | all three |
 | ebufn_4 | A to Z, TE_B to Z as three_state_enable and three_state_disable | all three |
 
-The flip-flop sdfxtp_1 has its workload (SCE held low, as in mission mode), its clock-to-Q arcs, its pin
-capacitances and the searches of its setup, hold and minimum pulse width, but it is not written to the
-libraries yet, because its constraint tables are not refined to their bound (signoff/pending).
+`make library` also builds the flip-flop sdfxtp_1: its workload (SCE held low, as in mission mode), its
+clock-to-Q arcs and pin capacitances, and its setup, hold and pulse-width tables, which are refined until
+interpolation agrees with a search within 0.5 ps at every midpoint (doc/method.rst, Setup, hold and
+pulse width). That build has not finished, so the committed libraries do not hold the flip-flop yet
+(signoff/pending).
 
 Each table entry holds the slowest delay over the side states of its arc and the largest output slew
 over them, which can be another state's. The slew of the slowest state alone jumps where the slowest
@@ -51,9 +53,14 @@ Each command does all set-up on a fresh machine, the Python environment included
 `make PROFILE=path/to/profile.toml` runs the flow on another mission profile. `make library` keeps every
 simulated point and constraint search as a record under build/library/records, keyed by a hash of what
 ngspice receives and runs with, so a repeated or interrupted build simulates only what changed
-(doc/method.rst, Records). `make bench` prints the transients and CPU seconds that a table point and a constraint search of sdfxtp_1 cost. `make accuracy` writes reports/accuracy.md from the report of the last whole
-`signoff run`. `make constraint-check` searches every constraint table of the libraries again a third
-of the way into its last intervals and requires the table to agree within 1 ps. The design of the method is in doc/method.rst, and the project's review of
+(doc/method.rst, Records), and writes next to each library the interval of each constraint table where
+refinement left its largest midpoint error. `make bench` prints the transients and CPU seconds that a
+table point and a constraint search of sdfxtp_1 cost. `make accuracy` writes reports/accuracy.md from
+the report of the last whole `signoff run`. `make constraint-check` searches every
+constraint table of the libraries again a third of the way into that interval and requires the table to
+agree within 1 ps. It joins `make test` when the libraries hold constraint tables. `python -m jigaged.kit_point` simulates one arc at points of the kit's grid on a
+chosen netlist, measured by the kit's thresholds, for comparisons with the kit's tables
+(reports/kit_point.md). The design of the method is in doc/method.rst, and the project's review of
 it in doc/design_review.rst.
 
 ## Tools
@@ -81,11 +88,11 @@ the first-line comment that names the generator, so the text writer is kept.
 
 | path | contents |
 |---|---|
-| jigaged/ | the package: profile, model, fit, eta, spread, stress, shift, age, characterise/ (arcs, grid, combinational, sequential, constraints, pulse, three_state, flow, write), spice (batch runs and pipe sessions), records, liberty, constraint_check, accuracy, cli |
+| jigaged/ | the package: profile, model, fit, eta, spread, stress, shift, age, characterise/ (arcs, grid, combinational, sequential, constraints, pulse, three_state, flow, write), spice (batch runs and pipe sessions), records, liberty, constraint_check, kit_point, accuracy, cli |
 | decks/ | ngspice deck templates (Jinja2) |
 | profiles/default.toml | the illustrative mission profile |
-| lib/, lib/sample/ | the committed libraries and the CI sample |
+| lib/, lib/sample/ | the committed libraries with the intervals of the 1 ps check, and the CI sample |
 | signoff/ | jigaged.toml, the locked jigaged.limits.toml, pending |
 | doc/ | method.rst, design_review.rst |
-| reports/ | eta.csv and eta.md (σVth0 and η), accuracy.md (arc items and kit medians of a signoff run), budget.md (CI stage times and the cost of a table point) |
+| reports/ | eta.csv and eta.md (σVth0 and η), accuracy.md (arc items and kit medians of a signoff run, and the 1 ps checks), budget.md (CI stage times and the cost of a table point and a search), kit_point.md (ebufn_4 against the kit) |
 | tests/ | pytest files, cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ (deliberate test bugs) |
