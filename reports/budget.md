@@ -1,26 +1,32 @@
 # Budget
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 796d8ba, restricted to two
+The figures below come from one run of `.ci/run` on a clean clone of commit d827a40, restricted to two
 cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-20. Each stage prints its own wall
-time. Other jobs ran on the machine's remaining cores during the run. The bound for the whole run is 45
-minutes on two cores.
+time. `make library` ran on the other six cores throughout, which slowed the stages against an earlier
+run of commit 1ca6985 on a quieter machine (second column). The bound for the whole run is 45 minutes on
+two cores.
 
-| CI stage | what runs | wall on 2 cores |
-|---|---|---|
-| installs | Python environment from requirements.txt | 25 s |
-| extract | `signoff extract` of the six cells | 4 s |
-| eta-check | mismatch Monte Carlo of 22 devices, 100 samples in 2 workers, and the comparison with reports/eta.csv | 25 s |
-| stress | workload transients of the five combinational cells and sdfxtp_1, 2 workers | 53 s |
-| shift and age | shift tables and provenance, fresh, eol_median and eol_high netlists | 6 s |
-| sample | clkinv_8 and o2bb2ai_1 at the three corners on the kit's 7 by 7 axes | 277 s |
-| pytest | 506 tests and 7 listed misses, with one real setup search and the clock-to-Q second simulations of sdfxtp_1 | 270 s |
-| `signoff run` | every check of the five cells at three corners, with the three faults | 81 s |
-| total | | 740 s (12.3 min) |
+| CI stage | what runs | d827a40 | 1ca6985 |
+|---|---|---|---|
+| installs | Python environment from requirements.txt | 52 s | 42 s |
+| extract | `signoff extract` of the six cells | 9 s | 7 s |
+| eta-check | mismatch Monte Carlo of 22 devices, 100 samples in 2 workers, and the comparison with reports/eta.csv | 49 s | 31 s |
+| stress | workload transients of the five combinational cells and sdfxtp_1, 2 workers | 104 s | 70 s |
+| shift and age | shift tables and provenance, fresh, eol_median and eol_high netlists | 11 s | 8 s |
+| sample | clkinv_8 and o2bb2ai_1 at the three corners on the kit's 7 by 7 axes, 4,020 points and 7,842 transients | 461 s | 387 s |
+| pytest | 666 tests and 7 listed misses at d827a40 (609 at 1ca6985), with one real setup search and the clock-to-Q second simulations of sdfxtp_1 | 471 s | 414 s |
+| `signoff run` | every check of the five cells at three corners, with the three faults | 93 s | 106 s |
+| total | | 1,256 s (20.9 min) | 1,065 s (17.8 min) |
 
-The 1 ps constraint check is not in CI yet, because no library holds sdfxtp_1. It searches 42 tables at
-three corners in every side state, 2 or 4 a table (32 a corner), from the table's own value. At 6.7
-transients and 4.1 CPU s a search (below) and a model parse of about 9 CPU s a table, its 96 searches
-and 42 parses come to about 770 CPU s, an estimated 6 to 7 minutes on two cores. It has not been run.
+The sample took 277 s at commit 796d8ba. Run side by side under the same load on two cores each, 796d8ba
+took 484 s and 1ca6985 took 575 s, while `make bench` gives both commits the same CPU time a point
+(below). The cause of the extra wall time is not known (design review F3).
+
+The 1 ps constraint check is not in CI yet, because no committed library holds sdfxtp_1. It searches 42
+tables at three corners in every side state, 2 or 4 a table (32 a corner), from the table's own value.
+At 6.7 transients and 4.1 CPU s a search (below) and a model parse of about 9 CPU s a table, its 96
+searches and 42 parses come to about 770 CPU s, an estimated 6 to 7 minutes on two cores. It has not
+been run on refined tables.
 
 The sample is written on the kit's axes, which the refined axes of `make library` contain, so it holds
 the same table values at a third of the points.
@@ -46,7 +52,10 @@ commit through the same calls as `make bench`.
 | 6ce0a8c | a search from a guess, 2 ps either side | 6.7 | 4.1 | 0.62 |
 
 A table point is two transients in both: a coarse one that finds the edge and a fine one that measures it.
-The arcs now run through ngspice's pipe mode, which costs the same as the former control block. The
+The arcs now run through ngspice's pipe mode, which costs the same as the former control block. From
+commit 2a5ec81 the bench also counts the CPU time of jigaged's own process, which drives the pipe: 490
+points took 103.9 CPU s in ngspice and 1.5 s in jigaged, 0.215 CPU s a point (one worker on its own
+core, 2026-12-20). The
 searches are cheaper by the shorter timeline (0.9 ns of settling, 1.5 ns to the distant edge and 0.5 ns
 after the measured edge, against 1, 2 and 2 ns) and by the narrower bracket, and the model parse took
 8.5 to 9.0 CPU s. The shorter timeline moved the three values from the kit's bracket by +0.010, +0.021
@@ -80,6 +89,27 @@ A repeated `make library` on the same commit took 126 s of wall time. It ran the
 of the stress step again (50 s), and `jigaged characterise` (58 s) took all 98,165 points from their
 records, started no ngspice and ran no transient. It wrote the same three libraries and sample, byte for
 byte.
+
+### The flip-flop
+
+`make library` at commit 2a5ec81 was started on eight workers on 2026-12-20 with sdfxtp_1 in the
+library. It took the five combinational cells from their records and built the flip-flop's clock-to-Q
+arcs in 1,296 grid points and 2,880 midpoints (8,232 transients, 20 minutes), which were within half
+the arc bound on the kit's axes after one round. The fresh corner's constraint tables followed. The wall
+times below are from the run folders' times.
+
+| step | searches | transients | wall |
+|---|---|---|---|
+| kit grid, every side state | 240 | 1,442 | 8 min |
+| round 1 midpoints | 261 | 1,852 | 4.5 min |
+
+Part of the kit grid had been searched before by a process on the same records, and a second process
+ran some of the same searches during this step. After round 1 the two pulse-width tables had 10 points
+and the twelve setup and hold tables between 10 by 9 and 16 by 13 points, about 1,700 new grid points
+in all. Their searches ran at about 50 a minute on six to eight workers, and a round of midpoints of tables this
+size holds about four times as many points, so the fresh corner alone takes several hours and the three
+corners several times the design's 1.5 to 2.6 hours on eight workers. The run had not finished when this
+report was written. It keeps every search as a record, and a repeated `make library` resumes from them.
 
 CharLib's cost per point is not measured yet (pending spec:peer:charlib).
 
