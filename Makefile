@@ -11,7 +11,7 @@ CORNERS := fresh eol_median eol_high
 export TMPDIR ?= /tmp
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv extract eta eta-check stress shift age library sample pytest constraint-check signoff accuracy test bench clean
+.PHONY: all venv extract eta eta-check stress shift age library sample verilog pytest constraint-check signoff accuracy test bench clean
 
 all: eta library
 
@@ -52,6 +52,10 @@ library: age
 sample: age
 	$(TIMED) $(JIGAGED) characterise --cells $(SAMPLE) --corners $(CORNERS) --profile $(PROFILE) \
 		--workers $(WORKERS) --out build/sample --command "make sample"
+
+# the models are written from the committed fresh library, so they need no simulation
+verilog: venv
+	$(TIMED) $(JIGAGED) verilog --library lib/jigaged_tt_025C_1v80_fresh.lib --out verilog --command "make verilog"
 
 pytest: age
 	$(TIMED) $(PYTHON) -m pytest -q

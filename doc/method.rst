@@ -465,6 +465,40 @@ taken. ``make library`` writes each interval next to its library (lib/NAME.inter
 check refuses a table without one. The check joins ``make test`` when the committed libraries hold
 constraint tables.
 
+Verilog models
+--------------
+
+``make verilog`` writes verilog/CELL.v for every cell of the committed fresh library, from that library
+alone, so it runs no simulation. Each model is a module named as the cell, with its outputs and then
+its inputs in the order the Liberty lists them. The supply pins are left out, because gate-level
+netlists do not connect them and ``signoff``'s logic check does not need them. Every output is one
+continuous assignment of its ``function``, and a three-state output is driven to z while its
+``three_state`` expression is true. The ``specify`` block holds one path for every timing group of the
+Liberty:
+
+=================================== ==================== ==============================================
+Liberty arc                         specify path         delays in order
+=================================== ==================== ==============================================
+combinational, positive_unate       ``(A +=> Y)``        cell_rise, cell_fall
+combinational, negative_unate       ``(A -=> Y)``        cell_rise, cell_fall
+combinational, non_unate            ``(A => Y)``         cell_rise, cell_fall
+three_state_enable and _disable     ``(TE_B => Z)``      01, 10, 0z, z1, 1z, z0: enable cell_rise,
+                                                         enable cell_fall, disable cell_rise, enable
+                                                         cell_rise, disable cell_fall, enable cell_fall
+=================================== ==================== ==============================================
+
+Every delay is the fresh table read at 0.122474 ns input slew (the middle of the kit's seven slews) and
+0.01 pF, by Liberty's bilinear interpolation, written in ns to the nearest ps. The load was chosen
+because it lies inside the load axis of every output of the library, whose narrowest ends are ebufn_4's
+Z from 5.7 fF and o2bb2ai_1's Y to 76 fF. The second line of each model names this entry. The enable
+path's 01 and 10 take the enable's delays, because TE_B never moves Z between 0 and 1. The aged corners
+have no models of their own and are timed from their Liberty. A cell with a ``ff``, ``latch`` or
+``statetable`` group is refused, so the flip-flop has no model yet.
+
+tests/test_verilog.py requires every model to compile in Icarus Verilog with ``-gspecify -Wall`` and no
+message, every written delay to lie within 0.5 ps of the entry it names, read again with the project's
+Liberty reader and interpolation, and the committed models to equal those the generator writes.
+
 Sense of the shift
 ------------------
 

@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from . import (accuracy, age, characterise, constraint_check, eta, kit, liberty, netlist, profile, records, shift,
-               spice, stress)
+               spice, stress, verilog)
 from .characterise import constraints, grid
 from .files import write_text
 
@@ -149,6 +149,12 @@ def check_constraints(arguments):
     out = arguments.out or Path(arguments.run) / f"{arguments.corner}.csv"
     constraint_check.write(library, arguments.corner, arguments.netlists, arguments.run, out, search, constraints_of,
                            arguments.workers, arguments.make_command)
+
+
+def run_verilog(arguments):
+    cells = _cells(arguments.cells) if arguments.cells else None
+    for path in verilog.write(arguments.library, arguments.out, arguments.make_command, cells):
+        print(f"verilog: {path}")
 
 
 def _children_cpu():
@@ -318,6 +324,14 @@ def main(argv=None):
                          help="the command named in the first line")
     command.set_defaults(function=check_constraints)
 
+    command = commands.add_parser("verilog", help="Verilog models with specify blocks from a Liberty file")
+    command.add_argument("--library", default=f"lib/{characterise.library_name('fresh')}.lib")
+    command.add_argument("--cells", nargs="+", help="cells of the library, every cell unless given")
+    command.add_argument("--out", default="verilog")
+    command.add_argument("--command", dest="make_command", default="make verilog",
+                         help="the command named in the first line")
+    command.set_defaults(function=run_verilog)
+
     command = commands.add_parser("bench", help="CPU seconds a table point and a constraint search cost")
     command.add_argument("--parts", nargs="+", choices=("points", "constraints"), default=["points", "constraints"])
     command.add_argument("--cells", nargs="+", default=list(SAMPLE))
@@ -332,7 +346,7 @@ def main(argv=None):
     except (profile.ProfileError, kit.KitError, characterise.CharacteriseError, shift.ShiftError,
             age.AgeError, stress.StressError, spice.SpiceError, netlist.NetlistError,
             liberty.LibertyError, eta.EtaError, accuracy.AccuracyError,
-            constraint_check.ConstraintCheckError, records.RecordError) as error:
+            constraint_check.ConstraintCheckError, records.RecordError, verilog.VerilogError) as error:
         print(f"jigaged {arguments.command}: {error}", file=sys.stderr)
         return 1
     print(f"jigaged {arguments.command}: {time.monotonic() - start:.1f} s wall")

@@ -42,6 +42,12 @@ The disable arc of ebufn_4 is measured with Z held by 100 kΩ to the other rail,
 driven rail (doc/method.rst, Three-state outputs). What the specification asks for and is not built yet
 stands in signoff/pending, one row each.
 
+verilog/ holds a Verilog model of every cell of the fresh library, written by `make verilog` from that
+library. Each model gives the cell's logic, with a three-state output driven to z when disabled, and a
+`specify` path for every arc and edge of the Liberty. Every path delay is the fresh table read at the
+kit's middle input slew (0.122474 ns) and 0.01 pF by bilinear interpolation (doc/method.rst, Verilog
+models). The models do not hold the aged corners, which are timed from their Liberty.
+
 ## Commands
 
 Each command does all set-up on a fresh machine, the Python environment included.
@@ -49,6 +55,7 @@ Each command does all set-up on a fresh machine, the Python environment included
     make          # the main job: η, then extract, stress, shift, age and characterise on profiles/default.toml
     make eta      # σVth0 and η of every flavour and geometry from the kit's mismatch, into reports/eta.csv
     make test     # the η table and the CI sample rebuilt and compared, pytest, and signoff run
+    make verilog  # Verilog models with specify blocks from the committed fresh library, into verilog/
 
 `make PROFILE=path/to/profile.toml` runs the flow on another mission profile. `make library` keeps every
 simulated point and constraint search as a record under build/library/records, keyed by a hash of what
@@ -72,6 +79,7 @@ The flow needs these tools on PATH, with the sky130A kit in `$PDK_ROOT`.
 | ngspice 45 | mismatch Monte Carlo, workload transients and characterisation |
 | `signoff` | extraction of the kit layouts (`signoff extract`) and sign-off (`signoff run signoff/jigaged.toml`) |
 | OpenSTA (`sta`), Yosys | read the Liberty inside `signoff run` |
+| Icarus Verilog 13 (`iverilog`) | compiles the Verilog models in tests/test_verilog.py |
 | Python 3.11 | the package, in .venv, with lmfit (the fit of m and n) and liberty-parser (reading Liberty) |
 
 `signoff run` judges the libraries: OpenSTA and Yosys read them, the logic matches, delays and slews agree
@@ -88,10 +96,11 @@ the first-line comment that names the generator, so the text writer is kept.
 
 | path | contents |
 |---|---|
-| jigaged/ | the package: profile, model, fit, eta, spread, stress, shift, age, characterise/ (arcs, grid, combinational, sequential, constraints, pulse, three_state, flow, write), spice (batch runs and pipe sessions), records, liberty, constraint_check, kit_point, accuracy, cli |
+| jigaged/ | the package: profile, model, fit, eta, spread, stress, shift, age, characterise/ (arcs, grid, combinational, sequential, constraints, pulse, three_state, flow, write), spice (batch runs and pipe sessions), records, liberty, verilog, constraint_check, kit_point, accuracy, cli |
 | decks/ | ngspice deck templates (Jinja2) |
 | profiles/default.toml | the illustrative mission profile |
 | lib/, lib/sample/ | the committed libraries with the intervals of the 1 ps check, and the CI sample |
+| verilog/ | the Verilog models of the fresh library's cells |
 | signoff/ | jigaged.toml, the locked jigaged.limits.toml, pending |
 | doc/ | method.rst, design_review.rst |
 | reports/ | eta.csv and eta.md (σVth0 and η), accuracy.md (arc items and kit medians of a signoff run, and the 1 ps checks), budget.md (CI stage times and the cost of a table point and a search), kit_point.md (ebufn_4 against the kit) |
