@@ -11,7 +11,7 @@ CORNERS := fresh eol_median eol_high
 export TMPDIR ?= /tmp
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv extract eta eta-check stress shift age library sample pytest constraint-check signoff accuracy test bench clean
+.PHONY: all venv extract eta eta-check stress shift age library sample pytest constraint-check signoff accuracy test bench views clean
 
 all: eta library
 
@@ -71,6 +71,10 @@ accuracy:
 		--notes reports/kit_point_note.md
 
 test: eta-check sample pytest signoff
+
+# yosys, icarus and opensta on a small design at every corner, from the committed libraries
+views: venv
+	$(TIMED) $(JIGAGED) views --corners $(CORNERS) --out build/views
 
 bench: age
 	$(TIMED) $(JIGAGED) bench

@@ -465,6 +465,49 @@ taken. ``make library`` writes each interval next to its library (lib/NAME.inter
 check refuses a table without one. The check joins ``make test`` when the committed libraries hold
 constraint tables.
 
+Views
+-----
+
+``make views`` maps a small combinational design (tests/cases/views/views_demo.v) against each corner's
+library with Yosys, simulates the mapped netlist in Icarus Verilog against the design, and times it in
+OpenSTA. The design uses every cell of the library:
+
+================= ============================================ ==========
+block             function                                     cells
+================= ============================================ ==========
+adder             4-bit ripple-carry sum of a, b and cin       fa_1
+multiplexers      mux_n = ~(select ? b : a), 4 bits            mux2i_2
+inverters         a_n = ~a                                     clkinv_8
+or-and-invert     o2bb = ~((~x[0] | ~x[1]) & (x[2] | x[3]))    o2bb2ai_1
+bus driver        bus = mux_n, released while enable_n is high ebufn_4
+================= ============================================ ==========
+
+The script (yosys/map.tcl) reads the library's cells as black boxes and the design with read_slang, then
+runs ``synth -noabc``, ``extract_fa`` with a map of ``$fa`` to fa_1, and ``tribuf`` with a map of
+``$_TBUF_`` to ebufn_4. ``abc -liberty`` cannot map against these five cells, because ABC's mappers need a
+two-input NAND or NOR gate and a buffer in the library: ``map`` stops with "Could not match both phases",
+and ``&nf`` and ``amap`` crash. ABC therefore maps to the generic gates NAND, NMUX, ORNOT and OAI4, each of
+which is one cell (o2bb2ai_1 with its inputs tied in pairs or its first pair inverted, mux2i_2), and a second
+ABC run on the inverters alone removes the pairs that o2bb2ai_1's inverted inputs leave. The library has no
+tie cell, so hilomap is not run and a constant in the mapped netlist fails the check. The mapping is the
+same at every corner.
+
+Each corner must pass these checks, and any check that cannot run fails the corner:
+
+* Yosys prints no line with "warning" or "error", except the frontend's own count of zero.
+* Every instance of the mapped netlist is a cell of that corner's library, every one of the five cells is
+  used, and the netlist holds no continuous assignment and no constant.
+* Icarus gives the same outputs for the design and for the mapped netlist on all 32,768 input vectors,
+  with z on the bus while it is released. The mapped netlist runs on function-only test models of the cells
+  (tests/cases/views/test_cells.v).
+* OpenSTA, with a 50 ps input slew on every input and a 5 fF load on every output, writes SDF and reads it
+  back in a second session. Every line of both logs must be one of the known report lines. The worst
+  arrival must agree within 2e-6 ns with and without the SDF, and only the disable arcs of ebufn_4 may be
+  left unannotated, because OpenSTA's write_sdf writes the enable values of TE_B to Z alone.
+* The o2bb2ai_1 instance's SDF delay for each output edge, on the path that OpenSTA reports through it,
+  must equal the library's table interpolated at that path's input slew and load within 0.1% or 2e-6 ns.
+  A swapped edge or a factor of two misses by tens of ps.
+
 Sense of the shift
 ------------------
 

@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from . import (accuracy, age, characterise, constraint_check, eta, kit, liberty, netlist, profile, records, shift,
-               spice, stress)
+               spice, stress, views)
 from .characterise import constraints, grid
 from .files import write_text
 
@@ -149,6 +149,12 @@ def check_constraints(arguments):
     out = arguments.out or Path(arguments.run) / f"{arguments.corner}.csv"
     constraint_check.write(library, arguments.corner, arguments.netlists, arguments.run, out, search, constraints_of,
                            arguments.workers, arguments.make_command)
+
+
+def run_views(arguments):
+    libraries = [(corner, Path(arguments.lib) / f"{characterise.library_name(corner)}.lib")
+                 for corner in arguments.corners]
+    views.run(libraries, arguments.out)
 
 
 def _children_cpu():
@@ -318,6 +324,13 @@ def main(argv=None):
                          help="the command named in the first line")
     command.set_defaults(function=check_constraints)
 
+    command = commands.add_parser("views", help="a small design mapped by Yosys, simulated by Icarus and timed by "
+                                                "OpenSTA with SDF at every corner")
+    command.add_argument("--corners", nargs="+", choices=CORNERS, default=list(CORNERS))
+    command.add_argument("--lib", default="lib", help="the folder of the libraries")
+    command.add_argument("--out", default="build/views")
+    command.set_defaults(function=run_views)
+
     command = commands.add_parser("bench", help="CPU seconds a table point and a constraint search cost")
     command.add_argument("--parts", nargs="+", choices=("points", "constraints"), default=["points", "constraints"])
     command.add_argument("--cells", nargs="+", default=list(SAMPLE))
@@ -332,7 +345,7 @@ def main(argv=None):
     except (profile.ProfileError, kit.KitError, characterise.CharacteriseError, shift.ShiftError,
             age.AgeError, stress.StressError, spice.SpiceError, netlist.NetlistError,
             liberty.LibertyError, eta.EtaError, accuracy.AccuracyError,
-            constraint_check.ConstraintCheckError, records.RecordError) as error:
+            constraint_check.ConstraintCheckError, records.RecordError, views.ViewsError) as error:
         print(f"jigaged {arguments.command}: {error}", file=sys.stderr)
         return 1
     print(f"jigaged {arguments.command}: {time.monotonic() - start:.1f} s wall")

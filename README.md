@@ -54,13 +54,13 @@ Each command does all set-up on a fresh machine, the Python environment included
 simulated point and constraint search as a record under build/library/records, keyed by a hash of what
 ngspice receives and runs with, so a repeated or interrupted build simulates only what changed
 (doc/method.rst, Records), and writes next to each library the interval of each constraint table where
-refinement left its largest midpoint error. `make bench` prints the transients and CPU seconds that a
+refinement left its largest midpoint error. `make views` maps a small design with Yosys against each corner's library, simulates the mapped netlist in Icarus against the design, and times it in OpenSTA, which writes SDF and reads it back (doc/method.rst, Views). `make bench` prints the transients and CPU seconds that a
 table point and a constraint search of sdfxtp_1 cost. `make accuracy` writes reports/accuracy.md from
 the report of the last whole `signoff run`. `make constraint-check` searches every
 constraint table of the libraries again a third of the way into that interval and requires the table to
 agree within 1 ps. It joins `make test` when the libraries hold constraint tables. `python -m jigaged.kit_point` simulates one arc at points of the kit's grid on a
 chosen netlist, measured by the kit's thresholds, for comparisons with the kit's tables
-(reports/kit_point.md). The design of the method is in doc/method.rst, and the project's review of
+(reports/kit_point.md). `make views` writes each corner's mapped netlist, logs and SDF under build/views/, and one line a corner in build/views/summary.txt. It fails on any warning of Yosys, Icarus or OpenSTA, on a cell that is not in the corner's library, on outputs that differ from the design's, and on an SDF delay that does not match the Liberty table. The design of the method is in doc/method.rst, and the project's review of
 it in doc/design_review.rst.
 
 ## Tools
@@ -71,7 +71,8 @@ The flow needs these tools on PATH, with the sky130A kit in `$PDK_ROOT`.
 |---|---|
 | ngspice 45 | mismatch Monte Carlo, workload transients and characterisation |
 | `signoff` | extraction of the kit layouts (`signoff extract`) and sign-off (`signoff run signoff/jigaged.toml`) |
-| OpenSTA (`sta`), Yosys | read the Liberty inside `signoff run` |
+| OpenSTA (`sta`), Yosys | read the Liberty inside `signoff run`, and map and time the design of `make views` |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | simulate the design of `make views` and its mapped netlist |
 | Python 3.11 | the package, in .venv, with lmfit (the fit of m and n) and liberty-parser (reading Liberty) |
 
 `signoff run` judges the libraries: OpenSTA and Yosys read them, the logic matches, delays and slews agree
@@ -88,8 +89,9 @@ the first-line comment that names the generator, so the text writer is kept.
 
 | path | contents |
 |---|---|
-| jigaged/ | the package: profile, model, fit, eta, spread, stress, shift, age, characterise/ (arcs, grid, combinational, sequential, constraints, pulse, three_state, flow, write), spice (batch runs and pipe sessions), records, liberty, constraint_check, kit_point, accuracy, cli |
+| jigaged/ | the package: profile, model, fit, eta, spread, stress, shift, age, characterise/ (arcs, grid, combinational, sequential, constraints, pulse, three_state, flow, write), spice (batch runs and pipe sessions), records, liberty, constraint_check, kit_point, accuracy, views, cli |
 | decks/ | ngspice deck templates (Jinja2) |
+| yosys/, sta/ | the Yosys mapping script with its maps, and the OpenSTA scripts of `make views` |
 | profiles/default.toml | the illustrative mission profile |
 | lib/, lib/sample/ | the committed libraries with the intervals of the 1 ps check, and the CI sample |
 | signoff/ | jigaged.toml, the locked jigaged.limits.toml, pending |
