@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from . import (accuracy, age, characterise, constraint_check, eta, kit, liberty, netlist, profile, records, shift,
-               spice, stress, verilog)
+               spice, stress, verilog, views)
 from .characterise import constraints, grid
 from .files import write_text
 
@@ -155,6 +155,12 @@ def run_verilog(arguments):
     cells = _cells(arguments.cells) if arguments.cells else None
     for path in verilog.write(arguments.library, arguments.out, arguments.make_command, cells):
         print(f"verilog: {path}")
+
+
+def run_views(arguments):
+    libraries = [(corner, Path(arguments.lib) / f"{characterise.library_name(corner)}.lib")
+                 for corner in arguments.corners]
+    views.run(libraries, arguments.out)
 
 
 def _children_cpu():
@@ -332,6 +338,14 @@ def main(argv=None):
                          help="the command named in the first line")
     command.set_defaults(function=run_verilog)
 
+
+    command = commands.add_parser("views", help="a small design mapped by Yosys, simulated by Icarus and timed by "
+                                                "OpenSTA with SDF at every corner")
+    command.add_argument("--corners", nargs="+", choices=CORNERS, default=list(CORNERS))
+    command.add_argument("--lib", default="lib", help="the folder of the libraries")
+    command.add_argument("--out", default="build/views")
+    command.set_defaults(function=run_views)
+
     command = commands.add_parser("bench", help="CPU seconds a table point and a constraint search cost")
     command.add_argument("--parts", nargs="+", choices=("points", "constraints"), default=["points", "constraints"])
     command.add_argument("--cells", nargs="+", default=list(SAMPLE))
@@ -346,7 +360,8 @@ def main(argv=None):
     except (profile.ProfileError, kit.KitError, characterise.CharacteriseError, shift.ShiftError,
             age.AgeError, stress.StressError, spice.SpiceError, netlist.NetlistError,
             liberty.LibertyError, eta.EtaError, accuracy.AccuracyError,
-            constraint_check.ConstraintCheckError, records.RecordError, verilog.VerilogError) as error:
+            constraint_check.ConstraintCheckError, records.RecordError, verilog.VerilogError,
+            views.ViewsError) as error:
         print(f"jigaged {arguments.command}: {error}", file=sys.stderr)
         return 1
     print(f"jigaged {arguments.command}: {time.monotonic() - start:.1f} s wall")
