@@ -9,8 +9,8 @@ eol_high corner, V1 to V7 from building mux2i_2, fa_1 and ebufn_4, W1 and W2 fro
 workload and the searches of sdfxtp_1, X1 to X4 from the review of the changes to the entry's slew,
 the warm-up and the constraint searches, Y1 to Y5 from the fourth review of the design, which changed the
 constraint searches and added the records, D1 to D4 from building those changes, E1 to E6 from the
-review of the change as built, and F1 to F4 from building the flip-flop's refined tables and the second
-simulation of ebufn_4 against the kit.
+review of the change as built, F1 to F4 from building the flip-flop's refined tables and the second
+simulation of ebufn_4 against the kit, and G1 to G4 from building the Verilog models and the views.
 A finding whose part is not built yet points at its row in signoff/pending, where the rule it sets is
 written down.
 
@@ -537,3 +537,35 @@ written down.
      - low
      - The bench adds jigaged's own CPU time (1.5 s of 105 s for 490 points).
      - ``make bench`` of 2026-12-20
+   * - G1
+     - ``abc -liberty`` cannot map against the library's five cells, because ABC's mappers need a two-input
+       NAND or NOR and a buffer: ``map`` stops with "Could not match both phases", and ``&nf`` and
+       ``amap`` crash.
+     - medium
+     - ABC maps to the generic gates NAND, NMUX, ORNOT and OAI4, each of which is one cell, and a second
+       pass removes inverter pairs. The mapping is therefore the same at every corner, and a design that
+       needs another gate cannot be mapped until the library grows.
+     - tests/test_views.py (every instance a cell of the corner's library, every cell used, Icarus equal
+       to the design on all 32,768 vectors)
+   * - G2
+     - OpenSTA 3.1.0's ``write_sdf`` writes only the enable values of ebufn_4's TE_B to Z path, so an
+       SDF-annotated simulation times the release of Z from the model's specify block, not from the
+       library.
+     - medium
+     - Open. The read-back accepts these disable arcs alone as unannotated.
+     - tests/test_views.py (an unannotated arc other than an ebufn_4 disable fails), pending spec:views:sdf
+   * - G3
+     - ``signoff``'s specify check holds a path's delays only to the range of all that pin pair's tables
+       over the corners (TE_B to Z: -0.0187 to 2.584 ns), so a wrong entry within that range passes it.
+     - medium
+     - Each specify value is read back and compared with the table entry it names, within 0.5 ps, with an
+       arc a cell whose rise and fall differ by more than that, so a swapped edge shows.
+     - tests/test_verilog.py
+   * - G4
+     - The disable tables of ebufn_4 hold negative delays at 1.5 ns input slew and the smallest load at the
+       aged corners (-6.8 ps at eol_median, -18.6 ps at eol_high): Z moves 10% from its rail before TE_B
+       reaches half the supply.
+     - low
+     - None. A slow ramp reaches the internal driver's switching point before 50%, and the aged devices
+       move that point further. The project's second simulation of the disable arc holds one point.
+     - tests/test_three_state.py, spec:arcs:three_state_disable
