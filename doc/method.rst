@@ -532,8 +532,8 @@ Each corner must pass these checks, and any check that cannot run fails the corn
 * Every instance of the mapped netlist is a cell of that corner's library, every one of the five cells is
   used, and the netlist holds no continuous assignment and no constant.
 * Icarus gives the same outputs for the design and for the mapped netlist on all 32,768 input vectors,
-  with z on the bus while it is released. The mapped netlist runs on function-only test models of the cells
-  (tests/cases/views/test_cells.v).
+  with z on the bus while it is released. The mapped netlist runs on the project's Verilog models
+  (verilog/), compiled without ``-gspecify``, so their functions alone are compared.
 * OpenSTA, with a 50 ps input slew on every input and a 5 fF load on every output, writes SDF and reads it
   back in a second session. Every line of both logs must be one of the known report lines. The worst
   arrival must agree within 2e-6 ns with and without the SDF, and only the disable arcs of ebufn_4 may be

@@ -12,7 +12,7 @@ CASES = ROOT / "tests/cases/views"
 DESIGN = CASES / "views_demo.v"
 TOP = "views_demo"
 TESTBENCH = CASES / "views_tb.v"
-CELL_MODELS = CASES / "test_cells.v"
+CELL_MODELS = sorted((ROOT / "verilog").glob("*.v"))
 YOSYS_SCRIPT = ROOT / "yosys/map.tcl"
 STA_WRITE = ROOT / "sta/write_sdf.tcl"
 STA_READ = ROOT / "sta/read_sdf.tcl"
@@ -317,7 +317,7 @@ def run_corner(liberty_path, folder, reference):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{TOP}.v"
     counts = map_design(liberty_path, netlist, folder / "yosys.log")
-    compared = compare_outputs(reference, simulate([TESTBENCH, netlist, CELL_MODELS], folder, "mapped"))
+    compared = compare_outputs(reference, simulate([TESTBENCH, netlist, *CELL_MODELS], folder, "mapped"))
 
     cells, _ = instances(netlist.read_text())
     hand = next(name for cell_type, name in cells if cell_type == HAND_CELL)
