@@ -10,7 +10,8 @@ workload and the searches of sdfxtp_1, X1 to X4 from the review of the changes t
 the warm-up and the constraint searches, Y1 to Y5 from the fourth review of the design, which changed the
 constraint searches and added the records, D1 to D4 from building those changes, E1 to E6 from the
 review of the change as built, F1 to F4 from building the flip-flop's refined tables and the second
-simulation of ebufn_4 against the kit, and G1 to G4 from building the Verilog models and the views.
+simulation of ebufn_4 against the kit, G1 to G4 from building the Verilog models and the views, and H1
+from a first check of whole timed paths.
 A finding whose part is not built yet points at its row in signoff/pending, where the rule it sets is
 written down.
 
@@ -520,9 +521,14 @@ written down.
        project's capacitance of Z, above the load they were simulated at. This is also why ebufn_4 lies
        13.3% from the kit's tables against 4 to 8% for the other cells.
      - high
-     - Open. The convention must be settled before whole timed paths run through the enable.
+     - Open. The convention must be settled before whole timed paths run through the enable. A first
+       check of a chain of clkinv_8, ebufn_4's enable and mux2i_2 at 0.1 ns and 0.01 pF put 13.0 fF on
+       the bus in OpenSTA, and the path with Z rising came out 23.4 to 23.9% slow against ngspice at the
+       three corners (7.1 to 7.3% with Z falling). With Z's capacitance added to the bus in ngspice,
+       the two agreed within -3.1 to -0.5%, so this convention accounts for the whole error.
      - reports/kit_point.md (``python -m jigaged.kit_point`` of 2026-12-20), ``report_net`` of one
-       ebufn_4 in OpenSTA, pending spec:arcs:three_state_load
+       ebufn_4 in OpenSTA, the path check of 2026-12-21 (not in the product yet), pending
+       spec:arcs:three_state_load and spec:paths:timed
    * - F3
      - The CI sample took 387 s on two cores at commit 1ca6985 against 277 s at commit 796d8ba. Run side
        by side under the same load, 796d8ba took 484 s and 1ca6985 took 575 s, while ``make bench`` gives
@@ -569,3 +575,15 @@ written down.
      - None. A slow ramp reaches the internal driver's switching point before 50%, and the aged devices
        move that point further. The project's second simulation of the disable arc holds one point.
      - tests/test_three_state.py, spec:arcs:three_state_disable
+   * - H1
+     - fa_1's A to SUM is written as one non_unate timing group whose fall table holds the slowest SUM fall
+       over every side state and input edge. That fall comes from A falling with B and CIN equal, so on a
+       path where A rises OpenSTA times the SUM fall about 100 ps slow (502.5 ps against 406.0 ps at 0.1
+       ns and a stage load of a mux2i_2 input, fresh), and no choice of B and CIN makes a rising A that
+       slow. A chain of clkinv_8, fa_1's A to SUM and mux2i_2 came out 15.2 to 17.4% slow with a falling
+       input at the three corners, and within 1.0% with a rising one.
+     - high
+     - Open. A non_unate arc must be split by its side states (``when`` and ``sdf_cond`` groups, or
+       positive and negative unate groups by condition), so that a timer can take the group that the path
+       sensitises. mux2i_2's S to Y is written the same way.
+     - the path check of 2026-12-21 (not in the product yet), pending spec:paths:timed
