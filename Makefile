@@ -74,7 +74,7 @@ accuracy:
 	$(TIMED) $(JIGAGED) accuracy --run "\`signoff run\` on commit $$(git rev-parse --short HEAD) of $$(date -u +%F)" \
 		--notes reports/kit_point_note.md
 
-test: eta-check sample pytest signoff
+test: eta-check sample pytest views signoff
 
 # yosys, icarus and opensta on a small design at every corner, from the committed libraries
 views: venv

@@ -54,7 +54,7 @@ Each command does all set-up on a fresh machine, the Python environment included
 
     make          # the main job: η, then extract, stress, shift, age and characterise on profiles/default.toml
     make eta      # σVth0 and η of every flavour and geometry from the kit's mismatch, into reports/eta.csv
-    make test     # the η table and the CI sample rebuilt and compared, pytest, and signoff run
+    make test     # the η table and the CI sample rebuilt and compared, pytest, make views at every corner, and signoff run
     make verilog  # Verilog models with specify blocks from the committed fresh library, into verilog/
 
 `make PROFILE=path/to/profile.toml` runs the flow on another mission profile. `make library` keeps every
