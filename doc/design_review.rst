@@ -323,8 +323,9 @@ written down.
        refinement at the spacing of the bend are built. In the ``make library`` run of 2026-12-20 the
        first round of the fresh corner ran 261 midpoint searches at 7.1 transients a search, and the
        twelve setup and hold tables grew to 10 to 16 points an axis, both axes bending, against the 10 to
-       13 on the data axis alone that the design's budget assumed. The build keeps every search as a
-       record and resumes from them.
+       13 on the data axis alone that the design's budget assumed. Their 2,911 new grid points took 70
+       minutes at 7.4 transients a search. The build keeps every search as a record and resumes from
+       them.
      - pending spec:constraints:setup_hold. The first figures come from one ``constraints.search`` of the
        fourteen fresh tables on 3 workers and one ``flow.constraint_tables`` refinement of the two
        pulse-width tables on 2 workers, the later ones from the ``make library`` run, all of 2026-12-20

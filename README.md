@@ -60,15 +60,23 @@ Each command does all set-up on a fresh machine, the Python environment included
 `make PROFILE=path/to/profile.toml` runs the flow on another mission profile. `make library` keeps every
 simulated point and constraint search as a record under build/library/records, keyed by a hash of what
 ngspice receives and runs with, so a repeated or interrupted build simulates only what changed
-(doc/method.rst, Records), and writes next to each library the interval of each constraint table where
-refinement left its largest midpoint error. `make views` maps a small design with Yosys against each corner's library, simulates the mapped netlist in Icarus against the design, and times it in OpenSTA, which writes SDF and reads it back (doc/method.rst, Views). `make bench` prints the transients and CPU seconds that a
-table point and a constraint search of sdfxtp_1 cost. `make accuracy` writes reports/accuracy.md from
-the report of the last whole `signoff run`. `make constraint-check` searches every
-constraint table of the libraries again a third of the way into that interval and requires the table to
-agree within 1 ps. It joins `make test` when the libraries hold constraint tables. `python -m jigaged.kit_point` simulates one arc at points of the kit's grid on a
-chosen netlist, measured by the kit's thresholds, for comparisons with the kit's tables
-(reports/kit_point.md). `make views` writes each corner's mapped netlist, logs and SDF under build/views/, and one line a corner in build/views/summary.txt. It fails on any warning of Yosys, Icarus or OpenSTA, on a cell that is not in the corner's library, on outputs that differ from the design's, and on an SDF delay that does not match the Liberty table. The design of the method is in doc/method.rst, and the project's review of
-it in doc/design_review.rst.
+(doc/method.rst, Records). It writes next to each library the interval of each constraint table where
+refinement left its largest midpoint error, and `make constraint-check` searches every constraint table
+again a third of the way into that interval and requires the table to agree within 1 ps. The check
+joins `make test` when the libraries hold constraint tables.
+
+`make views` maps a small design with Yosys against each corner's library, simulates the mapped netlist
+in Icarus against the design, and times it in OpenSTA, which writes SDF and reads it back
+(doc/method.rst, Views). It writes each corner's netlist, logs and SDF under build/views/, with one line
+a corner in build/views/summary.txt. It fails on any warning of Yosys, Icarus or OpenSTA, on a cell that
+is not in the corner's library, on outputs that differ from the design's, and on an SDF delay that does
+not match the Liberty table.
+
+`make bench` prints the transients and CPU seconds that a table point and a constraint search of
+sdfxtp_1 cost. `make accuracy` writes reports/accuracy.md from the report of the last whole
+`signoff run`. `python -m jigaged.kit_point` simulates one arc at points of the kit's grid on a chosen
+netlist, measured by the kit's thresholds, for comparisons with the kit's tables (reports/kit_point.md).
+The design of the method is in doc/method.rst, and the project's review of it in doc/design_review.rst.
 
 ## Tools
 

@@ -102,14 +102,16 @@ times below are from the run folders' times.
 |---|---|---|---|
 | kit grid, every side state | 240 | 1,442 | 8 min |
 | round 1 midpoints | 261 | 1,852 | 4.5 min |
+| round 1 new grid points | 2,911 | 21,430 | 70 min |
 
 Part of the kit grid had been searched before by a process on the same records, and a second process
-ran some of the same searches during this step. After round 1 the two pulse-width tables had 10 points
-and the twelve setup and hold tables between 10 by 9 and 16 by 13 points, about 1,700 new grid points
-in all. Their searches ran at about 50 a minute on six to eight workers, and a round of midpoints of tables this
-size holds about four times as many points, so the fresh corner alone takes several hours and the three
-corners several times the design's 1.5 to 2.6 hours on eight workers. The run had not finished when this
-report was written. It keeps every search as a record, and a repeated `make library` resumes from them.
+ran some of the same searches during the kit grid. After round 1 the two pulse-width tables had 10 points
+and the twelve setup and hold tables between 10 by 9 and 16 by 13 points. The new grid points took 7.4
+transients a search and ran on six to eight workers, beside two CI runs. A round of midpoints of tables
+this size holds about four times as many searches, so the fresh corner alone takes several hours, and
+the three corners several times the design's 1.5 to 2.6 hours on eight workers. Round 2 had started when
+this report was written. The build keeps every search as a record, and a repeated `make library` resumes
+from them.
 
 CharLib's cost per point is not measured yet (pending spec:peer:charlib).
 
