@@ -533,7 +533,8 @@ written down.
    * - F3
      - The CI sample took 387 s on two cores at commit 1ca6985 against 277 s at commit 796d8ba. Run side
        by side under the same load, 796d8ba took 484 s and 1ca6985 took 575 s, while ``make bench`` gives
-       both the same CPU time a point (0.219 and 0.215 s, jigaged's own 1.5 s included).
+       the later commit 3311fe8 and the present code the same CPU time a point (0.219 and 0.215 s, the
+       latter with jigaged's own CPU time included).
      - low
      - None found. The cause of the extra wall time is not known, and the CI run stays well inside its
        45 minutes.

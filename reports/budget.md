@@ -1,26 +1,28 @@
 # Budget
 
-The figures below come from one run of `.ci/run` on a clean clone of commit d827a40, restricted to two
-cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-20. Each stage prints its own wall
+The figures below come from one run of `.ci/run` on a clean clone of commit 0154781, restricted to two
+cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-21. Each stage prints its own wall
 time. `make library` ran on the other six cores throughout, which slowed the stages against an earlier
 run of commit 1ca6985 on a quieter machine (second column). The bound for the whole run is 45 minutes on
 two cores.
 
-| CI stage | what runs | d827a40 | 1ca6985 |
+| CI stage | what runs | 0154781 | 1ca6985 |
 |---|---|---|---|
-| installs | Python environment from requirements.txt | 52 s | 42 s |
-| extract | `signoff extract` of the six cells | 9 s | 7 s |
-| eta-check | mismatch Monte Carlo of 22 devices, 100 samples in 2 workers, and the comparison with reports/eta.csv | 49 s | 31 s |
-| stress | workload transients of the five combinational cells and sdfxtp_1, 2 workers | 104 s | 70 s |
-| shift and age | shift tables and provenance, fresh, eol_median and eol_high netlists | 11 s | 8 s |
-| sample | clkinv_8 and o2bb2ai_1 at the three corners on the kit's 7 by 7 axes, 4,020 points and 7,842 transients | 461 s | 387 s |
-| pytest | 666 tests and 7 listed misses at d827a40 (609 at 1ca6985), with one real setup search and the clock-to-Q second simulations of sdfxtp_1 | 471 s | 414 s |
-| `signoff run` | every check of the five cells at three corners, with the three faults | 93 s | 106 s |
-| total | | 1,256 s (20.9 min) | 1,065 s (17.8 min) |
+| installs | Python environment from requirements.txt | 46 s | 42 s |
+| extract | `signoff extract` of the six cells | 7 s | 7 s |
+| eta-check | mismatch Monte Carlo of 22 devices, 100 samples in 2 workers, and the comparison with reports/eta.csv | 37 s | 31 s |
+| stress | workload transients of the five combinational cells and sdfxtp_1, 2 workers | 80 s | 70 s |
+| shift and age | shift tables and provenance, fresh, eol_median and eol_high netlists | 7 s | 8 s |
+| sample | clkinv_8 and o2bb2ai_1 at the three corners on the kit's 7 by 7 axes, 4,020 points and 7,842 transients | 418 s | 387 s |
+| pytest | 704 tests and 7 listed misses at 0154781 (609 at 1ca6985), with one real setup search, the clock-to-Q second simulations of sdfxtp_1, the Verilog models in Icarus and one corner of the views | 483 s | 414 s |
+| views | Yosys, Icarus and OpenSTA with SDF on the small design at the three corners | 7 s | |
+| `signoff run` | every check of the five cells at three corners, with the Verilog models and the three faults | 86 s | 106 s |
+| total | | 1,172 s (19.5 min) | 1,065 s (17.8 min) |
 
 The sample took 277 s at commit 796d8ba. Run side by side under the same load on two cores each, 796d8ba
-took 484 s and 1ca6985 took 575 s, while `make bench` gives both commits the same CPU time a point
-(below). The cause of the extra wall time is not known (design review F3).
+took 484 s and 1ca6985 took 575 s, while `make bench` gives commit 3311fe8, which came after 796d8ba,
+and the present code the same CPU time a point (below). The cause of the extra wall time is not known
+(design review F3).
 
 The 1 ps constraint check is not in CI yet, because no committed library holds sdfxtp_1. It searches 42
 tables at three corners in every side state, 2 or 4 a table (32 a corner), from the table's own value.
