@@ -315,7 +315,7 @@ def main(argv=None):
     command.add_argument("--constraint-checks", nargs="*", default=[],
                          help="the CSV files of check-constraints, one a corner, when the library holds constraints")
     command.add_argument("--notes", nargs="*", default=[],
-                         help="Markdown sections written by hand, each from a level-two heading, added at the end")
+                         help="Markdown files of sections, each from a level-two heading, added at the end")
     command.set_defaults(function=run_accuracy)
 
     command = commands.add_parser("check-constraints",

@@ -155,7 +155,7 @@ def test_notes_are_added_at_the_end(tmp_path):
                          [], [note])
     written = out.read_text()
     assert written.endswith("\n## A note\n\nText of the note.\n")
-    assert "with notes written by hand" in written.splitlines()[0]
+    assert f"with the notes of {note}" in written.splitlines()[0]
 
 
 @pytest.mark.parametrize("text, words", [(None, "no such notes file"), ("A note\n", "level-two heading"),
