@@ -11,7 +11,7 @@ the warm-up and the constraint searches, Y1 to Y5 from the fourth review of the 
 constraint searches and added the records, D1 to D4 from building those changes, E1 to E6 from the
 review of the change as built, F1 to F4 from building the flip-flop's refined tables and the second
 simulation of ebufn_4 against the kit, G1 to G4 from building the Verilog models and the views, and H1
-from a first check of whole timed paths.
+and H2 from a first check of whole timed paths and from the flip-flop's library build.
 A finding whose part is not built yet points at its row in signoff/pending, where the rule it sets is
 written down.
 
@@ -589,3 +589,16 @@ written down.
        positive and negative unate groups by condition), so that a timer can take the group that the path
        sensitises. mux2i_2's S to Y is written the same way.
      - the path check of 2026-12-21 (not in the product yet), pending spec:paths:timed
+   * - H2
+     - The ``make library`` run of 2026-12-20 stopped after 10,347 s, in round 2 of the fresh corner,
+       after 4,076 of its midpoint searches. ngspice ended one step of SCE's rising hold at about (1.5,
+       0.465) ns with D high with a timestep too small at 6 ns, the start of the clock's falling ramp
+       and not the stop time, so the end-of-run rule did not apply and the build failed, as D2 foresaw.
+       A repeated build reaches the same step and stops again.
+     - high
+     - Open. A mid-run stop at a source's breakpoint needs a rule of its own, for example the step
+       repeated with the breakpoint's ramp or the maximum step moved by a stated amount, with a test at
+       this point. Any change to the modules that make the waveforms or judge a run misses every record,
+       so the flip-flop's 7,500 searches so far are run again after it.
+     - the ``make library`` run of 2026-12-20 (the step's log in its run folder), pending
+       spec:constraints:setup_hold

@@ -111,9 +111,10 @@ ran some of the same searches during the kit grid. After round 1 the two pulse-w
 and the twelve setup and hold tables between 10 by 9 and 16 by 13 points. The new grid points took 7.4
 transients a search and ran on six to eight workers, beside two CI runs. A round of midpoints of tables
 this size holds about four times as many searches, so the fresh corner alone takes several hours, and
-the three corners several times the design's 1.5 to 2.6 hours on eight workers. Round 2 had started when
-this report was written. The build keeps every search as a record, and a repeated `make library` resumes
-from them.
+the three corners several times the design's 1.5 to 2.6 hours on eight workers. Round 2 ran 4,076
+midpoint searches at about 63 a minute, and the build then stopped after 10,347 s in all, at a timestep
+too small in the middle of one step (design review H2). The build keeps every search as a record, and a
+repeated `make library` resumes from them up to that step.
 
 CharLib's cost per point is not measured yet (pending spec:peer:charlib).
 
