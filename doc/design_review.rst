@@ -596,9 +596,10 @@ written down.
        and not the stop time, so the end-of-run rule did not apply and the build failed, as D2 foresaw.
        A repeated build reaches the same step and stops again.
      - high
-     - Open. A mid-run stop at a source's breakpoint needs a rule of its own, for example the step
-       repeated with the breakpoint's ramp or the maximum step moved by a stated amount, with a test at
-       this point. Any change to the modules that make the waveforms or judge a run misses every record,
+     - Open. The same transient, run alone in ngspice's batch mode, stops the same way with a 2 ps
+       maximum step and runs clean with 1.9 ps or 2.1 ps, and the maximum step moves a search by no more
+       than 0.02 ps (X3). A mid-run stop therefore needs a rule of its own, for example the step repeated
+       with its maximum step moved by a stated amount, with a test at this point. Any change to the modules that make the waveforms or judge a run misses every record,
        so the flip-flop's 7,500 searches so far are run again after it.
      - the ``make library`` run of 2026-12-20 (the step's log in its run folder), pending
        spec:constraints:setup_hold
