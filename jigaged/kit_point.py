@@ -312,7 +312,7 @@ def main(argv=None):
     parser.add_argument("--conventions", nargs="+", default=["index"], choices=CONVENTIONS,
                         help="index: the load is the index; pin: the index less the kit's capacitance of the "
                              "output")
-    parser.add_argument("--run", default="/tmp/kitpoint/run", help="folder of the ngspice runs")
+    parser.add_argument("--run", default="build/kit_point", help="folder of the ngspice runs")
     parser.add_argument("--out", help="CSV of the rows; printed unless given")
     arguments = parser.parse_args(argv)
     command = "python -m jigaged.kit_point " + " ".join(argv if argv is not None else sys.argv[1:])

@@ -14,7 +14,7 @@ from .grid import (AXIS_LIMIT, ROUNDS, constraint_errors, constraint_grid_plan, 
                    midpoint_ids, misses, refinement, state_values, whole_bound, worst_interval)
 
 MIN_PART = 200
-# a constraint job holds at least this many searches, at one model parse a job
+# a table's plan is split into no more parts than it holds this many points, at one model parse a part
 MIN_SEARCHES = 6
 PARTS_PER_WORKER = 4
 LEADING_CORNER = "fresh"
