@@ -246,10 +246,12 @@ def _run(session, macros, setting, measure):
     """(delay, slew) in ns of one side state and input edge, by a coarse and a fine transient."""
     where = f"{session.deck}: {setting['label']}"
     lines = combinational._lines
-    output, _ = session.transient(lambda stop: lines(macros.coarse(setting, stop, measure)), setting["tstop"],
-                                  setting["coarse_step"])
+    output, _ = session.transient(
+        lambda stop, largest: lines(macros.coarse({**setting, "coarse_step": largest}, stop, measure)),
+        setting["tstop"], setting["coarse_step"])
     step, settled = combinational.echoed(output, "@@fine", 2, where)
-    output, _ = session.transient(lambda stop: lines(macros.fine(setting, stop, step, measure)), settled, step)
+    output, _ = session.transient(lambda stop, largest: lines(macros.fine(setting, stop, largest, measure)), settled,
+                                  step)
     rows = {setting["key"]: tuple(combinational.echoed(output, "@@result", 3, where))}
     return combinational.check([setting], rows, session.deck)[0]
 

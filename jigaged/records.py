@@ -29,6 +29,15 @@ def digest(*parts):
     return hasher.hexdigest()
 
 
+def keyed_deck(text, netlist_path):
+    """A deck's text with the netlist's path left out, so that a build in any checkout finds the records; the
+    netlist's own text is keyed apart."""
+    path = str(Path(netlist_path).resolve())
+    if path not in text:
+        raise RecordError(f"the deck does not name its netlist {path}")
+    return text.replace(path, "NETLIST")
+
+
 @functools.lru_cache(maxsize=None)
 def simulator():
     """What `ngspice -v` prints."""

@@ -19,9 +19,11 @@ _TRANSIENT_OP = "Transient op finished successfully"
 _TIMESTEP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 _ABORTED = "simulation(s) aborted"
 
-# ngspice 45 ends about one transient in a thousand with a timestep too small at the stop time itself, after
-# the whole window was simulated; such a run is repeated this many times, each stop a third of a step later
+# ngspice 45 ends about one transient in a thousand with a timestep too small, most at the stop time itself
+# after the whole window was simulated, a few in the middle of the run; such a run is repeated this many
+# times, each stop at the stop time a third of a step later, each stop before it with a maximum step 5% shorter
 REPEATS = 3
+SHORTER_STEP = 0.95
 
 
 class SpiceError(RuntimeError):
@@ -30,6 +32,10 @@ class SpiceError(RuntimeError):
 
 class EndOfRun(SpiceError):
     """ngspice stopped with a timestep too small at the stop time itself."""
+
+
+class MidRun(SpiceError):
+    """ngspice stopped with a timestep too small before the stop time."""
 
 
 def faults(text):
@@ -71,9 +77,37 @@ def ended_at_stop(found, stop):
             and all(_ABORTED in line or at_stop(line, stop) for line in found))
 
 
-def stops(stop, step):
-    """Stop times of a transient and of its repeats."""
-    return [stop + attempt * step / 3 for attempt in range(REPEATS + 1)]
+def stopped_mid_run(found, stop):
+    """Every fault line belongs to one timestep-too-small stop before the stop time."""
+    stopped = [line for line in found if _TIMESTEP.search(line)]
+    return (stop is not None and len(stopped) == 1 and not at_stop(stopped[0], stop)
+            and 0 < float(_TIMESTEP.search(stopped[0]).group(1)) < stop
+            and all(_ABORTED in line or line in stopped for line in found))
+
+
+def _fault(message, found, stop):
+    if ended_at_stop(found, stop):
+        return EndOfRun(message)
+    return (MidRun if stopped_mid_run(found, stop) else SpiceError)(message)
+
+
+def repeats(run, stop, step):
+    """run(stop, step) repeated after a timestep too small; returns (its result, the stop, the step that ran).
+
+    A stop at the stop time repeats with the stop a third of a step later, a stop before it with the maximum
+    step 5% shorter, up to REPEATS times in all.
+    """
+    for attempt in range(REPEATS + 1):
+        try:
+            return run(stop, step), stop, step
+        except EndOfRun:
+            if attempt == REPEATS:
+                raise
+            stop += step / 3
+        except MidRun:
+            if attempt == REPEATS:
+                raise
+            step *= SHORTER_STEP
 
 
 def header(temperature=25):
@@ -91,7 +125,8 @@ def _one_thread(folder):
 def run(deck, folder=None, stop=None):
     """Runs one deck in batch mode in its own folder, one thread, and returns the log text.
 
-    With stop, a run whose only fault is a timestep too small at that time raises EndOfRun.
+    With stop, a run whose only fault is a timestep too small at that time raises EndOfRun, and one whose only
+    fault is a timestep too small before it raises MidRun.
     """
     deck = Path(deck).resolve()
     folder = Path(folder).resolve() if folder else deck.parent
@@ -105,25 +140,19 @@ def run(deck, folder=None, stop=None):
     text = log_path.read_text(errors="replace")
     found = faults(text)
     if found:
-        message = f"{deck}: {found[0]} ({len(found)} such lines in {log_path})"
-        raise (EndOfRun if ended_at_stop(found, stop) else SpiceError)(message)
+        raise _fault(f"{deck}: {found[0]} ({len(found)} such lines in {log_path})", found, stop)
     if result.returncode != 0:
         raise SpiceError(f"{deck}: ngspice exited with {result.returncode}; see {log_path}")
     return text
 
 
 def run_transient(write_deck, stop, step, folder=None):
-    """Runs the deck that write_deck(stop) writes, repeated at a later stop after an end-of-run stop.
+    """Runs the deck that write_deck(stop, step) writes, repeated after a timestep too small (see repeats).
 
     Returns (log text, the stop that ran).
     """
-    ends = stops(stop, step)
-    for end in ends:
-        try:
-            return run(write_deck(end), folder, end), end
-        except EndOfRun:
-            if end == ends[-1]:
-                raise
+    text, stop, _ = repeats(lambda end, largest: run(write_deck(end, largest), folder, end), stop, step)
+    return text, stop
 
 
 class Session:
@@ -150,7 +179,8 @@ class Session:
     def command(self, lines, stop=None):
         """Output of the lines, after a check that no line of it voids the run.
 
-        With stop, a transient that ended with a timestep too small at that time raises EndOfRun.
+        With stop, a transient that ended with a timestep too small at that time raises EndOfRun, and one that
+        stopped with a timestep too small before it raises MidRun.
         """
         self.count += 1
         mark = f"@@done {self.count}"
@@ -173,23 +203,21 @@ class Session:
         self.log.flush()
         found = faults(text)
         if found:
-            message = f"{self.deck}: {found[0]} ({len(found)} such lines in {self.log_path})"
-            raise (EndOfRun if ended_at_stop(found, stop) else SpiceError)(message)
+            raise _fault(f"{self.deck}: {found[0]} ({len(found)} such lines in {self.log_path})", found, stop)
         return text
 
     def transient(self, lines, stop, step):
-        """Output of lines(stop), which run one transient to stop with maximum step, repeated at an end-of-run stop.
+        """Output of lines(stop, step), which run one transient to stop with that maximum step, repeated after a
+        timestep too small (see repeats).
 
         Returns (output, the stop that ran).
         """
-        ends = stops(stop, step)
-        for end in ends:
+        def run(end, largest):
             self.transients += 1
-            try:
-                return self.command(lines(end), end), end
-            except EndOfRun:
-                if end == ends[-1]:
-                    raise
+            return self.command(lines(end, largest), end)
+
+        output, stop, _ = repeats(run, stop, step)
+        return output, stop
 
     def close(self, failed=False):
         if failed:

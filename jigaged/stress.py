@@ -451,7 +451,7 @@ def _clock(cycles, period, ramp, vdd):
     return [(f"{time:.15g}", f"{volts:.15g}") for time, volts in points]
 
 
-def render(cell, profile, walk, netlist_path, plan=None, stop=None):
+def render(cell, profile, walk, netlist_path, plan=None, stop=None, step=None):
     """Deck of one transient, walk holding the input state of every cycle; stop is the walk's end unless given."""
     workload = profile.workload
     vdd = profile.supply["01v8"]
@@ -472,7 +472,7 @@ def render(cell, profile, walk, netlist_path, plan=None, stop=None):
         clock=(cell.clock, _clock(len(walk), workload.period_s, ramp, vdd)) if cell.clock else None,
         loads=[(name, f"{load_f(cell.name, workload):.15g}") for name in cell.outputs],
         ports=cell.subckt.ports,
-        step=f"{ramp / STEPS_PER_RAMP:.15g}",
+        step=f"{ramp / STEPS_PER_RAMP if step is None else step:.15g}",
         stop=f"{len(walk) * workload.period_s if stop is None else stop:.15g}",
         waveforms=WAVEFORMS,
         vectors=[_vector(cell, net) for net in _terminal_nets(cell)],
@@ -544,9 +544,9 @@ def simulate(profile, name, extracted_dir, run_dir, liberty_path=None):
     netlist_path = Path(extracted_dir) / f"{cell.name}.spice"
     stop = len(cycles) * workload.period_s
 
-    def write_deck(end):
+    def write_deck(end, step):
         waveform_path.unlink(missing_ok=True)
-        deck.write_text(render(cell, profile, cycles, netlist_path, plan, end))
+        deck.write_text(render(cell, profile, cycles, netlist_path, plan, end, step))
         return deck
 
     spice.run_transient(write_deck, stop, ramp_s(workload) / STEPS_PER_RAMP, run_dir)

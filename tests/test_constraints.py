@@ -379,9 +379,14 @@ def test_setup_data_edge_comes_the_offset_before_the_clock(offset):
     assert wave.edge - data == pytest.approx(offset * 1e-9)
     assert _crossing(wave.clock, VDD / 2, True, after=wave.edge - 1e-12) == pytest.approx(wave.edge)
 
-    # the first capture has settled when the data moves
+    # the first pulse ramps at the opening slew, the first capture has settled when the data moves, and the
+    # measured clock ramp starts a settling time after the first pulse has fallen
+    fast = pulse.ramp_s(search.TIMELINE.opening)
+    assert wave.clock[1][0] - wave.clock[0][0] == pytest.approx(fast)
     first_rise = _crossing(wave.clock, VDD / 2, True)
-    assert data - pulse.ramp_s(1.5) / 2 >= first_rise + pulse.ramp_s(0.5) / 2 + search.TIMELINE.settle - 1e-15
+    assert data - pulse.ramp_s(1.5) / 2 >= first_rise + fast / 2 + search.TIMELINE.settle - 1e-15
+    first_fall = _crossing(wave.clock, VDD / 2, False)
+    assert wave.start >= first_fall + fast / 2 + search.TIMELINE.settle - 1e-15
 
 
 def test_hold_data_leaves_the_offset_after_the_clock():
@@ -854,18 +859,42 @@ def test_a_cut_of_the_timeline_moves_a_value_by_no_more_than_a_twentieth_of_a_ps
     assert abs(after.value - before.value) <= 0.05e-3
 
 
-def test_a_setup_step_that_stopped_at_the_clock_edge_with_less_settling(session):
-    # with 0.8 ns of settling ngspice 45 stops this transient at the start of the measured clock ramp with a
-    # timestep too small, and with 0.81 ns and more it runs clean
+def test_a_setup_step_that_stopped_at_the_clock_edge_runs_again_with_a_shorter_step(session):
+    # with 0.8 ns of settling and the first pulse at the clock's slew, ngspice 45 stops this transient at the
+    # start of the measured clock ramp with a timestep too small at a 2 ps maximum step
     ff = search.flip_flop(_library().one("cell", CELL))
     constraint = Constraint("SCD", SETUP, "rise", [{"D": 1, "SCE": 1}])
     state = constraint.states[0]
     levels = search.move(ff, constraint, state)
-    delay, _ = search._transient(session, ff, constraint, state, levels, 2.387, 1.5, 1.5, VDD)
+    before = session.transients
+    delay, _ = search._transient(session, ff, constraint, state, levels, 2.387, 1.5, 1.5, VDD,
+                                 search.TIMELINE._replace(settle=0.8e-9, opening=None))
     assert delay is not None
-    with pytest.raises(spice.SpiceError, match="Timestep too small; time = 6.7e-09"):
-        search._transient(session, ff, constraint, state, levels, 2.387, 1.5, 1.5, VDD,
-                          search.TIMELINE._replace(settle=0.8e-9))
+    assert session.transients - before == 2
+    assert "Timestep too small; time = 6.7e-09" in session.log_path.read_text()
+
+
+# the first clock pulse at the kit's smallest slew instead of the measured clock's, both searches from one
+# bracket; at SCE's hold at (1.5, 0.465) ns with D high the pulse at the clock's slew left the cell 0.5 ps
+# short of settled, and the cut pulse agrees with 2 ns of settling
+OPENINGS = [(("D", SETUP, "rise"), {"SCD": 0, "SCE": 0}, (0.25, 0.25), 0.1485),
+            (("D", HOLD, "rise"), {"SCD": 0, "SCE": 0}, (0.25, 0.25), -0.1147),
+            (("CLK", PULSE_WIDTH, "rise"), {"D": 1, "SCD": 0, "SCE": 0}, (0.102,), 0.1751)]
+
+
+@pytest.mark.parametrize("key, state, point, guess", OPENINGS, ids=[case[0][1] for case in OPENINGS])
+def test_a_sharp_first_pulse_moves_a_value_by_no_more_than_a_twentieth_of_a_ps(session, key, state, point, guess):
+    before = _searched(session, key, state, point, guess, search.TIMELINE._replace(opening=None))
+    after = _searched(session, key, state, point, guess)
+    assert search.TIMELINE.opening == 0.01
+    assert abs(after.value - before.value) <= 0.05e-3
+
+
+def test_the_hold_that_the_slow_first_pulse_left_unsettled(session):
+    key, state, point, guess = ("SCE", HOLD, "rise"), {"D": 1, "SCD": 0}, (1.5, 0.465), -0.0990
+    found = _searched(session, key, state, point, guess)
+    settled = _searched(session, key, state, point, guess, search.TIMELINE._replace(settle=2e-9))
+    assert abs(found.value - settled.value) <= 0.05e-3
 
 
 def test_a_pulse_width_from_the_kit_bracket(session):

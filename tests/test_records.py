@@ -139,6 +139,23 @@ def _changed_pulse_module(tmp_path):
     return copy
 
 
+def test_the_same_netlist_in_another_checkout_takes_every_record(tmp_path, answers):
+    cell = read_cell(CELL, NETLIST)
+    ids = _arc_ids(cell)
+    combinational._job(cell, "fresh", NETLIST, ids, tmp_path / "run", tmp_path / "records")
+    copy = tmp_path / "other" / NETLIST.name
+    copy.parent.mkdir()
+    copy.write_text(NETLIST.read_text())
+    _, tally = combinational._job(cell, "fresh", copy, ids, tmp_path / "run", tmp_path / "records")
+    assert (tally.points, tally.recorded) == (0, 8)
+
+
+def test_a_deck_that_does_not_name_its_netlist_is_not_keyed(tmp_path):
+    with pytest.raises(records.RecordError, match="does not name its netlist"):
+        records.keyed_deck('.include "/elsewhere/cell.sp"\n', tmp_path / "cell.sp")
+    assert records.keyed_deck(f'.include "{tmp_path / "cell.sp"}"\n', tmp_path / "cell.sp") == '.include "NETLIST"\n'
+
+
 @pytest.mark.parametrize("change", ["netlist", "waveform module", "load", "weakest output"])
 def test_a_change_misses_the_records(tmp_path, answers, monkeypatch, change):
     cell = read_cell(CELL, NETLIST)
@@ -285,6 +302,15 @@ def test_a_changed_search_misses_its_record(tmp_path, searches, monkeypatch, cha
     _measure(tmp_path, netlist, **keywords)
     missed = 2 if change == "guess" else 3
     assert len(searches) == 3 + missed
+
+
+def test_a_search_in_another_checkout_takes_its_record(tmp_path, searches):
+    _measure(tmp_path)
+    copy = tmp_path / "other" / FLIP_FLOP_NETLIST.name
+    copy.parent.mkdir()
+    copy.write_text(FLIP_FLOP_NETLIST.read_text())
+    _measure(tmp_path, copy)
+    assert len(searches) == 3
 
 
 def test_a_search_record_of_another_shape_is_refused(tmp_path, searches):

@@ -155,68 +155,124 @@ def test_only_a_stop_at_the_stop_time_ends_a_run(lines, ended):
     assert not spice.ended_at_stop(lines, None)
 
 
-class _Ends(spice.Session):
-    """A session whose first transients end at their stop time; it runs no ngspice."""
+@pytest.mark.parametrize("lines, mid", [
+    ([END_OF_RUN.format(6e-9), ABORTED], True),
+    ([ABORTED, END_OF_RUN.format(STOP * (1 - 1.1e-6))], True),
+    ([END_OF_RUN.format(STOP), ABORTED], False),
+    ([END_OF_RUN.format(STOP * 1.01), ABORTED], False),
+    ([END_OF_RUN.format(6e-9), END_OF_RUN.format(6.1e-9), ABORTED], False),
+    ([END_OF_RUN.format(6e-9), ABORTED, "Error: measure delay failed"], False),
+    ([ABORTED], False),
+])
+def test_only_one_stop_before_the_stop_time_stops_a_run_mid_way(lines, mid):
+    assert spice.stopped_mid_run(lines, STOP) is mid
+    assert not spice.stopped_mid_run(lines, None)
 
-    def __init__(self, ended, fault=None):
-        self.ended, self.fault, self.stops, self.transients = ended, fault, [], 0
+
+class _Ends(spice.Session):
+    """A session whose first transients stop with a timestep too small, at the stop time (end) or at 6 ns
+    (mid); it runs no ngspice."""
+
+    def __init__(self, kinds, fault=None):
+        self.kinds, self.fault, self.runs, self.transients = list(kinds), fault, [], 0
         self.deck = Path("deck.sp")
 
     def command(self, lines, stop=None):
-        self.stops.append(stop)
+        self.runs.append((stop, float(lines[0].split()[-1])))
         if self.fault:
             raise spice.SpiceError(self.fault)
-        if len(self.stops) <= self.ended:
-            raise spice.EndOfRun(END_OF_RUN.format(stop))
+        if len(self.runs) <= len(self.kinds):
+            kind = self.kinds[len(self.runs) - 1]
+            raise spice.EndOfRun(END_OF_RUN.format(stop)) if kind == "end" else spice.MidRun(END_OF_RUN.format(6e-9))
         return "@@result 1"
 
 
-@pytest.mark.parametrize("ended", [0, 1, 2, 3])
-def test_a_transient_is_repeated_up_to_three_times(ended):
-    session = _Ends(ended)
-    output, stop = session.transient(lambda end: [f"tran 1p {end}"], STOP, 3e-12)
+def _tran(end, step):
+    return [f"tran 1p {end} 0 {step}"]
+
+
+@pytest.mark.parametrize("kinds, runs", [
+    ([], [(STOP, 3e-12)]),
+    (["end"], [(STOP, 3e-12), (STOP + 1e-12, 3e-12)]),
+    (["end", "end", "end"], [(STOP + attempt * 1e-12, 3e-12) for attempt in range(4)]),
+    (["mid"], [(STOP, 3e-12), (STOP, 2.85e-12)]),
+    (["mid", "mid", "mid"], [(STOP, 3e-12), (STOP, 2.85e-12), (STOP, 2.7075e-12), (STOP, 2.572125e-12)]),
+    (["mid", "end"], [(STOP, 3e-12), (STOP, 2.85e-12), (STOP + 0.95e-12, 2.85e-12)]),
+    (["end", "mid"], [(STOP, 3e-12), (STOP + 1e-12, 3e-12), (STOP + 1e-12, 2.85e-12)]),
+])
+def test_a_transient_is_repeated_up_to_three_times(kinds, runs):
+    session = _Ends(kinds)
+    output, stop = session.transient(_tran, STOP, 3e-12)
     assert output == "@@result 1"
-    assert session.stops == pytest.approx([STOP + attempt * 1e-12 for attempt in range(ended + 1)], abs=1e-24)
-    assert stop == session.stops[-1]
-    assert session.transients == ended + 1
+    assert [value for run in session.runs for value in run] == pytest.approx(
+        [value for run in runs for value in run], abs=1e-24)
+    assert stop == session.runs[-1][0]
+    assert session.transients == len(kinds) + 1
 
 
-def test_a_fourth_end_of_run_fails_the_step():
-    session = _Ends(4)
-    with pytest.raises(spice.EndOfRun):
-        session.transient(lambda end: [f"tran 1p {end}"], STOP, 3e-12)
-    assert len(session.stops) == 4
+@pytest.mark.parametrize("kinds, error", [(["end"] * 4, spice.EndOfRun), (["mid"] * 4, spice.MidRun),
+                                          (["end", "mid", "end", "mid"], spice.MidRun)])
+def test_a_fourth_stop_fails_the_step(kinds, error):
+    session = _Ends(kinds)
+    with pytest.raises(error):
+        session.transient(_tran, STOP, 3e-12)
+    assert len(session.runs) == 4
 
 
 def test_another_fault_is_not_repeated():
-    session = _Ends(0, fault="deck.sp: Error: measure delay failed")
+    session = _Ends([], fault="deck.sp: Error: measure delay failed")
     with pytest.raises(spice.SpiceError, match="measure delay failed"):
-        session.transient(lambda end: [f"tran 1p {end}"], STOP, 3e-12)
-    assert len(session.stops) == 1
+        session.transient(_tran, STOP, 3e-12)
+    assert len(session.runs) == 1
 
 
-@pytest.mark.parametrize("ended", [0, 3, 4])
-def test_a_batch_deck_is_written_again_with_a_later_stop(tmp_path, monkeypatch, ended):
+@pytest.mark.parametrize("kinds", [[], ["end"] * 3, ["end"] * 4, ["mid"] * 3, ["mid"] * 4])
+def test_a_batch_deck_is_written_again_with_a_later_stop_or_a_shorter_step(tmp_path, monkeypatch, kinds):
     written, runs = [], []
 
-    def write_deck(stop):
-        written.append(stop)
+    def write_deck(stop, step):
+        written.append((stop, step))
         return tmp_path / "deck.sp"
 
     def run(deck, folder, stop):
         runs.append(stop)
-        if len(runs) <= ended:
-            raise spice.EndOfRun(END_OF_RUN.format(stop))
+        if len(runs) <= len(kinds):
+            raise (spice.EndOfRun if kinds[len(runs) - 1] == "end" else spice.MidRun)("Timestep too small")
         return "log"
 
     monkeypatch.setattr(spice, "run", run)
-    if ended > spice.REPEATS:
-        with pytest.raises(spice.EndOfRun):
+    if len(kinds) > spice.REPEATS:
+        with pytest.raises(spice.EndOfRun if kinds[0] == "end" else spice.MidRun):
             spice.run_transient(write_deck, STOP, 3e-12, tmp_path)
     else:
-        assert spice.run_transient(write_deck, STOP, 3e-12, tmp_path) == ("log", written[-1])
-    assert written == runs == pytest.approx([STOP + attempt * 1e-12 for attempt in range(min(ended, 3) + 1)],
-                                            abs=1e-24)
+        assert spice.run_transient(write_deck, STOP, 3e-12, tmp_path) == ("log", written[-1][0])
+    shown = min(len(kinds), 3) + 1
+    if kinds and kinds[0] == "mid":
+        wanted = [(STOP, 3e-12 * 0.95 ** attempt) for attempt in range(shown)]
+    else:
+        wanted = [(STOP + attempt * 1e-12, 3e-12) for attempt in range(shown)]
+    assert [value for pair in written for value in pair] == pytest.approx(
+        [value for pair in wanted for value in pair], abs=1e-24)
+    assert runs == [stop for stop, _ in written]
+
+
+def test_the_build_step_that_stopped_mid_run_runs_clean_with_a_shorter_step(tmp_path):
+    # the deck holds the step of the fresh flip-flop's build that stopped at 6 ns with a 2 ps maximum step
+    case = (Path(__file__).parent / "cases/spice/mid_run_stop.sp").read_text()
+    netlist = Path(__file__).resolve().parents[1] / "build/netlists/fresh/sky130_fd_sc_hd__sdfxtp_1.sp"
+    stop, written = 1.2175e-08, []
+
+    def write_deck(end, step):
+        written.append(step)
+        deck = tmp_path / f"deck{len(written)}.sp"
+        deck.write_text(case.format(header=spice.header(), netlist=netlist, stop=end, step=step))
+        return deck
+
+    with pytest.raises(spice.MidRun, match="Timestep too small; time = 6e-09"):
+        spice.run(write_deck(stop, 2e-12), tmp_path, stop)
+    written.clear()
+    _, ran = spice.run_transient(write_deck, stop, 2e-12, tmp_path)
+    assert ran == stop and written == pytest.approx([2e-12, 1.9e-12], abs=1e-24)
 
 
 def test_a_batch_run_that_ends_at_its_stop_raises_end_of_run(tmp_path, monkeypatch):

@@ -150,12 +150,13 @@ def simulate(session, macros, point, vdd=kit.VDD):
     fortieth of the faster of the input ramp and the output slew.
     """
     where = f"{session.deck}: {point['label']}"
-    first_step = point["coarse_step"] if point["kind"] == "arc" else point["max_step"]
-    output, _ = session.transient(lambda stop: first_commands(macros, point, stop, vdd), point["tstop"], first_step)
+    first = "coarse_step" if point["kind"] == "arc" else "max_step"
+    output, _ = session.transient(lambda stop, largest: first_commands(macros, {**point, first: largest}, stop, vdd),
+                                  point["tstop"], point[first])
     if point["kind"] != "arc":
         return {point["key"]: tuple(echoed(output, "@@result", 3, where))}
     step, settled = echoed(output, "@@fine", 2, where)
-    output, _ = session.transient(lambda stop: _lines(macros.fine(point, stop, step, vdd)), settled, step)
+    output, _ = session.transient(lambda stop, largest: _lines(macros.fine(point, stop, largest, vdd)), settled, step)
     rows = {point["key"]: tuple(echoed(output, "@@result", 3, where))}
     if point["start_at"] is not None:
         rows[f"{point['key']}_start"] = (echoed(output, "@@start", 1, where)[0], 0.0, 0.0)
@@ -215,7 +216,8 @@ def _job(cell, corner, netlist_path, point_ids, folder, records_folder=None):
     text, points = render(cell, corner, netlist_path, point_ids)
     macros = commands()
     store = records.Records(records_folder) if records_folder else None
-    base = (records.digest("arcs point", text, Path(netlist_path).read_text(), records.sources(*SOURCES),
+    base = (records.digest("arcs point", records.keyed_deck(text, netlist_path), Path(netlist_path).read_text(),
+                           records.sources(*SOURCES),
                            records.environment()) if store else None)
 
     measured, waiting, keys = {}, [], {}

@@ -68,15 +68,17 @@ class Move(NamedTuple):
 
 class Timeline(NamedTuple):
     """Seconds before the first clock edge, of settling after each edge of the first clock pulse, between the
-    far end of a ramp and a distant edge, of Q after the measured clock edge, and the maximum step."""
+    far end of a ramp and a distant edge, of Q after the measured clock edge, and the maximum step; the slew
+    in ns of the first clock pulse, which captures the old value, or None for the measured clock's slew."""
     lead: float
     settle: float
     distant: float
     window: float
     step: float
+    opening: float | None = None
 
 
-TIMELINE = Timeline(lead=0.1e-9, settle=0.9e-9, distant=1.5e-9, window=0.5e-9, step=2e-12)
+TIMELINE = Timeline(lead=0.1e-9, settle=0.9e-9, distant=1.5e-9, window=0.5e-9, step=2e-12, opening=0.01)
 
 
 class Waves(NamedTuple):
@@ -249,15 +251,17 @@ def waves(timing_type, edge, value_ns, clock_slew, data_slew, levels, vdd, timel
     high for a rise and low for a fall. Times are at 50% of VDD. The first clock edge captures the old value.
     """
     clock, data = pulse.ramp_s(clock_slew), pulse.ramp_s(data_slew)
+    opening_slew = clock_slew if timeline.opening is None else timeline.opening
+    fast = pulse.ramp_s(opening_slew)
     value = value_ns * 1e-9
     start, end = (level * vdd for level in levels)
     settle, distant, window = timeline.settle, timeline.distant, timeline.window
-    first = timeline.lead + clock / 2
-    opening = pulse.pulse(first, clock + settle, clock_slew, vdd)
+    first = timeline.lead + fast / 2
+    opening = pulse.pulse(first, fast + settle, opening_slew, vdd)
 
     # the data may move once the first capture has settled, and the measured edge needs a settled low phase
-    data_free = first + clock / 2 + settle + data / 2
-    edge_free = first + 2 * clock + 2 * settle
+    data_free = first + fast / 2 + settle + data / 2
+    edge_free = first + 1.5 * fast + 2 * settle + clock / 2
     if timing_type == SETUP:
         moved = max(data_free, edge_free - value)
         measured = moved + value
@@ -281,7 +285,7 @@ def waves(timing_type, edge, value_ns, clock_slew, data_slew, levels, vdd, timel
 
     # a low pulse opens after the data has settled, and its rising end is the measured edge
     falling = data_free + data / 2 + distant + clock / 2
-    corners = pulse.edge(first, 0.0, vdd, clock_slew) + pulse.pulse(falling, value, clock_slew, vdd, high=False)
+    corners = pulse.edge(first, 0.0, vdd, opening_slew) + pulse.pulse(falling, value, clock_slew, vdd, high=False)
     measured = falling + value
     return Waves(corners, data_corners, measured, measured - clock / 2, measured + clock / 2 + window)
 
@@ -412,9 +416,9 @@ def _transient(session, ff, constraint, state, levels, value_ns, clock_slew, dat
     step = min(timeline.step, pulse.ramp_s(clock_slew) / 10, pulse.ramp_s(data_slew) / 10)
     path = session.folder / WAVEFORM
 
-    def commands(stop):
+    def commands(stop, largest):
         path.unlink(missing_ok=True)
-        return lines + [f"tran {wave.stop / 2000:.6e} {stop:.6e} 0 {step:.6e}",
+        return lines + [f"tran {wave.stop / 2000:.6e} {stop:.6e} 0 {largest:.6e}",
                         f"wrdata {WAVEFORM} v({ff.output.lower()})", "destroy all"]
 
     session.transient(commands, wave.stop, step)
@@ -473,7 +477,8 @@ def measure(cell_name, corner, netlist_path, constraint, plan, folder, vdd=kit.V
     deck = folder / "constraints.sp"
     text = render(ff, corner, netlist_path, constraint, subckt.ports, vdd)
     store = records.Records(records_folder) if records_folder else None
-    base = (records.digest("constraint search", text, Path(netlist_path).read_text(), records.sources(*SOURCES),
+    base = (records.digest("constraint search", records.keyed_deck(text, netlist_path), Path(netlist_path).read_text(),
+                           records.sources(*SOURCES),
                            records.environment(), *constraint.key, vdd, limit, repr(tuple(timeline)))
             if store else None)
     log = folder / "searches.txt"
