@@ -11,7 +11,7 @@ the warm-up and the constraint searches, Y1 to Y5 from the fourth review of the 
 constraint searches and added the records, D1 to D4 from building those changes, E1 to E6 from the
 review of the change as built, F1 to F4 from building the flip-flop's refined tables and the second
 simulation of ebufn_4 against the kit, G1 to G4 from building the Verilog models and the views, and H1
-and H2 from a first check of whole timed paths and from the flip-flop's library build.
+to H3 from a first check of whole timed paths and from the flip-flop's library build.
 A finding whose part is not built yet points at its row in signoff/pending, where the rule it sets is
 written down.
 
@@ -508,13 +508,15 @@ written down.
        point's commands, which hold the side state and the measured edge.
      - tests/test_records.py (a changed waveform module misses)
    * - F1
-     - A record's key holds the rendered deck, which names the netlist by its absolute path, so a build
-       from another checkout misses every record. A build from a second worktree re-simulated 7,802 arcs
+     - A record's key held the rendered deck, which names the netlist by its absolute path, so a build
+       from another checkout missed every record. A build from a second worktree re-simulated 7,802 arcs
        points of the five cells before it was stopped.
      - low
-     - None. The netlist text is keyed apart, so the path could be left out of the key, but that would
-       drop the 98,165 records of the present build. A build reuses its records only in its own checkout.
-     - the stopped build from a second worktree of 2026-12-20
+     - Fixed in 2343530: the key takes the deck with the netlist's path left out (the netlist's text is
+       keyed apart). The change to the spice module in the same commit missed every record anyway. The
+       flip-flop's build of 2026-12-21 ran in a second worktree and shares its records with the first.
+     - tests/test_records.py (the same netlist in another checkout takes every arcs record and the
+       search's record; a deck that does not name its netlist is refused)
    * - F2
      - OpenSTA adds a three-state driver's own pin capacitance to the net it drives, and the kit indexes
        ebufn_4's Z tables by that total (5.204 fF above the load outside), while the characteriser
@@ -592,14 +594,28 @@ written down.
    * - H2
      - The ``make library`` run of 2026-12-20 stopped after 10,347 s, in round 2 of the fresh corner,
        after 4,076 of its midpoint searches. ngspice ended one step of SCE's rising hold at about (1.5,
-       0.465) ns with D high with a timestep too small at 6 ns, the start of the clock's falling ramp
-       and not the stop time, so the end-of-run rule did not apply and the build failed, as D2 foresaw.
-       A repeated build reaches the same step and stops again.
+       0.465) ns with D high with a timestep too small at 6 ns, the end of the storing clock pulse's
+       falling ramp and not the stop time, so the end-of-run rule did not apply and the build failed, as
+       D2 foresaw. A repeated build reached the same step and stopped again.
      - high
-     - Open. The same transient, run alone in ngspice's batch mode, stops the same way with a 2 ps
-       maximum step and runs clean with 1.9 ps or 2.1 ps, and the maximum step moves a search by no more
-       than 0.02 ps (X3). A mid-run stop therefore needs a rule of its own, for example the step repeated
-       with its maximum step moved by a stated amount, with a test at this point. Any change to the modules that make the waveforms or judge a run misses every record,
-       so the flip-flop's 7,500 searches so far are run again after it.
-     - the ``make library`` run of 2026-12-20 (the step's log in its run folder), pending
-       spec:constraints:setup_hold
+     - Fixed in 2343530. The same transient, run alone in ngspice's batch mode, stops the same way with a
+       2 ps maximum step and runs clean with 1.9 ps or 2.1 ps. A transient with one timestep-too-small
+       stop before its stop time is repeated with its maximum step 5% shorter, within the three repeats
+       of the end-of-run rule; a shorter step costs no accuracy (X3). The change missed every record, so
+       the flip-flop's build started again on 2026-12-21.
+     - tests/test_spice.py (the step of this build from tests/cases/spice/mid_run_stop.sp, which stops at
+       2 ps and runs at 1.9 ps; the order of the two kinds of stop, a fourth stop, two stops in one run),
+       tests/test_constraints.py (the SCD setup step that stopped with 0.8 ns of settling runs on repeat)
+   * - H3
+     - The storing clock pulse ramped at the measured clock's slew. At a 1.5 ns clock slew its falling
+       ramp ran from 3.5 to 6 ns and overlapped the data edge of a hold point (4.6 to 5.4 ns at the H2
+       step), so SCE's rising hold at (1.5, 0.465) ns with D high came out at -98.67 ps against -99.15 ps
+       with 2 ns of settling, 0.5 ps short of settled; a distant edge of 3 ns did not settle it.
+     - medium
+     - Fixed in 2343530: the storing pulse ramps at 0.01 ns, the kit's smallest slew, so the data and the
+       measured edge start after a settled low phase. The hold is then -99.14 ps, within 0.02 ps of 2 ns
+       of settling, a 2 ns distant edge and a 1.9 ps step, and a transient at 1.5 ns slews is 5 ns
+       instead of 10.5 ns. D's rising setup and hold at (0.25, 0.25) ns moved by -0.015 and -0.016 ps
+       and CLK's high pulse width at 0.102 ns by +0.002 ps.
+     - tests/test_constraints.py (the sharp pulse at the three points; the settled hold), probe searches
+       of 2026-12-21 at 2343530

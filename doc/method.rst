@@ -259,10 +259,14 @@ other points have run in the same deck. Each of the four points of o2bb2ai_1 at 
 path in one deck gave the same delay, slew or charge to six digits when run alone in a fresh deck, where
 the operating point converges directly.
 
-ngspice 45 ends about one transient in a thousand with "Timestep too small" at the stop time itself,
-after the whole window has run. Such a transient, in the workload, arcs and constraint decks alike, is
-repeated up to three times, each time with its stop a further third of its maximum step later, and the
-step fails after the third repeat. Any other fault, or the same message at another time, fails at once.
+ngspice 45 ends about one transient in a thousand with "Timestep too small", most at the stop time
+itself after the whole window has run, a few in the middle of the run. Such a transient, in the
+workload, arcs and constraint decks alike, is repeated up to three times in all: after a stop at the
+stop time with its stop a third of its maximum step later, after one stop before it with its maximum
+step 5% shorter. The step fails after the third repeat. Any other fault, or a message that names more
+than one stop, fails at once. A 0.5 ps maximum step instead of 2 ps moved D's rising setup at (0.25,
+0.25) ns by 0.005 ps and CLK's high pulse width at 0.102 ns by 0.007 ps (fresh sdfxtp_1 at 3311fe8), so
+a step 5% shorter costs no accuracy.
 A workload transient that ran past its stop is cut at the walk's end before its duties are taken.
 
 Records
@@ -276,7 +280,8 @@ runs with:
 ================ ==========================================================================================
 part             contents
 ================ ==========================================================================================
-deck             the rendered circuit and the text of the netlist it includes
+deck             the rendered circuit, with the netlist's path left out, and the text of the netlist it
+                 includes, so that a build in another checkout takes the same records
 point            the commands of the point's first transient, or a search's table, side state, point, guess,
                  supply and transient limit
 sources          the modules that make the waveforms and judge a run (arcs, combinational, sequential,
@@ -382,7 +387,7 @@ same deck, before the search begins.
 =============== ================================================================================
 time            constraint transient
 =============== ================================================================================
-0.1 ns          the storing CLK pulse starts, high for its ramp plus 0.9 ns
+0.1 ns          the storing CLK pulse starts, ramped at 0.01 ns and high for its ramp plus 0.9 ns
 0.9 ns          of settling after each edge of that pulse before the data or the measured edge moves
 1.5 ns          between the end of one ramp and the start of the other for a distant edge, which
                 is also how early the data of a hold point and of a pulse width arrives
@@ -395,8 +400,17 @@ point where it moved the value most: the settling moved D's rising setup at (0.2
 no value by 0.0001 ps. The setup moved by -0.03 ps with 0.8 ns of settling, -0.06 ps with 0.7 ns and
 -0.21 ps with 0.5 ns, and a distant edge at 1 ns moved D's rising hold by +0.15 ps. With 0.8 ns of
 settling ngspice also stopped one step of SCD's rising setup at (1.5, 1.5) ns with a timestep too small
-at the start of the measured clock ramp, which 0.81 ns and more avoid. Such a stop is not at the stop
-time, so it is not repeated and fails the table.
+at the start of the measured clock ramp; repeated with a 1.9 ps maximum step it runs clean.
+
+The storing pulse ramped at the measured clock's slew until 2343530. At large clock slews its falling
+ramp then overlapped the data edge of a hold point, and SCE's rising hold at (1.5, 0.465) ns with D high
+came out at -98.67 ps, against -99.15 ps with 2 ns of settling: the cell was 0.5 ps short of settled.
+Ramped at 0.01 ns, the pulse gives -99.14 ps, and 2 ns of settling, a distant edge at 2 ns or a 1.9 ps
+step move that by no more than 0.02 ps (probe searches of 2026-12-21 at 2343530). The sharp pulse moved
+D's rising setup and hold at (0.25, 0.25) ns by -0.015 and -0.016 ps, CLK's high pulse width at 0.102 ns
+by +0.002 ps, D's rising setup at (1.5, 1.5) ns by -0.07 ps and CLK's low pulse width at 1.5 ns by
+-0.03 ps, and it cuts a transient at 1.5 ns slews from 10.5 to 5 ns, the search there from 27 s to 17 s.
+Tests hold the three points at (0.25, 0.25) and 0.102 ns and the settled hold.
 
 =============== ================================================================================
 constraint      what is searched
@@ -422,8 +436,8 @@ to 440 ps, so the first grid of eol_high took 12.3 transients a search against 1
 (``flow.constraint_tables`` on the kit grids of both corners, 480 searches on 2 workers, 2026-12-20).
 
 The measured window is simulated with a 2 ps maximum step, or a tenth of the faster ramp. A transient
-that ends with "Timestep too small" at its stop time is repeated as every transient is
-(Characterisation), and any other error or warning fails the table.
+that stops with "Timestep too small" is repeated as every transient is (Characterisation), and any
+other error or warning fails the table.
 
 ``make library`` refines constraint tables to a 0.5 ps half-bound and a 1 ps whole bound. After each
 round the midpoint of every interval is searched, and nothing is divided by a table value, because hold
