@@ -506,12 +506,38 @@ Every delay is the fresh table read at 0.122474 ns input slew (the middle of the
 because it lies inside the load axis of every output of the library, whose narrowest ends are ebufn_4's
 Z from 5.7 fF and o2bb2ai_1's Y to 76 fF. The second line of each model names this entry. The enable
 path's 01 and 10 take the enable's delays, because TE_B never moves Z between 0 and 1. The aged corners
-have no models of their own and are timed from their Liberty. A cell with a ``ff``, ``latch`` or
-``statetable`` group is refused, so the flip-flop has no model yet.
+have no models of their own and are timed from their Liberty.
+
+A cell with one ``ff`` group and no clear or preset is a register: ``always @(posedge CLK)`` (or
+``negedge`` for ``clocked_on : "!CLK"``) stores ``next_state`` in a reg named as the group's first
+variable, the second is its inverse, and each output assigns its ``function`` of them. The specify block
+holds:
+
+=================================== ============================================ =========================
+Liberty group                       specify line                                 value at 0.122474 ns
+=================================== ============================================ =========================
+rising_edge of Q from CLK           ``(posedge CLK => (Q : CLK))``               cell_rise, cell_fall at
+                                                                                 0.01 pF
+setup_rising and hold_rising of D   ``$setuphold(posedge CLK, posedge D &&&``    rise_constraint of each
+                                    ``D_checked, setup, hold)``, and ``negedge`` (fall_constraint for
+                                                                                 ``negedge D``), clock and
+                                                                                 data slew alike
+min_pulse_width of CLK              ``$width(posedge CLK, width)`` and           rise_constraint and
+                                    ``negedge``                                  fall_constraint
+=================================== ============================================ =========================
+
+A data pin is checked where the next state depends on it: ``D_checked`` is the next state with D at 1
+exclusive-or the next state with D at 0, which for sdfxtp_1 is !SCE for D, SCE for SCD and D ^ SCD for
+SCE. Icarus Verilog 13 does not support timing checks and warns once for each, so the checks and their
+wires stand under `` `ifndef __ICARUS__``; Icarus reads the storage and the clock-to-Q path. A cell with
+a clear, a preset, a latch, a statetable or a clock that is not one pin or its inverse is refused.
 
 tests/test_verilog.py requires every model to compile in Icarus Verilog with ``-gspecify -Wall`` and no
 message, every written delay to lie within 0.5 ps of the entry it names, read again with the project's
-Liberty reader and interpolation, and the committed models to equal those the generator writes.
+Liberty reader and interpolation, and the committed models to equal those the generator writes. On
+tests/cases/verilog/flip_flop.lib, a scan flip-flop with made-up tables whose corners all differ, it
+holds every delay, setup, hold and width to its entry and one setup to a hand interpolation, each check's
+enable to the pin's dependence, and Icarus's stored value to the next state over eight clock edges.
 
 Views
 -----

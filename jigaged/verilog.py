@@ -162,10 +162,152 @@ def _paths(cell, output):
     return lines
 
 
+def _constraint(timing, kind, cell, pin):
+    """A setup, hold or pulse-width table at SLEW_NS on each of its axes, clock and data alike."""
+    table = timing.one(kind)
+    where = f"{cell}: the {timing.attr('timing_type')} {kind} of {pin}"
+    if table is None or table.attr("index_1") is None or table.attr("values") is None:
+        raise VerilogError(f"{where} is missing")
+    axes = [liberty.numbers(table.attr("index_1")[0])]
+    if table.attr("index_2") is not None:
+        axes.append(liberty.numbers(table.attr("index_2")[0]))
+    rows = [liberty.numbers(row) for row in table.attr("values")]
+    values = rows if len(axes) == 2 else rows[0] if len(rows) == 1 else None
+    if values is None:
+        raise VerilogError(f"{where} has one axis and {len(rows)} rows")
+    if not all(axis[0] <= SLEW_NS <= axis[-1] for axis in axes):
+        raise VerilogError(f"{where} does not span {SLEW_NS} ns")
+    try:
+        return grid.interpolate(axes, values, (SLEW_NS,) * len(axes))
+    except ValueError as error:
+        raise VerilogError(f"{where}: {error}") from None
+
+
+def _cofactor(node, pin, value):
+    """The tree with pin set to value, constants folded."""
+    kind = node[0]
+    if kind == "pin":
+        return ("const", value) if node[1] == pin else node
+    if kind == "const":
+        return node
+    if kind == "not":
+        inner = _cofactor(node[1], pin, value)
+        return ("const", 1 - inner[1]) if inner[0] == "const" else ("not", inner)
+    left, right = _cofactor(node[1], pin, value), _cofactor(node[2], pin, value)
+    for one, other in ((left, right), (right, left)):
+        if one[0] == "const":
+            if kind == "&":
+                return other if one[1] else one
+            if kind == "|":
+                return one if one[1] else other
+            return ("not", other) if one[1] else other
+    return (kind, left, right)
+
+
+def _storage(cell, inputs):
+    """(state, inverted state, clock edge, clock pin, next-state tree) of the cell's one ff group."""
+    groups = [group for kind in ("ff", "latch", "statetable") for group in cell.all(kind)]
+    if len(groups) != 1 or groups[0].kind != "ff":
+        raise VerilogError(f"{cell.name}: only a cell with one ff group and no latch or statetable is modelled")
+    ff = groups[0]
+    for attribute in ("clear", "preset", "clear_preset_var1", "clear_preset_var2", "next_state", "clocked_on"):
+        if attribute in ("next_state", "clocked_on") and ff.attr(attribute) is None:
+            raise VerilogError(f"{cell.name}: its ff group has no {attribute}")
+        if attribute not in ("next_state", "clocked_on") and ff.attr(attribute) is not None:
+            raise VerilogError(f"{cell.name}: its ff group has a {attribute}, which is not modelled")
+    if len(ff.args) != 2:
+        raise VerilogError(f"{cell.name}: its ff group names {len(ff.args)} state variables, not two")
+    clock = _tree(ff.attr("clocked_on"), set(inputs))
+    if clock[0] == "pin":
+        edge, pin = "posedge", clock[1]
+    elif clock[0] == "not" and clock[1][0] == "pin":
+        edge, pin = "negedge", clock[1][1]
+    else:
+        raise VerilogError(f"{cell.name}: clocked_on {ff.attr('clocked_on')!r} is not one pin or its inverse")
+    return ff.args[0], ff.args[1], edge, pin, _tree(ff.attr("next_state"), set(inputs))
+
+
+def _checks(cell, inputs, clock, edge, next_state):
+    """The wires that enable each data pin's checks and the specify lines of its setup, hold and width."""
+    wires, lines = [], []
+    for pin in cell.all("pin"):
+        limits = {}
+        for timing in pin.all("timing"):
+            timing_type = timing.attr("timing_type")
+            if timing_type not in ("setup_rising", "hold_rising", "setup_falling", "hold_falling",
+                                   "min_pulse_width"):
+                continue
+            if timing.attr("related_pin") != clock:
+                raise VerilogError(f"{cell.name}: the {timing_type} of {pin.name} is related to "
+                                   f"{timing.attr('related_pin')}, not the clock {clock}")
+            if timing_type.endswith("_falling") != (edge == "negedge"):
+                raise VerilogError(f"{cell.name}: {pin.name} has a {timing_type} check on a {edge} clock")
+            for kind in ("rise_constraint", "fall_constraint"):
+                if timing.one(kind) is not None:
+                    limits[timing_type.split("_")[0], kind.split("_")[0]] = _constraint(timing, kind, cell.name,
+                                                                                       pin.name)
+        if not limits:
+            continue
+        if pin.name == clock:
+            for (kind, sense), value in limits.items():
+                if kind != "min":
+                    raise VerilogError(f"{cell.name}: the clock {clock} has a {kind} check")
+                lines.append(f"$width({'posedge' if sense == 'rise' else 'negedge'} {clock}, {value:.3f});")
+            continue
+        if pin.name not in inputs:
+            raise VerilogError(f"{cell.name}: {pin.name} has a check and is not an input")
+        for sense in ("rise", "fall"):
+            if ("setup", sense) not in limits or ("hold", sense) not in limits:
+                raise VerilogError(f"{cell.name}: {pin.name} has no setup and hold for a {sense} of its own")
+        # a data pin is checked where the next state depends on it
+        enable = f"{pin.name}_checked"
+        condition = ("^", _cofactor(next_state, pin.name, 1), _cofactor(next_state, pin.name, 0))
+        wires.append(f"    wire {enable} = {_text(condition)};")
+        for sense, data_edge in (("rise", "posedge"), ("fall", "negedge")):
+            lines.append(f"$setuphold({edge} {clock}, {data_edge} {pin.name} &&& {enable}, "
+                         f"{limits['setup', sense]:.3f}, {limits['hold', sense]:.3f});")
+    return wires, lines
+
+
+def _storage_model(cell, first_line, inputs, outputs):
+    state, inverted, edge, clock, next_state = _storage(cell, inputs)
+    ports = [pin.name for pin in outputs] + inputs
+    lines = [f"// {first_line}",
+             f"// each specify delay is the cell's fresh table at {SLEW_NS} ns input slew and {LOAD_PF} pF, and each "
+             f"check its fresh table at {SLEW_NS} ns on every axis, read by interpolation",
+             "",
+             "`timescale 1ns / 1ps",
+             "",
+             f"module {cell.name} ({', '.join(ports)});",
+             ""]
+    lines += [f"    output {pin.name};" for pin in outputs]
+    lines += [f"    input {name};" for name in inputs]
+    lines += ["", f"    reg {state};", f"    wire {inverted} = ~{state};",
+              f"    always @({edge} {clock}) {state} <= {_text(next_state)};"]
+    for pin in outputs:
+        function = pin.attr("function")
+        if function is None:
+            raise VerilogError(f"{cell.name}: {pin.name} has no function")
+        lines.append(f"    assign {pin.name} = {expression(function, inputs + [state, inverted])};")
+    # icarus 13 warns that it does not support timing checks, once for each, so it does not read them
+    wires, checks = _checks(cell, inputs, clock, edge, next_state)
+    lines += ["", "`ifndef __ICARUS__"] + wires + ["`endif", "", "    specify"]
+    for pin in outputs:
+        for timing in pin.all("timing"):
+            wanted = "rising_edge" if edge == "posedge" else "falling_edge"
+            if timing.attr("timing_type") != wanted or timing.attr("related_pin") != clock:
+                raise VerilogError(f"{cell.name}: {pin.name} from {timing.attr('related_pin')} is a "
+                                   f"{timing.attr('timing_type')} arc, not the {wanted} of {clock}")
+            rise = _table(timing, "cell_rise", cell.name, pin.name)
+            fall = _table(timing, "cell_fall", cell.name, pin.name)
+            lines.append(f"        ({edge} {clock} => ({pin.name} : {clock})) = {_delays((rise, fall))};")
+    lines += ["`ifndef __ICARUS__"] + [f"        {line}" for line in checks] + ["`endif"]
+    lines += ["    endspecify", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
 def model(cell, first_line):
     """The Verilog text of one Liberty cell group."""
-    if any(cell.all(kind) for kind in ("ff", "latch", "statetable")):
-        raise VerilogError(f"{cell.name}: cells with storage are not modelled")
     pins = cell.all("pin")
     inputs = [pin.name for pin in pins if pin.attr("direction") == "input"]
     outputs = [pin for pin in pins if pin.attr("direction") == "output"]
@@ -174,6 +316,8 @@ def model(cell, first_line):
         raise VerilogError(f"{cell.name}: pin {strays[0]} is neither an input nor an output")
     if not outputs:
         raise VerilogError(f"{cell.name}: no output pin")
+    if any(cell.all(kind) for kind in ("ff", "latch", "statetable")):
+        return _storage_model(cell, first_line, inputs, outputs)
     # supply pins are left out, as gate-level netlists leave them unconnected
     ports = [pin.name for pin in outputs] + inputs
     lines = [f"// {first_line}",
