@@ -528,10 +528,17 @@ written down.
        check of a chain of clkinv_8, ebufn_4's enable and mux2i_2 at 0.1 ns and 0.01 pF put 13.0 fF on
        the bus in OpenSTA, and the path with Z rising came out 23.4 to 23.9% slow against ngspice at the
        three corners (7.1 to 7.3% with Z falling). With Z's capacitance added to the bus in ngspice,
-       the two agreed within -3.1 to -0.5%, so this convention accounts for the whole error.
+       the two agreed within -3.1 to -0.5%, so this convention accounts for the whole error. The
+       convention cannot move while ``signoff`` judges the library: its arcs check places the whole
+       index on Z as a capacitor outside the cell. The committed fresh library with ebufn_4's ten tables
+       of Z read again at the index less 8.911 fF (OpenSTA's and the kit's convention) failed 16 of the
+       18 fresh arcs items of ebufn_4 in ``signoff run --only arcs``, by -5 to -34% in delay and -10 to
+       -75% in slew, at loads from 5.7 to 84.9 fF; the entries below 8.911 fF were extrapolated, which
+       makes the smallest loads worse, but the item at 84.9 fF missed by -9.4%. The library keeps
+       signoff's convention, and the row is a 'tool:' row.
      - reports/kit_point.md (``python -m jigaged.kit_point`` of 2026-12-20), ``report_net`` of one
-       ebufn_4 in OpenSTA, the path check of 2026-12-21 (not in the product yet), pending
-       spec:arcs:three_state_load and spec:paths:timed
+       ebufn_4 in OpenSTA, the path check of 2026-12-21 (not in the product yet), the signoff probe of
+       2026-12-21 on 2343530, pending spec:arcs:three_state_load and spec:paths:timed
    * - F3
      - The CI sample took 387 s on two cores at commit 1ca6985 against 277 s at commit 796d8ba. Run side
        by side under the same load, 796d8ba took 484 s and 1ca6985 took 575 s, while ``make bench`` gives
