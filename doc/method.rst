@@ -518,9 +518,9 @@ Liberty group                       specify line                                
 =================================== ============================================ =========================
 rising_edge of Q from CLK           ``(posedge CLK => (Q : CLK))``               cell_rise, cell_fall at
                                                                                  0.01 pF
-setup_rising and hold_rising of D   ``$setuphold(posedge CLK, posedge D &&&``    rise_constraint of each
-                                    ``D_checked, setup, hold)``, and ``negedge`` (fall_constraint for
-                                                                                 ``negedge D``), clock and
+setup_rising and hold_rising of D   ``$setuphold(posedge CLK, posedge D``        rise_constraint of each,
+                                    ``&&& D_checked, setup, hold)``, and the     and fall_constraint for
+                                    same with ``negedge D``                      ``negedge D``, clock and
                                                                                  data slew alike
 min_pulse_width of CLK              ``$width(posedge CLK, width)`` and           rise_constraint and
                                     ``negedge``                                  fall_constraint
@@ -529,7 +529,7 @@ min_pulse_width of CLK              ``$width(posedge CLK, width)`` and          
 A data pin is checked where the next state depends on it: ``D_checked`` is the next state with D at 1
 exclusive-or the next state with D at 0, which for sdfxtp_1 is !SCE for D, SCE for SCD and D ^ SCD for
 SCE. Icarus Verilog 13 does not support timing checks and warns once for each, so the checks and their
-wires stand under `` `ifndef __ICARUS__``; Icarus reads the storage and the clock-to-Q path. A cell with
+wires stand under an ``ifndef __ICARUS__`` directive; Icarus reads the storage and the clock-to-Q path. A cell with
 a clear, a preset, a latch, a statetable or a clock that is not one pin or its inverse is refused.
 
 tests/test_verilog.py requires every model to compile in Icarus Verilog with ``-gspecify -Wall`` and no
