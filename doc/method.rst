@@ -529,8 +529,9 @@ min_pulse_width of CLK              ``$width(posedge CLK, width)`` and          
 A data pin is checked where the next state depends on it: ``D_checked`` is the next state with D at 1
 exclusive-or the next state with D at 0, which for sdfxtp_1 is !SCE for D, SCE for SCD and D ^ SCD for
 SCE. Icarus Verilog 13 does not support timing checks and warns once for each, so the checks and their
-wires stand under an ``ifndef __ICARUS__`` directive; Icarus reads the storage and the clock-to-Q path. A cell with
-a clear, a preset, a latch, a statetable or a clock that is not one pin or its inverse is refused.
+wires stand under an ``ifndef __ICARUS__`` directive; Icarus reads the storage and the clock-to-Q path.
+A cell with a clear, a preset, a latch, a statetable or a clock that is not one pin or its inverse is
+refused.
 
 tests/test_verilog.py requires every model to compile in Icarus Verilog with ``-gspecify -Wall`` and no
 message, every written delay to lie within 0.5 ps of the entry it names, read again with the project's
