@@ -380,10 +380,11 @@ written down.
      - The 1 ps check searches a third into the last interval, where refined setup and hold tables are
        flattest, so an error at small slews passes unseen.
      - medium
-     - Closed. The check searches a third of the way into the interval, on both axes, where refinement
-       left its largest midpoint error. A cell's error is the largest over its centre and the midpoints on
-       its edges. ``make library`` writes the interval of every table next to its library, and the check
-       refuses a table without one. It runs in ``make test``.
+     - Built, not run yet. The check searches a third of the way into the interval, on both axes, where
+       refinement left its largest midpoint error. A cell's error is the largest over its centre and the
+       midpoints on its edges. ``make library`` writes the interval of every table next to its library,
+       and the check refuses a table without one. It joins ``make test`` when the committed libraries
+       hold sdfxtp_1's tables (pending spec:constraints:setup_hold).
      - tests/test_refinement.py (the worst interval on one and two axes with unequal errors in both orders,
        the first of equals), tests/test_constraint_check.py (the search a third into the given interval,
        an interval off the axes, a missing or garbled intervals file)
