@@ -183,7 +183,7 @@ def test_flip_flop_specify_values_are_the_stated_entries(tmp_path):
     slew, load = (float(value) for value in ENTRY.search(text).groups())
     _compare(text, _expected(liberty.read(FLIP_FLOP, ["scan_ff_1"]).one("cell", "scan_ff_1"), slew, load))
 
-    # D's rising setup by hand: rows 0.06, 0.08 and 0.07, 0.10 ns at 0.01 and 0.5 ns on both axes
+    # D's rising setup interpolated here from its corners: rows 0.06, 0.08 and 0.07, 0.10 ns at 0.01 and 0.5 ns
     share = (0.122474 - 0.01) / 0.49
     low, high = 0.06 + share * 0.02, 0.07 + share * 0.03
     assert "$setuphold(posedge CLK, posedge D &&& D_checked, 0.067, -0.059);" in text
