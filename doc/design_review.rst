@@ -11,7 +11,7 @@ the warm-up and the constraint searches, Y1 to Y5 from the fourth review of the 
 constraint searches and added the records, D1 to D4 from building those changes, E1 to E6 from the
 review of the change as built, F1 to F4 from building the flip-flop's refined tables and the second
 simulation of ebufn_4 against the kit, G1 to G4 from building the Verilog models and the views, and H1
-to H3 from a first check of whole timed paths and from the flip-flop's library build.
+to H4 from a first check of whole timed paths and from the flip-flop's library builds.
 A finding whose part is not built yet points at its row in signoff/pending, where the rule it sets is
 written down.
 
@@ -325,7 +325,9 @@ written down.
        twelve setup and hold tables grew to 10 to 16 points an axis, both axes bending, against the 10 to
        13 on the data axis alone that the design's budget assumed. Their 2,911 new grid points took 70
        minutes at 7.4 transients a search. The build keeps every search as a record and resumes from
-       them.
+       them. The build of 2026-12-21 (2343530, 7 workers), with the sharp storing pulse (H3), took 44
+       minutes for round 1's 2,895 new grid points, and round 2's 5,550 midpoint searches (6.1
+       transients a search) took 78 minutes; its tables then outgrew the design's budget (H4).
      - pending spec:constraints:setup_hold. The first figures come from one ``constraints.search`` of the
        fourteen fresh tables on 3 workers and one ``flow.constraint_tables`` refinement of the two
        pulse-width tables on 2 workers, the later ones from the ``make library`` run, all of 2026-12-20
@@ -627,3 +629,27 @@ written down.
        and CLK's high pulse width at 0.102 ns by +0.002 ps.
      - tests/test_constraints.py (the sharp pulse at the three points; the settled hold), probe searches
        of 2026-12-21 at 2343530
+   * - H4
+     - Refinement at the spacing of each interval's bend does not converge in two rounds. After round 1
+       the twelve setup and hold tables of the fresh corner were 10 by 9 to 16 by 13 points, and round 2
+       searched 5,550 midpoints: the median error against the tables' bilinear values was 0.23 to 0.38
+       ps a table, 59 to 212 searches a table missed 0.5 ps, and up to 88 a table missed 1 ps, by up
+       to 4.0 ps (D's falling hold at a clock slew of 0.059 ns, the midpoint of round 1's first clock
+       interval). The misses gather at small slews: of the 306 searches that missed 1 ps, 298 lie where
+       the midpoint's own slew is below 0.25 ns (errors taken from the run folders' searches.txt against
+       the bilinear value of the grid searched before them, every searched state). There the tables bend
+       more than a parabola over the interval that set the spacing, and n = ceil(√(e/0.5 ps)) leaves the
+       new midpoints of a pure parabola just under 0.5 ps, with no margin for any higher term. After
+       round 2 the tables were 14 by 17 to 24 by 25 points, SCE's falling setup would have passed the
+       limit of 25 points an axis and kept its misses of up to 1.5 ps, which leave the cell out of the
+       library, and round 3's midpoints of tables that size come to an estimated 15,000 searches a
+       corner before the aged corners begin.
+     - high
+     - Open; the design changes and gets its own review. The spacing needs a margin under the half-bound
+       (for example new midpoints aimed at a quarter of it, √2 more points an axis in one round instead of
+       several), and the small slews an axis point set by the local second differences rather than the
+       interval's mean bend. The build was stopped at 06:02 in round 2's new grid points, after 488 of
+       them, so that the workers rebuild the five cells for H1; every search so far is a record.
+     - the ``make library`` run of 2026-12-21 from a second worktree at 2343530 (its log kept as
+       build/library/make_library.log there, the searches' logs in its run folders), pending
+       spec:constraints:setup_hold

@@ -116,6 +116,25 @@ midpoint searches at about 63 a minute, and the build then stopped after 10,347 
 too small in the middle of one step (design review H2). The build keeps every search as a record, and a
 repeated `make library` resumes from them up to that step.
 
+The mid-run rule of design review H2 and the sharp storing pulse of H3 changed the modules that make the
+waveforms, so the build of 2026-12-21 started from no record. It ran `make library` with sdfxtp_1 alone
+at commit 2343530 from a second worktree, on seven workers, beside at most one other job. Wall times are
+from the log's lines.
+
+| step | searches | transients | wall |
+|---|---|---|---|
+| clock-to-Q grid and one round of midpoints, three corners | 4,176 points | 8,232 | 23 min |
+| kit grid, every side state | 240 | 3,811 | 13 min |
+| round 1 midpoints | 261 | 2,004 | 4 min |
+| round 1 new grid points | 2,895 | 21,302 | 44 min |
+| round 2 midpoints | 5,550 | 33,851 | 78 min |
+| round 2 new grid points, stopped | 488 of an estimated 3,500 | | 6 min |
+
+Round 1's new grid points took 7.4 transients a search and ran 1.6 times faster than on 2026-12-20,
+mostly from the shorter transients at large clock slews. Round 2 left 59 to 212 searches a table over
+0.5 ps and grew the tables to 14 by 17 to 24 by 25 points (design review H4), so the build was stopped;
+at this rate the fresh corner alone would take several more hours.
+
 CharLib's cost per point is not measured yet (pending spec:peer:charlib).
 
 ## η table
