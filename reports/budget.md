@@ -1,23 +1,27 @@
 # Budget
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 0154781, restricted to two
-cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-21. Each stage prints its own wall
-time. `make library` ran on the other six cores throughout, which slowed the stages against an earlier
-run of commit 1ca6985 on a quieter machine (second column). The bound for the whole run is 45 minutes on
-two cores.
+The figures below come from runs of `.ci/run` on clean clones, restricted to two cores with
+`taskset -c 0,1` and run with an empty HOME: commit 795e23f on 2026-12-21, with the five cells' `make
+library` on the other six cores; commit 0154781 on 2026-12-21, with the flip-flop's `make library` on the
+other six cores; and commit 1ca6985 on a quieter machine. Each stage prints its own wall time. The bound
+for the whole run is 45 minutes on two cores.
 
-| CI stage | what runs | 0154781 | 1ca6985 |
-|---|---|---|---|
-| installs | Python environment from requirements.txt | 46 s | 42 s |
-| extract | `signoff extract` of the six cells | 7 s | 7 s |
-| eta-check | mismatch Monte Carlo of 22 devices, 100 samples in 2 workers, and the comparison with reports/eta.csv | 37 s | 31 s |
-| stress | workload transients of the five combinational cells and sdfxtp_1, 2 workers | 80 s | 70 s |
-| shift and age | shift tables and provenance, fresh, eol_median and eol_high netlists | 7 s | 8 s |
-| sample | clkinv_8 and o2bb2ai_1 at the three corners on the kit's 7 by 7 axes, 4,020 points and 7,842 transients | 418 s | 387 s |
-| pytest | 704 tests and 7 listed misses at 0154781 (609 at 1ca6985), with one real setup search, the clock-to-Q second simulations of sdfxtp_1, the Verilog models in Icarus and one corner of the views | 483 s | 414 s |
-| views | Yosys, Icarus and OpenSTA with SDF on the small design at the three corners | 7 s | |
-| `signoff run` | every check of the five cells at three corners, with the Verilog models and the three faults | 86 s | 106 s |
-| total | | 1,172 s (19.5 min) | 1,065 s (17.8 min) |
+| CI stage | what runs | 795e23f | 0154781 | 1ca6985 |
+|---|---|---|---|---|
+| installs | Python environment from requirements.txt | 51 s | 46 s | 42 s |
+| extract | `signoff extract` of the six cells | 7 s | 7 s | 7 s |
+| eta-check | mismatch Monte Carlo of 22 devices, 100 samples in 2 workers, and the comparison with reports/eta.csv | 51 s | 37 s | 31 s |
+| stress | workload transients of the five combinational cells and sdfxtp_1, 2 workers | 94 s | 80 s | 70 s |
+| shift and age | shift tables and provenance, fresh, eol_median and eol_high netlists | 10 s | 7 s | 8 s |
+| sample | clkinv_8 and o2bb2ai_1 at the three corners on the kit's 7 by 7 axes, 4,020 points and 7,842 transients | 495 s | 418 s | 387 s |
+| pytest | 736 tests and 7 listed misses at 795e23f (704 at 0154781, 609 at 1ca6985), with one real setup search, the clock-to-Q second simulations of sdfxtp_1, the Verilog models in Icarus and one corner of the views | 612 s | 483 s | 414 s |
+| views | Yosys, Icarus and OpenSTA with SDF on the small design at the three corners | 9 s | 7 s | |
+| `signoff run` | every check of the five cells at three corners, with the Verilog models and the three faults | 130 s | 86 s | 106 s |
+| total | | 1,459 s (24.3 min) | 1,172 s (19.5 min) | 1,065 s (17.8 min) |
+
+The pytest stage of 795e23f holds the new tests of the mid-run rule and the sharp storing pulse: the
+stopped step of the build in batch mode (34 s), the settled hold (17 s), the sharp pulse at three points
+(31 s) and the repeated setup step (4 s), 86 s of calls on one core (`pytest --durations`, 2026-12-21).
 
 The sample took 277 s at commit 796d8ba. Run side by side under the same load on two cores each, 796d8ba
 took 484 s and 1ca6985 took 575 s, while `make bench` gives commit 3311fe8, which came after 796d8ba,
