@@ -269,19 +269,22 @@ def _checks(cell, inputs, clock, edge, next_state):
     return wires, lines
 
 
+def _head(cell, first_line, entry, inputs, outputs):
+    """The first lines of a model: what wrote it, which table entry each value is, and its ports.
+
+    Supply pins are left out, as gate-level netlists leave them unconnected.
+    """
+    ports = [pin.name for pin in outputs] + inputs
+    lines = [f"// {first_line}", f"// {entry}", "", "`timescale 1ns / 1ps", "",
+             f"module {cell.name} ({', '.join(ports)});", ""]
+    return lines + [f"    output {pin.name};" for pin in outputs] + [f"    input {name};" for name in inputs]
+
+
 def _storage_model(cell, first_line, inputs, outputs):
     state, inverted, edge, clock, next_state = _storage(cell, inputs)
-    ports = [pin.name for pin in outputs] + inputs
-    lines = [f"// {first_line}",
-             f"// each specify delay is the cell's fresh table at {SLEW_NS} ns input slew and {LOAD_PF} pF, and each "
-             f"check its fresh table at {SLEW_NS} ns on every axis, read by interpolation",
-             "",
-             "`timescale 1ns / 1ps",
-             "",
-             f"module {cell.name} ({', '.join(ports)});",
-             ""]
-    lines += [f"    output {pin.name};" for pin in outputs]
-    lines += [f"    input {name};" for name in inputs]
+    lines = _head(cell, first_line, f"each specify delay is the cell's fresh table at {SLEW_NS} ns input slew and "
+                  f"{LOAD_PF} pF, and each check its fresh table at {SLEW_NS} ns on every axis, read by interpolation",
+                  inputs, outputs)
     lines += ["", f"    reg {state};", f"    wire {inverted} = ~{state};",
               f"    always @({edge} {clock}) {state} <= {_text(next_state)};"]
     for pin in outputs:
@@ -318,18 +321,8 @@ def model(cell, first_line):
         raise VerilogError(f"{cell.name}: no output pin")
     if any(cell.all(kind) for kind in ("ff", "latch", "statetable")):
         return _storage_model(cell, first_line, inputs, outputs)
-    # supply pins are left out, as gate-level netlists leave them unconnected
-    ports = [pin.name for pin in outputs] + inputs
-    lines = [f"// {first_line}",
-             f"// each specify delay is the cell's fresh table at {SLEW_NS} ns input slew and {LOAD_PF} pF, "
-             "read by bilinear interpolation",
-             "",
-             "`timescale 1ns / 1ps",
-             "",
-             f"module {cell.name} ({', '.join(ports)});",
-             ""]
-    lines += [f"    output {pin.name};" for pin in outputs]
-    lines += [f"    input {name};" for name in inputs]
+    lines = _head(cell, first_line, f"each specify delay is the cell's fresh table at {SLEW_NS} ns input slew and "
+                  f"{LOAD_PF} pF, read by bilinear interpolation", inputs, outputs)
     lines.append("")
 
     for pin in outputs:
