@@ -8,6 +8,8 @@ STRESSED := clkinv_8 o2bb2ai_1 mux2i_2 fa_1 ebufn_4 sdfxtp_1
 LIBRARY := clkinv_8 o2bb2ai_1 mux2i_2 fa_1 ebufn_4 sdfxtp_1
 SAMPLE := clkinv_8 o2bb2ai_1
 CORNERS := fresh eol_median eol_high
+# a build that outlasts a session keeps its records outside the work tree
+RECORDS ?= build/library/records
 export TMPDIR ?= /tmp
 export OMP_NUM_THREADS := 1
 
@@ -46,7 +48,8 @@ age: shift
 # only what changed
 library: age
 	$(TIMED) $(JIGAGED) characterise --cells $(LIBRARY) --corners $(CORNERS) --profile $(PROFILE) --refine \
-		--workers $(WORKERS) --run build/library --out lib --sample lib/sample --command "make library"
+		--workers $(WORKERS) --run build/library --records $(RECORDS) --out lib --sample lib/sample \
+		--command "make library"
 
 # the sample is written on the kit's axes, which the refined tables of make library contain
 sample: age

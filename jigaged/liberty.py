@@ -7,6 +7,8 @@ from liberty.parser import ExceptionWithLineNum, parse_multi_liberty
 from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
 from liberty.types import ArithExpression, EscapedString, WithUnit
 
+from . import logic
+
 
 class LibertyError(ValueError):
     pass
@@ -234,11 +236,13 @@ def library_text(name, comment, header, cells):
     """Liberty text: the shipped header's units, conditions and thresholds, and the given cells.
 
     comment: the lines of the opening comment, the generator first.
-    cells: [(kit cell group, {output: (slews, loads)}, {(output, pin, timing_type, edge): (delay, slew)},
-             {pin: (c, rise, fall)}, {(output, pin, timing_type): sense},
+    cells: [(kit cell group, {output: (slews, loads)}, {(output, pin, timing_type, sense, edge): (delay, slew)},
+             {pin: (c, rise, fall)}, [(output, pin, timing_type, sense, when)],
              {(pin, timing_type, edge): (axes, values)})]
-    The constraints may be left off a cell that has none. Their axes are (clock slews, data slews) or
-    (clock slews,), and their values are in ns with one row a clock slew.
+    The loads are the index as written, which for a three-state output holds its own capacitance. A timing group
+    with a when condition (Liberty text) carries it and its sdf_cond, the same condition in Verilog. The
+    constraints may be left off a cell that has none. Their axes are (clock slews, data slews) or (clock slews,),
+    and their values are in ns with one row a clock slew.
     """
     if any("*/" in line for line in comment):
         raise LibertyError("a comment line holds '*/'")
@@ -294,7 +298,7 @@ def library_text(name, comment, header, cells):
               + ");",
               "    }"]
 
-    for group, axes, tables, capacitances, senses, constraints in cells:
+    for group, axes, tables, capacitances, timings, constraints in cells:
         pad = "        "
         widest = max(max(slews) for slews, _ in axes.values())
         widest = max([widest] + [max(axis) for axes_of, _ in constraints.values() for axis in axes_of])
@@ -326,16 +330,18 @@ def library_text(name, comment, header, cells):
                 lines.append(f"{inner}max_capacitance : {max(loads):.10f};")
                 lines.append(f"{inner}max_transition : {max(slews):.10f};")
                 template = _template_name(slews, loads)
-                for output, related, timing_type in senses:
+                for output, related, timing_type, sense, when in timings:
                     if output != pin.name:
                         continue
-                    lines += [f"{inner}timing () {{", f'{inner}    related_pin : "{related}";',
-                              f'{inner}    timing_sense : "{senses[output, related, timing_type]}";',
-                              f'{inner}    timing_type : "{timing_type}";']
+                    lines += [f"{inner}timing () {{", f'{inner}    related_pin : "{related}";']
+                    if when is not None:
+                        lines += [f'{inner}    sdf_cond : "{logic.verilog(logic.tree(when))}";',
+                                  f'{inner}    when : "{when}";']
+                    lines += [f'{inner}    timing_sense : "{sense}";', f'{inner}    timing_type : "{timing_type}";']
                     for edge in ("rise", "fall"):
-                        if (output, related, timing_type, edge) not in tables:
+                        if (output, related, timing_type, sense, edge) not in tables:
                             continue
-                        delay, transition = tables[output, related, timing_type, edge]
+                        delay, transition = tables[output, related, timing_type, sense, edge]
                         lines += _table(TABLE_KINDS[edge, "delay"], template, slews, loads, delay, inner + "    ")
 
                         # a released output has no edge of its own, and OpenSTA wants a transition all the same

@@ -17,96 +17,22 @@ class VerilogError(ValueError):
 
 
 def _tree(text, inputs):
-    """A Liberty function as nested tuples: ("pin", name), ("const", 0 or 1), ("not", x), (op, left, right)."""
+    """A Liberty function as logic's tree, every pin of it an input of the cell."""
     try:
-        tokens = logic._tokens(text)
+        tree = logic.tree(text)
+        strays = sorted(set(logic.names(text)) - set(inputs))
     except logic.FunctionError as error:
         raise VerilogError(str(error)) from None
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else (None, None)
-
-    def take():
-        nonlocal position
-        position += 1
-        return tokens[position - 1]
-
-    def primary():
-        kind, value = peek()
-        if (kind, value) == ("op", "!"):
-            take()
-            return ("not", primary())
-        if (kind, value) == ("op", "("):
-            take()
-            node = disjunction()
-            if peek() != ("op", ")"):
-                raise VerilogError(f"{text!r}: missing ')'")
-            take()
-        elif kind == "name":
-            if value not in inputs:
-                raise VerilogError(f"{text!r}: {value} is not an input of the cell")
-            take()
-            node = ("pin", value)
-        elif kind == "const":
-            take()
-            node = ("const", value)
-        else:
-            raise VerilogError(f"{text!r}: unexpected {value!r}")
-        while peek() == ("op", "'"):
-            take()
-            node = ("not", node)
-        return node
-
-    def conjunction():
-        node = primary()
-        while True:
-            kind, value = peek()
-            if kind == "op" and value in "&*":
-                take()
-            elif not (kind in ("name", "const") or (kind == "op" and value in "!(")):
-                return node
-            node = ("&", node, primary())
-
-    def exclusive():
-        node = conjunction()
-        while peek() == ("op", "^"):
-            take()
-            node = ("^", node, conjunction())
-        return node
-
-    def disjunction():
-        node = exclusive()
-        while peek()[0] == "op" and peek()[1] in "|+":
-            take()
-            node = ("|", node, exclusive())
-        return node
-
-    if not tokens:
-        raise VerilogError("an empty function")
-    tree = disjunction()
-    if position != len(tokens):
-        raise VerilogError(f"{text!r}: unexpected {tokens[position][1]!r}")
+    if strays:
+        raise VerilogError(f"{text!r}: {strays[0]} is not an input of the cell")
     return tree
-
-
-def _text(node, parent=None):
-    kind = node[0]
-    if kind == "pin":
-        return node[1]
-    if kind == "const":
-        return f"1'b{node[1]}"
-    if kind == "not":
-        return "~" + _text(node[1], kind)
-    text = f"{_text(node[1], kind)} {kind} {_text(node[2], kind)}"
-    return text if parent in (None, kind) else f"({text})"
 
 
 def expression(function, inputs, operand=False):
     """A Liberty function in Verilog over the given input pins. As an operand, a binary expression is put in
     parentheses."""
     tree = _tree(function, set(inputs))
-    return _text(tree, "operand" if operand else None)
+    return logic.verilog(tree, "operand" if operand else None)
 
 
 def _table(timing, kind, cell, output):
@@ -132,9 +58,16 @@ def _delays(values):
 
 
 def _paths(cell, output):
-    """The specify lines of one output, in the order of its timing groups."""
+    """The specify lines of one output, in the order of its timing groups.
+
+    A pin pair split into a positive_unate and a negative_unate group gets one path for each input edge, because
+    the input edge and the output edge together fix the group: a rising input gives the positive group's rise and
+    the negative group's fall. Icarus Verilog 13 matches an SDF IOPATH to a path by its pins and edge alone and
+    does not read COND, so a path for each group's condition could not be annotated apart.
+    """
     lines = []
     enables = {}
+    combinational = {}
     for timing in output.all("timing"):
         related = timing.attr("related_pin")
         timing_type = timing.attr("timing_type", "combinational")
@@ -144,11 +77,26 @@ def _paths(cell, output):
         if timing_type == "combinational":
             if sense not in SENSES:
                 raise VerilogError(f"{cell.name}: {output.name} from {related} has timing_sense {sense!r}")
-            lines.append(f"({related} {SENSES[sense]} {output.name}) = {_delays((rise, fall))};")
+            combinational.setdefault(related, {})
+            if sense in combinational[related]:
+                raise VerilogError(f"{cell.name}: {output.name} from {related} has two {sense} groups")
+            combinational[related][sense] = (rise, fall)
         elif timing_type in ("three_state_enable", "three_state_disable"):
             enables.setdefault(related, {})[timing_type] = (rise, fall)
         else:
             raise VerilogError(f"{cell.name}: {output.name} from {related} is a {timing_type} arc")
+
+    for related, groups in combinational.items():
+        if len(groups) == 1:
+            (sense, delays), = groups.items()
+            lines.append(f"({related} {SENSES[sense]} {output.name}) = {_delays(delays)};")
+        elif set(groups) == {"positive_unate", "negative_unate"}:
+            (up_rise, up_fall), (down_rise, down_fall) = groups["positive_unate"], groups["negative_unate"]
+            lines += [f"(posedge {related} => ({output.name} : {related})) = {_delays((up_rise, down_fall))};",
+                      f"(negedge {related} => ({output.name} : {related})) = {_delays((down_rise, up_fall))};"]
+        else:
+            raise VerilogError(f"{cell.name}: {output.name} from {related} has groups {' and '.join(groups)}, not "
+                               f"a positive_unate and a negative_unate one")
 
     # the enable pin drives one path of six delays (01, 10, 0z, z1, 1z, z0), and its 01 and 10 take the enable's
     # values, because the pin never moves the output between 0 and 1
@@ -262,7 +210,7 @@ def _checks(cell, inputs, clock, edge, next_state):
         # a data pin is checked where the next state depends on it
         enable = f"{pin.name}_checked"
         condition = ("^", _cofactor(next_state, pin.name, 1), _cofactor(next_state, pin.name, 0))
-        wires.append(f"    wire {enable} = {_text(condition)};")
+        wires.append(f"    wire {enable} = {logic.verilog(condition)};")
         for sense, data_edge in (("rise", "posedge"), ("fall", "negedge")):
             lines.append(f"$setuphold({edge} {clock}, {data_edge} {pin.name} &&& {enable}, "
                          f"{limits['setup', sense]:.3f}, {limits['hold', sense]:.3f});")
@@ -286,7 +234,7 @@ def _storage_model(cell, first_line, inputs, outputs):
                   f"{LOAD_PF} pF, and each check its fresh table at {SLEW_NS} ns on every axis, read by interpolation",
                   inputs, outputs)
     lines += ["", f"    reg {state};", f"    wire {inverted} = ~{state};",
-              f"    always @({edge} {clock}) {state} <= {_text(next_state)};"]
+              f"    always @({edge} {clock}) {state} <= {logic.verilog(next_state)};"]
     for pin in outputs:
         function = pin.attr("function")
         if function is None:

@@ -80,7 +80,7 @@ def test_slowest_delay_and_largest_slew_in_both_orders():
             for edge in ("rise", "fall"):
                 measured[characterise.arc_id(arc, state, edge, slew, loads[0])] = (delay, out_slew)
     tables = characterise.tables(cell, measured, cell.axes)
-    delay, transition = tables["Y", "A", "combinational", "rise"]
+    delay, transition = tables["Y", "A", "combinational", "positive_unate", "rise"]
     assert delay[:, 0].tolist() == [0.30, 0.30]
 
     # the slew is the largest over the states, here the faster state's
@@ -187,12 +187,13 @@ def _result(slews, loads):
     cell = characterise.Cell("sky130_fd_sc_hd__nokit_1", [], ["A"], {"Y": "!A"}, [], {"Y": (slews, loads)}, None)
     delay = np.arange(len(slews) * len(loads), dtype=float).reshape(len(slews), len(loads))
     return characterise.Result(cell, "fresh", {"Y": (slews, loads)},
-                               {("Y", "A", "combinational", "rise"): (delay, delay + 100)}, {}, [], 0)
+                               {("Y", "A", "combinational", "positive_unate", "rise"): (delay, delay + 100)}, {}, [],
+                               0)
 
 
 def test_cut_to_a_subset_of_the_axes():
     cut = characterise.on_axes(_result([0.1, 0.2, 0.3, 0.4], [1.0, 2.0, 3.0]), {"Y": ([0.1, 0.4], [2.0, 3.0])})
-    delay, slew = cut.tables["Y", "A", "combinational", "rise"]
+    delay, slew = cut.tables["Y", "A", "combinational", "positive_unate", "rise"]
     assert delay.tolist() == [[1.0, 2.0], [10.0, 11.0]]
     assert slew.tolist() == [[101.0, 102.0], [110.0, 111.0]]
     assert cut.axes == {"Y": ([0.1, 0.4], [2.0, 3.0])}
@@ -205,20 +206,71 @@ def _kit_cell(name):
     return characterise.read_cell(name, ROOT / "build/extracted" / f"{name}.spice")
 
 
-def test_non_unate_arcs_read_as_one():
+def test_non_unate_pin_pairs_split_by_sense():
     mux = _kit_cell("mux2i_2")
-    assert {arc.pin: arc.sense for arc in mux.arcs} == {"A0": "negative_unate", "A1": "negative_unate",
-                                                       "S": "non_unate"}
-    select = mux.arc("Y", "S", "combinational")
-    assert sorted((characterise.arcs._state_name(state), sense) for state, sense in select.states) == [
-        ("A0=0,A1=1", "negative_unate"), ("A0=1,A1=0", "positive_unate")]
+    assert sorted((arc.pin, arc.sense, arc.when) for arc in mux.arcs) == [
+        ("A0", "negative_unate", None), ("A1", "negative_unate", None),
+        ("S", "negative_unate", "!A0&A1"), ("S", "positive_unate", "A0&!A1")]
+    rising = mux.arc("Y", "S", "combinational", "positive_unate")
+    assert [characterise.arcs._state_name(state) for state, _ in rising.states] == ["A0=1,A1=0"]
+    with pytest.raises(CharacteriseError, match="2 combinational arcs from S to Y"):
+        mux.arc("Y", "S", "combinational")
 
+    # SUM follows A where B equals CIN and opposes it where they differ
     adder = _kit_cell("fa_1")
-    senses = {(arc.output, arc.pin): arc.sense for arc in adder.arcs}
-    assert senses == {("COUT", pin): "positive_unate" for pin in ("A", "B", "CIN")} | {
-        ("SUM", pin): "non_unate" for pin in ("A", "B", "CIN")}
+    whens = {(arc.output, arc.pin, arc.sense): arc.when for arc in adder.arcs}
+    assert whens == {("COUT", pin, "positive_unate"): None for pin in ("A", "B", "CIN")} | {
+        ("SUM", "A", "positive_unate"): "!B&!CIN | B&CIN", ("SUM", "A", "negative_unate"): "!B&CIN | B&!CIN",
+        ("SUM", "B", "positive_unate"): "!A&!CIN | A&CIN", ("SUM", "B", "negative_unate"): "!A&CIN | A&!CIN",
+        ("SUM", "CIN", "positive_unate"): "!A&!B | A&B", ("SUM", "CIN", "negative_unate"): "!A&B | A&!B"}
     assert {output: len(loads) for output, (_, loads) in adder.axes.items()} == {"COUT": 7, "SUM": 7}
     assert adder.axes["COUT"][1] != adder.axes["SUM"][1]
+
+
+def test_a_split_groups_only_its_own_states():
+    states = [({"B": 1, "C": 0}, "negative_unate"), ({"B": 0, "C": 0}, "positive_unate"),
+              ({"B": 1, "C": 1}, "positive_unate"), ({"B": 0, "C": 1}, "negative_unate")]
+    for order in (states, states[::-1]):
+        up, down = characterise.arcs.split_arc("Y", "A", order, ["A", "B", "C"])
+        assert (up.sense, up.when) == ("positive_unate", "!B&!C | B&C")
+        assert (down.sense, down.when) == ("negative_unate", "!B&C | B&!C")
+        assert {sense for _, sense in up.states} == {"positive_unate"} and len(up.states) == 2
+
+
+def test_a_split_needs_both_senses():
+    with pytest.raises(CharacteriseError, match="no negative_unate side state"):
+        characterise.arcs.split_arc("Y", "A", [({"B": 1}, "positive_unate")], ["A", "B"])
+
+
+def test_a_pin_pair_of_one_sense_keeps_one_group():
+    # A0 to Y of mux2i_2 is negative in both of its states
+    mux = _kit_cell("mux2i_2")
+    arc = mux.arc("Y", "A0", "combinational")
+    assert arc.when is None and len(arc.states) == 2
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_each_group_holds_the_slowest_of_its_own_states(slow_first):
+    # Y = A ^ B: the positive group has B = 0 alone, the negative B = 1, and the negative state is made slower or
+    # faster than the positive one
+    up, down = characterise.arcs.split_arc("Y", "A", [({"B": 0}, "positive_unate"), ({"B": 1}, "negative_unate")],
+                                           ["A", "B"])
+    cell = Cell("test", ["A", "B", "Y"], ["A", "B"], {"Y": "A ^ B"}, [up, down], {"Y": (SLEWS[:2], LOADS[:2])}, None)
+    measured = {}
+    for arc, delay in ((up, 0.30 if slow_first else 0.20), (down, 0.20 if slow_first else 0.30)):
+        for (state, _), edge in ((state, edge) for state in arc.states for edge in ("rise", "fall")):
+            for slew in SLEWS[:2]:
+                for load in LOADS[:2]:
+                    bump = 0.01 if edge == "rise" else 0.0
+                    measured[characterise.arc_id(arc, state, edge, slew, load)] = (delay + bump, 0.05)
+    tables = characterise.tables(cell, measured, cell.axes)
+    assert sorted(tables) == sorted((*arc.key, edge) for arc in (up, down) for edge in ("rise", "fall"))
+
+    # the positive group's rise comes from a rising A, the negative group's rise from a falling A
+    up_rise, down_rise = (tables["Y", "A", "combinational", sense, "rise"][0][0, 0]
+                          for sense in ("positive_unate", "negative_unate"))
+    assert up_rise == pytest.approx(0.31 if slow_first else 0.21)
+    assert down_rise == pytest.approx(0.20 if slow_first else 0.30)
 
 
 def test_three_state_arcs_of_ebufn_4():

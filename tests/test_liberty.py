@@ -128,11 +128,14 @@ def flop_cell(case=None):
     """The writer's cell tuple for the synthetic sdfxtp_1, on the kit's pins and groups."""
     case = case or json.loads(FLOP.read_text())
     group = liberty.read(kit.tt_liberty(), [case["cell"]]).one("cell", case["cell"])
-    tables = {key: (np.array(pair["delay"]), np.array(pair["slew"])) for key, pair in _keys(case["tables"]).items()}
+    senses = _keys(case["senses"])
+    tables = {(*key[:3], senses[key[:3]], key[3]): (np.array(pair["delay"]), np.array(pair["slew"]))
+              for key, pair in _keys(case["tables"]).items()}
     constraints = {key: (tuple(axes), np.array(values)) for key, (axes, values) in _keys(case["constraints"]).items()}
     capacitances = {pin: tuple(values) for pin, values in case["capacitances"].items()}
     axes = {output: tuple(pair) for output, pair in case["axes"].items()}
-    return group, axes, tables, capacitances, _keys(case["senses"]), constraints
+    timings = [(*key, sense, None) for key, sense in senses.items()]
+    return group, axes, tables, capacitances, timings, constraints
 
 
 def flop_library(tmp_path, cell=None):
@@ -253,7 +256,7 @@ def test_constraints_need_one_clock_pin(tmp_path):
 def _inputs(written, name, kit_group):
     """The writer's inputs for one written cell, read back from its text."""
     mine = written.one("cell", name)
-    axes, tables, capacitances, senses, constraints = {}, {}, {}, {}, {}
+    axes, tables, capacitances, timings, constraints = {}, {}, {}, [], {}
     for pin in mine.all("pin"):
         if pin.attr("capacitance") is not None:
             capacitances[pin.name] = tuple(float(pin.attr(key))
@@ -269,7 +272,8 @@ def _inputs(written, name, kit_group):
                         values = _rows(table)
                         constraints[pin.name, key[2], edge] = (found, values[0] if len(found) == 1 else values)
                 continue
-            senses[key] = timing.attr("timing_sense")
+            key += (timing.attr("timing_sense"),)
+            timings.append((*key, timing.attr("when")))
             pairs = {}
             for table in timing.groups:
                 edge, index = KINDS[table.kind]
@@ -277,7 +281,7 @@ def _inputs(written, name, kit_group):
                     axes[pin.name] = tuple(liberty.numbers(table.attr(f"index_{number}")[0]) for number in (1, 2))
                 pairs.setdefault(edge, [None, None])[index] = _rows(table)
             tables.update({key + (edge,): tuple(pair) for edge, pair in pairs.items()})
-    return kit_group, axes, tables, capacitances, senses, constraints
+    return kit_group, axes, tables, capacitances, timings, constraints
 
 
 @pytest.mark.parametrize("path", sorted(LIB.glob("*.lib")) + sorted((LIB / "sample").glob("*.lib")),

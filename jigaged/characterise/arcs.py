@@ -26,10 +26,11 @@ class Arc:
     sense: str
     timing_type: str
     states: list
+    when: str = None
 
     @property
     def key(self):
-        return self.output, self.pin, self.timing_type
+        return self.output, self.pin, self.timing_type, self.sense
 
 
 @dataclass
@@ -48,8 +49,21 @@ class Cell:
     carried: list = field(default_factory=list)
     constraint_groups: list = field(default_factory=list)
 
-    def arc(self, output, pin, timing_type):
-        return next(arc for arc in self.arcs if arc.key == (output, pin, timing_type))
+    def arc(self, output, pin, timing_type, sense=None):
+        """The arc of a pin pair and timing type, of the given sense where the pair is split into two."""
+        found = [arc for arc in self.arcs if arc.key[:3] == (output, pin, timing_type) and sense in (None, arc.sense)]
+        if len(found) != 1:
+            raise CharacteriseError(f"{self.name}: {len(found)} {timing_type} arcs from {pin} to {output}"
+                                    + (f" of sense {sense}" if sense else ""))
+        return found[0]
+
+    def arc_in(self, output, pin, timing_type, state_name):
+        """The arc of a pin pair and timing type that holds the named side state."""
+        for arc in self.arcs:
+            if arc.key[:3] == (output, pin, timing_type) and any(_state_name(state) == state_name
+                                                                   for state, _ in arc.states):
+                return arc
+        raise CharacteriseError(f"{self.name}: no {timing_type} arc from {pin} to {output} in state {state_name}")
 
     @property
     def data(self):
@@ -66,11 +80,20 @@ class Cell:
 
 
 def _axes(cell_group):
-    """{output: (slews, loads)} of the cell's tables, one pair an output."""
+    """{output: (slews, loads)} of the cell's tables, one pair an output.
+
+    A three-state output's loads are those outside the cell: the kit indexes its tables by the total net
+    capacitance, its own pin capacitance included, as OpenSTA reads them.
+    """
     found = {}
     for pin in cell_group.all("pin"):
         if pin.attr("direction") != "output":
             continue
+        own = 0.0
+        if pin.attr("three_state") is not None:
+            if pin.attr("capacitance") is None:
+                raise CharacteriseError(f"{cell_group.name}: the three-state output {pin.name} has no capacitance")
+            own = float(pin.attr("capacitance"))
         axes = set()
         for timing in pin.all("timing"):
             for table in timing.groups:
@@ -83,7 +106,11 @@ def _axes(cell_group):
                                     f"found {len(axes)}")
         if axes:
             slews, loads = axes.pop()
-            found[pin.name] = (list(slews), list(loads))
+            outside = [round(load - own, 10) for load in loads]
+            if not outside[0] > 0:
+                raise CharacteriseError(f"{cell_group.name}: {pin.name}'s smallest load {loads[0]} pF is not above "
+                                        f"its own {own} pF")
+            found[pin.name] = (list(slews), outside)
     return found
 
 
@@ -162,11 +189,25 @@ def _states(name, output, function, three_state, pin, timing_type, inputs, flip_
     return states
 
 
+def split_arc(output, pin, states, inputs):
+    """A positive_unate and a negative_unate arc of one pin pair, each with its own side states and the when
+    condition over the other inputs that holds in exactly those."""
+    others = [name for name in inputs if name != pin]
+    arcs = []
+    for sense in ("positive_unate", "negative_unate"):
+        own = [(state, state_sense) for state, state_sense in states if state_sense == sense]
+        if not own:
+            raise CharacteriseError(f"{pin} to {output} has no {sense} side state to split")
+        arcs.append(Arc(output, pin, sense, COMBINATIONAL, own, logic.condition([state for state, _ in own], others)))
+    return arcs
+
+
 def read_cell(name, netlist_path, library=None, axes=None):
     """Pins, functions and arcs from the shipped tt Liberty; axes from it unless given.
 
-    A non-unate arc that the Liberty splits into a positive and a negative timing group is read as one arc.
-    Setup, hold and pulse-width groups are not arcs; they are listed as (pin, timing_type) in
+    A combinational pin pair whose side states give both senses becomes two arcs, a positive_unate and a
+    negative_unate one, each with its own states and a when condition that holds in exactly them, as the shipped
+    Liberty splits fa_1's SUM and mux2i_2's S to Y. Setup, hold and pulse-width groups are not arcs; they are listed as (pin, timing_type) in
     constraint_groups.
     """
     library = library or liberty.read(kit.tt_liberty(), [name])
@@ -209,7 +250,10 @@ def read_cell(name, netlist_path, library=None, axes=None):
         if not (listed == [sense] or (split and sense == "non_unate")):
             raise CharacteriseError(f"{name}: {related} to {output} ({timing_type}) is {sense} by its function, "
                                     f"{' and '.join(listed)} in the Liberty")
-        arcs.append(Arc(output, related, sense, timing_type, states))
+        if sense == "non_unate" and timing_type == COMBINATIONAL:
+            arcs.extend(split_arc(output, related, states, inputs))
+        else:
+            arcs.append(Arc(output, related, sense, timing_type, states))
     subckt = netlist.read(netlist_path, name)
     axes = axes or _axes(group)
     missing = sorted({arc.output for arc in arcs} - set(axes))

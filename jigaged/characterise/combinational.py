@@ -38,7 +38,7 @@ def _point(cell, point_id, vdd):
     kind = point_id[0]
     if kind == "arc":
         _, output, pin, timing_type, state_name, input_edge, slew, load = point_id
-        arc = cell.arc(output, pin, timing_type)
+        arc = cell.arc_in(output, pin, timing_type, state_name)
         state = next(state for state, _ in arc.states if _state_name(state) == state_name)
     else:
         _, pin, state_name, input_edge = point_id
@@ -296,7 +296,7 @@ def entry(cell, measured, arc, output_edge, slew, load, partial=False):
 
 
 def tables(cell, measured, axes):
-    """{(output, pin, timing_type, edge): (delay, slew)} as arrays over each output's slews and loads."""
+    """{(output, pin, timing_type, sense, edge): (delay, slew)} as arrays over each output's slews and loads."""
     result = {}
     for arc in cell.arcs:
         slews, loads = axes[arc.output]

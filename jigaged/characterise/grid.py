@@ -165,8 +165,8 @@ def refinement(cell, measured, axes):
     """
     grid = tables(cell, measured, axes)
     additions, missed = {}, []
-    for (output, pin, timing_type, edge), arrays in grid.items():
-        arc = cell.arc(output, pin, timing_type)
+    for (output, pin, timing_type, sense, edge), arrays in grid.items():
+        arc = cell.arc(output, pin, timing_type, sense)
         slews, loads = axes[output]
         add_slews, add_loads = (set(part) for part in additions.get(output, ((), ())))
         mid_slews, mid_loads = midpoints(slews), midpoints(loads)
@@ -180,6 +180,8 @@ def refinement(cell, measured, axes):
                 interpolated = bilinear(slews, loads, table, slew, load)
                 if misses(simulated, interpolated):
                     name = pin if timing_type == COMBINATIONAL else f"{pin}({timing_type})"
+                    if arc.when is not None:
+                        name += "~pos" if sense == "positive_unate" else "~neg"
                     missed.append(Miss(f"{name}-{output}/{edge}/{kind}", slew, load, simulated, interpolated))
                     if new_slew is not None:
                         add_slews.add(new_slew)

@@ -1,3 +1,4 @@
+from . import pulse
 from .arcs import DISABLE, ENABLE, _output_edge
 
 # resistor from a three-state output to its hold source
@@ -21,9 +22,11 @@ def threshold(output_edge, vdd):
     return DISABLE_SHARE * vdd if output_edge == "rise" else (1 - DISABLE_SHARE) * vdd
 
 
-def _switch(vdd):
-    on, off = SWITCH_ON, SWITCH_OFF
-    return (f"0 0 {on:.6e} 0 {on + SWITCH_EDGE:.6e} {vdd} {off:.6e} {vdd} {off + SWITCH_EDGE:.6e} 0")
+def switch(vdd):
+    """The control of the switch that holds an output at the rail it will leave, closed from SWITCH_ON to
+    SWITCH_OFF."""
+    return pulse.pwl([(SWITCH_ON, 0.0), (SWITCH_ON + SWITCH_EDGE, vdd), (SWITCH_OFF, vdd),
+                      (SWITCH_OFF + SWITCH_EDGE, 0.0)], start_level=0.0)
 
 
 def holds(cell, arc, state, input_edge, pin, vdd, wave, ramp):
@@ -43,7 +46,7 @@ def holds(cell, arc, state, input_edge, pin, vdd, wave, ramp):
             edge = _output_edge(cell, arc, state, input_edge)
             if arc.timing_type == ENABLE:
                 start = 0.0 if edge == "rise" else vdd
-                control = _switch(vdd)
+                control = switch(vdd)
             else:
                 ohm, start = DISABLE_OHM, vdd if edge == "rise" else 0.0
             end = start
