@@ -282,6 +282,51 @@ def test_threshold_current_at_an_operating_point(tmp_path):
     assert abs(currents["pfet"]) == pytest.approx(100e-9 * 1.0 / 0.15, rel=0.01)
 
 
+NOMINAL_THRESHOLD = """* second simulation: threshold of the nominal device, by its own sweep
+.lib "{models}" tt
+.temp 25
+vdn dn 0 0.1
+vgn gn 0 0
+xn dn gn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 m=1
+vrail rail 0 1.8
+vdp dp 0 1.7
+vgp gp 0 1.8
+xp dp gp rail rail sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 mult=1 m=1
+.control
+dc vgn 0 1.8 0.001
+meas dc nfet when i(vdn)=-{current}
+echo "nfet $&nfet" > results.txt
+dc vgp 1.8 0 -0.001
+meas dc pfet when i(vdp)={current}
+echo "pfet $&pfet" >> results.txt
+quit
+.endc
+.end
+"""
+
+
+def test_summary_gives_millivolts():
+    devices = [Device("nfet_01v8", 1.0, 0.15), Device("pfet_01v8_hvt", 1.0, 0.15)]
+    rows = eta.summary(devices, [[0.60, 0.40], [0.70, 0.44]])
+    assert [row["vth_mean_mv"] for row in rows] == pytest.approx([650.0, 420.0])
+    assert [row["sigma_mv"] for row in rows] == pytest.approx([1e3 * 0.1 / math.sqrt(2), 1e3 * 0.04 / math.sqrt(2)])
+
+
+def test_mean_threshold_against_a_nominal_sweep(tmp_path):
+    deck = tmp_path / "nominal.sp"
+    deck.write_text(NOMINAL_THRESHOLD.format(models=kit.model_library(), current=100e-9 / 0.15))
+    spice.run(deck)
+    found = spice.results(tmp_path / "results.txt", ["gate"])
+    table = eta.read_table(TABLE)
+    for flavour, nominal in (("nfet_01v8", found["nfet"]["gate"]), ("pfet_01v8_hvt", 1.8 - found["pfet"]["gate"])):
+        row = table[flavour, 1.0, 0.15, 1]
+
+        # the mismatch mean lies within four standard errors of the nominal device's threshold
+        bound = 4 * row["sigma_mv"] / math.sqrt(row["samples"])
+        print(f"{flavour} 1/0.15: nominal {nominal * 1e3:.1f} mV, mean {row['vth_mean_mv']:.1f} mV, bound {bound:.1f} mV")
+        assert row["vth_mean_mv"] == pytest.approx(nominal * 1e3, abs=bound)
+
+
 # applied shift
 APPLIED = 0.05
 # in the kit's models an instance offset of 50 mV moves these flavours' threshold by 44.5 to 51.3 mV,

@@ -45,6 +45,38 @@ def test_holds_of_each_point_kind():
     assert float(ohm) == three_state.OPEN_OHM and control == "0 0 1 0"
 
 
+def _level(wave, time):
+    """A PWL source's value at a time, as ngspice interpolates it."""
+    numbers = [float(word) for word in wave.split()]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    for (start, low), (end, high) in zip(points, points[1:]):
+        if start <= time <= end:
+            return low + (high - low) * (time - start) / (end - start)
+    return points[-1][1]
+
+
+def test_the_enable_switch_closes_and_opens_once():
+    cell = _cell()
+    enable = cell.arc("Z", "TE_B", arcs.ENABLE)
+    _, _, control = three_state.holds(cell, enable, {"A": 1}, "fall", "TE_B", 1.8, _wave, 1e-10)["z"]
+    assert control == three_state.switch(1.8)
+    times = [float(word) for word in control.split()[::2]]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+    # open before SWITCH_ON, closed through SWITCH_OFF, open again before TE_B moves
+    closed = three_state.SWITCH_ON + three_state.SWITCH_EDGE
+    assert _level(control, three_state.SWITCH_ON - 1e-12) == 0.0
+    assert _level(control, closed) == _level(control, three_state.SWITCH_OFF) == 1.8
+    assert _level(control, three_state.SWITCH_OFF + three_state.SWITCH_EDGE) == 0.0
+    assert three_state.SWITCH_OFF + three_state.SWITCH_EDGE < three_state.ENABLE_START
+
+
+def test_a_switch_that_runs_backwards_is_refused(monkeypatch):
+    monkeypatch.setattr(three_state, "SWITCH_EDGE", -10e-12)
+    with pytest.raises(arcs.CharacteriseError, match="times do not increase"):
+        three_state.switch(1.8)
+
+
 def test_a_disable_that_never_leaves_its_rail_fails(tmp_path):
     cell = _cell()
     disable = cell.arc("Z", "TE_B", arcs.DISABLE)

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FRESH = "lib/jigaged_tt_025C_1v80_fresh.lib"
 GARBLED = ROOT / "tests" / "cases" / "verilog" / "garbled.lib"
 FLIP_FLOP = ROOT / "tests" / "cases" / "verilog" / "flip_flop.lib"
+SPLIT = ROOT / "tests" / "cases" / "verilog" / "split.lib"
 
 # specify values are written to the ps, so a read-back may differ by half of one
 TOLERANCE_NS = 0.5e-3 + 1e-9
@@ -50,6 +51,7 @@ def _expected(cell, slew, load):
     for output in cell.all("pin"):
         enables = {}
         checks = {}
+        groups = {}
         for timing in output.all("timing"):
             related = timing.attr("related_pin")
             timing_type = timing.attr("timing_type")
@@ -61,9 +63,19 @@ def _expected(cell, slew, load):
             if timing_type == "rising_edge":
                 expected["posedge", related, output.name] = ("=>", (rise, fall))
             elif timing_type == "combinational":
-                expected[related, output.name] = (SENSES[timing.attr("timing_sense")], (rise, fall))
+                groups.setdefault(related, {})[timing.attr("timing_sense")] = (rise, fall)
             else:
                 enables.setdefault(related, {})[timing_type] = (rise, fall)
+
+        # a split pin pair: a rising input gives the positive group's rise and the negative group's fall
+        for related, senses in groups.items():
+            if len(senses) == 1:
+                (sense, delays), = senses.items()
+                expected[related, output.name] = (SENSES[sense], delays)
+                continue
+            (up_rise, up_fall), (down_rise, down_fall) = senses["positive_unate"], senses["negative_unate"]
+            expected["posedge", related, output.name] = ("=>", (up_rise, down_fall))
+            expected["negedge", related, output.name] = ("=>", (down_rise, up_fall))
 
         # (01, 10, 0z, z1, 1z, z0): the disable's rise is 0 to z, and its fall 1 to z
         for related, arcs in enables.items():
@@ -228,3 +240,53 @@ def test_icarus_runs_the_flip_flop_without_a_warning(tmp_path):
 def test_garbled_flip_flops_are_refused(tmp_path, cell, message):
     with pytest.raises(verilog.VerilogError, match=re.escape(message)):
         verilog.write(GARBLED, tmp_path, "make verilog", [cell])
+
+
+# a pin pair split by sense, from made-up tables whose corners all differ
+
+@pytest.mark.parametrize("cell", ["xor3_1", "xor3_swapped_1"])
+def test_split_pin_pair_reads_back_from_its_groups(tmp_path, cell):
+    text = verilog.write(SPLIT, tmp_path, "make verilog", [cell])[0].read_text()
+    slew, load = (float(value) for value in ENTRY.search(text).groups())
+    _compare(text, _expected(liberty.read(SPLIT, [cell]).one("cell", cell), slew, load))
+
+    # the negative group's rise at 0.122474 ns and 0.01 pF, interpolated here from its corners: rows 0.300, 0.311
+    # and 0.403, 0.424 ns at 0.01 and 0.5 ns, loads 0.001 and 0.01 pF
+    share = (0.122474 - 0.01) / 0.49
+    assert f"{0.311 + share * (0.424 - 0.311):.3f}" == "0.337"
+    assert "(negedge A => (Y : A)) = (0.337, " in text
+
+
+def test_a_pin_pair_of_one_sense_listed_twice_is_refused(tmp_path):
+    with pytest.raises(verilog.VerilogError, match="Y from A has two positive_unate groups"):
+        verilog.write(SPLIT, tmp_path, "make verilog", ["xor3_one_sense_1"])
+
+
+def test_icarus_takes_each_group_by_the_input_edge(tmp_path):
+    text = verilog.write(SPLIT, tmp_path, "make verilog", ["xor3_1"])[0].read_text()
+    slew, load = (float(value) for value in ENTRY.search(text).groups())
+    cell = liberty.read(SPLIT, ["xor3_1"]).one("cell", "xor3_1")
+    timings = {timing.attr("timing_sense"): timing for timing in cell.one("pin", "Y").all("timing")
+               if timing.attr("related_pin") == "A"}
+
+    # A rises and falls with B equal to C (the positive group) and with B unequal to C (the negative group)
+    cases = [(0, 0, "rise", "positive_unate", "cell_rise"), (0, 0, "fall", "positive_unate", "cell_fall"),
+             (1, 0, "rise", "negative_unate", "cell_fall"), (1, 0, "fall", "negative_unate", "cell_rise")]
+    lines = ["`timescale 1ns / 1ps", "module bench;", "    reg A = 0, B = 0, C = 0;", "    wire Y;", "    realtime start;",
+             "    xor3_1 dut (.Y(Y), .A(A), .B(B), .C(C));", "    initial begin"]
+    for b, c, edge, _, _ in cases:
+        lines += [f"        B = {b}; C = {c}; A = {0 if edge == 'rise' else 1}; #10;",
+                  f"        start = $realtime; A = {1 if edge == 'rise' else 0};",
+                  "        @(Y); $display(\"delay %.4f\", $realtime - start); #10;"]
+    lines += ["        $finish;", "    end", "endmodule"]
+    bench = tmp_path / "bench.v"
+    bench.write_text("\n".join(lines) + "\n")
+    compiled = subprocess.run(["iverilog", "-gspecify", "-Wall", "-o", str(tmp_path / "bench.vvp"), str(bench),
+                               str(tmp_path / "xor3_1.v")], capture_output=True, text=True)
+    assert compiled.returncode == 0 and not (compiled.stdout + compiled.stderr).strip(), compiled.stderr
+    ran = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    delays = [float(line.split()[1]) for line in ran.stdout.splitlines() if line.startswith("delay ")]
+    wanted = [_table(timings[sense], kind, slew, load) for _, _, _, sense, kind in cases]
+    assert len(delays) == 4 and len({round(value, 3) for value in wanted}) == 4
+    for found, entry in zip(delays, wanted):
+        assert abs(found - entry) <= TOLERANCE_NS, (delays, wanted)
