@@ -237,9 +237,26 @@ the other input edge gives 110 ps and 159 ps (the fresh starting grid of the ``m
 2026-12-20). The largest slew is continuous, bounds the slew of every state, and lies in the range over
 the states that ``signoff`` accepts.
 
-An arc that is positive in some states and negative in others is written as one timing group with
-``timing_sense : non_unate``, where the shipped Liberty splits it into a positive and a negative group
-(the select of mux2i_2, every input to SUM of fa_1). Each output keeps its own axes, because the shipped
+A pin pair that is positive in some side states and negative in others is written as two timing groups,
+as the shipped Liberty writes the select of mux2i_2 and every input to SUM of fa_1. The positive_unate
+group holds the slowest delay and largest slew of the states in which the output follows the input, the
+negative_unate group those of the states in which it opposes it, and each group is refined as any other
+table. Each carries ``when``, a sum of products over the side inputs that holds in exactly its states,
+and ``sdf_cond``, the same condition in Verilog's operators, so that OpenSTA writes a COND IOPATH for each
+group and a timer takes the group that a path sensitises:
+
+========================= ======================= =======================
+pin pair                  positive_unate when     negative_unate when
+========================= ======================= =======================
+fa_1 A to SUM             ``!B&!CIN | B&CIN``     ``!B&CIN | B&!CIN``
+fa_1 B to SUM             ``!A&!CIN | A&CIN``     ``!A&CIN | A&!CIN``
+fa_1 CIN to SUM           ``!A&!B | A&B``         ``!A&B | A&!B``
+mux2i_2 S to Y            ``A0&!A1``              ``!A0&A1``
+========================= ======================= =======================
+
+One group over every state made a timer take the slowest edge for every path: OpenSTA timed fa_1's A to
+SUM fall at 502.5 ps on a path where A rises, against 406.0 ps in ngspice (design review H1). A pin pair
+whose states all share one sense keeps one group. Each output keeps its own axes, because the shipped
 fa_1 gives COUT and SUM different loads. The circuit of a cell and corner is rendered from
 decks/arcs.sp.j2 and held open in ngspice's pipe mode, so the device models are parsed once a deck, and
 the commands of each point (decks/arcs_point.j2) are sent one transient at a time. The points of a step
@@ -305,6 +322,16 @@ Three-state outputs
 The arc from A to Z is simulated with TE_B low only. TE_B to Z has an enable and a disable arc, each in
 both states of A, and each written with Liberty's own edge names: the enable's ``cell_rise`` is Z to 1
 and the disable's ``cell_rise`` is 0 to Z.
+
+Every table of Z is simulated at the kit's loads outside the cell, the kit's index less the kit's
+capacitance of Z (5.204 fF), and written indexed by those loads plus the corner's own ``capacitance`` of
+Z (8.911 fF fresh in the ``make library`` run of 2026-12-21). OpenSTA adds a three-state driver's own pin
+capacitance to the net it drives and looks the tables up at that total: ``report_dcalc`` of one kit
+ebufn_4 with 1 fF outside gives 6.20 fF, and the kit's Z index starts at 5.70 fF, the kit's 0.5 fF
+outside plus its capacitance of Z. OpenSTA takes ``rise_capacitance`` or ``fall_capacitance`` for each
+edge where the library gives them, and the two lie within 0.06 fF of the mean, under 1% of the smallest
+total load. A library indexed by the load outside was read 8.9 fF above the load it was simulated at,
+and a path through the enable came out 23.9% slow (design review F2).
 
 =================== =============================================================================
 arc                 measurement
@@ -487,24 +514,37 @@ alone, so it runs no simulation. Each model is a module named as the cell, with 
 its inputs in the order the Liberty lists them. The supply pins are left out, because gate-level
 netlists do not connect them and ``signoff``'s logic check does not need them. Every output is one
 continuous assignment of its ``function``, and a three-state output is driven to z while its
-``three_state`` expression is true. The ``specify`` block holds one path for every timing group of the
-Liberty:
+``three_state`` expression is true. The ``specify`` block holds these paths:
 
-=================================== ==================== ==============================================
-Liberty arc                         specify path         delays in order
-=================================== ==================== ==============================================
-combinational, positive_unate       ``(A +=> Y)``        cell_rise, cell_fall
-combinational, negative_unate       ``(A -=> Y)``        cell_rise, cell_fall
-combinational, non_unate            ``(A => Y)``         cell_rise, cell_fall
-three_state_enable and _disable     ``(TE_B => Z)``      01, 10, 0z, z1, 1z, z0: enable cell_rise,
-                                                         enable cell_fall, disable cell_rise, enable
-                                                         cell_rise, disable cell_fall, enable cell_fall
-=================================== ==================== ==============================================
+=================================== ============================================= ===========================
+Liberty groups of a pin pair        specify paths                                 delays in order
+=================================== ============================================= ===========================
+one positive_unate group            ``(A +=> Y)``                                 cell_rise, cell_fall
+one negative_unate group            ``(A -=> Y)``                                 cell_rise, cell_fall
+one non_unate group                 ``(A => Y)``                                  cell_rise, cell_fall
+a positive_unate and a              ``if (C) (posedge A => (Y : A))`` and         the group's own cell_rise,
+negative_unate group                ``if (C) (negedge A => (Y : A))`` for each    cell_fall
+                                    group, C its ``sdf_cond``
+three_state_enable and _disable     ``(TE_B => Z)``                               01, 10, 0z, z1, 1z, z0:
+                                                                                  enable cell_rise, enable
+                                                                                  cell_fall, disable
+                                                                                  cell_rise, enable
+                                                                                  cell_rise, disable
+                                                                                  cell_fall, enable cell_fall
+=================================== ============================================= ===========================
+
+A pin pair split by sense gets four paths, one for each group and input edge, under the group's
+``sdf_cond``, which must hold in exactly the states of its ``when``. Icarus Verilog 13 does not read COND:
+``vvp -sdf-warn`` prints "COND not supported" for every COND entry and drops it, and its SDF reader
+matches an IOPATH to a path by its pins and edge alone (design review L1). The edge lets an SDF written
+by input edge reach these paths in Icarus, where ``(IOPATH (posedge A) Y ...)`` lands on both rising
+paths and each condition then takes the output edge that occurs under it. The condition lets an SDF
+written by ``sdf_cond`` reach them in a simulator that reads COND (design review J2).
 
 Every delay is the fresh table read at 0.122474 ns input slew (the middle of the kit's seven slews) and
 0.01 pF, by Liberty's bilinear interpolation, written in ns to the nearest ps. The load was chosen
 because it lies inside the load axis of every output of the library, whose narrowest ends are ebufn_4's
-Z from 5.7 fF and o2bb2ai_1's Y to 76 fF. The second line of each model names this entry. The enable
+Z from 9.4 fF (its total load) and o2bb2ai_1's Y to 76 fF. The second line of each model names this entry. The enable
 path's 01 and 10 take the enable's delays, because TE_B never moves Z between 0 and 1. The aged corners
 have no models of their own and are timed from their Liberty.
 

@@ -1,3 +1,4 @@
+import itertools
 from pathlib import Path
 
 from . import liberty, logic
@@ -60,10 +61,11 @@ def _delays(values):
 def _paths(cell, output):
     """The specify lines of one output, in the order of its timing groups.
 
-    A pin pair split into a positive_unate and a negative_unate group gets one path for each input edge, because
-    the input edge and the output edge together fix the group: a rising input gives the positive group's rise and
-    the negative group's fall. Icarus Verilog 13 matches an SDF IOPATH to a path by its pins and edge alone and
-    does not read COND, so a path for each group's condition could not be annotated apart.
+    A pin pair split into a positive_unate and a negative_unate group gets four paths, one for each group and
+    input edge, each under the group's sdf_cond and holding the group's own delays. Icarus Verilog 13 does not
+    read COND and matches an SDF IOPATH to a path by its pins and edge alone, so the edge lets an SDF written
+    by input edge reach these paths, and the condition lets one written by sdf_cond reach them in a simulator
+    that reads COND.
     """
     lines = []
     enables = {}
@@ -77,10 +79,10 @@ def _paths(cell, output):
         if timing_type == "combinational":
             if sense not in SENSES:
                 raise VerilogError(f"{cell.name}: {output.name} from {related} has timing_sense {sense!r}")
-            combinational.setdefault(related, {})
-            if sense in combinational[related]:
+            groups = combinational.setdefault(related, {})
+            if sense in groups:
                 raise VerilogError(f"{cell.name}: {output.name} from {related} has two {sense} groups")
-            combinational[related][sense] = (rise, fall)
+            groups[sense] = (rise, fall, _condition(cell, output.name, timing))
         elif timing_type in ("three_state_enable", "three_state_disable"):
             enables.setdefault(related, {})[timing_type] = (rise, fall)
         else:
@@ -88,15 +90,16 @@ def _paths(cell, output):
 
     for related, groups in combinational.items():
         if len(groups) == 1:
-            (sense, delays), = groups.items()
-            lines.append(f"({related} {SENSES[sense]} {output.name}) = {_delays(delays)};")
-        elif set(groups) == {"positive_unate", "negative_unate"}:
-            (up_rise, up_fall), (down_rise, down_fall) = groups["positive_unate"], groups["negative_unate"]
-            lines += [f"(posedge {related} => ({output.name} : {related})) = {_delays((up_rise, down_fall))};",
-                      f"(negedge {related} => ({output.name} : {related})) = {_delays((down_rise, up_fall))};"]
-        else:
+            (sense, (rise, fall, _)), = groups.items()
+            lines.append(f"({related} {SENSES[sense]} {output.name}) = {_delays((rise, fall))};")
+            continue
+        if set(groups) != {"positive_unate", "negative_unate"}:
             raise VerilogError(f"{cell.name}: {output.name} from {related} has groups {' and '.join(groups)}, not "
                                f"a positive_unate and a negative_unate one")
+        for sense in ("positive_unate", "negative_unate"):
+            rise, fall, condition = groups[sense]
+            lines += [f"if ({condition}) ({edge} {related} => ({output.name} : {related})) = "
+                      f"{_delays((rise, fall))};" for edge in ("posedge", "negedge")]
 
     # the enable pin drives one path of six delays (01, 10, 0z, z1, 1z, z0), and its 01 and 10 take the enable's
     # values, because the pin never moves the output between 0 and 1
@@ -108,6 +111,28 @@ def _paths(cell, output):
         lines.append(f"({related} => {output.name}) = "
                      f"{_delays((to_one, to_zero, from_zero, to_one, from_one, to_zero))};")
     return lines
+
+
+def _condition(cell, output, timing):
+    """A group's sdf_cond, which must say what its when says; None for a group without either."""
+    when, condition = timing.attr("when"), timing.attr("sdf_cond")
+    if when is None and condition is None:
+        return None
+    where = f"{cell.name}: {output} from {timing.attr('related_pin')} ({timing.attr('timing_sense')})"
+    if when is None or condition is None:
+        raise VerilogError(f"{where} has {'sdf_cond' if when is None else 'when'} without "
+                           f"{'when' if when is None else 'sdf_cond'}")
+    inputs = [pin.name for pin in cell.all("pin") if pin.attr("direction") == "input"]
+
+    # the verilog condition in liberty's operators, to compare the two over every state
+    said, written = _tree(when, inputs), _tree(condition.replace("~", "!"), inputs)
+    names = sorted(set(logic.names(when)) | set(logic.names(condition.replace("~", "!"))))
+    for values in itertools.product((0, 1), repeat=len(names)):
+        pins = dict(zip(names, values))
+        if logic.evaluate(said, pins) != logic.evaluate(written, pins):
+            raise VerilogError(f"{where}: sdf_cond {condition!r} and when {when!r} differ at "
+                               f"{', '.join(f'{name}={value}' for name, value in pins.items())}")
+    return condition
 
 
 def _constraint(timing, kind, cell, pin):

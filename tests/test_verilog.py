@@ -20,6 +20,7 @@ TOLERANCE_NS = 0.5e-3 + 1e-9
 
 PATH = re.compile(r"^\s*\((\w+) ([+-]?=>) (\w+)\) = \(([^)]*)\);", re.M)
 EDGE_PATH = re.compile(r"^\s*\((posedge|negedge) (\w+) => \((\w+) : \w+\)\) = \(([^)]*)\);", re.M)
+CONDITION_PATH = re.compile(r"^\s*if \((.*)\) \((posedge|negedge) (\w+) => \((\w+) : \w+\)\) = \(([^)]*)\);", re.M)
 SETUPHOLD = re.compile(r"^\s*\$setuphold\((posedge|negedge) (\w+), (posedge|negedge) (\w+) &&& (\w+), "
                        r"([-0-9.]+), ([-0-9.]+)\);", re.M)
 WIDTH = re.compile(r"^\s*\$width\((posedge|negedge) (\w+), ([-0-9.]+)\);", re.M)
@@ -63,19 +64,19 @@ def _expected(cell, slew, load):
             if timing_type == "rising_edge":
                 expected["posedge", related, output.name] = ("=>", (rise, fall))
             elif timing_type == "combinational":
-                groups.setdefault(related, {})[timing.attr("timing_sense")] = (rise, fall)
+                groups.setdefault(related, {})[timing.attr("timing_sense")] = ((rise, fall), timing.attr("sdf_cond"))
             else:
                 enables.setdefault(related, {})[timing_type] = (rise, fall)
 
-        # a split pin pair: a rising input gives the positive group's rise and the negative group's fall
+        # a split pin pair: each group's own delays on both input edges, under its sdf_cond
         for related, senses in groups.items():
             if len(senses) == 1:
-                (sense, delays), = senses.items()
+                (sense, (delays, _)), = senses.items()
                 expected[related, output.name] = (SENSES[sense], delays)
                 continue
-            (up_rise, up_fall), (down_rise, down_fall) = senses["positive_unate"], senses["negative_unate"]
-            expected["posedge", related, output.name] = ("=>", (up_rise, down_fall))
-            expected["negedge", related, output.name] = ("=>", (down_rise, up_fall))
+            for delays, condition in senses.values():
+                for edge in ("posedge", "negedge"):
+                    expected["if", condition, edge, related, output.name] = ("=>", delays)
 
         # (01, 10, 0z, z1, 1z, z0): the disable's rise is 0 to z, and its fall 1 to z
         for related, arcs in enables.items():
@@ -93,6 +94,8 @@ def _expected(cell, slew, load):
 def _found(text):
     found = {(source, output): (polarity, tuple(float(value) for value in values.split(",")))
              for source, polarity, output, values in PATH.findall(text)}
+    for condition, edge, pin, output, values in CONDITION_PATH.findall(text):
+        found["if", condition, edge, pin, output] = ("=>", tuple(float(value) for value in values.split(",")))
     for edge, clock, output, values in EDGE_PATH.findall(text):
         found[edge, clock, output] = ("=>", tuple(float(value) for value in values.split(",")))
     for _, _, edge, pin, _, setup, hold in SETUPHOLD.findall(text):
@@ -254,12 +257,17 @@ def test_split_pin_pair_reads_back_from_its_groups(tmp_path, cell):
     # and 0.403, 0.424 ns at 0.01 and 0.5 ns, loads 0.001 and 0.01 pF
     share = (0.122474 - 0.01) / 0.49
     assert f"{0.311 + share * (0.424 - 0.311):.3f}" == "0.337"
-    assert "(negedge A => (Y : A)) = (0.337, " in text
+    assert "if (~B & C | B & ~C) (negedge A => (Y : A)) = (0.337, " in text
 
 
-def test_a_pin_pair_of_one_sense_listed_twice_is_refused(tmp_path):
-    with pytest.raises(verilog.VerilogError, match="Y from A has two positive_unate groups"):
-        verilog.write(SPLIT, tmp_path, "make verilog", ["xor3_one_sense_1"])
+@pytest.mark.parametrize("cell, message", [
+    ("xor3_one_sense_1", "Y from A has two positive_unate groups"),
+    ("xor3_no_cond_1", "Y from A (negative_unate) has when without sdf_cond"),
+    ("xor3_wrong_cond_1", "sdf_cond '~B & ~C | B & C' and when '!B&C | B&!C' differ at B=0, C=0"),
+])
+def test_a_split_pin_pair_that_does_not_agree_is_refused(tmp_path, cell, message):
+    with pytest.raises(verilog.VerilogError, match=re.escape(message)):
+        verilog.write(SPLIT, tmp_path, "make verilog", [cell])
 
 
 def test_icarus_takes_each_group_by_the_input_edge(tmp_path):

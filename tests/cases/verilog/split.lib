@@ -250,6 +250,183 @@ library ("split") {
             }
         }
     }
+    cell ("xor3_no_cond_1") {
+        area : 10.0;
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.002;
+        }
+        pin ("B") {
+            direction : "input";
+            capacitance : 0.002;
+        }
+        pin ("C") {
+            direction : "input";
+            capacitance : 0.002;
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "A^B^C";
+            timing () {
+                related_pin : "A";
+                when : "!B&C | B&!C";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("del_1_3_3") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.300, 0.311, 0.322", \
+                           "0.403, 0.424, 0.445", \
+                           "0.506, 0.537, 0.568");
+                }
+                rise_transition ("del_1_3_3") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.020, 0.031, 0.042", \
+                           "0.123, 0.144, 0.165", \
+                           "0.226, 0.257, 0.288");
+                }
+                cell_fall ("del_1_3_3") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.340, 0.351, 0.362", \
+                           "0.443, 0.464, 0.485", \
+                           "0.546, 0.577, 0.608");
+                }
+                fall_transition ("del_1_3_3") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.030, 0.041, 0.052", \
+                           "0.133, 0.154, 0.175", \
+                           "0.236, 0.267, 0.298");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                sdf_cond : "~B & ~C | B & C";
+                when : "!B&!C | B&C";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("del_1_3_3") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.100, 0.111, 0.122", \
+                           "0.203, 0.224, 0.245", \
+                           "0.306, 0.337, 0.368");
+                }
+                rise_transition ("del_1_3_3") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.020, 0.031, 0.042", \
+                           "0.123, 0.144, 0.165", \
+                           "0.226, 0.257, 0.288");
+                }
+                cell_fall ("del_1_3_3") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.140, 0.151, 0.162", \
+                           "0.243, 0.264, 0.285", \
+                           "0.346, 0.377, 0.408");
+                }
+                fall_transition ("del_1_3_3") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.030, 0.041, 0.052", \
+                           "0.133, 0.154, 0.175", \
+                           "0.236, 0.267, 0.298");
+                }
+            }
+        }
+    }
+    cell ("xor3_wrong_cond_1") {
+        area : 10.0;
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.002;
+        }
+        pin ("B") {
+            direction : "input";
+            capacitance : 0.002;
+        }
+        pin ("C") {
+            direction : "input";
+            capacitance : 0.002;
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "A^B^C";
+            timing () {
+                related_pin : "A";
+                sdf_cond : "~B & ~C | B & C";
+                when : "!B&C | B&!C";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("del_1_3_3") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.300, 0.311, 0.322", \
+                           "0.403, 0.424, 0.445", \
+                           "0.506, 0.537, 0.568");
+                }
+                rise_transition ("del_1_3_3") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.020, 0.031, 0.042", \
+                           "0.123, 0.144, 0.165", \
+                           "0.226, 0.257, 0.288");
+                }
+                cell_fall ("del_1_3_3") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.340, 0.351, 0.362", \
+                           "0.443, 0.464, 0.485", \
+                           "0.546, 0.577, 0.608");
+                }
+                fall_transition ("del_1_3_3") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.030, 0.041, 0.052", \
+                           "0.133, 0.154, 0.175", \
+                           "0.236, 0.267, 0.298");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                sdf_cond : "~B & ~C | B & C";
+                when : "!B&!C | B&C";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("del_1_3_3") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.100, 0.111, 0.122", \
+                           "0.203, 0.224, 0.245", \
+                           "0.306, 0.337, 0.368");
+                }
+                rise_transition ("del_1_3_3") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.020, 0.031, 0.042", \
+                           "0.123, 0.144, 0.165", \
+                           "0.226, 0.257, 0.288");
+                }
+                cell_fall ("del_1_3_3") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.140, 0.151, 0.162", \
+                           "0.243, 0.264, 0.285", \
+                           "0.346, 0.377, 0.408");
+                }
+                fall_transition ("del_1_3_3") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.001, 0.01, 0.1");
+                    values("0.030, 0.041, 0.052", \
+                           "0.133, 0.154, 0.175", \
+                           "0.236, 0.267, 0.298");
+                }
+            }
+        }
+    }
     cell ("xor3_one_sense_1") {
         area : 10.0;
         pin ("A") {

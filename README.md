@@ -22,8 +22,8 @@ This release holds five combinational cells of sky130_fd_sc_hd.
 |---|---|---|
 | clkinv_8 | A to Y | all three |
 | o2bb2ai_1 | A1_N, A2_N, B1, B2 to Y | all three |
-| mux2i_2 | A0, A1 to Y, and S to Y as one non_unate arc | all three |
-| fa_1 | A, B, CIN to COUT, and to SUM as non_unate arcs | all three |
+| mux2i_2 | A0, A1 to Y, and S to Y as a positive_unate and a negative_unate group | all three |
+| fa_1 | A, B, CIN to COUT, and to SUM as a positive_unate and a negative_unate group each | all three |
 | ebufn_4 | A to Z, TE_B to Z as three_state_enable and three_state_disable | all three |
 
 `make library` also builds the flip-flop sdfxtp_1: its workload (SCE held low, as in mission mode), its
@@ -32,19 +32,25 @@ interpolation agrees with a search within 0.5 ps at every midpoint (doc/method.r
 pulse width). That build has not finished, so the committed libraries do not hold the flip-flop yet
 (signoff/pending).
 
-Each table entry holds the slowest delay over the side states of its arc and the largest output slew
-over them, which can be another state's. The slew of the slowest state alone jumps where the slowest
+Each table entry holds the slowest delay over the side states of its timing group and the largest output
+slew over them, which can be another state's. A pin pair that follows its input in some side states and
+opposes it in others is written as a positive_unate and a negative_unate group, each with `when` and
+`sdf_cond` on the side inputs, so that a timer takes the group that a path sensitises and OpenSTA writes a
+COND IOPATH for each (doc/method.rst, Characterisation). The slew of the slowest state alone jumps where the slowest
 state changes: mux2i_2's select and fa_1's SUM change it between an input edge with a slow output and
 one with a fast output, and no grid interpolates that jump within the arc bound (doc/design_review.rst,
 V7). The largest slew is continuous and bounds the slew of every state, as OpenSTA bounds a pin's slew
 by the largest over its arcs, and `signoff` holds a slew within the range of its states.
 The disable arc of ebufn_4 is measured with Z held by 100 kΩ to the other rail, to a 10% move from its
-driven rail (doc/method.rst, Three-state outputs). What the specification asks for and is not built yet
+driven rail. Z's tables are simulated at the kit's loads outside the cell and indexed by those loads plus
+the corner's own capacitance of Z, because OpenSTA adds a three-state driver's own pin capacitance to the
+net it drives (doc/method.rst, Three-state outputs). What the specification asks for and is not built yet
 stands in signoff/pending, one row each.
 
 verilog/ holds a Verilog model of every cell of the fresh library, written by `make verilog` from that
 library. Each model gives the cell's logic, with a three-state output driven to z when disabled, and a
-`specify` path for every arc and edge of the Liberty. Every path delay is the fresh table read at the
+`specify` path for every arc and edge of the Liberty. A pin pair split by sense has one edge-sensitive path
+for each input edge, because Icarus Verilog does not read SDF conditions. Every path delay is the fresh table read at the
 kit's middle input slew (0.122474 ns) and 0.01 pF by bilinear interpolation (doc/method.rst, Verilog
 models). The models do not hold the aged corners, which are timed from their Liberty.
 
