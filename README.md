@@ -64,9 +64,10 @@ Each command does all set-up on a fresh machine, the Python environment included
     make verilog  # Verilog models with specify blocks from the committed fresh library, into verilog/
 
 `make PROFILE=path/to/profile.toml` runs the flow on another mission profile. `make library` keeps every
-simulated point and constraint search as a record under build/library/records, keyed by a hash of what
-ngspice receives and runs with, so a repeated or interrupted build simulates only what changed
-(doc/method.rst, Records). It writes next to each library the interval of each constraint table where
+simulated point and constraint search as a record under build/library/records, or under RECORDS if it is
+given (`make library RECORDS=/work/records`, outside the work tree, so that a build that outlasts a
+session resumes in the next), keyed by a hash of what ngspice receives and runs with, so a repeated or
+interrupted build simulates only what changed (doc/method.rst, Records). It writes next to each library the interval of each constraint table where
 refinement left its largest midpoint error, and `make constraint-check` searches every constraint table
 again a third of the way into that interval and requires the table to agree within 1 ps. The check
 joins `make test` when the libraries hold constraint tables.
