@@ -7,8 +7,6 @@ from liberty.parser import ExceptionWithLineNum, parse_multi_liberty
 from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
 from liberty.types import ArithExpression, EscapedString, WithUnit
 
-from . import logic
-
 
 class LibertyError(ValueError):
     pass
@@ -232,6 +230,21 @@ def _constraint_groups(group, constraints, pin, pad):
     return lines
 
 
+def sdf_condition(when):
+    """A when condition, a sum of products of pins and their negations, in Verilog's operators.
+
+    It is written flat, because OpenSTA 3.1.0 does not match a COND whose parenthesised term holds a blank to
+    the group's sdf_cond when it reads its own SDF back.
+    """
+    products = []
+    for product in when.split("|"):
+        literals = [literal.strip() for literal in product.split("&")]
+        if not all(re.fullmatch(r"!?[A-Za-z_][A-Za-z0-9_]*", literal) for literal in literals):
+            raise LibertyError(f"when {when!r} is not a sum of products of pins")
+        products.append(" & ".join(literal.replace("!", "~") for literal in literals))
+    return " | ".join(products)
+
+
 def library_text(name, comment, header, cells):
     """Liberty text: the shipped header's units, conditions and thresholds, and the given cells.
 
@@ -335,8 +348,7 @@ def library_text(name, comment, header, cells):
                         continue
                     lines += [f"{inner}timing () {{", f'{inner}    related_pin : "{related}";']
                     if when is not None:
-                        lines += [f'{inner}    sdf_cond : "{logic.verilog(logic.tree(when))}";',
-                                  f'{inner}    when : "{when}";']
+                        lines += [f'{inner}    sdf_cond : "{sdf_condition(when)}";', f'{inner}    when : "{when}";']
                     lines += [f'{inner}    timing_sense : "{sense}";', f'{inner}    timing_type : "{timing_type}";']
                     for edge in ("rise", "fall"):
                         if (output, related, timing_type, sense, edge) not in tables:

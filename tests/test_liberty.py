@@ -1,3 +1,4 @@
+import itertools
 import json
 import math
 import os
@@ -308,3 +309,23 @@ def test_the_constraint_check_finds_every_written_table(tmp_path):
     for table in found:
         axes, values = case["constraints"][table.name]
         assert table.axes == axes and np.array_equal(table.values, values)
+
+
+@pytest.mark.parametrize("when, condition", [
+    ("!B&!CIN | B&CIN", "~B & ~CIN | B & CIN"),
+    ("A0&!A1", "A0 & ~A1"),
+    ("A", "A"),
+])
+def test_sdf_condition_of_a_when(when, condition):
+    assert liberty.sdf_condition(when) == condition
+    function = logic.compile_function(when)
+    written = logic.compile_function(condition.replace("~", "!"))
+    for values in itertools.product((0, 1), repeat=3):
+        pins = dict(zip(sorted(set(re.findall(r"\w+", when))), values))
+        assert written(pins) == function(pins)
+
+
+@pytest.mark.parametrize("when", ["(B&CIN) | !B", "B^CIN", "!(B|CIN)", "B & & CIN", ""])
+def test_an_sdf_condition_of_another_form_is_refused(when):
+    with pytest.raises(liberty.LibertyError, match="is not a sum of products of pins"):
+        liberty.sdf_condition(when)
