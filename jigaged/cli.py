@@ -160,7 +160,7 @@ def run_verilog(arguments):
 def run_views(arguments):
     libraries = [(corner, Path(arguments.lib) / f"{characterise.library_name(corner)}.lib")
                  for corner in arguments.corners]
-    views.run(libraries, arguments.out)
+    views.run(libraries, arguments.out, arguments.models)
 
 
 def _children_cpu():
@@ -343,6 +343,7 @@ def main(argv=None):
                                                 "OpenSTA with SDF at every corner")
     command.add_argument("--corners", nargs="+", choices=CORNERS, default=list(CORNERS))
     command.add_argument("--lib", default="lib", help="the folder of the libraries")
+    command.add_argument("--models", default="verilog", help="the folder of the cells' Verilog models")
     command.add_argument("--out", default="build/views")
     command.set_defaults(function=run_views)
 

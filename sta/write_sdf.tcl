@@ -2,6 +2,7 @@ read_liberty $::env(VIEWS_LIBERTY)
 read_verilog $::env(VIEWS_NETLIST)
 link_design $::env(VIEWS_TOP)
 source [file join [file dirname [info script]] constraints.tcl]
+source [file join [file dirname [info script]] arrivals.tcl]
 
 # the hand-checked instance, for each edge of its output
 set instance $::env(VIEWS_INSTANCE)
@@ -13,5 +14,8 @@ report_checks -fall_through [get_pins $instance/$output] -fields {slew cap input
 
 puts "views: worst path"
 report_checks -fields {slew cap} -digits 6
-write_sdf -digits 6 -no_timestamp $::env(VIEWS_SDF)
+views_arrivals
+
+# icarus reads the typical slot, which write_sdf leaves empty unless asked
+write_sdf -include_typ -digits 6 -no_timestamp $::env(VIEWS_SDF)
 puts "views: written"

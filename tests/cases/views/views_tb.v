@@ -10,11 +10,19 @@ module views_tb;
         .enable_n(stimulus[14]), .sum(sum), .cout(cout), .mux_n(mux_n), .a_n(a_n), .o2bb(o2bb), .bus(bus)
     );
 
-    // every input vector once
+    // every input vector once, held for a step that the annotated delays must settle within
+`ifdef VIEWS_SDF
+    localparam real STEP = `VIEWS_STEP_NS;
+`else
+    localparam real STEP = 1.0;
+`endif
     initial begin
+`ifdef VIEWS_SDF
+        $sdf_annotate(`VIEWS_SDF, design_under_test);
+`endif
         for (vector = 0; vector < (1 << 15); vector = vector + 1) begin
             stimulus = vector;
-            #1;
+            #(STEP);
             $display("%h %b %b %b %b %b %b", stimulus, sum, cout, mux_n, a_n, o2bb, bus);
         end
         $display("vectors %0d", vector);
