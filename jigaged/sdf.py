@@ -53,7 +53,6 @@ class Cell:
 @dataclass
 class DelayFile:
     head: list
-    header: dict
     cells: list
     tail: list
 
@@ -137,7 +136,7 @@ def parse(text, source="sdf"):
     """The delay file as OpenSTA's write_sdf lays it out, every line accounted for."""
     lines = _Lines(text, source)
     head = [lines.take(r"\(DELAYFILE", "(DELAYFILE")[0]]
-    header = {}
+    header = set()
     while lines.peek() is not None and lines.peek() != "(CELL":
         line, match = lines.take(r"\((\w+) (.*)\)", "a header entry or (CELL")
         key, value = match.groups()
@@ -145,7 +144,7 @@ def parse(text, source="sdf"):
             raise lines.error(f"cannot read the header entry '{line.strip()}'")
         if key in header:
             raise lines.error(f"a second {key}")
-        header[key] = value
+        header.add(key)
         head.append(line)
 
     cells = []
@@ -171,7 +170,7 @@ def parse(text, source="sdf"):
         tail.append("")
     if not cells:
         raise SdfError(f"{source}: no CELL")
-    return DelayFile(head, header, cells, tail)
+    return DelayFile(head, cells, tail)
 
 
 def _bare(condition):

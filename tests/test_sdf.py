@@ -144,9 +144,11 @@ def test_full_adder_sum_in_both_senses_agrees_with_ngspice(corner, tmp_path):
     # icarus on the rewritten sdf
     output = views.simulate([CASES / "fa_sense_tb.v", CASES / "fa_sense.v", MODELS / f"{FULL_ADDER}.v"], tmp_path,
                             "fa_sense", annotate=tmp_path / "icarus.sdf")
-    lines = views.check_icarus(output, "fa_sense.out").splitlines()
-    icarus = {sense: float(delay) for sense, delay in (line.split()[:2] for line in lines if line.endswith(" 0"))}
-    assert len(lines) == 2 and set(icarus) == set(SENSES)
+    lines = [line.split() for line in views.check_icarus(output, "fa_sense.out").splitlines()]
+    icarus = {(sense, edge): float(delay) for sense, edge, delay, level in lines if level == str(int(edge == "rise"))}
+    assert len(lines) == 4 and set(icarus) == {(sense, edge) for sense in SENSES for edge in ("rise", "fall")}
+    for (sense, edge), delay in icarus.items():
+        assert abs(delay - values[sense][edge]) <= 1e-3
 
     # ngspice on the corner's netlist, every side state of the sense, the slowest as the table holds it
     netlist = ROOT / "build/netlists" / corner / f"{FULL_ADDER}.sp"
@@ -162,12 +164,14 @@ def test_full_adder_sum_in_both_senses_agrees_with_ngspice(corner, tmp_path):
     relative, absolute = grid.ARC_BOUND
     for sense in SENSES:
         value = values[sense]["fall"]
-        assert abs(icarus[sense] - value) <= 1e-3
         assert abs(value - simulated[sense]) <= max(relative * simulated[sense], absolute)
-    print(f"{corner}: SUM fall at {SLEW_NS} ns and {LOAD_PF} pF: " + "; ".join(
-        f"{sense} {values[sense]['fall'] * 1e3:.3f} ps in the SDF, {icarus[sense] * 1e3:.0f} ps in Icarus, "
-        f"{simulated[sense] * 1e3:.3f} ps in ngspice ({', '.join(f'{point_id[4]} {measured[point_id][0] * 1e3:.3f}' for point_id in point_ids[sense])})"
-        for sense in SENSES))
+    parts = []
+    for sense, ids in point_ids.items():
+        states = ", ".join(f"{point_id[4]} {measured[point_id][0] * 1e3:.3f}" for point_id in ids)
+        parts.append(f"{sense} {values[sense]['fall'] * 1e3:.3f} ps in the SDF, {icarus[sense, 'fall'] * 1e3:.0f} ps "
+                     f"in Icarus, {simulated[sense] * 1e3:.3f} ps in ngspice ({states})")
+    rises = ", ".join(f"{sense} {icarus[sense, 'rise'] * 1e3:.0f} ps" for sense in SENSES)
+    print(f"{corner}: SUM fall at {SLEW_NS} ns and {LOAD_PF} pF: {'; '.join(parts)}; SUM rise in Icarus {rises}")
 
     # a swapped group would miss ngspice in both senses
     for sense, other in (("negative_unate", "positive_unate"), ("positive_unate", "negative_unate")):

@@ -176,6 +176,11 @@ def test_arrivals_must_agree_in_both_sessions(fresh):
                 views.compare_arrivals(*pair, ("one", "other"))
     with pytest.raises(ViewsError, match="in one session's arrivals"):
         views.compare_arrivals(own, {key: value for key, value in own.items() if key != pin}, ("one", "other"))
+    text = (fresh[0] / "fresh/sta_read.log").read_text()
+    with pytest.raises(ViewsError, match="cannot read the arrival"):
+        views.arrivals(text.replace(f"arrival {pin} ", f"arrival {pin} x ", 1))
+    with pytest.raises(ViewsError, match="no 'views: arrivals' section"):
+        views.arrivals(text.replace("views: arrivals", "views: arrival"))
 
 
 def test_the_step_holds_twice_the_worst_arrival():

@@ -6,19 +6,24 @@ module fa_sense_tb;
 
     fa_sense design_under_test (.a(a), .b(b), .cin(cin), .sum(sum), .cout(cout));
 
-    // SUM falls twice: A rises with B unequal to CIN, and A falls with B equal to CIN
+    // A moves SUM through each group and edge: B unequal to CIN selects the negative_unate group
+    task move(input [2:0] inputs, input [8*14:1] sense, input [8*4:1] edge_name);
+        begin
+            #10 {a, b, cin} = inputs;
+            #10 a = ~a;
+            start = $realtime;
+            @(sum) $display("%0s %0s %0.3f %b", sense, edge_name, $realtime - start, sum);
+        end
+    endtask
+
     initial begin
         $sdf_annotate(`VIEWS_SDF, design_under_test);
-        {a, b, cin} = 3'b001;
-        #10 a = 1;
-        start = $realtime;
-        @(sum) $display("negative_unate %0.3f %b", $realtime - start, sum);
-        #10 {a, b, cin} = 3'b100;
-        #10 a = 0;
-        start = $realtime;
-        @(sum) $display("positive_unate %0.3f %b", $realtime - start, sum);
+        move(3'b001, "negative_unate", "fall");
+        move(3'b100, "positive_unate", "fall");
+        move(3'b000, "positive_unate", "rise");
+        move(3'b101, "negative_unate", "rise");
         #10 $finish(0);
     end
 
-    initial #100 $fatal(1, "SUM did not change");
+    initial #200 $fatal(1, "SUM did not change");
 endmodule
