@@ -205,14 +205,14 @@ def test_an_sdf_message_from_icarus_fails(fresh):
         views.check_icarus(output, "unrewritten")
 
 
-def edge_delay(folder, name, sdf_path, output_bit):
-    """The time in ns from a[0] rising at 10 ns to the given bit of a_n changing, in Icarus with the SDF."""
+def edge_delay(folder, name, sdf_path):
+    """The time in ns from a[0] rising at 10 ns to a_n[0] falling, in Icarus with the SDF."""
     text = views.simulate([views.CASES / "views_edge_tb.v", folder / "fresh/views_demo.v",
                            *views.cell_models(MODELS)], folder, name, annotate=sdf_path,
                           arguments=["+vector=0000", "+flip=0"])
     changes = [line.split() for line in views.check_icarus(text, name).splitlines()]
     assert changes and all(len(change) == 7 for change in changes)
-    return next(float(change[0]) for change in changes if change[4][-1 - output_bit] == "0") - 10.0
+    return next(float(change[0]) for change in changes if change[4][-1] == "0") - 10.0
 
 
 def test_a_doubled_iopath_moves_the_edge_by_its_value(fresh):
@@ -225,15 +225,15 @@ def test_a_doubled_iopath_moves_the_edge_by_its_value(fresh):
                  if (entry.source, entry.sink) == ("A", "Y"))
     fall = sdf.slots(entry.values[1])[1]
 
-    original = edge_delay(folder, "edge", path, 0)
+    original = edge_delay(folder, "edge", path)
     assert abs(original - fall) <= 1e-3
     doubled = " ".join("(" + ":".join(f"{2 * value:.6f}" for value in sdf.slots(triple)) + ")"
                        for triple in entry.values)
     entry.lines = [entry.lines[0].replace(" ".join(entry.values), doubled)]
     assert doubled in entry.lines[0]
     (folder / "doubled.sdf").write_text(delay_file.text())
-    moved = edge_delay(folder, "doubled", folder / "doubled.sdf", 0)
+    moved = edge_delay(folder, "doubled", folder / "doubled.sdf")
     assert abs(moved - original - fall) <= 1e-3
-    assert abs(edge_delay(folder, "again", path, 0) - original) <= 1e-3
+    assert abs(edge_delay(folder, "again", path) - original) <= 1e-3
     print(f"{driver} A to Y fall {fall * 1e3:.3f} ps in the SDF: a_n[0] falls {original * 1e3:.0f} ps after a[0] "
           f"rises, and {moved * 1e3:.0f} ps with the IOPATH doubled")
