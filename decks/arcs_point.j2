@@ -41,10 +41,25 @@ echo @@start $&start
 destroy all
 {% endmacro %}
 
-{% macro disable(point, stop, vdd) %}
+{# a released output: the coarse run finds how fast Z leaves its rail, which sets the fine run's step and stop #}
+{% macro disable_edges(point, vdd) %}
+meas tran delay trig v({{ point.pin }}) val={{ vdd / 2 }} {{ point.input_edge }}=1 targ v({{ point.output }}) val={{ point.threshold }} {{ point.output_edge }}=1
+{% endmacro %}
+
+{% macro disable_coarse(point, stop, vdd) %}
 {{ sources(point) }}
 tran {{ point.tstop / 400 }} {{ stop }} 0 {{ point.max_step }}
-meas tran delay trig v({{ point.pin }}) val={{ vdd / 2 }} {{ point.input_edge }}=1 targ v({{ point.output }}) val={{ point.threshold }} {{ point.output_edge }}=1
+{{ disable_edges(point, vdd) }}
+meas tran early trig v({{ point.pin }}) val={{ vdd / 2 }} {{ point.input_edge }}=1 targ v({{ point.output }}) val={{ point.early }} {{ point.output_edge }}=1
+let step = min({{ point.ramp }}, abs(delay - early)) / 40
+let settled = {{ point.ramp_end }} + abs(delay) + 3 * abs(delay - early) + 50p
+echo @@fine $&step $&settled
+destroy all
+{% endmacro %}
+
+{% macro disable_fine(point, stop, step, vdd) %}
+tran {{ point.ramp }} {{ stop }} 0 {{ step }}
+{{ disable_edges(point, vdd) }}
 let final = v({{ point.output }})[length(time) - 1]
 echo @@result $&delay 0 $&final
 destroy all

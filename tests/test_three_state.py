@@ -127,17 +127,18 @@ quit
 """
 
 
-@pytest.fixture(scope="module")
-def second(tmp_path_factory):
-    """Disable times and Z's charges of one independent deck, in one model parse."""
-    folder = tmp_path_factory.mktemp("second")
-    ramp = SLEW_NS * 1e-9 / 0.6
+# the kit's loads outside the cell: its 15.6857 fF index less its 5.204 fF capacitance of Z, and its smallest
+SECOND_POINTS = [(SLEW_NS, 0.0104817), (1.5, 0.0004999)]
+
+
+def _second(folder, slew_ns, outside_pf):
+    ramp = slew_ns * 1e-9 / 0.6
     deck = folder / "second.sp"
     deck.write_text(SECOND_DECK.format(
         models=kit.model_library(), netlist=ROOT / "build/netlists/fresh" / f"{CELL}.sp", cell=CELL,
-        load=f"{LOAD_PF * 1e-12:.6e}", ramp_end=f"{1e-9 + ramp:.6e}",
+        load=f"{outside_pf * 1e-12:.6e}", ramp_end=f"{1e-9 + ramp:.6e}",
         charge_ramp_end=f"{0.1e-9 + 0.1e-9 / 0.6:.6e}",
-        stop=f"{1e-9 + ramp + 100e3 * LOAD_PF * 1e-12 + 1e-9:.6e}"))
+        stop=f"{1e-9 + ramp + 100e3 * outside_pf * 1e-12 + 1e-9:.6e}"))
     spice.run(deck)
     start, fall_left, rise_left, charge_low, charge_high = (
         float(word) for word in (folder / "second.txt").read_text().split())
@@ -145,24 +146,39 @@ def second(tmp_path_factory):
             "charges": (abs(charge_low), abs(charge_high))}
 
 
+@pytest.fixture(scope="module")
+def second(tmp_path_factory):
+    """Disable times and Z's charges of independent decks, one a point."""
+    return {point: _second(tmp_path_factory.mktemp("second"), *point) for point in SECOND_POINTS}
+
+
 def _released_z():
     return liberty.read(ROOT / "lib/jigaged_tt_025C_1v80_fresh.lib", [CELL]).one("cell", CELL).one("pin", "Z")
 
 
-def test_disable_against_a_second_simulation(second):
-    timing = next(timing for timing in _released_z().all("timing")
-                  if timing.attr("timing_type") == "three_state_disable")
+@pytest.mark.parametrize("point", SECOND_POINTS)
+def test_disable_against_a_second_simulation(second, point):
+    slew_ns, outside_pf = point
+    z = _released_z()
+    timing = next(timing for timing in z.all("timing") if timing.attr("timing_type") == "three_state_disable")
+
+    # the index holds Z's own capacitance on top of the load outside the cell
+    index_pf = outside_pf + float(z.attr("capacitance"))
     for table in ("cell_fall", "cell_rise"):
         group = timing.one(table)
         slews, loads = (liberty.numbers(group.attr(index)[0]) for index in ("index_1", "index_2"))
-        written = liberty.numbers(group.attr("values")[slews.index(SLEW_NS)])[loads.index(LOAD_PF)]
-        print(f"{table} of the disable arc at {SLEW_NS} ns, {LOAD_PF * 1e3} fF: {written * 1e3:.2f} ps in the "
-              f"library, {second[table] * 1e3:.2f} ps in the second simulation")
-        assert written == pytest.approx(second[table], abs=1e-3, rel=5e-3)
+        column = min(range(len(loads)), key=lambda number: abs(loads[number] - index_pf))
+        assert abs(loads[column] - index_pf) < 1e-9, (loads, index_pf)
+        written = liberty.numbers(group.attr("values")[slews.index(slew_ns)])[column]
+        found = second[point][table]
+        print(f"{table} of the disable arc at {slew_ns} ns, {outside_pf * 1e3} fF outside: {written * 1e3:.2f} ps "
+              f"in the library, {found * 1e3:.2f} ps in the second simulation")
+        assert written == pytest.approx(found, abs=1e-3, rel=5e-3)
 
 
 def test_released_output_charge_against_a_second_simulation(second):
-    charge = sum(second["charges"]) / len(second["charges"]) / 1.8 * 1e12
+    charges = second[SECOND_POINTS[0]]["charges"]
+    charge = sum(charges) / len(charges) / 1.8 * 1e12
     written = float(_released_z().attr("rise_capacitance"))
     print(f"rise_capacitance of Z: {written * 1e3:.3f} fF in the library, {charge * 1e3:.3f} fF in the second "
           f"simulation")

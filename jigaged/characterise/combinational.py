@@ -76,6 +76,7 @@ def _point(cell, point_id, vdd):
         point.update(output=arc.output.lower(), output_edge=output_edge, timing_type=arc.timing_type)
         if arc.timing_type == DISABLE:
             point.update(kind="disable", threshold=three_state.threshold(output_edge, vdd),
+                         early=three_state.threshold(output_edge, vdd, three_state.DISABLE_SHARE / 2),
                          tstop=START + ramp + three_state.DISABLE_STOP_TAUS * three_state.DISABLE_OHM * load * 1e-12
                          + 1e-9)
         else:
@@ -125,7 +126,7 @@ def first_commands(macros, point, stop, vdd=kit.VDD):
     if point["kind"] == "arc":
         return _lines(macros.coarse(point, stop, vdd))
     if point["kind"] == "disable":
-        return _lines(macros.disable(point, stop, vdd))
+        return _lines(macros.disable_coarse(point, stop, vdd))
     return _lines(macros.charge(point, stop, vdd))
 
 
@@ -147,16 +148,19 @@ def simulate(session, macros, point, vdd=kit.VDD):
     """{row key: (value, slew, final)} of one point, with its clock-edge start level where it has one.
 
     An arc runs twice: a coarse transient finds the edge, and a fine one measures it with a step of a
-    fortieth of the faster of the input ramp and the output slew.
+    fortieth of the faster of the input ramp and the output slew. A disable arc runs twice the same way, its
+    fine step a fortieth of the faster of the input ramp and the time Z takes from 5% to 10% of VDD off its
+    driven rail.
     """
     where = f"{session.deck}: {point['label']}"
     first = "coarse_step" if point["kind"] == "arc" else "max_step"
     output, _ = session.transient(lambda stop, largest: first_commands(macros, {**point, first: largest}, stop, vdd),
                                   point["tstop"], point[first])
-    if point["kind"] != "arc":
+    if point["kind"] not in ("arc", "disable"):
         return {point["key"]: tuple(echoed(output, "@@result", 3, where))}
     step, settled = echoed(output, "@@fine", 2, where)
-    output, _ = session.transient(lambda stop, largest: _lines(macros.fine(point, stop, largest, vdd)), settled, step)
+    fine = macros.fine if point["kind"] == "arc" else macros.disable_fine
+    output, _ = session.transient(lambda stop, largest: _lines(fine(point, stop, largest, vdd)), settled, step)
     rows = {point["key"]: tuple(echoed(output, "@@result", 3, where))}
     if point["start_at"] is not None:
         rows[f"{point['key']}_start"] = (echoed(output, "@@start", 1, where)[0], 0.0, 0.0)

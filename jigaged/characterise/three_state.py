@@ -17,9 +17,10 @@ ENABLE_START = 2.0e-9
 SWITCH_EDGE = 10e-12
 
 
-def threshold(output_edge, vdd):
-    """Level at which a released output has left its driven rail: a rise is 0 to Z, a fall 1 to Z."""
-    return DISABLE_SHARE * vdd if output_edge == "rise" else (1 - DISABLE_SHARE) * vdd
+def threshold(output_edge, vdd, share=DISABLE_SHARE):
+    """Level at which a released output has left its driven rail by share of VDD: a rise is 0 to Z, a fall 1 to
+    Z."""
+    return share * vdd if output_edge == "rise" else (1 - share) * vdd
 
 
 def switch(vdd):
