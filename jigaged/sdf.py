@@ -19,9 +19,10 @@ HEADER = {"SDFVERSION": r'"[^"]*"', "DESIGN": r'"[^"]*"', "DATE": r'"[^"]*"', "V
           "PROGRAM": r'"[^"]*"', "VERSION": r'"[^"]*"', "DIVIDER": r"[./]", "VOLTAGE": SLOTS,
           "PROCESS": r'"[^"]*"', "TEMPERATURE": SLOTS, "TIMESCALE": r"\d+(?:\.\d+)?\s*[munpf]?s"}
 SENSES = ("positive_unate", "negative_unate")
+THREE_STATE = ("three_state_enable", "three_state_disable")
 
-# OpenSTA writes every IOPATH as a rise and a fall triple, and an INTERCONNECT as one triple or two
-IOPATH_VALUES = (2,)
+# OpenSTA writes a rise and a fall triple, or one triple where the two are equal
+IOPATH_VALUES = (1, 2)
 INTERCONNECT_VALUES = (1, 2)
 
 
@@ -39,6 +40,11 @@ class Entry:
     def edge(self):
         match = re.fullmatch(r"\((posedge|negedge) (\S+)\)", self.source)
         return match.group(1) if match else None
+
+    @property
+    def pin(self):
+        match = re.fullmatch(r"\((?:posedge|negedge) (\S+)\)", self.source)
+        return match.group(1) if match else self.source
 
 
 @dataclass
@@ -102,7 +108,7 @@ def slots(triple):
     return tuple(float(part) if part else None for part in triple[1:-1].split(":"))
 
 
-def _path(lines, number, kind, rest, condition=None, raw=None):
+def _path(lines, number, kind, rest, condition=None, raw=None, iopath_values=IOPATH_VALUES):
     match = re.fullmatch(rf"({PORT if kind == 'IOPATH' else PIN}) ({PIN}) (.*)", rest)
     if match is None:
         raise lines.error(f"cannot read the {kind} '{rest}'", number)
@@ -110,30 +116,31 @@ def _path(lines, number, kind, rest, condition=None, raw=None):
         values = triples(match.group(3))
     except SdfError as error:
         raise lines.error(str(error), number) from None
-    allowed = IOPATH_VALUES if kind == "IOPATH" else INTERCONNECT_VALUES
+    allowed = iopath_values if kind == "IOPATH" else INTERCONNECT_VALUES
     if len(values) not in allowed:
         raise lines.error(f"{kind} {match.group(1)} {match.group(2)} has {len(values)} values, expected "
                           f"{' or '.join(map(str, allowed))}", number)
     return Entry(kind, match.group(1), match.group(2), values, number, raw, condition)
 
 
-def _entry(lines):
+def _entry(lines, iopath_values):
     number = lines.index + 1
     line, match = lines.take(r"\((INTERCONNECT|IOPATH|COND) (.*)", "an INTERCONNECT, IOPATH or COND")
     kind, rest = match.groups()
     if kind != "COND":
         if not rest.endswith(")"):
             raise lines.error(f"the {kind} '{rest}' is not closed")
-        return _path(lines, number, kind, rest[:-1], raw=[line])
+        return _path(lines, number, kind, rest[:-1], raw=[line], iopath_values=iopath_values)
     condition = rest.strip()
     if not condition or "IOPATH" in condition:
         raise lines.error(f"COND '{rest}' is not a condition on a line of its own")
     second, match = lines.take(r"\(IOPATH (.*)\)\)", "the IOPATH of a COND")
-    return _path(lines, number, "IOPATH", match.group(1), condition, [line, second])
+    return _path(lines, number, "IOPATH", match.group(1), condition, [line, second], iopath_values)
 
 
-def parse(text, source="sdf"):
-    """The delay file as OpenSTA's write_sdf lays it out, every line accounted for."""
+def parse(text, source="sdf", iopath_values=IOPATH_VALUES):
+    """The delay file as OpenSTA's write_sdf lays it out, every line accounted for, each IOPATH with one of the
+    counts of values in iopath_values."""
     lines = _Lines(text, source)
     head = [lines.take(r"\(DELAYFILE", "(DELAYFILE")[0]]
     header = set()
@@ -157,7 +164,7 @@ def parse(text, source="sdf"):
         cell = Cell(cell_type.group(1), instance.group(1) or "", cell_head)
         cell.head += [lines.take(r"\(DELAY", "(DELAY")[0], lines.take(r"\(ABSOLUTE", "(ABSOLUTE")[0]]
         while lines.peek() not in (")", None):
-            cell.entries.append(_entry(lines))
+            cell.entries.append(_entry(lines, iopath_values))
         cell.tail = [lines.take(r"\)", "the end of ABSOLUTE")[0], lines.take(r"\)", "the end of DELAY")[0],
                      lines.take(r"\)", "the end of CELL")[0]]
         cells.append(cell)
@@ -209,6 +216,30 @@ def split_pairs(liberty_path, cells=None):
     return pairs
 
 
+def three_state_pairs(liberty_path, cells=None):
+    """{cell: {(input, output), ...}} of every pin pair that the Liberty gives a three_state_enable and a
+    three_state_disable group."""
+    names = list(cells) if cells else liberty.cell_names(liberty_path)
+    library = liberty.read(liberty_path, names)
+    pairs = {}
+    for name in names:
+        for pin in library.one("cell", name).all("pin"):
+            types = {}
+            for timing in pin.all("timing"):
+                if timing.attr("timing_type") in THREE_STATE:
+                    types.setdefault(timing.attr("related_pin"), []).append(timing.attr("timing_type"))
+            for related, found in types.items():
+                if sorted(found) != sorted(THREE_STATE):
+                    raise SdfError(f"{liberty_path}: {name} {related} to {pin.name} has groups of type "
+                                   f"{' and '.join(found)}, not a three_state_enable and a three_state_disable one")
+                pairs.setdefault(name, set()).add((related, pin.name))
+    return pairs
+
+
+def _rise_fall(entry):
+    return entry.values * 2 if len(entry.values) == 1 else entry.values
+
+
 def _sense(entry, conditions, cell, source):
     for sense, condition in conditions.items():
         if _bare(entry.condition) == _bare(condition):
@@ -234,22 +265,49 @@ def _edge_paths(found, conditions, cell, source):
         missing = next(sense for sense in SENSES if sense not in by_sense)
         raise SdfError(f"{source}: line {first.line}: {cell.instance} {first.source} to {first.sink} has no COND "
                        f"{conditions[missing]} ({missing})")
-    positive, negative = by_sense["positive_unate"], by_sense["negative_unate"]
+    positive, negative = _rise_fall(by_sense["positive_unate"]), _rise_fall(by_sense["negative_unate"])
     indent = re.match(r"\s*", first.lines[0]).group(0)
-    lines = [f"{indent}(IOPATH (posedge {first.source}) {first.sink} {positive.values[0]} {negative.values[1]})",
-             f"{indent}(IOPATH (negedge {first.source}) {first.sink} {negative.values[0]} {positive.values[1]})"]
+    lines = [f"{indent}(IOPATH (posedge {first.source}) {first.sink} {positive[0]} {negative[1]})",
+             f"{indent}(IOPATH (negedge {first.source}) {first.sink} {negative[0]} {positive[1]})"]
     return Entry("IOPATH", first.source, first.sink, [], first.line, lines)
 
 
-def for_icarus(text, pairs, source="sdf"):
-    """OpenSTA's SDF as Icarus Verilog 13 can annotate it, and the count of pin pairs and interconnects changed.
+def _iopath_lines(entry, values):
+    indent = re.match(r"\s*", entry.lines[0]).group(0)
+    return [f"{indent}(IOPATH {entry.source} {entry.sink} {' '.join(values)})"]
 
-    Icarus does not read COND, so the two COND IOPATHs of a split pin pair become one IOPATH for each input
-    edge, whose rise and fall come from the group that the two edges together select. Icarus cannot insert an
-    interconnect delay from a bit of a vector port that feeds several loads, and refuses every INTERCONNECT
-    unless compiled with -ginterconnect, so the INTERCONNECTs are left out, each of which must be zero. It also
-    reads the typical slot of VOLTAGE and TEMPERATURE, which OpenSTA leaves empty even with -include_typ, so an
-    empty typical slot there is filled from min and max where they agree.
+
+def _release(entry, releases, cell, source):
+    """The enable IOPATH of a three-state pin pair with its six transitions, the release from 0 and from 1 taken
+    from releases."""
+    where = f"{source}: line {entry.line}: {cell.instance} {entry.source} to {entry.sink}"
+    if entry.condition is not None or entry.edge is not None:
+        raise SdfError(f"{where} is a three-state enable with a COND or an edge")
+    found = releases.get(cell.instance, {}).get((entry.source, entry.sink))
+    if found is None:
+        raise SdfError(f"{where} is a three-state enable and has no release delays")
+    zero, one = found
+    for triple in (zero, one):
+        if not re.fullmatch(TRIPLE, triple) or None in slots(triple):
+            raise SdfError(f"{where}: cannot use the release delay '{triple}'")
+    rise, fall = _rise_fall(entry)
+    return _iopath_lines(entry, [rise, fall, zero, rise, one, fall])
+
+
+def for_icarus(text, pairs, three_state, releases, source="sdf"):
+    """OpenSTA's SDF as Icarus Verilog 13 can annotate it, and the counts of pin pairs, releases and interconnects
+    changed.
+
+    Icarus does not read COND, so the two COND IOPATHs of a split pin pair (pairs, from split_pairs) become one
+    IOPATH for each input edge, whose rise and fall come from the group that the two edges together select.
+    OpenSTA writes a three-state pin pair (three_state, from three_state_pairs) with the enable's rise and fall
+    alone, which Icarus would spread over the release of the output too. That IOPATH therefore gets all six
+    transitions, the release from 0 and from 1 taken from releases, {instance: {(input, output): (triple,
+    triple)}}. A single triple stands for both rise and fall and is written as two. Icarus refuses every
+    INTERCONNECT unless compiled with -ginterconnect, and even then cannot insert one from a bit of a vector port
+    that feeds several loads, so the INTERCONNECTs are left out, each of which must be zero. Icarus also reads the
+    typical slot of VOLTAGE and TEMPERATURE, which OpenSTA leaves empty even with -include_typ, so an empty typical
+    slot there is filled from min and max where they agree.
     """
     delay_file = parse(text, source)
     for number, line in enumerate(delay_file.head, 1):
@@ -261,9 +319,11 @@ def for_icarus(text, pairs, source="sdf"):
             raise SdfError(f"{source}: line {number}: {key} {low}::{high} has no typical value to fill")
         delay_file.head[number - 1] = f"{indent}({key} {low}:{low}:{high})"
 
-    rewritten = dropped = 0
+    rewritten = dropped = released = 0
+    used = set()
     for cell in delay_file.cells:
         own = pairs.get(cell.cell_type, {})
+        enables = three_state.get(cell.cell_type, set())
         kept, conditioned = [], {}
         for entry in cell.entries:
             if entry.kind == "INTERCONNECT":
@@ -275,11 +335,22 @@ def for_icarus(text, pairs, source="sdf"):
             if any(None in slots(triple) for triple in entry.values):
                 raise SdfError(f"{source}: line {entry.line}: IOPATH {entry.source} {entry.sink} has an empty slot "
                                f"in {' '.join(entry.values)}; write the SDF with -include_typ")
-            key = (entry.source, entry.sink)
+            key = (entry.pin, entry.sink)
+            if key in enables:
+                if (cell.instance, key) in used:
+                    raise SdfError(f"{source}: line {entry.line}: a second IOPATH {entry.source} {entry.sink} of "
+                                   f"{cell.instance}")
+                entry.lines = _release(entry, releases, cell, source)
+                used.add((cell.instance, key))
+                released += 1
+                kept.append(entry)
+                continue
             if entry.condition is None:
                 if key in own:
                     raise SdfError(f"{source}: line {entry.line}: {cell.instance} {entry.source} to {entry.sink} is "
                                    f"split in the Liberty and has an IOPATH without COND")
+                if len(entry.values) == 1:
+                    entry.lines = _iopath_lines(entry, _rise_fall(entry))
                 kept.append(entry)
                 continue
             if key not in own:
@@ -292,8 +363,14 @@ def for_icarus(text, pairs, source="sdf"):
                         for item in kept]
         rewritten += len(conditioned)
 
+    stray = sorted({(instance, key) for instance, found in releases.items() for key in found} - used)
+    if stray:
+        instance, (input_pin, output) = stray[0]
+        raise SdfError(f"{source}: release delays of {instance} {input_pin} to {output}, which has no three-state "
+                       f"IOPATH")
+
     # a cell that held only interconnects, as the design's own does, has nothing left
     delay_file.cells = [cell for cell in delay_file.cells if cell.entries]
     if not delay_file.cells:
         raise SdfError(f"{source}: no IOPATH to annotate")
-    return delay_file.text(), {"pairs": rewritten, "interconnects": dropped}
+    return delay_file.text(), {"pairs": rewritten, "releases": released, "interconnects": dropped}

@@ -18,7 +18,6 @@ STA_WRITE = ROOT / "sta/write_sdf.tcl"
 STA_READ = ROOT / "sta/read_sdf.tcl"
 
 CELL_KINDS = tuple(kit.full_name(name) for name in ("clkinv_8", "o2bb2ai_1", "mux2i_2", "fa_1", "ebufn_4"))
-THREE_STATE = kit.full_name("ebufn_4")
 HAND_CELL = kit.full_name("o2bb2ai_1")
 
 INPUT_SLEW_NS = 0.05
@@ -31,6 +30,9 @@ HAND_TOLERANCE = (1e-3, 2e-6)
 # arrivals agree to the rounding of the sdf's values, 0.5e-6 ns each, over the four cells of the longest path
 ARRIVAL_TOLERANCE_NS = 5e-6
 
+# an arc's delay is read back as it was written, to 1e-6 ns
+ARC_TOLERANCE_NS = 5e-6
+
 # each vector of the annotated run is held this long before its outputs are printed. Every output settles
 # within OpenSTA's worst arrival, because Icarus takes its delays from the same SDF (the typical slot, which lies
 # between min and max), so a corner whose worst arrival exceeds half the step fails.
@@ -40,6 +42,9 @@ STEP_NS = 10.0
 YOSYS_ACCOUNTED = ("Build succeeded: 0 errors, 0 warnings",)
 KEYWORDS = ("input", "output", "inout", "wire", "reg")
 DELAY_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+
+# report_dcalc's names of the release from 0 and from 1
+RELEASES = ("0Z", "1Z")
 
 
 class ViewsError(RuntimeError):
@@ -198,13 +203,37 @@ STA_PATTERNS = [
     r"arrival \S+ -?[\d.]+ -?[\d.]+",
 ]
 
+NUMBER = r"-?\d+(?:\.\d+)?"
+DCALC_PATTERNS = {
+    "pair": r"delays (min|max) (\S+) (\S+)",
+    "library": r"Library: \S+",
+    "cell": r"Cell: (\S+)",
+    "sense": r"Arc sense: (\w+)",
+    "type": r"Arc type: (combinational|tristate enable|tristate disable)",
+    "arc": r"(\S+) (\^|v) -> (\S+) (\^|v|0Z|1Z|Z0|Z1)",
+    "corner": rf"P = {NUMBER} V = {NUMBER} T = {NUMBER}",
+    "slew": rf"-+ input_net_transition = ({NUMBER})",
+    "load": rf"\|\s+total_output_net_capacitance = ({NUMBER})",
+    "axis": rf"\|(\s+{NUMBER})+",
+    "rule": r"v\s+-+",
+    "row": rf"{NUMBER} \|(\s+{NUMBER})+",
+    "table": rf"Table value(?: constant)? = {NUMBER}",
+    "scale": rf"PVT scale factor = {NUMBER}",
+    "delay": rf"Delay = ({NUMBER})",
+    "output slew": rf"(?:Driver waveform slew|Slew) = {NUMBER}",
+    "annotated": rf"Annotated value = ({NUMBER})",
+    "end": r"\.{20,}",
+}
+DCALC_LINES = {kind: re.compile(pattern) for kind, pattern in DCALC_PATTERNS.items()}
+ACCOUNTED = re.compile("|".join(f"(?:{pattern})" for pattern in [*STA_PATTERNS, *DCALC_PATTERNS.values()]))
+
 
 def check_sta_log(text, source="sta"):
     for line in text.splitlines():
         stripped = line.strip()
         if re.search(r"warning|error", stripped, re.I):
             raise ViewsError(f"{source}: {stripped}")
-        if stripped and not any(re.fullmatch(pattern, stripped) for pattern in STA_PATTERNS):
+        if stripped and not ACCOUNTED.fullmatch(stripped):
             raise ViewsError(f"{source}: cannot account for '{stripped}'")
 
 
@@ -265,16 +294,16 @@ def sdf_iopaths(text, instance, source="sdf"):
     return paths
 
 
-def table_delay(liberty_path, cell, output, related, edge, slew, load):
+def table_delay(liberty_path, cell, output, related, edge, slew, load, timing_type="combinational"):
     group = liberty.read(liberty_path, [cell]).one("cell", cell)
     pin = group.one("pin", output)
     for timing in pin.all("timing") if pin else []:
-        if timing.attr("related_pin") == related and timing.attr("timing_type", "combinational") == "combinational":
+        if timing.attr("related_pin") == related and timing.attr("timing_type", "combinational") == timing_type:
             table = timing.one(f"cell_{edge}")
             slews, loads = (liberty.numbers(table.attr(name)[0]) for name in ("index_1", "index_2"))
             values = [liberty.numbers(row) for row in table.attr("values")]
             return bilinear(slews, loads, values, slew, load)
-    raise ViewsError(f"{liberty_path}: {cell} has no {related} to {output} arc")
+    raise ViewsError(f"{liberty_path}: {cell} has no {timing_type} {related} to {output} arc")
 
 
 def hand_check(liberty_path, sdf_text, report, instance, source="sta"):
@@ -293,25 +322,38 @@ def hand_check(liberty_path, sdf_text, report, instance, source="sta"):
 
 
 def delay_groups(liberty_path, cell_types):
-    """{cell: count of its delay timing groups}, as OpenSTA counts cell arcs, and {cell: its split pin pairs}."""
+    """{cell: {(input, output): [(timing type, sense) of each delay group]}}, each group a cell arc to OpenSTA, and
+    the split and three-state pin pairs of the cells."""
     library = liberty.read(liberty_path, sorted(set(cell_types)))
-    counts = {}
+    groups = {}
     for name in set(cell_types):
         group = library.one("cell", name)
         if group is None:
             raise ViewsError(f"{liberty_path}: no cell {name}")
-        counts[name] = sum(1 for pin in group.all("pin") for timing in pin.all("timing")
-                           if timing.attr("timing_type", "combinational") in DELAY_TYPES)
+        found = groups[name] = {}
+        for pin in group.all("pin"):
+            for timing in pin.all("timing"):
+                kind = timing.attr("timing_type", "combinational")
+                if kind in DELAY_TYPES:
+                    found.setdefault((timing.attr("related_pin"), pin.name), []).append(
+                        (kind, timing.attr("timing_sense")))
     try:
         pairs = sdf.split_pairs(liberty_path, sorted(set(cell_types)))
+        three_state = sdf.three_state_pairs(liberty_path, sorted(set(cell_types)))
     except sdf.SdfError as error:
         raise ViewsError(str(error)) from None
-    return counts, pairs
+    return groups, pairs, three_state
 
 
-def check_annotation(lines, three_state_instances, expected=None, source="sta"):
-    """(total, annotated, not) cell arcs; only the disable arcs of three-state drivers may be left unannotated, and
-    the total must be the count of the instances' delay groups in the Liberty where it is given."""
+def arc_pairs(cells, groups):
+    """{(input pin, output pin): count of timing arcs} of every instance, two a group and four a non_unate one."""
+    return {(f"{name}/{related}", f"{name}/{output}"): sum(4 if sense == "non_unate" else 2 for _, sense in found)
+            for cell_type, name in cells for (related, output), found in sorted(groups[cell_type].items())}
+
+
+def check_annotation(lines, allowed, expected=None, source="sta"):
+    """(total, annotated, not) cell arcs; only the pin pairs in allowed may be left unannotated, each with two arc
+    sets at most, and the total must be the count of the instances' delay groups in the Liberty where it is given."""
     counts = None
     for line in lines:
         match = re.fullmatch(r"\s*cell arcs\s+(\d+)\s+(\d+)\s+(\d+)\s*", line)
@@ -329,16 +371,158 @@ def check_annotation(lines, three_state_instances, expected=None, source="sta"):
         if match is None:
             raise ViewsError(f"{source}: cannot read the unannotated arc '{line.strip()}'")
         unannotated.append(match.groups())
-    per_instance = {}
-    for source_pin, sink_pin in unannotated:
-        instance = source_pin.rsplit("/", 1)[0]
-        if (instance not in three_state_instances or source_pin != f"{instance}/TE_B"
-                or sink_pin != f"{instance}/Z"):
-            raise ViewsError(f"{source}: {source_pin} to {sink_pin} is not annotated")
-        per_instance[instance] = per_instance.get(instance, 0) + 1
-    if any(count > 2 for count in per_instance.values()) or counts[2] != len(unannotated):
+    per_pair = {}
+    for pair in unannotated:
+        if pair not in allowed:
+            raise ViewsError(f"{source}: {pair[0]} to {pair[1]} is not annotated")
+        per_pair[pair] = per_pair.get(pair, 0) + 1
+    if any(count > 2 for count in per_pair.values()) or counts[2] != len(unannotated):
         raise ViewsError(f"{source}: {counts[2]} cell arcs not annotated, {len(unannotated)} listed")
     return counts
+
+
+def arc_delays(lines, expected, source="sta"):
+    """{(min or max, input pin, edge, output pin, transition): arc} of a delays section, each arc with its type, its
+    delay and the slew and load it was calculated at, and its annotated value or None. Every pin pair of expected
+    ({(input pin, output pin): count of arcs}) must be reported at min and max with exactly its count of arcs."""
+    arcs, counts = {}, {}
+    pair = group = arc = None
+    for line in lines:
+        stripped = line.strip()
+        if not stripped:
+            continue
+        kind, match = next(((kind, match) for kind, pattern in DCALC_LINES.items()
+                            if (match := pattern.fullmatch(stripped))), (None, None))
+        if kind is None:
+            raise ViewsError(f"{source}: cannot read the delay calculation line '{stripped}'")
+        if kind != "pair" and pair is None:
+            raise ViewsError(f"{source}: '{stripped}' before the first pin pair")
+        if kind in ("pair", "library", "cell", "sense", "type", "arc") and arc is not None:
+            raise ViewsError(f"{source}: the arc {arc['label']} does not end before '{stripped}'")
+
+        if kind == "pair":
+            pair = match.groups()
+            if pair in counts:
+                raise ViewsError(f"{source}: {' '.join(pair)} is reported twice")
+            counts[pair], group = 0, None
+        elif kind == "library":
+            group = {}
+        elif kind in ("cell", "sense", "type"):
+            if group is None:
+                raise ViewsError(f"{source}: '{stripped}' before 'Library:'")
+            group[kind] = match.group(1)
+        elif kind == "arc":
+            if group is None or len(group) != 3:
+                raise ViewsError(f"{source}: the arc '{stripped}' has no cell, sense and type before it")
+            min_max, input_pin, output_pin = pair
+            if (f"{input_pin.rsplit('/', 1)[0]}/{match.group(1)}", f"{output_pin.rsplit('/', 1)[0]}/"
+                                                                 f"{match.group(3)}") != (input_pin, output_pin):
+                raise ViewsError(f"{source}: the arc '{stripped}' is not of {input_pin} to {output_pin}")
+            arc = {"label": stripped, "type": group["type"], "edge": "rise" if match.group(2) == "^" else "fall",
+                   "transition": match.group(4), "annotated": None}
+        elif arc is None:
+            raise ViewsError(f"{source}: '{stripped}' outside an arc")
+        elif kind == "end":
+            if "delay" not in arc:
+                raise ViewsError(f"{source}: the arc {arc['label']} has no delay")
+            key = (pair[0], pair[1], arc["edge"], pair[2], arc["transition"])
+            if key in arcs:
+                raise ViewsError(f"{source}: {' '.join(key)} is reported twice")
+            arcs[key] = arc
+            counts[pair] += 1
+            arc = None
+        elif kind in ("delay", "annotated"):
+            if arc.get(kind) is not None:
+                raise ViewsError(f"{source}: a second '{stripped}' in the arc {arc['label']}")
+            arc[kind] = float(match.group(1))
+        elif kind in ("slew", "load") and "delay" not in arc:
+            if kind in arc:
+                raise ViewsError(f"{source}: a second {kind} before the delay of the arc {arc['label']}")
+            arc[kind] = float(match.group(1))
+    if arc is not None:
+        raise ViewsError(f"{source}: the arc {arc['label']} does not end")
+
+    wanted = {(min_max, *key): count for key, count in expected.items() for min_max in ("min", "max")}
+    for key in sorted(set(wanted) | set(counts)):
+        if counts.get(key) != wanted.get(key):
+            raise ViewsError(f"{source}: {' '.join(key)} has {counts.get(key, 0)} arcs reported, the Liberty gives "
+                             f"{wanted.get(key, 0)}")
+    return arcs
+
+
+def check_annotated(arcs, allowed, source="sta"):
+    """The count of annotated arcs; every arc but those of the pin pairs in allowed must be annotated."""
+    for (min_max, input_pin, edge, output_pin, transition), arc in sorted(arcs.items()):
+        if arc["annotated"] is None and (input_pin, output_pin) not in allowed:
+            raise ViewsError(f"{source}: {input_pin} {edge} to {output_pin} {transition} at {min_max} is not "
+                             f"annotated")
+    return sum(arc["annotated"] is not None for arc in arcs.values())
+
+
+def compare_delays(reference, found, names):
+    """The largest difference between two sessions' delays arc by arc, each the annotated value where there is one;
+    every arc in both, past the tolerance fails."""
+    if set(reference) != set(found):
+        stray = sorted(set(reference) ^ set(found))[0]
+        raise ViewsError(f"{names[1]}: {' '.join(stray)} is in one session's delays and not the other's")
+    largest = 0.0
+    for key, arc in sorted(reference.items()):
+        want, got = (item["delay"] if item["annotated"] is None else item["annotated"] for item in (arc, found[key]))
+        if abs(want - got) > ARC_TOLERANCE_NS:
+            min_max, input_pin, edge, output_pin, transition = key
+            raise ViewsError(f"{names[1]}: {input_pin} {edge} to {output_pin} {transition} at {min_max} is "
+                             f"{got:.6f} ns, {names[0]} {want:.6f} ns")
+        largest = max(largest, abs(want - got))
+    return largest
+
+
+def release_arc(arcs, min_max, input_pin, output_pin, transition, source="sta"):
+    """The disable arc of one release, from either edge of the input."""
+    found = [arc for (level, source_pin, _, sink_pin, name), arc in arcs.items()
+             if (level, source_pin, sink_pin, name) == (min_max, input_pin, output_pin, transition)]
+    if len(found) != 1 or found[0]["type"] != "tristate disable":
+        raise ViewsError(f"{source}: no disable arc {input_pin} to {output_pin} {transition} at {min_max}")
+    return found[0]
+
+
+def release_delays(arcs, three_state, source="sta"):
+    """{instance: {(input, output): (triple from 0, triple from 1)}} of the disable arcs of the three-state pin
+    pairs, given as {(input pin, output pin)}, min and max from the delay calculation and typical between them as
+    OpenSTA writes it."""
+    releases = {}
+    for input_pin, output_pin in sorted(three_state):
+        triples = []
+        for transition in RELEASES:
+            low, high = (release_arc(arcs, min_max, input_pin, output_pin, transition, source)["delay"]
+                         for min_max in ("min", "max"))
+            triples.append(f"({low:.6f}:{(low + high) / 2:.6f}:{high:.6f})")
+        instance = input_pin.rsplit("/", 1)[0]
+        pins = (input_pin.rsplit("/", 1)[1], output_pin.rsplit("/", 1)[1])
+        releases.setdefault(instance, {})[pins] = tuple(triples)
+    return releases
+
+
+def release_check(liberty_path, arcs, cells, three_state, source="sta"):
+    """Each release of a three-state pin pair at max against the disable group's table at its slew and load, 0 to z
+    from cell_rise and 1 to z from cell_fall."""
+    types = {name: cell_type for cell_type, name in cells}
+    checks = []
+    for input_pin, output_pin in sorted(three_state):
+        instance, related = input_pin.rsplit("/", 1)
+        output = output_pin.rsplit("/", 1)[1]
+        for transition, edge in zip(RELEASES, ("rise", "fall")):
+            arc = release_arc(arcs, "max", input_pin, output_pin, transition, source)
+            if "slew" not in arc or "load" not in arc:
+                raise ViewsError(f"{source}: no slew and load of {input_pin} to {output_pin} {transition}")
+            table = table_delay(liberty_path, types[instance], output, related, edge, arc["slew"], arc["load"],
+                                "three_state_disable")
+            relative, absolute = HAND_TOLERANCE
+            if abs(arc["delay"] - table) > max(relative * abs(table), absolute):
+                raise ViewsError(f"{source}: {input_pin} to {output_pin} {transition} is {arc['delay']:.6f} ns, the "
+                                 f"disable's cell_{edge} gives {table:.6f} ns at {arc['slew']:.6f} ns and "
+                                 f"{arc['load']:.6f} pF")
+            checks.append({"instance": instance, "transition": transition, "delay": arc["delay"], "table": table})
+    return checks
 
 
 def arrivals(text, source="sta"):
@@ -374,43 +558,56 @@ def run_sta(script, env, log):
     return text
 
 
-def read_back(liberty_path, netlist, sdf_path, log, annotated="all"):
+def read_back(liberty_path, netlist, sdf_path, log, arcs, annotated="all", top=TOP):
     env = {"VIEWS_LIBERTY": str(Path(liberty_path).resolve()), "VIEWS_NETLIST": str(Path(netlist).resolve()),
-           "VIEWS_TOP": TOP, "VIEWS_SDF": str(Path(sdf_path).resolve()), "VIEWS_ANNOTATED": annotated,
-           "VIEWS_INPUT_SLEW_NS": str(INPUT_SLEW_NS), "VIEWS_OUTPUT_LOAD_PF": str(OUTPUT_LOAD_PF)}
+           "VIEWS_TOP": top, "VIEWS_SDF": str(Path(sdf_path).resolve()), "VIEWS_ANNOTATED": annotated,
+           "VIEWS_ARCS": " ".join(pin for pair in arcs for pin in pair), "VIEWS_INPUT_SLEW_NS": str(INPUT_SLEW_NS),
+           "VIEWS_OUTPUT_LOAD_PF": str(OUTPUT_LOAD_PF)}
     return run_sta(STA_READ, env, log)
 
 
-def time_design(liberty_path, netlist, folder, instance, three_state_instances, cell_types):
-    """OpenSTA writes SDF and reads it back, and reads the SDF written for Icarus; the figures of both."""
+def time_design(liberty_path, netlist, folder, cells, hand=None, top=TOP):
+    """OpenSTA writes SDF and reads it back, and reads the SDF written for Icarus; the figures of both. cells are
+    the (type, name) of every instance, and hand the instance whose SDF delays are checked against its tables."""
     folder = Path(folder)
     sdf_path = folder / "views.sdf"
+    logs = {name: folder / f"sta_{name}.log" for name in ("write", "read", "icarus")}
+    groups, pairs, three_state = delay_groups(liberty_path, [cell_type for cell_type, _ in cells])
+    expected = sum(len(groups[cell_type][pair]) for cell_type, _ in cells for pair in groups[cell_type])
+    arcs = arc_pairs(cells, groups)
+    enables = {(f"{name}/{related}", f"{name}/{output}") for cell_type, name in cells
+               for related, output in three_state.get(cell_type, ())}
     env = {"VIEWS_LIBERTY": str(Path(liberty_path).resolve()), "VIEWS_NETLIST": str(Path(netlist).resolve()),
-           "VIEWS_TOP": TOP, "VIEWS_SDF": str(sdf_path.resolve()), "VIEWS_INSTANCE": instance,
-           "VIEWS_OUTPUT_PIN": "Y", "VIEWS_INPUT_SLEW_NS": str(INPUT_SLEW_NS),
-           "VIEWS_OUTPUT_LOAD_PF": str(OUTPUT_LOAD_PF)}
+           "VIEWS_TOP": top, "VIEWS_SDF": str(sdf_path.resolve()), "VIEWS_INSTANCE": hand or "",
+           "VIEWS_OUTPUT_PIN": "Y", "VIEWS_ARCS": " ".join(pin for pair in arcs for pin in pair),
+           "VIEWS_INPUT_SLEW_NS": str(INPUT_SLEW_NS), "VIEWS_OUTPUT_LOAD_PF": str(OUTPUT_LOAD_PF)}
     for stale in (sdf_path, folder / "icarus.sdf"):
         if stale.exists():
             stale.unlink()
-    written = run_sta(STA_WRITE, env, folder / "sta_write.log")
+    written = run_sta(STA_WRITE, env, logs["write"])
     if not sdf_path.is_file():
         raise ViewsError(f"sta wrote no {sdf_path}")
     sdf_text = sdf_path.read_text()
-    checks = [hand_check(liberty_path, sdf_text, section(written, f"report {edge}", str(folder / "sta_write.log")),
-                         instance, str(folder / "sta_write.log")) for edge in ("rise", "fall")]
+    checks = [hand_check(liberty_path, sdf_text, section(written, f"report {edge}", str(logs["write"])), hand,
+                         str(logs["write"])) for edge in ("rise", "fall")] if hand else []
+    calculated = arc_delays(section(written, "delays", str(logs["write"])), arcs, str(logs["write"]))
+    if check_annotated(calculated, set(arcs), str(logs["write"])):
+        raise ViewsError(f"{logs['write']}: an arc is annotated before any SDF is read")
+    releases = release_delays(calculated, enables, str(logs["write"]))
+    released = release_check(liberty_path, calculated, cells, enables, str(logs["write"]))
 
-    # opensta's own sdf, every arc and net
-    groups, pairs = delay_groups(liberty_path, cell_types)
-    expected = sum(groups[name] for name in cell_types)
-    read = read_back(liberty_path, netlist, sdf_path, folder / "sta_read.log")
-    counts = check_annotation(section(read, "annotation", str(folder / "sta_read.log")), three_state_instances,
-                              expected, str(folder / "sta_read.log"))
-    before = arrival(section(written, "worst path"), str(folder / "sta_write.log"))
-    after = arrival(section(read, "worst path"), str(folder / "sta_read.log"))
+    # opensta's own sdf, every arc and net. Its two values of a three-state pin pair reach neither the enable nor
+    # the disable arcs, which keep their calculated delays.
+    read = read_back(liberty_path, netlist, sdf_path, logs["read"], arcs, top=top)
+    counts = check_annotation(section(read, "annotation", str(logs["read"])), enables, expected, str(logs["read"]))
+    own_delays = arc_delays(section(read, "delays", str(logs["read"])), arcs, str(logs["read"]))
+    check_annotated(own_delays, enables, str(logs["read"]))
+    before = arrival(section(written, "worst path"), str(logs["write"]))
+    after = arrival(section(read, "worst path"), str(logs["read"]))
     if abs(before - after) > HAND_TOLERANCE[1]:
         raise ViewsError(f"sta: the worst arrival is {before:.6f} ns before the sdf and {after:.6f} ns with it")
-    own = arrivals(read, str(folder / "sta_read.log"))
-    table = arrivals(written, str(folder / "sta_write.log"))
+    own = arrivals(read, str(logs["read"]))
+    table = arrivals(written, str(logs["write"]))
     if set(table) != set(own):
         raise ViewsError("sta: the arrivals with and without the SDF are not of the same pins")
 
@@ -418,23 +615,26 @@ def time_design(liberty_path, netlist, folder, instance, three_state_instances, 
     # slews takes the larger delay for both, and its arrivals can move; only the worst is held above
     drift = max(abs(want - got) for pin in table for want, got in zip(table[pin], own[pin]))
 
-    # the sdf that icarus reads, read again by opensta
+    # the sdf that icarus reads, read again by opensta, every cell arc annotated
     try:
-        icarus_text, changed = sdf.for_icarus(sdf_text, pairs, str(sdf_path))
+        icarus_text, changed = sdf.for_icarus(sdf_text, pairs, three_state, releases, str(sdf_path))
     except sdf.SdfError as error:
         raise ViewsError(str(error)) from None
     icarus_sdf = write_text(folder / "icarus.sdf", icarus_text)
-    again = read_back(liberty_path, netlist, icarus_sdf, folder / "sta_icarus.log", "cell")
-    icarus_counts = check_annotation(section(again, "annotation", str(folder / "sta_icarus.log")),
-                                     three_state_instances, expected, str(folder / "sta_icarus.log"))
-    if icarus_counts != counts:
-        raise ViewsError(f"sta: {icarus_counts[1]} of {icarus_counts[0]} cell arcs annotated from the SDF for "
-                         f"Icarus, {counts[1]} of {counts[0]} from its own")
-    rewritten = compare_arrivals(own, arrivals(again, str(folder / "sta_icarus.log")),
-                                 ("its own SDF", "the SDF for Icarus"))
-    split = sum(2 * len(pairs.get(name, {})) for name in cell_types)
-    return {"checks": checks, "counts": counts, "worst": before, "split": split, "changed": changed,
-            "sdf": icarus_sdf, "differences": (drift, rewritten)}
+    again = read_back(liberty_path, netlist, icarus_sdf, logs["icarus"], arcs, "cell", top)
+    icarus_counts = check_annotation(section(again, "annotation", str(logs["icarus"])), set(), expected,
+                                     str(logs["icarus"]))
+    rewritten = compare_arrivals(own, arrivals(again, str(logs["icarus"])), ("its own SDF", "the SDF for Icarus"))
+
+    # arc by arc, because an arrival takes the worst of the input's two edges and hides a swapped edge
+    icarus_delays = arc_delays(section(again, "delays", str(logs["icarus"])), arcs, str(logs["icarus"]))
+    check_annotated(icarus_delays, set(), str(logs["icarus"]))
+    by_arc = compare_delays(own_delays, icarus_delays, ("its own SDF", "the SDF for Icarus"))
+
+    split = sum(2 * len(pairs.get(cell_type, {})) for cell_type, _ in cells)
+    return {"checks": checks, "counts": counts, "icarus_counts": icarus_counts, "worst": before, "split": split,
+            "changed": changed, "sdf": icarus_sdf, "differences": (drift, rewritten, by_arc),
+            "arcs": len(icarus_delays), "delays": icarus_delays, "releases": released}
 
 
 def check_step(worst, step=STEP_NS):
@@ -454,8 +654,7 @@ def run_corner(liberty_path, folder, reference, models=MODELS):
 
     cells, _ = instances(netlist.read_text())
     hand = next(name for cell_type, name in cells if cell_type == HAND_CELL)
-    three_state = {name for cell_type, name in cells if cell_type == THREE_STATE}
-    timing = time_design(liberty_path, netlist, folder, hand, three_state, [cell_type for cell_type, _ in cells])
+    timing = time_design(liberty_path, netlist, folder, cells, hand)
 
     # icarus on the annotated netlist, held long enough for the latest arrival
     check_step(timing["worst"])
@@ -468,15 +667,23 @@ def run_corner(liberty_path, folder, reference, models=MODELS):
     hand_text = "; ".join(f"{check['input']} to {check['output']} {check['edge']} {check['sdf'] * 1e3:.3f} ps in the "
                           f"SDF, {check['table'] * 1e3:.3f} ps from the table at {check['slew'] * 1e3:.1f} ps and "
                           f"{check['load'] * 1e3:.3f} fF" for check in timing["checks"])
+    releases = timing["releases"]
+    release_text = ", ".join(f"{check['transition']} {check['delay'] * 1e3:.3f} ps" for check in releases
+                             if check["instance"] == releases[0]["instance"])
+    release_error = max(abs(check["delay"] - check["table"]) for check in releases)
     total, done, _ = timing["counts"]
-    drift, rewritten = timing["differences"]
+    changed = timing["changed"]
+    drift, rewritten, by_arc = timing["differences"]
     return (f"{Path(liberty_path).name}: {cell_text}; {compared} vectors equal; worst arrival "
-            f"{timing['worst'] * 1e3:.3f} ps; {done} of {total} cell arcs annotated ({timing['split']} of them in "
-            f"split pin pairs), the rest three-state disable; arrivals with its own SDF within {drift * 1e3:.3f} ps of "
-            f"the Liberty's, and with the SDF for Icarus within {rewritten * 1e6:.0f} fs of those "
-            f"({timing['changed']['pairs']} COND pairs as edge IOPATHs, {timing['changed']['interconnects']} zero "
-            f"INTERCONNECTs left out); {annotated} vectors equal "
-            f"in Icarus with the SDF at a {STEP_NS:g} ns step; {hand} {hand_text}")
+            f"{timing['worst'] * 1e3:.3f} ps; {done} of {total} cell arcs annotated from its own SDF "
+            f"({timing['split']} of them in split pin pairs), the rest three-state enable and disable, and "
+            f"{timing['icarus_counts'][1]} from the SDF for Icarus; arrivals with its own SDF within "
+            f"{drift * 1e3:.3f} ps of the Liberty's, and with the SDF for Icarus within {rewritten * 1e6:.0f} fs of "
+            f"those; {timing['arcs']} arc delays at min and max with the SDF for Icarus within {by_arc * 1e6:.0f} fs "
+            f"of its own ({changed['pairs']} COND pairs as edge IOPATHs, {changed['releases']} three-state IOPATHs "
+            f"with six values, {changed['interconnects']} zero INTERCONNECTs left out); {annotated} vectors equal "
+            f"in Icarus with the SDF at a {STEP_NS:g} ns step; {hand} {hand_text}; {releases[0]['instance']} release "
+            f"{release_text}, within {release_error * 1e6:.0f} fs of the disable tables")
 
 
 def run(libraries, out, models=MODELS):

@@ -3,6 +3,7 @@ read_verilog $::env(VIEWS_NETLIST)
 link_design $::env(VIEWS_TOP)
 source [file join [file dirname [info script]] constraints.tcl]
 source [file join [file dirname [info script]] arrivals.tcl]
+source [file join [file dirname [info script]] delays.tcl]
 read_sdf $::env(VIEWS_SDF)
 
 # the sdf written for icarus has no interconnects, so only its cell arcs are counted
@@ -15,4 +16,5 @@ if {$::env(VIEWS_ANNOTATED) == "cell"} {
 puts "views: worst path"
 report_checks -fields {slew cap} -digits 6
 views_arrivals
+views_delays
 puts "views: read"

@@ -91,7 +91,7 @@ def test_a_missing_report_section_fails(fresh):
     with pytest.raises(ViewsError, match="no 'views: report rise' section"):
         views.section(text.replace("views: report rise", "views: report"), "report rise")
     with pytest.raises(ViewsError, match="does not end"):
-        views.section(text.replace("views: written", ""), "arrivals")
+        views.section(text.replace("views: written", ""), "delays")
     with pytest.raises(ViewsError, match="cell arcs"):
         views.check_annotation([], set())
 
@@ -136,32 +136,164 @@ def test_hand_check_catches_a_swapped_edge_and_a_factor_of_two(fresh):
             views.hand_check(FRESH, text.replace(line, wrong), report, instance)
 
 
-def annotation(fresh, log="sta_read.log"):
-    lines = views.section((fresh[0] / "fresh" / log).read_text(), "annotation")
+@pytest.fixture(scope="module")
+def design(fresh):
+    """The instances of the fresh netlist, their three-state pin pairs, their count of delay groups and their arcs."""
     cells, _ = views.instances((fresh[0] / "fresh/views_demo.v").read_text())
-    three_state = {name for cell_type, name in cells if cell_type == views.THREE_STATE}
-    groups, _ = views.delay_groups(FRESH, [cell_type for cell_type, _ in cells])
-    return lines, three_state, sum(groups[cell_type] for cell_type, _ in cells)
+    groups, _, three_state = views.delay_groups(FRESH, [cell_type for cell_type, _ in cells])
+    enables = {(f"{name}/{related}", f"{name}/{output}") for cell_type, name in cells
+               for related, output in three_state.get(cell_type, ())}
+    expected = sum(len(groups[cell_type][pair]) for cell_type, _ in cells for pair in groups[cell_type])
+    return cells, enables, expected, views.arc_pairs(cells, groups)
 
 
-def test_an_unannotated_arc_other_than_a_disable_fails(fresh):
-    lines, three_state, expected = annotation(fresh)
-    assert views.check_annotation(lines, three_state, expected)[2] == 2 * len(three_state)
+def annotation(fresh, log="sta_read.log"):
+    return views.section((fresh[0] / "fresh" / log).read_text(), "annotation")
+
+
+def test_an_unannotated_arc_other_than_a_three_state_one_fails(fresh, design):
+    _, enables, expected, _ = design
+    lines = annotation(fresh)
+    assert len(enables) == 4
+    assert views.check_annotation(lines, enables, expected)[2] == 2 * len(enables)
+    assert views.check_annotation(annotation(fresh, "sta_icarus.log"), set(), expected)[2] == 0
+    with pytest.raises(ViewsError, match="cell_10/TE_B to cell_10/Z is not annotated"):
+        views.check_annotation(lines, set(), expected)
     with pytest.raises(ViewsError, match="not annotated"):
-        views.check_annotation(lines + [" delay              cell_2/B1 -> cell_2/Y "], three_state)
+        views.check_annotation(lines + [" delay              cell_2/B1 -> cell_2/Y "], enables)
     with pytest.raises(ViewsError, match="not annotated"):
-        views.check_annotation(lines + [" primary input net  x[3] -> cell_2/B1 "], three_state)
+        views.check_annotation(lines + [" primary input net  x[3] -> cell_2/B1 "], enables)
+    with pytest.raises(ViewsError, match="9 listed"):
+        views.check_annotation(lines + [" delay              cell_10/TE_B -> cell_10/Z "], enables)
     with pytest.raises(ViewsError, match="cannot read the unannotated arc"):
-        views.check_annotation(lines + [" delay cell_2/B1"], three_state)
+        views.check_annotation(lines + [" delay cell_2/B1"], enables)
 
 
-def test_cell_arcs_are_counted_from_the_liberty(fresh):
-    for log in ("sta_read.log", "sta_icarus.log"):
-        lines, three_state, expected = annotation(fresh, log)
-        assert views.check_annotation(lines, three_state, expected)[0] == expected
+def test_cell_arcs_are_counted_from_the_liberty(fresh, design):
+    _, enables, expected, _ = design
+    for log, allowed in (("sta_read.log", enables), ("sta_icarus.log", set())):
+        lines = annotation(fresh, log)
+        assert views.check_annotation(lines, allowed, expected)[0] == expected
         for wrong in (expected - 1, expected + 1):
             with pytest.raises(ViewsError, match=f"the Liberty gives the instances {wrong}"):
-                views.check_annotation(lines, three_state, wrong)
+                views.check_annotation(lines, allowed, wrong)
+
+
+# arc by arc
+def delays(fresh, design, log):
+    return views.arc_delays(views.section((fresh[0] / "fresh" / log).read_text(), "delays"), design[3])
+
+
+def test_every_arc_agrees_with_its_own_sdf(fresh, design):
+    _, enables, _, _ = design
+    own = delays(fresh, design, "sta_read.log")
+    icarus = delays(fresh, design, "sta_icarus.log")
+    assert len(own) == len(icarus) == 2 * sum(design[3].values())
+    assert views.check_annotated(own, enables) == len(own) - 2 * 4 * len(enables)
+    assert views.check_annotated(icarus, set()) == len(icarus)
+    assert views.compare_delays(own, icarus, ("own", "icarus")) <= views.ARC_TOLERANCE_NS
+    with pytest.raises(ViewsError, match="cell_10/TE_B fall to cell_10/Z Z0 at max is not annotated"):
+        views.check_annotated(own, set())
+
+    key = ("max", "cell_6/A", "rise", "cell_6/SUM", "^")
+    for step in (views.ARC_TOLERANCE_NS * 1.01, -views.ARC_TOLERANCE_NS * 1.01):
+        moved = {**icarus, key: {**icarus[key], "annotated": icarus[key]["annotated"] + step}}
+        for pair in ((icarus, moved), (moved, icarus)):
+            with pytest.raises(ViewsError, match=re.escape("cell_6/A rise to cell_6/SUM ^ at max")):
+                views.compare_delays(*pair, ("one", "other"))
+    with pytest.raises(ViewsError, match="in one session's delays"):
+        views.compare_delays(own, {item: arc for item, arc in icarus.items() if item != key}, ("own", "icarus"))
+
+
+@pytest.mark.parametrize("start, old, new, message", [
+    ("", "Annotated value = ", "Annotated valu = ", "cannot read the delay calculation line"),
+    ("", "Delay = ", "Delay: ", "cannot read the delay calculation line"),
+    ("TE_B ^ -> Z 0Z", "\nDelay = ", "\nTable value = ", "the arc TE_B ^ -> Z 0Z has no delay"),
+    ("", "Annotated value = ", "Delay = ", "a second 'Delay = "),
+    ("", "A ^ -> SUM ^", "B ^ -> SUM ^", "is not of cell_6/A to cell_6/SUM"),
+    ("", "\n.............................................\n", "\n", "does not end"),
+    ("", "delays max cell_6/A cell_6/SUM", "delays min cell_6/A cell_6/SUM", "reported twice"),
+    ("", "Cell: sky130_fd_sc_hd__fa_1", "", "no cell, sense and type"),
+    ("", "delays min cell_0/A0 cell_0/Y\n", "", "before the first pin pair"),
+])
+def test_a_garbled_or_missing_delay_calculation_fails(fresh, design, start, old, new, message):
+    body = "\n".join(views.section((fresh[0] / "fresh/sta_icarus.log").read_text(), "delays"))
+    index = body.index(start)
+    assert old in body[index:]
+    body = body[:index] + body[index:].replace(old, new, 1)
+    with pytest.raises(ViewsError, match=re.escape(message)):
+        views.arc_delays(body.split("\n"), design[3])
+
+
+def test_arcs_are_counted_from_the_liberty(fresh, design):
+    arcs = design[3]
+    lines = views.section((fresh[0] / "fresh/sta_icarus.log").read_text(), "delays")
+    pair = ("cell_6/A", "cell_6/SUM")
+    for count in (arcs[pair] - 1, arcs[pair] + 1):
+        with pytest.raises(ViewsError, match=f"max cell_6/A cell_6/SUM has 4 arcs reported, the Liberty gives {count}"):
+            views.arc_delays(lines, {**arcs, pair: count})
+    with pytest.raises(ViewsError, match="the Liberty gives 0"):
+        views.arc_delays(lines, {item: count for item, count in arcs.items() if item != pair})
+
+
+def read_rewrite(fresh, design, name, text):
+    folder, _ = fresh
+    (folder / f"{name}.sdf").write_text(text)
+    return views.read_back(FRESH, folder / "fresh/views_demo.v", folder / f"{name}.sdf", folder / f"{name}.log",
+                           design[3], "cell")
+
+
+def test_swapped_rises_pass_the_arrivals_and_fail_arc_by_arc(fresh, design):
+    text = (fresh[0] / "fresh/icarus.sdf").read_text()
+    posedge = re.search(r"\(IOPATH \(posedge A\) SUM (\S+) (\S+)\)\n(\s+)\(IOPATH \(negedge A\) SUM (\S+) (\S+)\)",
+                        text)
+    assert posedge, "the fresh library splits no pin pair of fa_1"
+    rise, fall, indent, other_rise, other_fall = posedge.groups()
+    assert rise != other_rise
+    read = read_rewrite(fresh, design, "swapped_rises", text.replace(
+        posedge.group(0), f"(IOPATH (posedge A) SUM {other_rise} {fall})\n"
+                          f"{indent}(IOPATH (negedge A) SUM {rise} {other_fall})", 1))
+    own = (fresh[0] / "fresh/sta_read.log").read_text()
+    assert views.compare_arrivals(views.arrivals(own), views.arrivals(read), ("own", "swapped")) <= \
+        views.ARRIVAL_TOLERANCE_NS
+    reference = delays(fresh, design, "sta_read.log")
+    with pytest.raises(ViewsError, match=r"cell_\d+/A (rise|fall) to cell_\d+/SUM \^ at max is"):
+        views.compare_delays(reference, views.arc_delays(views.section(read, "delays"), design[3]), ("own", "swapped"))
+
+
+def test_swapped_releases_fail_arc_by_arc(fresh, design):
+    text = (fresh[0] / "fresh/icarus.sdf").read_text()
+    release = re.search(r"\(IOPATH TE_B Z (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)", text)
+    rise, fall, zero, _, one, _ = release.groups()
+    assert zero != one
+    read = read_rewrite(fresh, design, "swapped_releases", text.replace(
+        release.group(0), f"(IOPATH TE_B Z {rise} {fall} {one} {rise} {zero} {fall})", 1))
+    reference = delays(fresh, design, "sta_read.log")
+    with pytest.raises(ViewsError, match=r"cell_\d+/TE_B rise to cell_\d+/Z 0Z at max is"):
+        views.compare_delays(reference, views.arc_delays(views.section(read, "delays"), design[3]),
+                             ("own", "swapped"))
+
+
+def test_each_release_is_the_disable_table_of_its_level(fresh, design):
+    cells, enables, _, _ = design
+    written = delays(fresh, design, "sta_write.log")
+    checks = views.release_check(FRESH, written, cells, enables)
+    assert len(checks) == 2 * len(enables)
+    releases = views.release_delays(written, enables)
+    assert set(releases) == {pin.split("/")[0] for pin, _ in enables}
+    zero, one = releases["cell_10"]["TE_B", "Z"]
+    assert sdf.slots(zero)[2] == written["max", "cell_10/TE_B", "rise", "cell_10/Z", "0Z"]["delay"]
+    assert sdf.slots(one)[2] == written["max", "cell_10/TE_B", "rise", "cell_10/Z", "1Z"]["delay"]
+
+    # the two levels swapped
+    swapped = dict(written)
+    for min_max in ("min", "max"):
+        first, second = ((min_max, "cell_10/TE_B", "rise", "cell_10/Z", level) for level in views.RELEASES)
+        swapped[first], swapped[second] = written[second], written[first]
+    with pytest.raises(ViewsError, match="cell_10/TE_B to cell_10/Z 0Z is .* the disable's cell_rise gives"):
+        views.release_check(FRESH, swapped, cells, enables)
+    with pytest.raises(ViewsError, match="no disable arc cell_10/TE_B to cell_10/Z 1Z at min"):
+        views.release_delays({key: arc for key, arc in written.items() if key[4] != "1Z"}, enables)
 
 
 def test_arrivals_must_agree_in_both_sessions(fresh):
@@ -220,7 +352,7 @@ def test_a_doubled_iopath_moves_the_edge_by_its_value(fresh):
     own = (folder / "fresh/views.sdf").read_text()
     driver = re.search(r"\(INTERCONNECT (\w+)/Y a_n\[0\] ", own).group(1)
     path = folder / "fresh/icarus.sdf"
-    delay_file = sdf.parse(path.read_text())
+    delay_file = sdf.parse(path.read_text(), iopath_values=(2, 6))
     entry = next(entry for cell in delay_file.cells if cell.instance == driver for entry in cell.entries
                  if (entry.source, entry.sink) == ("A", "Y"))
     fall = sdf.slots(entry.values[1])[1]
