@@ -10,8 +10,8 @@ module cell_arcs_tb;
         .data(inputs[6]), .enable_n(inputs[7]), .sum(outputs[0]), .cout(outputs[1]), .y(outputs[2]), .z(outputs[3])
     );
 
-    // from a settled state one input flips; its bit and new level, the output's bit, old and new level and the
-    // delay are printed
+    // each move settles a state and flips one input, then prints the input's bit and new level, the watched
+    // output's bit, its old and new level and the delay
     task move(input [7:0] state, input integer flip, input integer watch);
         begin
             #10 inputs = state;
