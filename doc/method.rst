@@ -615,13 +615,70 @@ Each corner must pass these checks, and any check that cannot run fails the corn
 * Icarus gives the same outputs for the design and for the mapped netlist on all 32,768 input vectors,
   with z on the bus while it is released. The mapped netlist runs on the project's Verilog models
   (verilog/), compiled without ``-gspecify``, so their functions alone are compared.
-* OpenSTA, with a 50 ps input slew on every input and a 5 fF load on every output, writes SDF and reads it
-  back in a second session. Every line of both logs must be one of the known report lines. The worst
-  arrival must agree within 2e-6 ns with and without the SDF, and only the disable arcs of ebufn_4 may be
-  left unannotated, because OpenSTA's write_sdf writes the enable values of TE_B to Z alone.
+* OpenSTA, with a 50 ps input slew on every input and a 5 fF load on every output, writes SDF with typical
+  values (``write_sdf -include_typ``) and reads it back in a second session. Every line of every OpenSTA
+  log must be one of the known report lines. The worst arrival must agree within 2e-6 ns with and without
+  the SDF. Every cell arc must be annotated except the enable and disable arcs of ebufn_4's TE_B to Z,
+  which OpenSTA does not annotate from its own SDF.
 * The o2bb2ai_1 instance's SDF delay for each output edge, on the path that OpenSTA reports through it,
   must equal the library's table interpolated at that path's input slew and load within 0.1% or 2e-6 ns.
   A swapped edge or a factor of two misses by tens of ps.
+* The release delays that OpenSTA calculates for each ebufn_4 instance (``report_dcalc``) must equal the
+  disable group's cell_rise (0 to z) and cell_fall (1 to z) at the reported slew and load within 0.1% or
+  2e-6 ns.
+* OpenSTA reads the SDF for Icarus (below) in a third session. Every cell arc must be annotated. Every
+  arrival, and the delay of every arc at min and at max, must agree with the second session within
+  5e-6 ns. Arrivals alone are not enough, because an arrival is the worst over both edges of an input and
+  does not move when the rise delays of the two edges are swapped.
+* Icarus gives the same outputs for the design and for the mapped netlist annotated with the SDF for
+  Icarus. The netlist is compiled with ``-gspecify`` and run with ``vvp -sdf-warn``, and any line that
+  mentions SDF fails. Each vector is held for 10 ns, and the worst arrival must not exceed half of that.
+
+SDF for Icarus
+--------------
+
+Icarus Verilog 13 cannot annotate OpenSTA's SDF as written, so ``make views`` rewrites it. The rewrite
+reads the file as OpenSTA 3.1.0 lays it out. It fails on a line it cannot place, on an empty typical
+slot, and on a condition that is not one of the Liberty's ``sdf_cond``, and it assigns each COND to its
+group by the Liberty's ``sdf_cond`` and ``timing_sense``, never by its place in the file.
+
+=================================== ============================================== ================================
+OpenSTA writes                      the SDF for Icarus holds                       reason
+=================================== ============================================== ================================
+two COND IOPATHs of a pin pair      ``(IOPATH (posedge A) Y ...)`` with the        Icarus does not read COND
+split by sense                      positive_unate rise and negative_unate fall,
+                                    and ``(negedge A)`` with the negative_unate
+                                    rise and positive_unate fall
+TE_B to Z with the enable's rise    six values in the order 01, 10, 0z, z1, 1z,    Icarus spreads two values over
+and fall                            z0: enable rise, enable fall, release from     all six transitions
+                                    0, enable rise, release from 1, enable fall
+one triple                          the triple as rise and as fall                 one value stands for both
+INTERCONNECT, all zero              nothing                                        Icarus cannot annotate one from
+                                                                                   a bit of a vector port
+VOLTAGE and TEMPERATURE with an     the typical slot filled from min and max,      Icarus reads the typical slot
+empty typical slot                  which must agree
+=================================== ============================================== ================================
+
+OpenSTA leaves the disable arcs out of its SDF. The releases are therefore taken from its own calculation
+of those arcs at min and at max, in the session that writes the SDF, and the typical value is placed
+halfway between them. OpenSTA reads two values of an IOPATH as the 01 and 10 transitions only, so from
+its own SDF it annotates none of the four TE_B to Z arcs and keeps their calculated delays, and from the
+SDF for Icarus it annotates all four. A non-zero INTERCONNECT fails the rewrite.
+
+tests/test_sdf.py times the rewrite in Icarus on one fa_1, one mux2i_2 and one ebufn_4
+(tests/cases/views/cell_arcs.v) at every corner. It covers every combination of input and output edge of
+fa_1's A, B and CIN to SUM and of mux2i_2's S to Y, which are all the split pin pairs of the design, and
+the four transitions of TE_B to Z. Each must take OpenSTA's annotated delay within 1 ps, and a rewrite
+with the rise delays of the two edges swapped, with the two releases swapped, or with the enable's two
+values alone must miss exactly the delays it changes. A test doubles the SDF delay of the clkinv_8 that
+drives a_n[0] and requires a_n[0] to move by exactly that delay. fa_1 alone (tests/cases/views/fa_sense.v)
+at 0.09 ns input slew and 0.006 pF, both between grid points, is timed on SUM's fall in both senses:
+OpenSTA after reading either SDF, and Icarus on the rewrite, must give the SDF's value within 1 ps, and
+that value must lie within 5% or 2 ps of ngspice's slowest side state of the group on the corner's
+netlist.
+
+OpenSTA's own SDF still holds only the enable's two values for TE_B to Z, so a simulator that reads it
+releases Z with the enable's delays (signoff/pending, spec:views:sdf).
 
 Sense of the shift
 ------------------
