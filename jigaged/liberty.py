@@ -249,7 +249,8 @@ def library_text(name, comment, header, cells):
     """Liberty text: the shipped header's units, conditions and thresholds, and the given cells.
 
     comment: the lines of the opening comment, the generator first.
-    cells: [(kit cell group, {output: (slews, loads)}, {(output, pin, timing_type, sense, edge): (delay, slew)},
+    cells: [(kit cell group, {output: (slews, loads)},
+             {(output, pin, timing_type, sense, when, edge): (delay, slew)},
              {pin: (c, rise, fall)}, [(output, pin, timing_type, sense, when)],
              {(pin, timing_type, edge): (axes, values)})]
     The loads are the index as written, which for a three-state output holds its own capacitance. A timing group
@@ -351,9 +352,9 @@ def library_text(name, comment, header, cells):
                         lines += [f'{inner}    sdf_cond : "{sdf_condition(when)}";', f'{inner}    when : "{when}";']
                     lines += [f'{inner}    timing_sense : "{sense}";', f'{inner}    timing_type : "{timing_type}";']
                     for edge in ("rise", "fall"):
-                        if (output, related, timing_type, sense, edge) not in tables:
+                        if (output, related, timing_type, sense, when, edge) not in tables:
                             continue
-                        delay, transition = tables[output, related, timing_type, sense, edge]
+                        delay, transition = tables[output, related, timing_type, sense, when, edge]
                         lines += _table(TABLE_KINDS[edge, "delay"], template, slews, loads, delay, inner + "    ")
 
                         # a released output has no edge of its own, and OpenSTA wants a transition all the same

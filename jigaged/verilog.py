@@ -61,8 +61,8 @@ def _delays(values):
 def _paths(cell, output):
     """The specify lines of one output, in the order of its timing groups.
 
-    A pin pair split into a positive_unate and a negative_unate group gets four paths, one for each group and
-    input edge, each under the group's sdf_cond and holding the group's own delays. Icarus Verilog 13 does not
+    A pin pair split into groups by side state gets two paths for each group, one for each input edge, each
+    under the group's sdf_cond and holding the group's own delays. Icarus Verilog 13 does not
     read COND and matches an SDF IOPATH to a path by its pins and edge alone, so the edge lets an SDF written
     by input edge reach these paths, and the condition lets one written by sdf_cond reach them in a simulator
     that reads COND.
@@ -79,10 +79,12 @@ def _paths(cell, output):
         if timing_type == "combinational":
             if sense not in SENSES:
                 raise VerilogError(f"{cell.name}: {output.name} from {related} has timing_sense {sense!r}")
-            groups = combinational.setdefault(related, {})
-            if sense in groups:
-                raise VerilogError(f"{cell.name}: {output.name} from {related} has two {sense} groups")
-            groups[sense] = (rise, fall, _condition(cell, output.name, timing))
+            groups = combinational.setdefault(related, [])
+            condition = _condition(cell, output.name, timing)
+            if any((sense, condition) == (other, other_condition) for other, *_, other_condition in groups):
+                raise VerilogError(f"{cell.name}: {output.name} from {related} has two {sense} groups"
+                                   + (f" under {condition}" if condition else ""))
+            groups.append((sense, rise, fall, condition))
         elif timing_type in ("three_state_enable", "three_state_disable"):
             enables.setdefault(related, {})[timing_type] = (rise, fall)
         else:
@@ -90,14 +92,13 @@ def _paths(cell, output):
 
     for related, groups in combinational.items():
         if len(groups) == 1:
-            (sense, (rise, fall, _)), = groups.items()
+            sense, rise, fall, _ = groups[0]
             lines.append(f"({related} {SENSES[sense]} {output.name}) = {_delays((rise, fall))};")
             continue
-        if set(groups) != {"positive_unate", "negative_unate"}:
-            raise VerilogError(f"{cell.name}: {output.name} from {related} has groups {' and '.join(groups)}, not "
-                               f"a positive_unate and a negative_unate one")
-        for sense in ("positive_unate", "negative_unate"):
-            rise, fall, condition = groups[sense]
+        for sense, rise, fall, condition in groups:
+            if condition is None:
+                raise VerilogError(f"{cell.name}: {output.name} from {related} has {len(groups)} groups, and a "
+                                   f"{sense} one has no when")
             lines += [f"if ({condition}) ({edge} {related} => ({output.name} : {related})) = "
                       f"{_delays((rise, fall))};" for edge in ("posedge", "negedge")]
 

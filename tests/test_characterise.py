@@ -80,7 +80,7 @@ def test_slowest_delay_and_largest_slew_in_both_orders():
             for edge in ("rise", "fall"):
                 measured[characterise.arc_id(arc, state, edge, slew, loads[0])] = (delay, out_slew)
     tables = characterise.tables(cell, measured, cell.axes)
-    delay, transition = tables["Y", "A", "combinational", "positive_unate", "rise"]
+    delay, transition = tables["Y", "A", "combinational", "positive_unate", None, "rise"]
     assert delay[:, 0].tolist() == [0.30, 0.30]
 
     # the slew is the largest over the states, here the faster state's
@@ -187,13 +187,13 @@ def _result(slews, loads):
     cell = characterise.Cell("sky130_fd_sc_hd__nokit_1", [], ["A"], {"Y": "!A"}, [], {"Y": (slews, loads)}, None)
     delay = np.arange(len(slews) * len(loads), dtype=float).reshape(len(slews), len(loads))
     return characterise.Result(cell, "fresh", {"Y": (slews, loads)},
-                               {("Y", "A", "combinational", "positive_unate", "rise"): (delay, delay + 100)}, {}, [],
+                               {("Y", "A", "combinational", "positive_unate", None, "rise"): (delay, delay + 100)}, {}, [],
                                0)
 
 
 def test_cut_to_a_subset_of_the_axes():
     cut = characterise.on_axes(_result([0.1, 0.2, 0.3, 0.4], [1.0, 2.0, 3.0]), {"Y": ([0.1, 0.4], [2.0, 3.0])})
-    delay, slew = cut.tables["Y", "A", "combinational", "positive_unate", "rise"]
+    delay, slew = cut.tables["Y", "A", "combinational", "positive_unate", None, "rise"]
     assert delay.tolist() == [[1.0, 2.0], [10.0, 11.0]]
     assert slew.tolist() == [[101.0, 102.0], [110.0, 111.0]]
     assert cut.axes == {"Y": ([0.1, 0.4], [2.0, 3.0])}
@@ -206,7 +206,7 @@ def _kit_cell(name):
     return characterise.read_cell(name, ROOT / "build/extracted" / f"{name}.spice")
 
 
-def test_non_unate_pin_pairs_split_by_sense():
+def test_non_unate_pin_pairs_split_by_state():
     mux = _kit_cell("mux2i_2")
     assert sorted((arc.pin, arc.sense, arc.when) for arc in mux.arcs) == [
         ("A0", "negative_unate", None), ("A1", "negative_unate", None),
@@ -216,25 +216,29 @@ def test_non_unate_pin_pairs_split_by_sense():
     with pytest.raises(CharacteriseError, match="2 combinational arcs from S to Y"):
         mux.arc("Y", "S", "combinational")
 
-    # SUM follows A where B equals CIN and opposes it where they differ
+    # SUM follows A where B equals CIN and opposes it where they differ, one group a state
     adder = _kit_cell("fa_1")
-    whens = {(arc.output, arc.pin, arc.sense): arc.when for arc in adder.arcs}
-    assert whens == {("COUT", pin, "positive_unate"): None for pin in ("A", "B", "CIN")} | {
-        ("SUM", "A", "positive_unate"): "!B&!CIN | B&CIN", ("SUM", "A", "negative_unate"): "!B&CIN | B&!CIN",
-        ("SUM", "B", "positive_unate"): "!A&!CIN | A&CIN", ("SUM", "B", "negative_unate"): "!A&CIN | A&!CIN",
-        ("SUM", "CIN", "positive_unate"): "!A&!B | A&B", ("SUM", "CIN", "negative_unate"): "!A&B | A&!B"}
+    whens = sorted((arc.output, arc.pin, arc.sense, arc.when) for arc in adder.arcs if arc.output == "SUM")
+    assert whens == sorted(
+        [("SUM", "A", "positive_unate", when) for when in ("!B&!CIN", "B&CIN")]
+        + [("SUM", "A", "negative_unate", when) for when in ("!B&CIN", "B&!CIN")]
+        + [("SUM", "B", "positive_unate", when) for when in ("!A&!CIN", "A&CIN")]
+        + [("SUM", "B", "negative_unate", when) for when in ("!A&CIN", "A&!CIN")]
+        + [("SUM", "CIN", "positive_unate", when) for when in ("!A&!B", "A&B")]
+        + [("SUM", "CIN", "negative_unate", when) for when in ("!A&B", "A&!B")])
+    assert all(arc.when is None and len(arc.states) == 2 for arc in adder.arcs if arc.output == "COUT")
     assert {output: len(loads) for output, (_, loads) in adder.axes.items()} == {"COUT": 7, "SUM": 7}
     assert adder.axes["COUT"][1] != adder.axes["SUM"][1]
 
 
-def test_a_split_groups_only_its_own_states():
+def test_a_split_gives_each_state_its_own_group():
     states = [({"B": 1, "C": 0}, "negative_unate"), ({"B": 0, "C": 0}, "positive_unate"),
               ({"B": 1, "C": 1}, "positive_unate"), ({"B": 0, "C": 1}, "negative_unate")]
     for order in (states, states[::-1]):
-        up, down = characterise.arcs.split_arc("Y", "A", order, ["A", "B", "C"])
-        assert (up.sense, up.when) == ("positive_unate", "!B&!C | B&C")
-        assert (down.sense, down.when) == ("negative_unate", "!B&C | B&!C")
-        assert {sense for _, sense in up.states} == {"positive_unate"} and len(up.states) == 2
+        found = characterise.arcs.split_arc("Y", "A", order, ["A", "B", "C"])
+        assert [(arc.sense, arc.when) for arc in found] == [
+            (sense, f"{'' if state['B'] else '!'}B&{'' if state['C'] else '!'}C") for state, sense in order]
+        assert all(len(arc.states) == 1 for arc in found)
 
 
 def test_a_split_needs_both_senses():
@@ -250,27 +254,30 @@ def test_a_pin_pair_of_one_sense_keeps_one_group():
 
 
 @pytest.mark.parametrize("slow_first", [True, False])
-def test_each_group_holds_the_slowest_of_its_own_states(slow_first):
-    # Y = A ^ B: the positive group has B = 0 alone, the negative B = 1, and the negative state is made slower or
-    # faster than the positive one
-    up, down = characterise.arcs.split_arc("Y", "A", [({"B": 0}, "positive_unate"), ({"B": 1}, "negative_unate")],
-                                           ["A", "B"])
-    cell = Cell("test", ["A", "B", "Y"], ["A", "B"], {"Y": "A ^ B"}, [up, down], {"Y": (SLEWS[:2], LOADS[:2])}, None)
+def test_each_group_holds_its_own_state(slow_first):
+    # Y = A ^ B ^ C: B = C = 0 and B = C = 1 are both positive, and one of them is made the slower
+    states = [({"B": 0, "C": 0}, "positive_unate"), ({"B": 1, "C": 1}, "positive_unate"),
+              ({"B": 0, "C": 1}, "negative_unate"), ({"B": 1, "C": 0}, "negative_unate")]
+    arcs = characterise.arcs.split_arc("Y", "A", states, ["A", "B", "C"])
+    cell = Cell("test", ["A", "B", "C", "Y"], ["A", "B", "C"], {"Y": "A ^ B ^ C"}, arcs,
+                {"Y": (SLEWS[:2], LOADS[:2])}, None)
+    delays = dict(zip(("!B&!C", "B&C", "!B&C", "B&!C"), (0.30, 0.20, 0.25, 0.15) if slow_first
+                      else (0.20, 0.30, 0.15, 0.25)))
     measured = {}
-    for arc, delay in ((up, 0.30 if slow_first else 0.20), (down, 0.20 if slow_first else 0.30)):
-        for (state, _), edge in ((state, edge) for state in arc.states for edge in ("rise", "fall")):
+    for arc in arcs:
+        (state, _), = arc.states
+        for edge in ("rise", "fall"):
             for slew in SLEWS[:2]:
                 for load in LOADS[:2]:
                     bump = 0.01 if edge == "rise" else 0.0
-                    measured[characterise.arc_id(arc, state, edge, slew, load)] = (delay + bump, 0.05)
+                    measured[characterise.arc_id(arc, state, edge, slew, load)] = (delays[arc.when] + bump, 0.05)
     tables = characterise.tables(cell, measured, cell.axes)
-    assert sorted(tables) == sorted((*arc.key, edge) for arc in (up, down) for edge in ("rise", "fall"))
+    assert sorted(tables) == sorted((*arc.key, edge) for arc in arcs for edge in ("rise", "fall"))
 
-    # the positive group's rise comes from a rising A, the negative group's rise from a falling A
-    up_rise, down_rise = (tables["Y", "A", "combinational", sense, "rise"][0][0, 0]
-                          for sense in ("positive_unate", "negative_unate"))
-    assert up_rise == pytest.approx(0.31 if slow_first else 0.21)
-    assert down_rise == pytest.approx(0.20 if slow_first else 0.30)
+    # a positive group's rise comes from a rising A, a negative group's rise from a falling A
+    for arc in arcs:
+        rise = tables[(*arc.key, "rise")][0][0, 0]
+        assert rise == pytest.approx(delays[arc.when] + (0.01 if arc.sense == "positive_unate" else 0.0))
 
 
 def test_three_state_arcs_of_ebufn_4():

@@ -65,7 +65,7 @@ def test_the_starting_grid_holds_every_grid_and_charge_point_once(tmp_path, jobs
     assert logged == ["characterise: grid, 20 points, 0 from records, 40 transients in 4 decks"]
 
     # the tables hold the made-up values at every grid point
-    delay, transition = result.tables["Y", "A", "combinational", "negative_unate", "fall"]
+    delay, transition = result.tables["Y", "A", "combinational", "negative_unate", None, "fall"]
     for (i, slew), (j, load) in zip(enumerate(SLEWS), enumerate(LOADS)):
         assert delay[i, j] == pytest.approx(0.01 + 0.001 + 0.2 * slew + 0.1 * slew ** 2 + 2.0 * load)
         assert transition[i, j] == pytest.approx(0.005 + 0.1 * slew + 1.0 * load)
@@ -87,7 +87,7 @@ def test_refinement_adds_slews_where_the_delay_bends(tmp_path, jobs):
     # every midpoint of the refined table is within half the bound, and no point was simulated twice
     handed = [point_id for ids, _ in jobs for point_id in ids]
     assert len(handed) == len(set(handed))
-    delay = result.tables["Y", "A", "combinational", "negative_unate", "rise"][0]
+    delay = result.tables["Y", "A", "combinational", "negative_unate", None, "rise"][0]
     for slew in grid.midpoints(slews):
         for load in grid.midpoints(loads) + loads:
             simulated = _value(("arc", "Y", "A", "combinational", "-", "fall", slew, load))[0]

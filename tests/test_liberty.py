@@ -130,7 +130,7 @@ def flop_cell(case=None):
     case = case or json.loads(FLOP.read_text())
     group = liberty.read(kit.tt_liberty(), [case["cell"]]).one("cell", case["cell"])
     senses = _keys(case["senses"])
-    tables = {(*key[:3], senses[key[:3]], key[3]): (np.array(pair["delay"]), np.array(pair["slew"]))
+    tables = {(*key[:3], senses[key[:3]], None, key[3]): (np.array(pair["delay"]), np.array(pair["slew"]))
               for key, pair in _keys(case["tables"]).items()}
     constraints = {key: (tuple(axes), np.array(values)) for key, (axes, values) in _keys(case["constraints"]).items()}
     capacitances = {pin: tuple(values) for pin, values in case["capacitances"].items()}
@@ -273,8 +273,8 @@ def _inputs(written, name, kit_group):
                         values = _rows(table)
                         constraints[pin.name, key[2], edge] = (found, values[0] if len(found) == 1 else values)
                 continue
-            key += (timing.attr("timing_sense"),)
-            timings.append((*key, timing.attr("when")))
+            key += (timing.attr("timing_sense"), timing.attr("when"))
+            timings.append(key)
             pairs = {}
             for table in timing.groups:
                 edge, index = KINDS[table.kind]

@@ -45,7 +45,7 @@ def _level(wave, time):
 
 def test_clock_to_q_arc_and_its_states():
     cell = _cell()
-    assert [(arc.key, arc.sense) for arc in cell.arcs] == [(("Q", "CLK", "rising_edge", "non_unate"), "non_unate")]
+    assert [(arc.key, arc.sense) for arc in cell.arcs] == [(("Q", "CLK", "rising_edge", "non_unate", None), "non_unate")]
     assert (cell.clock, cell.next_state, cell.state_names) == ("CLK", "(D&!SCE) | (SCD&SCE)", ("IQ", "IQ_N"))
     assert cell.carried == ["D", "SCD"]
     assert list(cell.axes) == ["Q"] and [len(axis) for axis in cell.axes["Q"]] == [7, 7]
@@ -172,11 +172,11 @@ def test_slowest_delay_and_largest_slew_over_the_states(slow_first):
         return (0.40, 0.05) if slower else (0.30, 0.08)
 
     tables = combinational.tables(cell, _measured(cell, slews, loads, value), {"Q": (slews, loads)})
-    assert set(tables) == {("Q", "CLK", "rising_edge", "non_unate", "rise"), ("Q", "CLK", "rising_edge", "non_unate", "fall")}
-    delay, transition = tables["Q", "CLK", "rising_edge", "non_unate", "rise"]
+    assert set(tables) == {("Q", "CLK", "rising_edge", "non_unate", None, "rise"), ("Q", "CLK", "rising_edge", "non_unate", None, "fall")}
+    delay, transition = tables["Q", "CLK", "rising_edge", "non_unate", None, "rise"]
     assert delay[:, 0].tolist() == [0.40, 0.40]
     assert transition[:, 0].tolist() == [0.08, 0.08]
-    delay, transition = tables["Q", "CLK", "rising_edge", "non_unate", "fall"]
+    delay, transition = tables["Q", "CLK", "rising_edge", "non_unate", None, "fall"]
     assert delay[:, 0].tolist() == [0.10, 0.10]
 
 
@@ -186,7 +186,7 @@ def test_grid_of_the_flip_flop():
     assert len(ids) == 8 * 49 and {point_id[5] for point_id in ids} == {"rise"}
     tables = combinational.tables(cell, _measured(cell, *cell.axes["Q"], lambda name, slew: (0.3, 0.1)), cell.axes)
     assert {key: arrays[0].shape for key, arrays in tables.items()} == {
-        ("Q", "CLK", "rising_edge", "non_unate", "rise"): (7, 7), ("Q", "CLK", "rising_edge", "non_unate", "fall"): (7, 7)}
+        ("Q", "CLK", "rising_edge", "non_unate", None, "rise"): (7, 7), ("Q", "CLK", "rising_edge", "non_unate", None, "fall"): (7, 7)}
 
 
 def test_pin_charges_hold_the_clock_where_a_flip_flop_sees_it():

@@ -64,17 +64,18 @@ def _expected(cell, slew, load):
             if timing_type == "rising_edge":
                 expected["posedge", related, output.name] = ("=>", (rise, fall))
             elif timing_type == "combinational":
-                groups.setdefault(related, {})[timing.attr("timing_sense")] = ((rise, fall), timing.attr("sdf_cond"))
+                groups.setdefault(related, []).append((timing.attr("timing_sense"), (rise, fall),
+                                                       timing.attr("sdf_cond")))
             else:
                 enables.setdefault(related, {})[timing_type] = (rise, fall)
 
         # a split pin pair: each group's own delays on both input edges, under its sdf_cond
-        for related, senses in groups.items():
-            if len(senses) == 1:
-                (sense, (delays, _)), = senses.items()
+        for related, found in groups.items():
+            if len(found) == 1:
+                sense, delays, _ = found[0]
                 expected[related, output.name] = (SENSES[sense], delays)
                 continue
-            for delays, condition in senses.values():
+            for _, delays, condition in found:
                 for edge in ("posedge", "negedge"):
                     expected["if", condition, edge, related, output.name] = ("=>", delays)
 
@@ -247,7 +248,7 @@ def test_garbled_flip_flops_are_refused(tmp_path, cell, message):
 
 # a pin pair split by sense, from made-up tables whose corners all differ
 
-@pytest.mark.parametrize("cell", ["xor3_1", "xor3_swapped_1"])
+@pytest.mark.parametrize("cell", ["xor3_1", "xor3_swapped_1", "xor3_states_1"])
 def test_split_pin_pair_reads_back_from_its_groups(tmp_path, cell):
     text = verilog.write(SPLIT, tmp_path, "make verilog", [cell])[0].read_text()
     slew, load = (float(value) for value in ENTRY.search(text).groups())
@@ -257,11 +258,11 @@ def test_split_pin_pair_reads_back_from_its_groups(tmp_path, cell):
     # and 0.403, 0.424 ns at 0.01 and 0.5 ns, loads 0.001 and 0.01 pF
     share = (0.122474 - 0.01) / 0.49
     assert f"{0.311 + share * (0.424 - 0.311):.3f}" == "0.337"
-    assert "if (~B & C | B & ~C) (negedge A => (Y : A)) = (0.337, " in text
+    assert re.search(r"if \((~B & C \| B & ~C|~B & C)\) \(negedge A => \(Y : A\)\) = \(0\.337, ", text)
 
 
 @pytest.mark.parametrize("cell, message", [
-    ("xor3_one_sense_1", "Y from A has two positive_unate groups"),
+    ("xor3_one_sense_1", "Y from A has two positive_unate groups under ~B & ~C | B & C"),
     ("xor3_no_cond_1", "Y from A (negative_unate) has when without sdf_cond"),
     ("xor3_wrong_cond_1", "sdf_cond '~B & ~C | B & C' and when '!B&C | B&!C' differ at B=0, C=0"),
 ])
@@ -270,19 +271,22 @@ def test_a_split_pin_pair_that_does_not_agree_is_refused(tmp_path, cell, message
         verilog.write(SPLIT, tmp_path, "make verilog", [cell])
 
 
-def test_icarus_takes_each_group_by_the_input_edge(tmp_path):
-    text = verilog.write(SPLIT, tmp_path, "make verilog", ["xor3_1"])[0].read_text()
+@pytest.mark.parametrize("cell", ["xor3_1", "xor3_states_1"])
+def test_icarus_takes_each_group_by_the_input_edge(tmp_path, cell):
+    text = verilog.write(SPLIT, tmp_path, "make verilog", [cell])[0].read_text()
     slew, load = (float(value) for value in ENTRY.search(text).groups())
-    cell = liberty.read(SPLIT, ["xor3_1"]).one("cell", "xor3_1")
-    timings = {timing.attr("timing_sense"): timing for timing in cell.one("pin", "Y").all("timing")
-               if timing.attr("related_pin") == "A"}
+    timings = [timing for timing in liberty.read(SPLIT, [cell]).one("cell", cell).one("pin", "Y").all("timing")
+               if timing.attr("related_pin") == "A"]
 
-    # A rises and falls with B equal to C (the positive group) and with B unequal to C (the negative group)
-    cases = [(0, 0, "rise", "positive_unate", "cell_rise"), (0, 0, "fall", "positive_unate", "cell_fall"),
-             (1, 0, "rise", "negative_unate", "cell_fall"), (1, 0, "fall", "negative_unate", "cell_rise")]
+    # A rises and falls in every state of B and C, and takes the delay of the group whose when holds
+    cases = []
+    for b, c, edge in itertools.product((0, 1), (0, 1), ("rise", "fall")):
+        timing = next(timing for timing in timings if logic.compile_function(timing.attr("when"))({"B": b, "C": c}))
+        output_edge = edge if timing.attr("timing_sense") == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
+        cases.append((b, c, edge, _table(timing, f"cell_{output_edge}", slew, load)))
     lines = ["`timescale 1ns / 1ps", "module bench;", "    reg A = 0, B = 0, C = 0;", "    wire Y;", "    realtime start;",
-             "    xor3_1 dut (.Y(Y), .A(A), .B(B), .C(C));", "    initial begin"]
-    for b, c, edge, _, _ in cases:
+             f"    {cell} dut (.Y(Y), .A(A), .B(B), .C(C));", "    initial begin"]
+    for b, c, edge, _ in cases:
         lines += [f"        B = {b}; C = {c}; A = {0 if edge == 'rise' else 1}; #10;",
                   f"        start = $realtime; A = {1 if edge == 'rise' else 0};",
                   "        @(Y); $display(\"delay %.4f\", $realtime - start); #10;"]
@@ -290,11 +294,11 @@ def test_icarus_takes_each_group_by_the_input_edge(tmp_path):
     bench = tmp_path / "bench.v"
     bench.write_text("\n".join(lines) + "\n")
     compiled = subprocess.run(["iverilog", "-gspecify", "-Wall", "-o", str(tmp_path / "bench.vvp"), str(bench),
-                               str(tmp_path / "xor3_1.v")], capture_output=True, text=True)
+                               str(tmp_path / f"{cell}.v")], capture_output=True, text=True)
     assert compiled.returncode == 0 and not (compiled.stdout + compiled.stderr).strip(), compiled.stderr
     ran = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
     delays = [float(line.split()[1]) for line in ran.stdout.splitlines() if line.startswith("delay ")]
-    wanted = [_table(timings[sense], kind, slew, load) for _, _, _, sense, kind in cases]
-    assert len(delays) == 4 and len({round(value, 3) for value in wanted}) == 4
+    wanted = [entry for *_, entry in cases]
+    assert len(delays) == 8 and len({round(value, 3) for value in wanted}) >= 4
     for found, entry in zip(delays, wanted):
         assert abs(found - entry) <= TOLERANCE_NS, (delays, wanted)

@@ -30,7 +30,7 @@ class Arc:
 
     @property
     def key(self):
-        return self.output, self.pin, self.timing_type, self.sense
+        return self.output, self.pin, self.timing_type, self.sense, self.when
 
 
 @dataclass
@@ -49,12 +49,13 @@ class Cell:
     carried: list = field(default_factory=list)
     constraint_groups: list = field(default_factory=list)
 
-    def arc(self, output, pin, timing_type, sense=None):
-        """The arc of a pin pair and timing type, of the given sense where the pair is split into two."""
-        found = [arc for arc in self.arcs if arc.key[:3] == (output, pin, timing_type) and sense in (None, arc.sense)]
+    def arc(self, output, pin, timing_type, sense=None, when=None):
+        """The arc of a pin pair and timing type, of the given sense and when condition where the pair is split."""
+        found = [arc for arc in self.arcs if arc.key[:3] == (output, pin, timing_type)
+                 and sense in (None, arc.sense) and when in (None, arc.when)]
         if len(found) != 1:
             raise CharacteriseError(f"{self.name}: {len(found)} {timing_type} arcs from {pin} to {output}"
-                                    + (f" of sense {sense}" if sense else ""))
+                                    + (f" of sense {sense}" if sense else "") + (f" when {when}" if when else ""))
         return found[0]
 
     def arc_in(self, output, pin, timing_type, state_name):
@@ -190,24 +191,24 @@ def _states(name, output, function, three_state, pin, timing_type, inputs, flip_
 
 
 def split_arc(output, pin, states, inputs):
-    """A positive_unate and a negative_unate arc of one pin pair, each with its own side states and the when
-    condition over the other inputs that holds in exactly those."""
+    """One arc for each side state of a pin pair that follows its input in some states and opposes it in
+    others, each positive_unate or negative_unate with the when condition of its own state, in the order of the
+    states."""
     others = [name for name in inputs if name != pin]
-    arcs = []
+    senses = {sense for _, sense in states}
     for sense in ("positive_unate", "negative_unate"):
-        own = [(state, state_sense) for state, state_sense in states if state_sense == sense]
-        if not own:
+        if sense not in senses:
             raise CharacteriseError(f"{pin} to {output} has no {sense} side state to split")
-        arcs.append(Arc(output, pin, sense, COMBINATIONAL, own, logic.condition([state for state, _ in own], others)))
-    return arcs
+    return [Arc(output, pin, sense, COMBINATIONAL, [(state, sense)], logic.condition([state], others))
+            for state, sense in states]
 
 
 def read_cell(name, netlist_path, library=None, axes=None):
     """Pins, functions and arcs from the shipped tt Liberty; axes from it unless given.
 
-    A combinational pin pair whose side states give both senses becomes two arcs, a positive_unate and a
-    negative_unate one, each with its own states and a when condition that holds in exactly them, as the shipped
-    Liberty splits fa_1's SUM and mux2i_2's S to Y. Setup, hold and pulse-width groups are not arcs; they are listed as (pin, timing_type) in
+    A combinational pin pair whose side states give both senses becomes one arc a side state, each
+    positive_unate or negative_unate with the when condition of its state, where the shipped Liberty splits
+    fa_1's SUM and mux2i_2's S to Y by sense alone. Setup, hold and pulse-width groups are not arcs; they are listed as (pin, timing_type) in
     constraint_groups.
     """
     library = library or liberty.read(kit.tt_liberty(), [name])

@@ -300,7 +300,8 @@ def entry(cell, measured, arc, output_edge, slew, load, partial=False):
 
 
 def tables(cell, measured, axes):
-    """{(output, pin, timing_type, sense, edge): (delay, slew)} as arrays over each output's slews and loads."""
+    """{(output, pin, timing_type, sense, when, edge): (delay, slew)} as arrays over each output's slews and
+    loads."""
     result = {}
     for arc in cell.arcs:
         slews, loads = axes[arc.output]

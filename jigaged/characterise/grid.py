@@ -165,8 +165,8 @@ def refinement(cell, measured, axes):
     """
     grid = tables(cell, measured, axes)
     additions, missed = {}, []
-    for (output, pin, timing_type, sense, edge), arrays in grid.items():
-        arc = cell.arc(output, pin, timing_type, sense)
+    for (output, pin, timing_type, sense, when, edge), arrays in grid.items():
+        arc = cell.arc(output, pin, timing_type, sense, when)
         slews, loads = axes[output]
         add_slews, add_loads = (set(part) for part in additions.get(output, ((), ())))
         mid_slews, mid_loads = midpoints(slews), midpoints(loads)
@@ -181,7 +181,7 @@ def refinement(cell, measured, axes):
                 if misses(simulated, interpolated):
                     name = pin if timing_type == COMBINATIONAL else f"{pin}({timing_type})"
                     if arc.when is not None:
-                        name += "~pos" if sense == "positive_unate" else "~neg"
+                        name += f"~{arc.when}"
                     missed.append(Miss(f"{name}-{output}/{edge}/{kind}", slew, load, simulated, interpolated))
                     if new_slew is not None:
                         add_slews.add(new_slew)

@@ -25,7 +25,7 @@ def write_library(results, corner, path, comment):
     header = liberty.read(kit.tt_liberty(), [])
     cells = []
     for result in chosen:
-        timings = [(*arc.key, arc.when) for arc in result.cell.arcs]
+        timings = [arc.key for arc in result.cell.arcs]
         cells.append((result.cell.group, indexed_axes(result), result.tables, result.capacitances, timings,
                       result.constraints))
     text = liberty.library_text(library_name(corner), comment, header, cells)
