@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from . import (accuracy, age, characterise, constraint_check, eta, kit, liberty, netlist, profile, records, shift,
-               spice, stress, verilog, views)
+               spice, stress, three_state_check, verilog, views)
 from .characterise import constraints, grid
 from .files import write_text
 
@@ -149,6 +149,14 @@ def check_constraints(arguments):
     out = arguments.out or Path(arguments.run) / f"{arguments.corner}.csv"
     constraint_check.write(library, arguments.corner, arguments.netlists, arguments.run, out, search, constraints_of,
                            arguments.workers, arguments.make_command)
+
+
+def check_three_state(arguments):
+    library = arguments.library or Path("lib") / f"{characterise.library_name(arguments.corner)}.lib"
+    out = arguments.out or Path(arguments.run) / f"{arguments.corner}.csv"
+    grid_points = three_state_check.WHOLE_GRID if arguments.whole_grid else three_state_check.GRID_POINTS
+    three_state_check.write(library, arguments.corner, arguments.netlists, arguments.run, out, arguments.workers,
+                            arguments.make_command, grid_points=grid_points, centres=three_state_check.CENTRES)
 
 
 def run_verilog(arguments):
@@ -330,6 +338,21 @@ def main(argv=None):
                          help="the command named in the first line")
     command.set_defaults(function=check_constraints)
 
+    command = commands.add_parser("check-three-state",
+                                  help="ebufn_4's Z tables against ngspice at the index less Z's own capacitance, "
+                                       "on and between the kit's grid points")
+    command.add_argument("--corner", required=True, choices=CORNERS)
+    command.add_argument("--library", help="the Liberty to check, lib/ of the corner unless given")
+    command.add_argument("--netlists", default="build/netlists")
+    command.add_argument("--run", default="build/three_state_check")
+    command.add_argument("--out", help="the CSV of the rows, RUN/CORNER.csv unless given")
+    command.add_argument("--workers", type=int, default=2)
+    command.add_argument("--whole-grid", action="store_true",
+                         help="every point of the kit's grid, not every other one")
+    command.add_argument("--command", dest="make_command", default="make three-state-check",
+                         help="the command named in the first line")
+    command.set_defaults(function=check_three_state)
+
     command = commands.add_parser("verilog", help="Verilog models with specify blocks from a Liberty file")
     command.add_argument("--library", default=f"lib/{characterise.library_name('fresh')}.lib")
     command.add_argument("--cells", nargs="+", help="cells of the library, every cell unless given")
@@ -361,7 +384,7 @@ def main(argv=None):
             age.AgeError, stress.StressError, spice.SpiceError, netlist.NetlistError,
             liberty.LibertyError, eta.EtaError, accuracy.AccuracyError,
             constraint_check.ConstraintCheckError, records.RecordError, verilog.VerilogError,
-            views.ViewsError) as error:
+            views.ViewsError, three_state_check.ThreeStateCheckError) as error:
         print(f"jigaged {arguments.command}: {error}", file=sys.stderr)
         return 1
     print(f"jigaged {arguments.command}: {time.monotonic() - start:.1f} s wall")
