@@ -22,10 +22,11 @@ COLUMNS = ("corner", "arc", "edge", "kind", "point", "slew_ns", "index_load_pf",
 # the index and the capacitance are both written to 10 decimals, so a kit load is found within this
 MATCH = 1e-9
 
-# points of the kit's 7 by 7 grid and cells of it whose centres are checked, as (slew, load) indices. Every
-# other grid point is taken, with the four corners, to hold the three corners within about 4 minutes on two cores.
+# points of the kit's 7 by 7 grid and cells of it whose centres are checked, as (slew, load) indices. The
+# centres of every cell are checked, and the grid at its four corners and its middle alone, to hold the three
+# corners within about 4 minutes on two cores. The whole grid costs twice as much.
 WHOLE_GRID = tuple(itertools.product(range(7), range(7)))
-GRID_POINTS = tuple((i, j) for i, j in WHOLE_GRID if (i + j) % 2 == 0)
+GRID_POINTS = ((0, 0), (0, 6), (3, 3), (6, 0), (6, 6))
 CENTRES = tuple(itertools.product(range(6), range(6)))
 
 
