@@ -166,7 +166,8 @@ def tables(library, cell):
 def _place(axis, value, where):
     found = [item for item in axis if abs(item - value) <= MATCH]
     if len(found) != 1:
-        raise ThreeStateCheckError(f"{where}: {value:.10g} is not on the axis {', '.join(f'{item:g}' for item in axis)}")
+        raise ThreeStateCheckError(f"{where}: {value:.10g} is not on the axis "
+                                   f"{', '.join(f'{item:g}' for item in axis)}")
     return found[0]
 
 

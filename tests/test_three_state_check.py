@@ -4,14 +4,13 @@ import math
 import re
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from jigaged import cli, kit, liberty, spice, three_state_check
 from jigaged.characterise import arcs
-from jigaged.characterise.arcs import COMBINATIONAL, read_cell
-from jigaged.characterise.grid import bilinear
-from jigaged.three_state_check import CELL, Row, Table, ThreeStateCheckError
+from jigaged.characterise.arcs import read_cell
+from jigaged.characterise.combinational import Tally
+from jigaged.three_state_check import CELL, Row, ThreeStateCheckError
 
 ROOT = Path(__file__).resolve().parent.parent
 SMALL = Path(__file__).resolve().parent / "cases" / "three_state_check" / "jigaged_small_fresh.lib"
@@ -19,6 +18,8 @@ NETLISTS = ROOT / "build" / "netlists"
 CAPACITANCE = 0.008
 SLEWS = [0.1, 0.3, 1.1]
 OUTSIDE = [0.002, 0.022, 0.102]
+SMALL_GRID = list(itertools.product(range(3), range(3)))
+SMALL_CENTRES = list(itertools.product(range(2), range(2)))
 TABLES = ["A/combinational/cell_rise", "A/combinational/rise_transition", "A/combinational/cell_fall",
           "A/combinational/fall_transition", "TE_B/three_state_enable/cell_rise",
           "TE_B/three_state_enable/rise_transition", "TE_B/three_state_enable/cell_fall",
@@ -51,9 +52,9 @@ class Measure:
     """Answers every point with the small library's own table at its index, plus an offset in ps a table."""
 
     def __init__(self, library, offsets=None, answer=None):
+        cell = read_cell(CELL, NETLISTS / "fresh" / f"{CELL}.sp")
         self.tables = {(table.arc.key, table.edge, table.kind): table
-                       for table in three_state_check.tables(library, read_cell(CELL, NETLISTS / "fresh" /
-                                                                                f"{CELL}.sp"))}
+                       for table in three_state_check.tables(library, cell)}
         self.offsets = offsets or {}
         self.answer = answer
         self.ids = []
@@ -74,15 +75,13 @@ class Measure:
         measured = {point_id: self.value(cell, point_id) for point_id in ids}
         if self.answer is not None:
             measured = self.answer(measured)
-        return measured, type("Tally", (), {"transients": 2 * len(ids), "decks": 1})()
+        return measured, Tally(points=len(ids), transients=2 * len(ids), decks=1)
 
 
 def run(tmp_path, measure, monkeypatch, library=SMALL, log=None):
     monkeypatch.setattr(three_state_check, "measure", measure)
     return three_state_check.write(library, "fresh", NETLISTS, tmp_path / "run", tmp_path / "out.csv",
-                                   log=log or (lambda line: None), grid_points=list(itertools.product(range(3),
-                                                                                                      range(3))),
-                                   centres=list(itertools.product(range(2), range(2))))
+                                   log=log or (lambda line: None), grid_points=SMALL_GRID, centres=SMALL_CENTRES)
 
 
 def _small(cell):
@@ -90,8 +89,9 @@ def _small(cell):
 
 
 def test_interpolation_off_the_grid_and_in_the_last_interval(cell):
-    rise = _small(cell)[0]
-    assert rise.name == "A/combinational/cell_rise"
+    found = _small(cell)
+    assert [table.name for table in found] == TABLES
+    rise = found[0]
 
     # a quarter into the first slew interval and half into the first load interval, then three quarters into the
     # last interval of both axes, and the last cell's centre
@@ -106,7 +106,8 @@ def test_interpolation_off_the_grid_and_in_the_last_interval(cell):
 def test_points_are_the_kit_grid_outside_the_cell(cell):
     table = _small(cell)[0]
     found = three_state_check.points(table, (SLEWS, OUTSIDE), CAPACITANCE, [(0, 0), (2, 1)], [(1, 1)])
-    assert found == [("grid", 0.1, 0.010), ("grid", 1.1, 0.030), ("centre", pytest.approx(0.7), pytest.approx(0.070))]
+    assert found == [("grid", 0.1, 0.010), ("grid", 1.1, 0.030),
+                     ("centre", pytest.approx(0.7), pytest.approx(0.070))]
     ids = three_state_check.point_ids(cell, [(table, found[:1])], CAPACITANCE)
     assert [point_id[-1] for point_id in ids] == [pytest.approx(0.002)] * 2
 
@@ -163,8 +164,8 @@ def test_every_table_at_every_point_and_the_csv(tmp_path, monkeypatch, small_kit
     assert "worst A/combinational/fall_transition at 0.1 ns, 0.01 pF indexed (0.002 pF outside)" in lines[-1]
 
 
-# the simulation is moved from the table, whose least entry is 30 ps in the first and 60 ps in the second: 2 ps
-# bounds the first there, and 5% of the moved value the second (3.155 ps at +3.1 ps, 2.855 ps at -2.9 ps)
+# the simulation is moved from the table. The least entry of the first table is 30 ps, which 2 ps bounds, and of
+# the second 60 ps, which 5% of the moved value bounds (3.155 ps at +3.1 ps and 2.855 ps at -2.9 ps).
 @pytest.mark.parametrize("table, offset, passes", [
     ("A/combinational/rise_transition", 1.99, True),
     ("A/combinational/rise_transition", -1.99, True),
@@ -190,7 +191,7 @@ def test_a_table_just_past_the_bound_fails(tmp_path, monkeypatch, small_kit, tab
 def test_the_command_exits_non_zero_and_prints_the_worst(tmp_path, monkeypatch, small_kit, capsys):
     measure = Measure(three_state_check.read_library(SMALL, "fresh"), {"TE_B/three_state_enable/cell_fall": 30.0})
     monkeypatch.setattr(three_state_check, "measure", measure)
-    monkeypatch.setattr(three_state_check, "GRID_POINTS", list(itertools.product(range(3), range(3))))
+    monkeypatch.setattr(three_state_check, "GRID_POINTS", SMALL_GRID)
     monkeypatch.setattr(three_state_check, "CENTRES", [(1, 1)])
     code = cli.main(["check-three-state", "--corner", "fresh", "--library", str(SMALL), "--netlists", str(NETLISTS),
                      "--run", str(tmp_path / "run"), "--workers", "1"])
@@ -309,7 +310,8 @@ def test_the_check_simulates_a_to_z_like_a_second_simulation(tmp_path, cell, sec
     assert tally.transients == 10
     found = {row.table.name: row for row in rows}
     rise = found["A/combinational/cell_rise"]
-    assert (rise.slew, rise.outside_load) == (pytest.approx(SECOND_SLEW_NS), pytest.approx(SECOND_OUTSIDE_PF, abs=1e-12))
+    assert rise.slew == pytest.approx(SECOND_SLEW_NS)
+    assert rise.outside_load == pytest.approx(SECOND_OUTSIDE_PF, abs=1e-12)
     simulated = {"rise": rise.simulated, "rise_slew": found["A/combinational/rise_transition"].simulated,
                  "fall": found["A/combinational/cell_fall"].simulated}
     print(f"A to Z at {SECOND_SLEW_NS} ns and {SECOND_OUTSIDE_PF * 1e3:.3f} fF outside, check against second: "
