@@ -6,8 +6,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (accuracy, age, characterise, constraint_check, eta, kit, liberty, netlist, profile, records, shift,
-               spice, stress, verilog, views)
+from . import (accuracy, age, characterise, constraint_check, eta, kit, liberty, netlist, paths, profile, records,
+               shift, spice, stress, verilog, views)
 from .characterise import constraints, grid
 from .files import write_text
 
@@ -161,6 +161,20 @@ def run_views(arguments):
     libraries = [(corner, Path(arguments.lib) / f"{characterise.library_name(corner)}.lib")
                  for corner in arguments.corners]
     views.run(libraries, arguments.out)
+
+
+def run_paths(arguments):
+    command = arguments.make_command or "jigaged paths " + " ".join(sys.argv[2:])
+    try:
+        _, _, problems = paths.run(arguments.corners, arguments.lib, arguments.netlists, arguments.out,
+                                   arguments.report, arguments.workers, command)
+    except paths.PathsError as error:
+        raise SystemExit(f"jigaged paths: {error}") from None
+    print(f"paths: {arguments.report}")
+    if problems:
+        for line in problems:
+            print(f"paths: {line}", file=sys.stderr)
+        raise SystemExit(f"jigaged paths: {len(problems)} failed, see {arguments.report}")
 
 
 def _children_cpu():
@@ -345,6 +359,17 @@ def main(argv=None):
     command.add_argument("--lib", default="lib", help="the folder of the libraries")
     command.add_argument("--out", default="build/views")
     command.set_defaults(function=run_views)
+
+    command = commands.add_parser("paths", help="whole timed paths: OpenSTA on the Liberty against ngspice on the aged "
+                                                "netlists, within 10% at every corner")
+    command.add_argument("--corners", nargs="+", choices=CORNERS, default=list(CORNERS))
+    command.add_argument("--lib", default="lib", help="the folder of the libraries")
+    command.add_argument("--netlists", default="build/netlists")
+    command.add_argument("--out", default="build/paths")
+    command.add_argument("--report", default="reports/paths.md")
+    command.add_argument("--workers", type=int, default=2)
+    command.add_argument("--command", dest="make_command", help="the command named in the first line")
+    command.set_defaults(function=run_paths)
 
     command = commands.add_parser("bench", help="CPU seconds a table point and a constraint search cost")
     command.add_argument("--parts", nargs="+", choices=("points", "constraints"), default=["points", "constraints"])
