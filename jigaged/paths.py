@@ -24,6 +24,7 @@ BOUND = 0.10
 
 # every stage output must sit within this share of VDD of its logic level before the edge and at the end
 SETTLED_SHARE = 0.05
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
 MAX_STEP = 2e-12
 
@@ -126,14 +127,22 @@ SELECT = Chain("select", (
 # new level, while a switch holds Z at that rail as the library's enable arc does, because a floating Z is kicked
 # about 0.18 V past its rail when A moves. The switch opens just before the measured TE_B fall.
 PATHS = (
-    TimedPath("adder_a_rise_equal", "adder A rising, B = CIN = 0, SUM rising", ADDER, "fall",
+    TimedPath("adder_a_rise_b0_cin0", "adder A rising, B = CIN = 0, SUM rising", ADDER, "fall",
               (("b", 0), ("cin", 0), ("a1", 1), ("s", 0))),
-    TimedPath("adder_a_fall_equal", "adder A falling, B = CIN = 0, SUM falling", ADDER, "rise",
+    TimedPath("adder_a_rise_b1_cin1", "adder A rising, B = CIN = 1, SUM rising", ADDER, "fall",
+              (("b", 1), ("cin", 1), ("a1", 1), ("s", 0))),
+    TimedPath("adder_a_rise_b0_cin1", "adder A rising, B = 0, CIN = 1, SUM falling", ADDER, "fall",
+              (("b", 0), ("cin", 1), ("a1", 1), ("s", 0))),
+    TimedPath("adder_a_rise_b1_cin0", "adder A rising, B = 1, CIN = 0, SUM falling", ADDER, "fall",
+              (("b", 1), ("cin", 0), ("a1", 1), ("s", 0))),
+    TimedPath("adder_a_fall_b0_cin0", "adder A falling, B = CIN = 0, SUM falling", ADDER, "rise",
               (("b", 0), ("cin", 0), ("a1", 1), ("s", 0))),
-    TimedPath("adder_a_rise_unequal", "adder A rising, B = 0, CIN = 1, SUM falling", ADDER, "fall",
+    TimedPath("adder_a_fall_b1_cin1", "adder A falling, B = CIN = 1, SUM falling", ADDER, "rise",
+              (("b", 1), ("cin", 1), ("a1", 1), ("s", 0))),
+    TimedPath("adder_a_fall_b0_cin1", "adder A falling, B = 0, CIN = 1, SUM rising", ADDER, "rise",
               (("b", 0), ("cin", 1), ("a1", 1), ("s", 0))),
-    TimedPath("adder_a_fall_unequal", "adder A falling, B = 0, CIN = 1, SUM rising", ADDER, "rise",
-              (("b", 0), ("cin", 1), ("a1", 1), ("s", 0))),
+    TimedPath("adder_a_fall_b1_cin0", "adder A falling, B = 1, CIN = 0, SUM rising", ADDER, "rise",
+              (("b", 1), ("cin", 0), ("a1", 1), ("s", 0))),
     TimedPath("enable_z_rise", "bus enable, Z rising from 0 (A = 1)", ENABLE, "fall",
               (("a", 1), ("a0", 0), ("s", 1)), before=(("a", 0),)),
     TimedPath("enable_z_fall", "bus enable, Z falling from 1 (A = 0)", ENABLE, "fall",
@@ -426,6 +435,12 @@ def check_timing(path, timing, functions, source="sta"):
     return timing.arrival
 
 
+def stage_rows(path, timing):
+    """[(pin, arrival, slew)] in ns of the stage outputs on a reported path."""
+    outputs = [f"{stage.instance}/{stage.arc[1]}" for stage in path.chain.stages]
+    return [(row.pin, row.time, row.slew) for row in timing.rows if row.pin in outputs]
+
+
 # ngspice
 
 def _environment():
@@ -494,10 +509,12 @@ def settings(path, functions, vdd=kit.VDD):
     waves = {port: pulse.pwl([(at, level * vdd) for at, level in corners]) for port, corners in waves.items()}
 
     nets = sorted(chain.driven())
+    outputs = {f"{stage.instance}/{stage.arc[1]}": stage.net(stage.arc[1]) for stage in chain.stages}
+    stages = [(outputs[pin], edge) for pin, edge in edges(path, functions) if pin in outputs]
     return dict(key=path.key, waves=waves, input=chain.input, output=chain.output, input_edge=path.edge,
-                output_edge=edges(path, functions)[-1][1], half=vdd / 2, edge_at=f"{edge_at:.6e}", nets=nets,
-                stop=edge_at + ramp + WINDOW, before={net: before[net] for net in nets},
-                after={net: after[net] for net in nets})
+                output_edge=stages[-1][1], half=vdd / 2, low=SLEW_LOW * vdd, high=SLEW_HIGH * vdd,
+                edge_at=f"{edge_at:.6e}", stages=stages, nets=nets, stop=edge_at + ramp + WINDOW,
+                before={net: before[net] for net in nets}, after={net: after[net] for net in nets})
 
 
 def commands(setting, stop, step):
@@ -506,14 +523,15 @@ def commands(setting, stop, step):
 
 
 def read_result(output, setting, vdd=kit.VDD, source="ngspice"):
-    """The delay in ns of one path's transient, after every stage output is held to its levels."""
+    """(delay, [(net, arrival, slew)] of the stage outputs on the path) in ns of one path's transient, after every
+    driven net is held to its levels."""
     tag = "@@path"
     found = [line.split()[1:] for line in output.splitlines() if line.split()[:1] == [tag]]
-    nets = setting["nets"]
+    nets, stages = setting["nets"], setting["stages"]
     if len(found) != 1:
         raise PathsError(f"{source}: {setting['key']}: {len(found)} result lines")
     words = found[0]
-    if len(words) != 2 + 2 * len(nets) or words[0] != setting["key"]:
+    if len(words) != 2 + 2 * len(stages) + 2 * len(nets) or words[0] != setting["key"]:
         raise PathsError(f"{source}: {setting['key']}: cannot read the result '{' '.join(words)}'")
     try:
         values = [float(word) for word in words[1:]]
@@ -521,7 +539,7 @@ def read_result(output, setting, vdd=kit.VDD, source="ngspice"):
         raise PathsError(f"{source}: {setting['key']}: not a number in '{' '.join(words)}'") from None
     if not all(math.isfinite(value) for value in values):
         raise PathsError(f"{source}: {setting['key']}: not a finite number in '{' '.join(words)}'")
-    delay, levels = values[0], values[1:]
+    delay, timing, levels = values[0], values[1:1 + 2 * len(stages)], values[1 + 2 * len(stages):]
     for when, offset in (("before", 0), ("after", len(nets))):
         for index, net in enumerate(nets):
             volts, level = levels[offset + index], setting[when][net]
@@ -531,7 +549,10 @@ def read_result(output, setting, vdd=kit.VDD, source="ngspice"):
                                  f"{SETTLED_SHARE:.0%} of {level * vdd:g} V")
     if not delay > 0:
         raise PathsError(f"{source}: {setting['key']}: a delay of {delay} s")
-    return delay * 1e9
+    arrivals = [(net, timing[2 * index] * 1e9, timing[2 * index + 1] * 1e9) for index, (net, _) in enumerate(stages)]
+    if any(not slew > 0 for _, _, slew in arrivals):
+        raise PathsError(f"{source}: {setting['key']}: a stage slew that is not above 0")
+    return delay * 1e9, arrivals
 
 
 def deck_levels(circuit_text, command_lines, ports_of, vdd=kit.VDD):
@@ -604,7 +625,8 @@ def agree(path, deck, constants):
 
 
 def simulate(deck_text, settings_list, folder, halve=()):
-    """{(path key, step): delay in ns} of one chain at one corner, one ngspice session in its own folder."""
+    """{(path key, step): (delay, stage arrivals)} of one chain at one corner (read_result), one ngspice session in
+    its own folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "paths.sp"
@@ -628,6 +650,7 @@ class Result:
     corner: str
     sta: float
     spice: float
+    stages: tuple = ()
 
     @property
     def error(self):
@@ -679,6 +702,15 @@ def report_text(results, steps, run, command, libraries, seconds, workers):
                           if other == key)
         lines.append(f"Halving the maximum step from {MAX_STEP * 1e12:g} ps moved the delay of {key} by {moves}, "
                      f"against a limit of {STEP_SHARE:.1%}.")
+    broad = [result for result in results if abs(result.error) > BOUND / 2]
+    if broad:
+        lines += ["", f"Stage by stage, each path beyond {BOUND / 2:.0%}:", "",
+                  "| path | corner | stage output | OpenSTA arrival (ps) | ngspice arrival (ps) | OpenSTA slew (ps) "
+                  "| ngspice slew (ps) |", "|---|---|---|---|---|---|---|"]
+        for result in broad:
+            for pin, arrival, slew, simulated_arrival, simulated_slew in result.stages:
+                lines.append(f"| {result.path.title} | {result.corner} | {pin} | {arrival * 1e3:.2f} | "
+                             f"{simulated_arrival * 1e3:.2f} | {slew * 1e3:.2f} | {simulated_slew * 1e3:.2f} |")
     missed = [result for result in results if not result.passed]
     largest = worst(results)
     lines += ["", f"{len(results) - len(missed)} of {len(results)} paths pass. The largest error is "
@@ -723,7 +755,8 @@ def run(corners, lib, netlists, out, report, workers=2, command="jigaged paths",
                 folder = out / corner / chain.key / path.key
                 text, log = run_sta(path, library, out / "netlists" / f"{chain.module}.v", folder, functions)
                 timing = parse_sta(text, str(log))
-                timings[path.key, corner] = check_timing(path, timing, functions, str(log))
+                timings[path.key, corner] = (check_timing(path, timing, functions, str(log)),
+                                             stage_rows(path, timing))
                 setting = settings(path, functions)
                 lines = commands(setting, setting["stop"], MAX_STEP)
                 write_text(folder / "commands.sp", "\n".join(lines) + "\n")
@@ -740,9 +773,14 @@ def run(corners, lib, netlists, out, report, workers=2, command="jigaged paths",
     delays = {(key, corner, step): delay for (_, corner, *_), result in zip(jobs, found)
               for (key, step), delay in result.items()}
 
-    results = [Result(path, corner, timings[path.key, corner], delays[path.key, corner, MAX_STEP])
-               for corner in corners for path in paths]
-    steps = {(key, corner): (delays[key, corner, MAX_STEP], delays[key, corner, MAX_STEP / 2])
+    results = []
+    for corner in corners:
+        for path in paths:
+            (sta, sta_stages), (delay, arrivals) = timings[path.key, corner], delays[path.key, corner, MAX_STEP]
+            stages = tuple((pin, time_at, slew, arrival, simulated)
+                           for (pin, time_at, slew), (_, arrival, simulated) in zip(sta_stages, arrivals))
+            results.append(Result(path, corner, sta, delay, stages))
+    steps = {(key, corner): (delays[key, corner, MAX_STEP][0], delays[key, corner, MAX_STEP / 2][0])
              for key in halve for corner in corners}
     write_text(report, report_text(results, steps, revision(), command, lib, time.monotonic() - begin, workers))
 

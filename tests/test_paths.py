@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/paths"
 FRESH = ROOT / "lib/jigaged_tt_025C_1v80_fresh.lib"
 NETLISTS = ROOT / "build/netlists"
-ADDER_PATH = next(path for path in paths.PATHS if path.key == "adder_a_fall_unequal")
+ADDER_PATH = next(path for path in paths.PATHS if path.key == "adder_a_fall_b0_cin1")
 
 # one clkinv_8 on its own, at a point where the two output edges differ by far more than the tolerance
 INVERTER = paths.Chain("inverter", (paths.Stage("inverter", "clkinv_8", (("A", "in"), ("Y", "out")), ("A", "Y")),),
@@ -27,7 +27,7 @@ def functions():
 
 
 def case_log():
-    return (CASES / "adder_a_fall_unequal_sta.txt").read_text().split("\n", 1)[1]
+    return (CASES / "adder_a_fall_b0_cin1_sta.txt").read_text().split("\n", 1)[1]
 
 
 # bound and worst
@@ -113,19 +113,23 @@ def levels(setting, when):
 
 def test_a_missing_or_garbled_result_fails(functions):
     setting = paths.settings(ADDER_PATH, functions)
-    key, good = setting["key"], [3e-10, *levels(setting, "before"), *levels(setting, "after")]
-    assert paths.read_result(output_of(setting, key, *good), setting) == pytest.approx(0.3)
+    stages = [5e-11, 3e-11, 2.5e-10, 7e-11, 3e-10, 9e-11]
+    before = 1 + len(stages)
+    key, good = setting["key"], [3e-10, *stages, *levels(setting, "before"), *levels(setting, "after")]
+    delay, arrivals = paths.read_result(output_of(setting, key, *good), setting)
+    assert delay == pytest.approx(0.3) and arrivals[1] == ("sum", pytest.approx(0.25), pytest.approx(0.07))
     for output, message in [
         ("no result here", "0 result lines"),
         (output_of(setting, key, *good) + "\n@@path " + " ".join(str(word) for word in [key, *good]),
          "2 result lines"),
         (output_of(setting, key, *good[:-1]), "cannot read"),
-        (output_of(setting, "adder_a_rise_equal", *good), "cannot read"),
+        (output_of(setting, "adder_a_rise_b0_cin0", *good), "cannot read"),
         (output_of(setting, key, "3e-1O", *good[1:]), "not a number"),
         (output_of(setting, key, "nan", *good[1:]), "not a finite number"),
         (output_of(setting, key, -3e-10, *good[1:]), "a delay of"),
         (output_of(setting, key, *good[:-1], 0.8), "at the end"),
-        (output_of(setting, key, good[0], 0.2, *good[2:]), "before the edge"),
+        (output_of(setting, key, *good[:before], 0.2, *good[before + 1:]), "before the edge"),
+        (output_of(setting, key, *good[:2], 0, *good[3:]), "stage slew"),
     ]:
         with pytest.raises(PathsError, match=message):
             paths.read_result(output, setting)
@@ -239,18 +243,32 @@ def test_a_missing_tool_or_library_fails(agreement, functions, monkeypatch, tmp_
         constants_of(agreement, functions, name="no_tool")
 
 
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(PathsError, match="no such netlist"):
+        paths.run(["fresh"], ROOT / "lib", tmp_path, tmp_path / "out", tmp_path / "paths.md", paths=(ADDER_PATH,))
+
+
+def test_the_command_fails_when_it_cannot_run(tmp_path):
+    assert cli.main(["paths", "--lib", str(tmp_path), "--out", str(tmp_path / "out"),
+                     "--report", str(tmp_path / "paths.md")]) == 1
+    assert not (tmp_path / "paths.md").exists()
+
+
 def test_the_command_fails_on_a_miss(monkeypatch, tmp_path):
-    monkeypatch.setattr(paths, "run", lambda *arguments: ([], {}, ["adder_a_rise_equal at fresh: +10.01%"]))
+    monkeypatch.setattr(paths, "run", lambda *arguments: ([], {}, ["adder_a_rise_b0_cin0 at fresh: +10.01%"]))
     with pytest.raises(SystemExit, match="1 failed"):
         cli.main(["paths", "--out", str(tmp_path), "--report", str(tmp_path / "paths.md")])
 
 
-# one short path against opensta's table and the characteriser's own point
+# one short path against opensta's table and the characteriser's own point, and the paths that miss
+MISSES = tuple(path for path in paths.PATHS if path.key in ("adder_a_rise_b0_cin0", "adder_a_fall_b1_cin1"))
+
+
 @pytest.fixture(scope="module")
-def one_stage(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("one_stage")
-    results, _, problems = paths.run(["fresh"], ROOT / "lib", NETLISTS, folder, folder / "paths.md", workers=1,
-                                     paths=INVERTER_PATHS, halve=())
+def real_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("real_run")
+    results, _, problems = paths.run(["fresh"], ROOT / "lib", NETLISTS, folder, folder / "paths.md", workers=2,
+                                     paths=INVERTER_PATHS + MISSES, halve=())
     name = kit.full_name("clkinv_8")
     netlist_path = NETLISTS / "fresh" / f"{name}.sp"
     cell = arcs.read_cell(name, netlist_path)
@@ -266,24 +284,45 @@ def one_stage(tmp_path_factory):
         for edge, point in zip(("rise", "fall"), points):
             second[edge] = combinational.check([point], combinational.simulate(session, combinational.commands(),
                                                                               point), deck)[0][0]
-    return {result.path.edge: result for result in results}, problems, second
+    return {result.path.key: result for result in results}, problems, second
 
 
-def test_one_stage_against_the_characteriser(one_stage):
-    found, problems, second = one_stage
+def test_one_stage_against_the_characteriser(real_run):
+    found, problems, second = real_run
     relative, absolute = SECOND_TOLERANCE
     assert abs(second["rise"] - second["fall"]) > 4 * absolute
     for edge in ("rise", "fall"):
-        print(f"clkinv_8 at {INVERTER.slew} ns and {INVERTER.load} pF, input {edge}: "
-              f"{found[edge].spice * 1e3:.3f} ps on the path, {second[edge] * 1e3:.3f} ps from the characteriser")
-        assert abs(found[edge].spice - second[edge]) <= max(relative * second[edge], absolute)
-    assert not problems
+        delay = found[f"inverter_{edge}"].spice
+        print(f"clkinv_8 at {INVERTER.slew} ns and {INVERTER.load} pF, input {edge}: {delay * 1e3:.3f} ps on the "
+              f"path, {second[edge] * 1e3:.3f} ps from the characteriser")
+        assert abs(delay - second[edge]) <= max(relative * second[edge], absolute)
+    assert not [line for line in problems if line.startswith("inverter_")]
 
 
-def test_one_stage_against_the_table(one_stage):
-    found, _, _ = one_stage
+def test_one_stage_against_the_table(real_run):
+    found, _, _ = real_run
     for edge, output_edge in (("rise", "fall"), ("fall", "rise")):
         table = views.table_delay(FRESH, kit.full_name("clkinv_8"), "Y", "A", output_edge, INVERTER.slew,
                                   INVERTER.load)
-        print(f"clkinv_8 input {edge}: OpenSTA {found[edge].sta * 1e3:.4f} ps, table {table * 1e3:.4f} ps")
-        assert found[edge].sta == pytest.approx(table, abs=2e-6)
+        sta = found[f"inverter_{edge}"].sta
+        print(f"clkinv_8 input {edge}: OpenSTA {sta * 1e3:.4f} ps, table {table * 1e3:.4f} ps")
+        assert sta == pytest.approx(table, abs=2e-6)
+
+
+@pytest.mark.xfail(strict=True, reason="listed: one group of fa_1's SUM holds B = CIN = 0 and B = CIN = 1 (the "
+                                       "positive_unate group with its when, or the non_unate group of ecb4a0a), and "
+                                       "A rising takes 40 ps longer with B = CIN = 1, so OpenSTA gives this path the "
+                                       "slower state's delay, +13% on the preview of 2026-12-21")
+def test_adder_a_rising_with_b_and_cin_low(real_run):
+    result = real_run[0]["adder_a_rise_b0_cin0"]
+    print(f"{result.path.title}: {result.error:+.2%}")
+    assert result.passed
+
+
+@pytest.mark.xfail(strict=True, reason="listed: one group of fa_1's SUM holds B = CIN = 0 and B = CIN = 1, and A "
+                                       "falling takes 155 ps less with B = CIN = 1, so OpenSTA gives this path the "
+                                       "slower state's delay, +24% on the preview of 2026-12-21")
+def test_adder_a_falling_with_b_and_cin_high(real_run):
+    result = real_run[0]["adder_a_fall_b1_cin1"]
+    print(f"{result.path.title}: {result.error:+.2%}")
+    assert result.passed
