@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from jigaged import cli, kit, netlist, paths, spice, views
+from jigaged import cli, kit, liberty, netlist, paths, spice
 from jigaged.characterise import arcs, combinational
+from jigaged.characterise.grid import bilinear
 from jigaged.paths import PathsError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,9 +14,10 @@ FRESH = ROOT / "lib/jigaged_tt_025C_1v80_fresh.lib"
 NETLISTS = ROOT / "build/netlists"
 ADDER_PATH = next(path for path in paths.PATHS if path.key == "adder_a_fall_b0_cin1")
 
-# one clkinv_8 on its own, at a point where the two output edges differ by far more than the tolerance
+# one clkinv_8 on its own, at a point where its two output edges differ in delay and in slew by more than twice
+# the tolerance of the second simulation
 INVERTER = paths.Chain("inverter", (paths.Stage("inverter", "clkinv_8", (("A", "in"), ("Y", "out")), ("A", "Y")),),
-                       "in", "out", 0.2, 0.15)
+                       "in", "out", 1.0, 0.03)
 INVERTER_PATHS = tuple(paths.TimedPath(f"inverter_{edge}", f"inverter, input {edge}", INVERTER, edge, ())
                        for edge in ("rise", "fall"))
 SECOND_TOLERANCE = (0.01, 1e-3)
@@ -283,30 +285,45 @@ def real_run(tmp_path_factory):
     with spice.Session(deck, deck.parent) as session:
         for edge, point in zip(("rise", "fall"), points):
             second[edge] = combinational.check([point], combinational.simulate(session, combinational.commands(),
-                                                                              point), deck)[0][0]
+                                                                              point), deck)[0]
     return {result.path.key: result for result in results}, problems, second
 
 
 def test_one_stage_against_the_characteriser(real_run):
     found, problems, second = real_run
     relative, absolute = SECOND_TOLERANCE
-    assert abs(second["rise"] - second["fall"]) > 4 * absolute
+    for index in (0, 1):
+        rise, fall = second["rise"][index], second["fall"][index]
+        assert abs(rise - fall) > 2 * max(relative * max(rise, fall), absolute)
     for edge in ("rise", "fall"):
-        delay = found[f"inverter_{edge}"].spice
-        print(f"clkinv_8 at {INVERTER.slew} ns and {INVERTER.load} pF, input {edge}: {delay * 1e3:.3f} ps on the "
-              f"path, {second[edge] * 1e3:.3f} ps from the characteriser")
-        assert abs(delay - second[edge]) <= max(relative * second[edge], absolute)
+        result = found[f"inverter_{edge}"]
+        (_, _, _, arrival, slew), = result.stages
+        print(f"clkinv_8 at {INVERTER.slew} ns and {INVERTER.load} pF, input {edge}: delay {result.spice * 1e3:.3f} ps "
+              f"and slew {slew * 1e3:.3f} ps on the path, {second[edge][0] * 1e3:.3f} ps and "
+              f"{second[edge][1] * 1e3:.3f} ps from the characteriser")
+        for value, expected in ((result.spice, second[edge][0]), (arrival, second[edge][0]), (slew, second[edge][1])):
+            assert abs(value - expected) <= max(relative * expected, absolute)
     assert not [line for line in problems if line.startswith("inverter_")]
+
+
+def table_value(name):
+    cell = liberty.read(FRESH, [kit.full_name("clkinv_8")]).one("cell", kit.full_name("clkinv_8"))
+    table = cell.one("pin", "Y").one("timing").one(name)
+    slews, loads = (liberty.numbers(table.attr(name)[0]) for name in ("index_1", "index_2"))
+    return bilinear(slews, loads, [liberty.numbers(row) for row in table.attr("values")], INVERTER.slew,
+                    INVERTER.load)
 
 
 def test_one_stage_against_the_table(real_run):
     found, _, _ = real_run
     for edge, output_edge in (("rise", "fall"), ("fall", "rise")):
-        table = views.table_delay(FRESH, kit.full_name("clkinv_8"), "Y", "A", output_edge, INVERTER.slew,
-                                  INVERTER.load)
-        sta = found[f"inverter_{edge}"].sta
-        print(f"clkinv_8 input {edge}: OpenSTA {sta * 1e3:.4f} ps, table {table * 1e3:.4f} ps")
-        assert sta == pytest.approx(table, abs=2e-6)
+        result = found[f"inverter_{edge}"]
+        (_, arrival, slew, _, _), = result.stages
+        delay, transition = table_value(f"cell_{output_edge}"), table_value(f"{output_edge}_transition")
+        print(f"clkinv_8 input {edge}: OpenSTA {result.sta * 1e3:.4f} ps and {slew * 1e3:.4f} ps, table "
+              f"{delay * 1e3:.4f} ps and {transition * 1e3:.4f} ps")
+        assert result.sta == pytest.approx(delay, abs=2e-6) and arrival == pytest.approx(delay, abs=2e-6)
+        assert slew == pytest.approx(transition, abs=2e-6)
 
 
 @pytest.mark.xfail(strict=True, reason="listed: one group of fa_1's SUM holds B = CIN = 0 and B = CIN = 1 (the "
