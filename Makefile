@@ -10,10 +10,11 @@ SAMPLE := clkinv_8 o2bb2ai_1
 CORNERS := fresh eol_median eol_high
 # a build that outlasts a session keeps its records outside the work tree
 RECORDS ?= build/library/records
+PATHS_REPORT ?= reports/paths.md
 export TMPDIR ?= /tmp
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv extract eta eta-check stress shift age library sample verilog pytest constraint-check signoff accuracy test bench views clean
+.PHONY: all venv extract eta eta-check stress shift age library sample verilog pytest constraint-check three-state-check paths signoff accuracy test bench views clean
 
 all: eta library
 
@@ -69,6 +70,17 @@ constraint-check: age
 		/usr/bin/time -f "stage $@ $$corner: %e s wall" $(JIGAGED) check-constraints --corner $$corner \
 			--workers $(WORKERS) || status=1; done; exit $$status
 
+# ebufn_4's Z tables simulated again at the index less Z's own capacitance, within the arc bound
+three-state-check: age
+	status=0; for corner in $(CORNERS); do \
+		/usr/bin/time -f "stage $@ $$corner: %e s wall" $(JIGAGED) check-three-state --corner $$corner \
+			--workers $(WORKERS) || status=1; done; exit $$status
+
+# whole timed paths of the committed libraries against ngspice, within 10% at every corner
+paths: age
+	$(TIMED) $(JIGAGED) paths --corners $(CORNERS) --lib lib --workers $(WORKERS) --out build/paths \
+		--report $(PATHS_REPORT) --command "make paths"
+
 signoff:
 	$(TIMED) signoff run signoff/jigaged.toml
 
@@ -77,7 +89,10 @@ accuracy:
 	$(TIMED) $(JIGAGED) accuracy --run "\`signoff run\` on commit $$(git rev-parse --short HEAD) of $$(date -u +%F)" \
 		--notes reports/kit_point_note.md
 
-test: eta-check sample pytest views signoff
+# the committed reports/paths.md is written by make paths alone
+test: eta-check sample pytest three-state-check views
+	$(MAKE) paths PATHS_REPORT=build/paths/paths.md
+	$(MAKE) signoff
 
 # yosys, icarus and opensta on a small design at every corner, from the committed libraries
 views: venv

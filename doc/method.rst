@@ -370,6 +370,85 @@ the kit's seven by seven axes, which the refined axes contain. ``make sample`` c
 cells on the kit's axes alone, and ``signoff`` compares the two samples, so a stale table is caught at a
 third of the cost of the refined axes.
 
+Three-state check
+-----------------
+
+``signoff``'s arcs check places the whole load index of a three-state output outside the cell, so its
+delay and slew items of ebufn_4's Z stand on a 'tool:' row, and ``make three-state-check`` checks those
+tables in their place at every corner. ebufn_4 is simulated on the corner's aged netlist through the
+characteriser's own decks and measurements, at the written index less the ``capacitance`` of Z in the
+library under check. Each entry is formed as in the table, from the slowest delay and the largest slew
+over the side states and input edges that give the output edge, and is compared with Liberty's bilinear
+interpolation of the written table. A row fails when the two differ by more than the arc bound (5% or
+2 ps, whichever is larger).
+
+======== ======================================================================
+arc      compared
+======== ======================================================================
+A to Z   delay and slew of both edges, with TE_B low
+enable   delay and slew of both edges, each in the state of A that gives it
+disable  the two delays, whose transitions are scalar zeros
+======== ======================================================================
+
+The points lie on the kit's seven by seven grid, whose loads are the kit's index less the kit's
+5.204 fF of Z. Every table is checked at the centre of each of the 36 grid cells and at five grid
+points (the four corners and the middle), which is 246 simulations and 410 transients a corner. A
+centre lies between points of the refined axes unless refinement added that midpoint. The whole grid
+(``--whole-grid``) costs about twice as much.
+
+The check fails without writing rows when the library has no ebufn_4, Z has no capacitance, a table's
+first load is not above that capacitance, a kit point is not on the written axes, or a simulation
+result is missing or is not a pair of finite numbers. Otherwise every row is written to
+build/three_state_check/CORNER.csv, and the check fails when any row misses, naming the row farthest
+past its bound. Grid rows repeat the characteriser's own simulation, so they confirm the load mapping
+and what was written; tests/test_three_state_check.py compares the simulation itself with a separate
+plain deck, A to Z at the fresh corner at 53.1 ps and 3.80 fF outside Z, within 0.5% or 1 ps (116.75 ps
+for the rise in both). The same deck puts the rise 38.3 ps later with 8.911 fF more on Z, so a load on
+the wrong side of Z's capacitance or a swapped edge is caught.
+
+Timed paths
+-----------
+
+``make paths`` checks whole paths rather than single arcs. Short chains of the library's cells are timed
+in OpenSTA against each corner's Liberty and simulated in ngspice on that corner's aged netlists, and
+every path must lie within 10% of ngspice at every corner.
+
+======== ========================================================== =============== =========
+chain    stages                                                     input slew (ns) load (pF)
+======== ========================================================== =============== =========
+adder    clkinv_8 A to Y, fa_1 A to SUM, mux2i_2 A0 to Y (S = 0)    0.1             0.02
+enable   ebufn_4 TE_B to Z, mux2i_2 A1 to Y (S = 1)                 0.15            0.01
+select   clkinv_8 A to Y, mux2i_2 S to Y                            0.05            0.03
+======== ========================================================== =============== =========
+
+The adder chain runs with A rising and falling in every state of B and CIN, so that every group of A to
+SUM is timed. The select chain runs with both edges of S, with A0 and A1 at 1 and 0 and at 0 and 1. The
+enable chain runs once for each edge of Z.
+
+OpenSTA runs sta/paths.tcl once a path on a Verilog netlist of the chain, with the side inputs held by
+``set_case_analysis``, the slew set by ``set_input_transition`` and the load by ``set_load``. It reports
+the path through every stage output, each on its own edge, to six digits. The edges are given because
+OpenSTA times a three-state enable to both edges of Z whatever A holds. The report must run through
+exactly the pins, cells and edges that the cells' functions give, and every line of the log must be
+accounted for. OpenSTA's logic value of each side input must equal the level at which the deck holds it.
+
+ngspice holds one deck a chain and corner open in pipe mode (decks/paths.sp.j2) and runs one transient a
+path (decks/paths_path.j2), with one thread and a folder of its own. The input is the library's
+``ramp``. The delay runs from the input at 50% to the output's last 50% crossing, and every net a cell
+drives must lie within 5% of VDD of its logic level when the measured edge starts and at the end of the
+transient. The maximum step is 2 ps, and every run repeats the first path at 1 ps, which must move its
+delay by less than 0.1%.
+
+An enable path starts from DC with TE_B low and A at the other value, so that the driver holds Z at the
+rail it will leave. TE_B then rises, A moves, and TE_B falls at the measured edge. A switch of 1 Ω holds
+Z at its first rail until 50 ps before that edge, as in the enable arc (Three-state outputs), because a
+floating Z is kicked 0.18 V past its rail when A moves, which made the fresh enable path up to 8.6 ps
+slower.
+
+tests/test_paths.py compares a single clkinv_8 at 1.0 ns and 0.03 pF with the characteriser's own point:
+delay and slew must agree within 1% or 1 ps for both edges (0.011 ps and 0.05 ps apart), and OpenSTA's
+delay and slew must equal the Liberty tables interpolated at that point within 2e-6 ns.
+
 Flip-flop
 ---------
 

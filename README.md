@@ -60,8 +60,11 @@ Each command does all set-up on a fresh machine, the Python environment included
 
     make          # the main job: η, then extract, stress, shift, age and characterise on profiles/default.toml
     make eta      # σVth0 and η of every flavour and geometry from the kit's mismatch, into reports/eta.csv
-    make test     # the η table and the CI sample rebuilt and compared, pytest, make views at every corner, and signoff run
+    make test     # the η table and the CI sample rebuilt and compared, pytest, the three-state check, make views,
+                  # the timed paths at every corner, and signoff run
     make verilog  # Verilog models with specify blocks from the committed fresh library, into verilog/
+    make paths    # chains of cells timed in OpenSTA against ngspice at every corner, into reports/paths.md
+    make three-state-check  # ebufn_4's Z tables against ngspice at the index less Z's own capacitance
 
 `make PROFILE=path/to/profile.toml` runs the flow on another mission profile. `make library` keeps every
 simulated point and constraint search as a record under build/library/records, or under RECORDS if it is
@@ -73,11 +76,22 @@ again a third of the way into that interval and requires the table to agree with
 joins `make test` when the libraries hold constraint tables.
 
 `make views` maps a small design with Yosys against each corner's library, simulates the mapped netlist
-in Icarus against the design, and times it in OpenSTA, which writes SDF and reads it back
-(doc/method.rst, Views). It writes each corner's netlist, logs and SDF under build/views/, with one line
-a corner in build/views/summary.txt. It fails on any warning of Yosys, Icarus or OpenSTA, on a cell that
-is not in the corner's library, on outputs that differ from the design's, and on an SDF delay that does
-not match the Liberty table.
+in Icarus against the design, and times it in OpenSTA, which writes SDF with its typical values and reads
+it back (doc/method.rst, Views). The SDF is rewritten for Icarus, which does not read COND, and
+OpenSTA reads the rewrite again and must give the same delay on every arc; Icarus annotates it onto the
+mapped netlist with its SDF warnings on and must give the design's outputs on every input vector
+(doc/method.rst, SDF for Icarus). It writes each corner's netlist, logs and SDF under build/views/, with
+one line a corner in build/views/summary.txt. It fails on any warning of Yosys, Icarus or OpenSTA, on any
+SDF message of Icarus, on a cell that is not in the corner's library, on outputs that differ from the
+design's, and on an SDF delay that does not match the Liberty table.
+
+`make paths` times short chains of the library's cells in OpenSTA against each corner's library (an
+inverter into fa_1's SUM into mux2i_2, ebufn_4's enable into mux2i_2, and mux2i_2's select), simulates the
+same chains in ngspice on the aged netlists, and fails where a path misses ngspice by more than 10%
+(doc/method.rst, Timed paths). `make three-state-check` simulates ebufn_4 again at every corner and
+compares Z's delay and slew tables with the simulation on and between the kit's grid points, within the
+arc bound, at the written index less Z's own capacitance, where `signoff` would place the whole index
+outside the cell (doc/method.rst, Three-state check). Both are accuracy gates in `make test`.
 
 `make bench` prints the transients and CPU seconds that a table point and a constraint search of
 sdfxtp_1 cost. `make accuracy` writes reports/accuracy.md from the report of the last whole
