@@ -263,14 +263,14 @@ def test_the_command_fails_on_a_miss(monkeypatch, tmp_path):
 
 
 # one short path against opensta's table and the characteriser's own point, and the paths that miss
-MISSES = tuple(path for path in paths.PATHS if path.key in ("adder_a_rise_b0_cin0", "adder_a_fall_b1_cin1"))
+OWN_STATE_PATHS = tuple(path for path in paths.PATHS if path.key in ("adder_a_rise_b0_cin0", "adder_a_fall_b1_cin1"))
 
 
 @pytest.fixture(scope="module")
 def real_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("real_run")
     results, _, problems = paths.run(["fresh"], ROOT / "lib", NETLISTS, folder, folder / "paths.md", workers=2,
-                                     paths=INVERTER_PATHS + MISSES, halve=())
+                                     paths=INVERTER_PATHS + OWN_STATE_PATHS, halve=())
     name = kit.full_name("clkinv_8")
     netlist_path = NETLISTS / "fresh" / f"{name}.sp"
     cell = arcs.read_cell(name, netlist_path)
@@ -326,20 +326,10 @@ def test_one_stage_against_the_table(real_run):
         assert slew == pytest.approx(transition, abs=2e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="listed: one group of fa_1's SUM holds B = CIN = 0 and B = CIN = 1 (the "
-                                       "positive_unate group with its when, or the non_unate group of ecb4a0a), and "
-                                       "A rising takes 40 ps longer with B = CIN = 1, so OpenSTA gives this path the "
-                                       "slower state's delay, +13% on the preview of 2026-12-21")
-def test_adder_a_rising_with_b_and_cin_low(real_run):
-    result = real_run[0]["adder_a_rise_b0_cin0"]
-    print(f"{result.path.title}: {result.error:+.2%}")
-    assert result.passed
-
-
-@pytest.mark.xfail(strict=True, reason="listed: one group of fa_1's SUM holds B = CIN = 0 and B = CIN = 1, and A "
-                                       "falling takes 155 ps less with B = CIN = 1, so OpenSTA gives this path the "
-                                       "slower state's delay, +24% on the preview of 2026-12-21")
-def test_adder_a_falling_with_b_and_cin_high(real_run):
-    result = real_run[0]["adder_a_fall_b1_cin1"]
+# each state of fa_1's SUM has a group of its own: with one group a sense, the B = CIN = 0 and B = CIN = 1
+# paths took the other state's delay, +13% with A rising and +24% with A falling on the kit's axes
+@pytest.mark.parametrize("name", ["adder_a_rise_b0_cin0", "adder_a_fall_b1_cin1"])
+def test_the_faster_state_of_a_sense_takes_its_own_delay(real_run, name):
+    result = real_run[0][name]
     print(f"{result.path.title}: {result.error:+.2%}")
     assert result.passed
