@@ -10,8 +10,11 @@ workload and the searches of sdfxtp_1, X1 to X4 from the review of the changes t
 the warm-up and the constraint searches, Y1 to Y5 from the fourth review of the design, which changed the
 constraint searches and added the records, D1 to D4 from building those changes, E1 to E6 from the
 review of the change as built, F1 to F4 from building the flip-flop's refined tables and the second
-simulation of ebufn_4 against the kit, G1 to G4 from building the Verilog models and the views, and H1
-to H4 from a first check of whole timed paths and from the flip-flop's library builds.
+simulation of ebufn_4 against the kit, G1 to G4 from building the Verilog models and the views, H1
+to H4 from a first check of whole timed paths and from the flip-flop's library builds, K1 to K5 from the
+sixth review of the design, L1 to L6 from building the split pin pairs, the three-state load and the
+timed paths, J1 to J5 from the review of the plan's change for Icarus, and M1 to M5 from the review of
+the change to a group a side state.
 A finding whose part is not built yet points at its row in signoff/pending, where the rule it sets is
 written down.
 
@@ -653,3 +656,158 @@ written down.
      - the ``make library`` run of 2026-12-21 from a second worktree at 2343530 (its log kept as
        build/library/make_library.log there, the searches' logs in its run folders), pending
        spec:constraints:setup_hold
+   * - K1
+     - OpenSTA writes the two groups of a split pin pair as two IOPATHs with no edge or condition, and both
+       OpenSTA's and Icarus's SDF readers apply such an IOPATH to every path of the pin pair, so the second
+       overwrites the first; Icarus also ignores the polarity of ``+=>`` and ``-=>``.
+     - high
+     - Every group of a split pin pair carries ``when`` and ``sdf_cond``, so OpenSTA writes a COND IOPATH
+       for each and reads it back. Icarus does not read COND (L1), so the model's paths carry an edge
+       as well as the condition (J2) and the SDF for Icarus is rewritten by input edge.
+     - tests/test_sdf.py (fa_1's SUM in both senses through the SDF in OpenSTA and Icarus against
+       ngspice), tests/test_views.py (every arc of the read-back against OpenSTA's own SDF)
+   * - K2
+     - A 'tool:' row might not hold missed delays in a models configuration.
+     - medium
+     - None needed. The row is keyed on the delay and slew items of ebufn_4 alone, not on its
+       capacitance or other items.
+     - the ``signoff run`` of the rebuilt libraries (reports/accuracy.md), signoff/pending
+   * - K3
+     - The aged pulse-width tables would inherit the fresh corner's kink.
+     - high
+     - Not built yet. Every corner finds its own kink by bisecting the slew.
+     - pending spec:constraints:min_pulse_width
+   * - K4
+     - The budget priced every search as a warm one, and placement at 0.25 ps an axis left no margin.
+     - high
+     - Not built yet. Axes are placed from sweeps at 0.2 ps an axis.
+     - pending spec:constraints:setup_hold
+   * - K5
+     - ``write_sdf`` without ``-include_typ`` leaves the typical slot empty, and Icarus then keeps the
+       specify block's values without a message.
+     - high
+     - SDF is written with ``-include_typ``, Icarus runs with ``-sdf-warn``, and any SDF message fails.
+     - tests/test_views.py (one IOPATH doubled moves a_n[0] by exactly that delay, and back)
+   * - L1
+     - Icarus Verilog 13 does not read COND: ``vvp -sdf-warn`` prints "COND not supported" for every COND
+       entry and drops it, silently without the flag. Its reader matches an IOPATH to a specify path by
+       its pins and edge alone. K1's premise that Icarus matches a COND by its text does not hold.
+     - high
+     - The Verilog model gives every group of a split pin pair an edge-sensitive path for each input
+       edge under its ``sdf_cond``, and ``make views`` rewrites OpenSTA's SDF for Icarus by input edge
+       (doc/method.rst, SDF for Icarus).
+     - tests/test_verilog.py (Icarus takes each group by the input edge on tests/cases/verilog/split.lib),
+       tests/test_sdf.py
+   * - L2
+     - OpenSTA 3.1.0 does not match a COND whose parenthesised term holds a blank to its ``sdf_cond`` when
+       it reads its own SDF back ("IOPATH A -> SUM not found" for ``(~B & ~CIN) | (B & CIN)``).
+     - medium
+     - ``sdf_cond`` is written as a flat sum of products.
+     - tests/test_liberty.py (the condition of a when, and conditions of another form refused),
+       ``make views`` (read-back with no warning)
+   * - L3
+     - The disable arc ran one transient with a maximum step of a twentieth of the input ramp, 125 ps at
+       1.5 ns slew, and read the delay up to 7.6 ps early there (fresh, 0.5 fF outside: -7.79 ps against
+       -0.15 ps, and 294.9 ps against 299.7 ps). The first rebuild of 2026-12-21 left ebufn_4 out of the
+       fresh and eol_median libraries after three rounds, 2.43 ps and 2.04 ps past the arc bound at
+       1.447 ns, where the stepping error no grid interpolates. The earlier libraries held the same error;
+       the second simulation checked the disable only at 53 ps slew.
+     - high
+     - A coarse transient finds how fast Z leaves its rail (5% to 10% of VDD), and a fine one measures the
+       delay at a fortieth of that or of the ramp. The delay then lies within 0.06 ps of a run with a
+       maximum step of a sixteen-hundredth of the ramp at 0.1, 0.5, 1.0 and 1.5 ns (fresh, 3.8 fF outside,
+       both edges).
+     - tests/test_three_state.py (second simulation at 53 ps and at 1.5 ns, both edges)
+   * - L4
+     - With one group a sense, fa_1's positive group of A to SUM holds the slowest of B = CIN = 0 and
+       B = CIN = 1, so a path through the faster state took the other's delay: +13.3% with A rising and
+       B = CIN = 0, +24.4% with A falling and B = CIN = 1 (502 ps against 352 ps in the fa_1 stage),
+       fresh, on the kit's axes.
+     - high
+     - A split pin pair is written as one group a side state, each with the ``when`` of its own state.
+       This departs from the issue's one positive and one negative group, because the timed paths are an
+       accuracy gate and those two paths missed it. The change was reviewed (M1 to M5).
+     - tests/test_paths.py (the two paths, and every state of A to SUM in ``make paths``),
+       tests/test_characterise.py
+   * - L5
+     - Two code mutants of a review draw survived every test: the Vth mean's scale in the η step and the
+       enable switch's release edge, whose PWL was written outside the pulse generator.
+     - medium
+     - The switch is built by the pulse generator, which refuses times that do not increase.
+     - tests/test_eta.py (the mean Vth of nfet_01v8 and pfet_01v8_hvt at 1/0.15 against a nominal sweep:
+       681.5 and 871.7 mV against 679.0 and 873.9 mV, within four standard errors), tests/test_three_state.py
+       (the switch's waveform, and a switch that runs backwards)
+   * - L6
+     - OpenSTA 3.1.0 writes ebufn_4's TE_B to Z as the enable's two values and reads two values as the 01
+       and 10 transitions, so from its own SDF it annotates none of the four TE_B arcs; Icarus spreads the
+       two values over all six transitions and releases Z with the enable's delays.
+     - medium
+     - The SDF for Icarus holds six values, the releases from OpenSTA's own delay calculation of the
+       disable arcs. OpenSTA's own SDF is left as it writes it.
+     - tests/test_sdf.py (each release of Z in Icarus against OpenSTA), pending spec:views:sdf
+   * - J1
+     - OpenSTA writes one value triple where rise and fall are equal, as for a side input tied to a
+       constant, and the rewrite expected two.
+     - medium
+     - One triple stands for rise and fall, as SDF has it.
+     - tests/test_sdf.py
+   * - J2
+     - Edge paths without a condition drop the state-dependent paths that a simulator reading COND needs,
+       and ``if`` paths without an edge cannot be reached by an SDF written by edge.
+     - high
+     - Each group gets ``if (sdf_cond) (posedge A => (Y : A))`` and the negedge path.
+     - tests/test_verilog.py
+   * - J3
+     - The disable delays of ebufn_4 were lost in the SDF that Icarus reads.
+     - medium
+     - As L6.
+     - tests/test_sdf.py
+   * - J4
+     - OpenSTA writes INTERCONNECT lines that Icarus refuses without ``-ginterconnect``, and Icarus
+       reports SDF errors on standard output with exit code 0.
+     - medium
+     - The zero INTERCONNECTs are left out of the SDF for Icarus, a non-zero one fails the rewrite, and
+       any line of Icarus's output that mentions SDF or is not a vector fails the corner.
+     - tests/test_sdf.py, tests/test_views.py
+   * - J5
+     - A rewrite that swaps the rise slots of the two input edges passes a check of arrival times, because
+       an arrival is the worst over both edges.
+     - high
+     - OpenSTA's delay of every arc after reading the SDF for Icarus is compared with its delay after its
+       own SDF, and Icarus is timed in every side state of every split pin pair.
+     - tests/test_views.py (swapped rises pass the arrivals and fail arc by arc), tests/test_sdf.py
+   * - M1
+     - Icarus matches an IOPATH by edge alone, so the SDF for Icarus holds one value a pin pair, input
+       edge and output edge, and Icarus times each state at the slowest state of its sense: A falling with
+       B = CIN = 1 takes 0.50 ns against its own 0.35 ns on a toy cell. Without SDF Icarus takes each
+       state's own delay from the model.
+     - high
+     - Open. Each slot of the SDF for Icarus is the slowest group that gives it, never faster than a
+       state. Per-instance delays of each group as module parameters of the model, set from OpenSTA's
+       COND IOPATHs, would give Icarus every state's own delay.
+     - tests/test_sdf.py, pending spec:views:icarus_state_delay
+   * - M2
+     - The source of the SDF for Icarus was not stated, and Icarus drops a whole file with a malformed
+       COND with exit code 0.
+     - medium
+     - The SDF for Icarus is made from OpenSTA's own file, every IOPATH accounted for, and any SDF line
+       fails.
+     - tests/test_sdf.py
+   * - M3
+     - Where a side input changes in the same time step as the input, Icarus takes the smallest delay of
+       the inputs that changed, so "never faster than the state" holds for one input change alone.
+     - low
+     - The claim is stated for one input change, and the timed tests set the side inputs 10 ns ahead.
+     - doc/method.rst (SDF for Icarus), tests/test_sdf.py
+   * - M4
+     - A group a side state departs from the issue's one positive and one negative group and from its
+       tests.
+     - medium
+     - The reason is L4. A pin pair of one sense keeps one group holding the slowest of its states, and
+       its tests hold unequal states in both orders.
+     - tests/test_characterise.py
+   * - M5
+     - fa_1's SUM goes from 6 to 12 groups, 24 more tables a library, and the cost was not measured.
+     - low
+     - Measured in the CI run of the change.
+     - reports/budget.md
