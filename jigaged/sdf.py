@@ -185,8 +185,8 @@ def _bare(condition):
 
 
 def split_pairs(liberty_path, cells=None):
-    """{cell: {(input, output): {sense: sdf_cond}}} of every pin pair that the Liberty gives as a positive_unate
-    and a negative_unate group."""
+    """{cell: {(input, output): {sdf_cond: sense}}} of every pin pair that the Liberty splits into timing groups by
+    side state, positive_unate and negative_unate both among them."""
     names = list(cells) if cells else liberty.cell_names(liberty_path)
     library = liberty.read(liberty_path, names)
     pairs = {}
@@ -205,14 +205,17 @@ def split_pairs(liberty_path, cells=None):
                         raise SdfError(f"{where} has an sdf_cond and one timing group")
                     continue
                 senses = [timing.attr("timing_sense") for timing in found]
-                if sorted(senses) != sorted(SENSES):
-                    raise SdfError(f"{where} has groups of sense {' and '.join(map(str, senses))}, not a "
-                                   f"positive_unate and a negative_unate one")
+                if set(senses) != set(SENSES):
+                    raise SdfError(f"{where} has groups of sense {' and '.join(sorted(set(map(str, senses))))}, "
+                                   f"not positive_unate and negative_unate ones")
                 if any(not condition or not condition.strip() for condition in conditions):
                     raise SdfError(f"{where} is split and a group has no sdf_cond")
-                if _bare(conditions[0]) == _bare(conditions[1]):
-                    raise SdfError(f"{where} has the same sdf_cond in both groups")
-                pairs.setdefault(name, {})[related, pin.name] = dict(zip(senses, conditions))
+                bare = [_bare(condition) for condition in conditions]
+                doubled = next((condition for index, condition in enumerate(conditions)
+                                if bare[index] in bare[:index]), None)
+                if doubled is not None:
+                    raise SdfError(f"{where} has the sdf_cond {doubled} in two groups")
+                pairs.setdefault(name, {})[related, pin.name] = dict(zip(conditions, senses))
     return pairs
 
 
@@ -240,35 +243,53 @@ def _rise_fall(entry):
     return entry.values * 2 if len(entry.values) == 1 else entry.values
 
 
-def _sense(entry, conditions, cell, source):
-    for sense, condition in conditions.items():
+def _group(entry, conditions, cell, source):
+    """The Liberty's sdf_cond of the group that a COND IOPATH belongs to."""
+    for condition in conditions:
         if _bare(entry.condition) == _bare(condition):
-            return sense
+            return condition
     raise SdfError(f"{source}: line {entry.line}: {cell.instance} COND {entry.condition} of {entry.source} to "
-                   f"{entry.sink} is neither of the Liberty's conditions "
-                   f"({' and '.join(conditions[sense] for sense in SENSES)})")
+                   f"{entry.sink} is none of the Liberty's conditions ({', '.join(conditions)})")
+
+
+def largest(values):
+    """The slowest of several triples, min, typ and max each taken on its own and kept as written."""
+    columns = zip(*(triple[1:-1].split(":") for triple in values))
+    return "(" + ":".join(max(column, key=float) for column in columns) + ")"
 
 
 def _edge_paths(found, conditions, cell, source):
-    """The two COND IOPATHs of one pin pair as one IOPATH for each input edge."""
-    by_sense = {}
+    """The COND IOPATHs of one pin pair as one IOPATH for each input edge.
+
+    Icarus applies an edge IOPATH to the paths of every group, so each of its slots holds the slowest group that
+    can produce that output edge: a rising input gives the rise of the positive_unate groups and the fall of the
+    negative_unate ones.
+    """
+    by_condition = {}
     for entry in found:
         if entry.edge is not None:
             raise SdfError(f"{source}: line {entry.line}: a COND IOPATH from the {entry.source} edge")
-        sense = _sense(entry, conditions, cell, source)
-        if sense in by_sense:
-            raise SdfError(f"{source}: line {entry.line}: {cell.instance} has two {sense} CONDs of {entry.source} "
-                           f"to {entry.sink}")
-        by_sense[sense] = entry
+        condition = _group(entry, conditions, cell, source)
+        if condition in by_condition:
+            raise SdfError(f"{source}: line {entry.line}: {cell.instance} has two CONDs {condition} of "
+                           f"{entry.source} to {entry.sink}")
+        by_condition[condition] = entry
     first = found[0]
-    if len(by_sense) != 2:
-        missing = next(sense for sense in SENSES if sense not in by_sense)
+    missing = [condition for condition in conditions if condition not in by_condition]
+    if missing:
         raise SdfError(f"{source}: line {first.line}: {cell.instance} {first.source} to {first.sink} has no COND "
-                       f"{conditions[missing]} ({missing})")
-    positive, negative = _rise_fall(by_sense["positive_unate"]), _rise_fall(by_sense["negative_unate"])
+                       f"{missing[0]} ({conditions[missing[0]]})")
+
+    rise, fall = {}, {}
+    for condition, entry in by_condition.items():
+        values = _rise_fall(entry)
+        rise.setdefault(conditions[condition], []).append(values[0])
+        fall.setdefault(conditions[condition], []).append(values[1])
     indent = re.match(r"\s*", first.lines[0]).group(0)
-    lines = [f"{indent}(IOPATH (posedge {first.source}) {first.sink} {positive[0]} {negative[1]})",
-             f"{indent}(IOPATH (negedge {first.source}) {first.sink} {negative[0]} {positive[1]})"]
+    lines = [f"{indent}(IOPATH (posedge {first.source}) {first.sink} {largest(rise['positive_unate'])} "
+             f"{largest(fall['negative_unate'])})",
+             f"{indent}(IOPATH (negedge {first.source}) {first.sink} {largest(rise['negative_unate'])} "
+             f"{largest(fall['positive_unate'])})"]
     return Entry("IOPATH", first.source, first.sink, [], first.line, lines)
 
 
@@ -298,8 +319,8 @@ def for_icarus(text, pairs, three_state, releases, source="sdf"):
     """OpenSTA's SDF as Icarus Verilog 13 can annotate it, and the counts of pin pairs, releases and interconnects
     changed.
 
-    Icarus does not read COND, so the two COND IOPATHs of a split pin pair (pairs, from split_pairs) become one
-    IOPATH for each input edge, whose rise and fall come from the group that the two edges together select.
+    Icarus does not read COND, so the COND IOPATHs of a split pin pair (pairs, from split_pairs), one a group,
+    become one IOPATH for each input edge, each rise and fall the slowest of the groups that give that edge.
     OpenSTA writes a three-state pin pair (three_state, from three_state_pairs) with the enable's rise and fall
     alone, which Icarus would spread over the release of the output too. That IOPATH therefore gets all six
     transitions, the release from 0 and from 1 taken from releases, {instance: {(input, output): (triple,

@@ -139,14 +139,17 @@ def cell_models(folder=MODELS):
     return models
 
 
-def simulate(sources, folder, name, annotate=None, arguments=(), defines=()):
+def simulate(sources, folder, name, annotate=None, arguments=(), defines=(), specify=False):
     """Output of vvp on the sources; with annotate, an SDF file that the testbench annotates as VIEWS_SDF, compiled
-    with the models' specify paths and run with SDF warnings on."""
+    with the models' specify paths and run with SDF warnings on. With specify alone the models keep their own
+    delays."""
     folder = Path(folder)
     compiled = folder / f"{name}.vvp"
     options = ["-g2012"] + [f"-D{key}={value}" for key, value in defines]
+    if annotate is not None or specify:
+        options.append("-gspecify")
     if annotate is not None:
-        options += ["-gspecify", f'-DVIEWS_SDF="{Path(annotate).resolve()}"']
+        options.append(f'-DVIEWS_SDF="{Path(annotate).resolve()}"')
     text = run_tool(["iverilog", *options, "-o", str(compiled), *map(str, sources)], folder / f"{name}.iverilog.log")
     if text.strip():
         raise ViewsError(f"iverilog on {name}: {text.strip().splitlines()[0]}")
@@ -206,6 +209,7 @@ STA_PATTERNS = [
 NUMBER = r"-?\d+(?:\.\d+)?"
 DCALC_PATTERNS = {
     "pair": r"delays (min|max) (\S+) (\S+)",
+    "when": r"when(?: (\S+))?",
     "library": r"Library: \S+",
     "cell": r"Cell: (\S+)",
     "sense": r"Arc sense: (\w+)",
@@ -322,8 +326,8 @@ def hand_check(liberty_path, sdf_text, report, instance, source="sta"):
 
 
 def delay_groups(liberty_path, cell_types):
-    """{cell: {(input, output): [(timing type, sense) of each delay group]}}, each group a cell arc to OpenSTA, and
-    the split and three-state pin pairs of the cells."""
+    """{cell: {(input, output): [(timing type, sense, sdf_cond, when) of each delay group]}}, each group a cell arc
+    to OpenSTA, and the split and three-state pin pairs of the cells."""
     library = liberty.read(liberty_path, sorted(set(cell_types)))
     groups = {}
     for name in set(cell_types):
@@ -336,7 +340,7 @@ def delay_groups(liberty_path, cell_types):
                 kind = timing.attr("timing_type", "combinational")
                 if kind in DELAY_TYPES:
                     found.setdefault((timing.attr("related_pin"), pin.name), []).append(
-                        (kind, timing.attr("timing_sense")))
+                        (kind, timing.attr("timing_sense"), timing.attr("sdf_cond"), timing.attr("when")))
     try:
         pairs = sdf.split_pairs(liberty_path, sorted(set(cell_types)))
         three_state = sdf.three_state_pairs(liberty_path, sorted(set(cell_types)))
@@ -346,9 +350,48 @@ def delay_groups(liberty_path, cell_types):
 
 
 def arc_pairs(cells, groups):
-    """{(input pin, output pin): count of timing arcs} of every instance, two a group and four a non_unate one."""
-    return {(f"{name}/{related}", f"{name}/{output}"): sum(4 if sense == "non_unate" else 2 for _, sense in found)
+    """{(input pin, output pin): [(timing type, sense, sdf_cond, when) of each delay group]} of every instance."""
+    return {(f"{name}/{related}", f"{name}/{output}"): found
             for cell_type, name in cells for (related, output), found in sorted(groups[cell_type].items())}
+
+
+def arc_count(found):
+    """The timing arcs of a pin pair's delay groups, two a group and four a non_unate one."""
+    return sum(4 if sense == "non_unate" else 2 for _, sense, _, _ in found)
+
+
+# conditions, as Liberty writes a when and OpenSTA prints one
+
+CONDITION_TOKENS = {"!": " not ", "&": " and ", "*": " and ", "|": " or ", "+": " or ", "(": "(", ")": ")",
+                    "0": " False ", "1": " True "}
+
+
+def holds(expression, values):
+    """Whether a condition over pins, given as a sum of products in Liberty's or OpenSTA's operators, holds for
+    values, {pin: 0 or 1}. A pin missing from values, or any other operator, fails."""
+    tokens = re.findall(r"[A-Za-z_][\w\[\]]*|\S", expression)
+    python = []
+    for token in tokens:
+        if token in CONDITION_TOKENS:
+            python.append(CONDITION_TOKENS[token])
+        elif re.fullmatch(r"[A-Za-z_][\w\[\]]*", token):
+            if token not in values:
+                raise ViewsError(f"the condition {expression} names {token}, which has no value")
+            python.append(f" values[{token!r}] ")
+        else:
+            raise ViewsError(f"cannot read the condition {expression}")
+    try:
+        return bool(eval("".join(python), {"__builtins__": {}}, {"values": {key: bool(value) for key, value
+                                                                             in values.items()}}))
+    except SyntaxError:
+        raise ViewsError(f"cannot read the condition {expression}") from None
+
+
+def same_condition(first, second):
+    """Whether two conditions hold in exactly the same states of the pins they name."""
+    pins = sorted(set(re.findall(r"[A-Za-z_][\w\[\]]*", first)) | set(re.findall(r"[A-Za-z_][\w\[\]]*", second)))
+    states = ({pin: (index >> bit) & 1 for bit, pin in enumerate(pins)} for index in range(1 << len(pins)))
+    return all(holds(first, state) == holds(second, state) for state in states)
 
 
 def check_annotation(lines, allowed, expected=None, source="sta"):
@@ -381,10 +424,26 @@ def check_annotation(lines, allowed, expected=None, source="sta"):
     return counts
 
 
+def arc_condition(found, printed, pair, source="sta"):
+    """The sdf_cond of the delay group whose when OpenSTA prints for a timing edge, None for an edge without one."""
+    conditioned = [(condition, when) for _, _, condition, when in found if when is not None]
+    if not printed:
+        if conditioned:
+            raise ViewsError(f"{source}: an edge of {pair[0]} to {pair[1]} has no when, and the Liberty gives each "
+                             f"group one")
+        return None
+    matches = [condition for condition, when in conditioned if same_condition(printed, when)]
+    if len(matches) != 1:
+        raise ViewsError(f"{source}: the when {printed} of {pair[0]} to {pair[1]} is {len(matches)} of the Liberty's "
+                         f"groups")
+    return matches[0]
+
+
 def arc_delays(lines, expected, source="sta"):
-    """{(min or max, input pin, edge, output pin, transition): arc} of a delays section, each arc with its type, its
-    delay and the slew and load it was calculated at, and its annotated value or None. Every pin pair of expected
-    ({(input pin, output pin): count of arcs}) must be reported at min and max with exactly its count of arcs."""
+    """{(min or max, input pin, edge, output pin, transition, sdf_cond): arc} of a delays section, each arc with its
+    type, its delay and the slew and load it was calculated at, and its annotated value or None. The sdf_cond is
+    that of the arc's group, None where the group has none. Every pin pair of expected ({(input pin, output pin):
+    delay groups}, from arc_pairs) must be reported at min and max with exactly the arcs of its groups."""
     arcs, counts = {}, {}
     pair = group = arc = None
     for line in lines:
@@ -397,7 +456,7 @@ def arc_delays(lines, expected, source="sta"):
             raise ViewsError(f"{source}: cannot read the delay calculation line '{stripped}'")
         if kind != "pair" and pair is None:
             raise ViewsError(f"{source}: '{stripped}' before the first pin pair")
-        if kind in ("pair", "library", "cell", "sense", "type", "arc") and arc is not None:
+        if kind in ("pair", "when", "library", "cell", "sense", "type", "arc") and arc is not None:
             raise ViewsError(f"{source}: the arc {arc['label']} does not end before '{stripped}'")
 
         if kind == "pair":
@@ -405,29 +464,38 @@ def arc_delays(lines, expected, source="sta"):
             if pair in counts:
                 raise ViewsError(f"{source}: {' '.join(pair)} is reported twice")
             counts[pair], group = 0, None
+        elif kind == "when":
+            if group is not None and "library" not in group:
+                raise ViewsError(f"{source}: a second when before the edge of {' '.join(pair)}")
+            if pair[1:] not in expected:
+                raise ViewsError(f"{source}: {' '.join(pair)} is not a pin pair of the Liberty")
+            group = {"condition": arc_condition(expected[pair[1:]], match.group(1), pair[1:], source)}
         elif kind == "library":
-            group = {}
+            if group is None or len(group) != 1:
+                raise ViewsError(f"{source}: '{stripped}' without the when of its edge before it")
+            group["library"] = True
         elif kind in ("cell", "sense", "type"):
-            if group is None:
+            if group is None or "library" not in group:
                 raise ViewsError(f"{source}: '{stripped}' before 'Library:'")
             group[kind] = match.group(1)
         elif kind == "arc":
-            if group is None or len(group) != 3:
+            if group is None or any(item not in group for item in ("cell", "sense", "type")):
                 raise ViewsError(f"{source}: the arc '{stripped}' has no cell, sense and type before it")
             min_max, input_pin, output_pin = pair
             if (f"{input_pin.rsplit('/', 1)[0]}/{match.group(1)}", f"{output_pin.rsplit('/', 1)[0]}/"
                                                                  f"{match.group(3)}") != (input_pin, output_pin):
                 raise ViewsError(f"{source}: the arc '{stripped}' is not of {input_pin} to {output_pin}")
-            arc = {"label": stripped, "type": group["type"], "edge": "rise" if match.group(2) == "^" else "fall",
-                   "transition": match.group(4), "annotated": None}
+            arc = {"label": stripped, "type": group["type"], "condition": group["condition"],
+                   "edge": "rise" if match.group(2) == "^" else "fall", "transition": match.group(4),
+                   "annotated": None}
         elif arc is None:
             raise ViewsError(f"{source}: '{stripped}' outside an arc")
         elif kind == "end":
             if "delay" not in arc:
                 raise ViewsError(f"{source}: the arc {arc['label']} has no delay")
-            key = (pair[0], pair[1], arc["edge"], pair[2], arc["transition"])
+            key = (pair[0], pair[1], arc["edge"], pair[2], arc["transition"], arc["condition"])
             if key in arcs:
-                raise ViewsError(f"{source}: {' '.join(key)} is reported twice")
+                raise ViewsError(f"{source}: {arc_name(key)} is reported twice")
             arcs[key] = arc
             counts[pair] += 1
             arc = None
@@ -442,7 +510,7 @@ def arc_delays(lines, expected, source="sta"):
     if arc is not None:
         raise ViewsError(f"{source}: the arc {arc['label']} does not end")
 
-    wanted = {(min_max, *key): count for key, count in expected.items() for min_max in ("min", "max")}
+    wanted = {(min_max, *key): arc_count(found) for key, found in expected.items() for min_max in ("min", "max")}
     for key in sorted(set(wanted) | set(counts)):
         if counts.get(key) != wanted.get(key):
             raise ViewsError(f"{source}: {' '.join(key)} has {counts.get(key, 0)} arcs reported, the Liberty gives "
@@ -450,35 +518,51 @@ def arc_delays(lines, expected, source="sta"):
     return arcs
 
 
+def arc_name(key):
+    min_max, input_pin, edge, output_pin, transition, condition = key
+    return f"{input_pin} {edge} to {output_pin} {transition}{f' when {condition}' if condition else ''} at {min_max}"
+
+
 def check_annotated(arcs, allowed, source="sta"):
     """The count of annotated arcs; every arc but those of the pin pairs in allowed must be annotated."""
-    for (min_max, input_pin, edge, output_pin, transition), arc in sorted(arcs.items()):
-        if arc["annotated"] is None and (input_pin, output_pin) not in allowed:
-            raise ViewsError(f"{source}: {input_pin} {edge} to {output_pin} {transition} at {min_max} is not "
-                             f"annotated")
+    for key, arc in sorted(arcs.items(), key=lambda item: arc_name(item[0])):
+        if arc["annotated"] is None and (key[1], key[3]) not in allowed:
+            raise ViewsError(f"{source}: {arc_name(key)} is not annotated")
     return sum(arc["annotated"] is not None for arc in arcs.values())
 
 
-def compare_delays(reference, found, names):
+def slowest_groups(reference, split):
+    """{key: value} of the arcs of the split pin pairs, {(input pin, output pin)}, each the largest over the groups
+    of its sense, edge and transition at its min or max, as one edge IOPATH without COND annotates them all."""
+    largest = {}
+    for key, arc in reference.items():
+        if (key[1], key[3]) in split:
+            value = arc["delay"] if arc["annotated"] is None else arc["annotated"]
+            largest[key[:5]] = max(largest.get(key[:5], value), value)
+    return {key: largest[key[:5]] for key in reference if (key[1], key[3]) in split}
+
+
+def compare_delays(reference, found, names, split=()):
     """The largest difference between two sessions' delays arc by arc, each the annotated value where there is one;
-    every arc in both, past the tolerance fails."""
+    every arc in both, past the tolerance fails. An arc of a split pin pair in split, {(input pin, output pin)}, is
+    held to the slowest group of its sense and edge in the reference."""
     if set(reference) != set(found):
-        stray = sorted(set(reference) ^ set(found))[0]
-        raise ViewsError(f"{names[1]}: {' '.join(stray)} is in one session's delays and not the other's")
+        stray = sorted(set(reference) ^ set(found), key=arc_name)[0]
+        raise ViewsError(f"{names[1]}: {arc_name(stray)} is in one session's delays and not the other's")
+    slowest = slowest_groups(reference, set(split))
     largest = 0.0
-    for key, arc in sorted(reference.items()):
-        want, got = (item["delay"] if item["annotated"] is None else item["annotated"] for item in (arc, found[key]))
+    for key, arc in sorted(reference.items(), key=lambda item: arc_name(item[0])):
+        want = slowest.get(key, arc["delay"] if arc["annotated"] is None else arc["annotated"])
+        got = found[key]["delay"] if found[key]["annotated"] is None else found[key]["annotated"]
         if abs(want - got) > ARC_TOLERANCE_NS:
-            min_max, input_pin, edge, output_pin, transition = key
-            raise ViewsError(f"{names[1]}: {input_pin} {edge} to {output_pin} {transition} at {min_max} is "
-                             f"{got:.6f} ns, {names[0]} {want:.6f} ns")
+            raise ViewsError(f"{names[1]}: {arc_name(key)} is {got:.6f} ns, {names[0]} {want:.6f} ns")
         largest = max(largest, abs(want - got))
     return largest
 
 
 def release_arc(arcs, min_max, input_pin, output_pin, transition, source="sta"):
     """The disable arc of one release, from either edge of the input."""
-    found = [arc for (level, source_pin, _, sink_pin, name), arc in arcs.items()
+    found = [arc for (level, source_pin, _, sink_pin, name, _), arc in arcs.items()
              if (level, source_pin, sink_pin, name) == (min_max, input_pin, output_pin, transition)]
     if len(found) != 1 or found[0]["type"] != "tristate disable":
         raise ViewsError(f"{source}: no disable arc {input_pin} to {output_pin} {transition} at {min_max}")
@@ -629,9 +713,11 @@ def time_design(liberty_path, netlist, folder, cells, hand=None, top=TOP):
     # arc by arc, because an arrival takes the worst of the input's two edges and hides a swapped edge
     icarus_delays = arc_delays(section(again, "delays", str(logs["icarus"])), arcs, str(logs["icarus"]))
     check_annotated(icarus_delays, set(), str(logs["icarus"]))
-    by_arc = compare_delays(own_delays, icarus_delays, ("its own SDF", "the SDF for Icarus"))
+    split_pins = {(f"{name}/{related}", f"{name}/{output}") for cell_type, name in cells
+                  for related, output in pairs.get(cell_type, {})}
+    by_arc = compare_delays(own_delays, icarus_delays, ("its own SDF", "the SDF for Icarus"), split_pins)
 
-    split = sum(2 * len(pairs.get(cell_type, {})) for cell_type, _ in cells)
+    split = sum(len(conditions) for cell_type, _ in cells for conditions in pairs.get(cell_type, {}).values())
     return {"checks": checks, "counts": counts, "icarus_counts": icarus_counts, "worst": before, "split": split,
             "changed": changed, "sdf": icarus_sdf, "differences": (drift, rewritten, by_arc),
             "arcs": len(icarus_delays), "delays": icarus_delays, "releases": released}

@@ -6,13 +6,18 @@ if {$::env(VIEWS_SDF_READ) != ""} {
     read_sdf $::env(VIEWS_SDF_READ)
 }
 
-# every edge of the input to every edge of the output
+# each case is an input edge, an output edge and the side inputs' values, held by case analysis
 set from [get_ports $::env(VIEWS_FROM)]
 set to [get_ports $::env(VIEWS_TO)]
-foreach input {rise fall} {
-    foreach output {rise fall} {
-        puts "views: $input to $output"
-        report_checks -${input}_from $from -${output}_to $to -fields {slew cap input_pins} -digits 6
+foreach case $::env(VIEWS_CASES) {
+    set sides [lrange $case 2 end]
+    foreach {port value} $sides {
+        set_case_analysis $value [get_ports $port]
+    }
+    puts "views: case [join $case]"
+    report_checks -[lindex $case 0]_from $from -[lindex $case 1]_to $to -fields {slew cap input_pins} -digits 6
+    foreach {port value} $sides {
+        unset_case_analysis [get_ports $port]
     }
 }
 

@@ -19,8 +19,14 @@ LIB = Path(os.environ.get("JIGAGED_LIB", ROOT / "lib"))
 MODELS = Path(os.environ.get("JIGAGED_MODELS", ROOT / "verilog"))
 FULL_ADDER = "sky130_fd_sc_hd__fa_1"
 
-POSITIVE = " (COND ~B & ~CIN | B & CIN\n     (IOPATH A SUM (0.101000:0.102000:0.103000) (0.111000:0.112000:0.113000)))\n"
-NEGATIVE = " (COND ~B & CIN | B & ~CIN\n     (IOPATH A SUM (0.201000:0.202000:0.203000) (0.211000:0.212000:0.213000)))\n"
+GROUPS_OF_A = {"B & ~CIN": "(0.204000:0.202000:0.206000) (0.213000:0.215000:0.211000)",
+               "~B & CIN": "(0.203000:0.205000:0.201000) (0.214000:0.212000:0.216000)",
+               "B & CIN": "(0.103000:0.105000:0.101000) (0.112000:0.114000:0.110000)",
+               "~B & ~CIN": "(0.104000:0.102000:0.106000) (0.113000:0.111000:0.115000)"}
+
+
+def cond(condition, values=None, pins="A SUM"):
+    return f"    (COND {condition}\n     (IOPATH {pins} {values or GROUPS_OF_A[condition]}))\n"
 
 
 def rewrite(text, library=SPLIT_LIBERTY, releases=None):
@@ -34,47 +40,83 @@ def changed(old, new, text=SPLIT_SDF):
 
 
 # rewrite
-def test_each_edge_takes_its_groups_from_the_liberty_in_either_order():
-    swapped = changed(NEGATIVE + "   " + POSITIVE, POSITIVE + "   " + NEGATIVE)
-    for text in (SPLIT_SDF, swapped):
-        assert rewrite(text) == ((CASES / "fa_split_icarus.sdf").read_text(),
-                                 {"pairs": 1, "releases": 0, "interconnects": 2})
+def test_the_groups_of_a_pin_pair_are_read_from_the_liberty():
+    assert sdf.split_pairs(SPLIT_LIBERTY) == {FULL_ADDER: {
+        ("A", "SUM"): {"~B & ~CIN": "positive_unate", "B & CIN": "positive_unate", "~B & CIN": "negative_unate",
+                       "B & ~CIN": "negative_unate"},
+        ("B", "SUM"): {"~A & ~CIN | A & CIN": "positive_unate", "~A & CIN | A & ~CIN": "negative_unate"}}}
+
+
+def test_each_slot_is_the_largest_of_its_groups_in_any_order():
+    expected = ((CASES / "fa_split_icarus.sdf").read_text(), {"pairs": 2, "releases": 0, "interconnects": 2})
+    written = "".join(cond(condition) for condition in GROUPS_OF_A)
+    orders = (["B & ~CIN", "~B & CIN", "B & CIN", "~B & ~CIN"], ["~B & CIN", "B & ~CIN", "~B & ~CIN", "B & CIN"],
+              ["~B & ~CIN", "B & CIN", "~B & CIN", "B & ~CIN"], ["B & CIN", "~B & CIN", "~B & ~CIN", "B & ~CIN"])
+    for order in orders:
+        assert rewrite(changed(written, "".join(cond(condition) for condition in order))) == expected
+
+    # in each slot one group of the two is largest, and the other takes the next slot, so neither the first nor
+    # the last group of either order gives the right triple
+    text = expected[0]
+    assert "(IOPATH (posedge A) SUM (0.104000:0.105000:0.106000) (0.214000:0.215000:0.216000))" in text
+    assert "(IOPATH (negedge A) SUM (0.204000:0.205000:0.206000) (0.113000:0.114000:0.115000))" in text
+    triples = {triple for values in GROUPS_OF_A.values() for triple in values.split()}
+    assert not triples & set(re.findall(r"\(IOPATH \((?:posedge|negedge) A\) SUM (\S+) (\S+)\)", text)[0])
+
+
+@pytest.mark.parametrize("values", [("(1:2:3)", "(3:1:2)", "(2:3:1)"), ("(2:3:1)", "(1:2:3)", "(3:1:2)"),
+                                    ("(3:1:2)", "(2:3:1)", "(1:2:3)"), ("(3:3:3)", "(1:1:1)", "(2:2:2)")])
+def test_the_largest_triple_takes_each_slot_on_its_own(values):
+    for order in (values, values[::-1]):
+        assert sdf.largest(list(order)) == "(3:3:3)"
+    assert sdf.largest(["(0.100000:0.2:3e-1)", "(0.1:0.200:0.3)"]) == "(0.100000:0.2:3e-1)"
+    assert sdf.largest(["(-0.002:0.001:0.004)", "(-0.001:-0.003:0.002)"]) == "(-0.001:0.001:0.004)"
 
 
 def test_a_single_triple_stands_for_rise_and_fall():
     single, zero = "(0.121000:0.122000:0.123000)", "(0.000000:0.000000:0.000000)"
-    text, _ = rewrite(changed("(0.101000:0.102000:0.103000) (0.111000:0.112000:0.113000)", single))
-    assert f"(IOPATH (posedge A) SUM {single} (0.211000:0.212000:0.213000))" in text
-    assert f"(IOPATH (negedge A) SUM (0.201000:0.202000:0.203000) {single})" in text
+    text, _ = rewrite(changed("(0.221000:0.222000:0.223000) (0.231000:0.232000:0.233000)", single))
+    assert f"(IOPATH (posedge B) SUM (0.121000:0.122000:0.123000) {single})" in text
+    assert f"(IOPATH (negedge B) SUM {single} (0.131000:0.132000:0.133000))" in text
 
     # a side input tied to a constant
-    text, _ = rewrite(changed("(0.201000:0.202000:0.203000) (0.211000:0.212000:0.213000)", zero))
-    assert f"(IOPATH (posedge A) SUM (0.101000:0.102000:0.103000) {zero})" in text
-    assert f"(IOPATH (negedge A) SUM {zero} (0.111000:0.112000:0.113000))" in text
+    text, _ = rewrite(changed("(0.121000:0.122000:0.123000) (0.131000:0.132000:0.133000)", zero))
+    assert f"(IOPATH (posedge B) SUM {zero} (0.231000:0.232000:0.233000))" in text
+    assert f"(IOPATH (negedge B) SUM (0.221000:0.222000:0.223000) {zero})" in text
+
+    # one of two groups of a sense
+    text, _ = rewrite(changed(GROUPS_OF_A["B & CIN"], "(0.1151:0.1152:0.1153)"))
+    assert "(IOPATH (posedge A) SUM (0.1151:0.1152:0.1153) (0.214000:0.215000:0.216000))" in text
+    assert "(IOPATH (negedge A) SUM (0.204000:0.205000:0.206000) (0.1151:0.1152:0.1153))" in text
 
     text, _ = rewrite(changed("(0.301000:0.302000:0.303000) (0.311000:0.312000:0.313000)", single))
     assert f"(IOPATH A COUT {single} {single})" in text
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (NEGATIVE, "", "has no COND ~B & CIN | B & ~CIN"),
-    (POSITIVE, "", "has no COND ~B & ~CIN | B & CIN"),
-    ("(COND ~B & CIN | B & ~CIN", "(COND ~B & CIN", "neither of the Liberty's conditions"),
-    ("(COND ~B & CIN | B & ~CIN", "(COND ~B & ~CIN | B & CIN", "two positive_unate CONDs"),
+    (cond("B & ~CIN"), "", "has no COND B & ~CIN (negative_unate)"),
+    (cond("~B & ~CIN"), "", "has no COND ~B & ~CIN (positive_unate)"),
+    (cond("B & CIN") + cond("~B & ~CIN"), "", "has no COND"),
+    (cond("~A & CIN | A & ~CIN", pins="B SUM", values="(0.221000:0.222000:0.223000) (0.231000:0.232000:0.233000)"),
+     "", "has no COND ~A & CIN | A & ~CIN (negative_unate)"),
+    ("(COND B & ~CIN", "(COND B", "none of the Liberty's conditions"),
+    ("(COND B & ~CIN", "(COND B & ~CIN | ~B & CIN", "none of the Liberty's conditions"),
+    ("(COND B & ~CIN", "(COND ~A & CIN | A & ~CIN", "none of the Liberty's conditions"),
+    ("(COND B & ~CIN", "(COND ~B & CIN", "two CONDs ~B & CIN"),
+    ("(COND B & ~CIN\n     (IOPATH A", "(COND B & ~CIN\n     (IOPATH (negedge A)", "a COND IOPATH from the (negedge A) edge"),
+    (cond("B & CIN"), cond("B & CIN") + cond("B & CIN"), "two CONDs B & CIN"),
     ("(0.311000:0.312000:0.313000))", "(0.311000:0.312000:0.313000)))", "not a list of value triples"),
     ("    (IOPATH A COUT (0.301000:0.302000:0.303000) (0.311000:0.312000:0.313000))",
      "    (COND B\n     (IOPATH A COUT (0.301000:0.302000:0.303000) (0.311000:0.312000:0.313000)))", "does not split"),
-    (NEGATIVE, "    (IOPATH A SUM (0.2:0.2:0.2) (0.2:0.2:0.2))\n", "IOPATH without COND"),
-    (NEGATIVE, "    (IOPATH (posedge A) SUM (0.2:0.2:0.2) (0.2:0.2:0.2))\n", "IOPATH without COND"),
-    ("(0.201000:0.202000:0.203000) (0.211000:0.212000:0.213000)", "()", "not a list of value triples"),
-    ("(0.201000:0.202000:0.203000) (0.211000:0.212000:0.213000)", "() (0.211000:0.212000:0.213000)",
-     "not a list of value triples"),
-    ("(0.201000:0.202000:0.203000) (0.211000:0.212000:0.213000)", "(0.2010000.202000:0.203000)",
-     "not a list of value triples"),
+    (cond("B & ~CIN"), "    (IOPATH A SUM (0.2:0.2:0.2) (0.2:0.2:0.2))\n", "IOPATH without COND"),
+    (cond("B & ~CIN"), "    (IOPATH (posedge A) SUM (0.2:0.2:0.2) (0.2:0.2:0.2))\n", "IOPATH without COND"),
+    (GROUPS_OF_A["~B & CIN"], "()", "not a list of value triples"),
+    (GROUPS_OF_A["~B & CIN"], "() (0.214000:0.212000:0.216000)", "not a list of value triples"),
+    (GROUPS_OF_A["~B & CIN"], "(0.2030000.205000:0.201000)", "not a list of value triples"),
     (" (0.301000:0.302000:0.303000) (0.311000:0.312000:0.313000))", " )", "has 0 values, expected 1 or 2"),
-    ("(0.201000:0.202000:0.203000)", "(0.201000:0.2o2000:0.203000)", "not a list of value triples"),
-    ("(0.201000:0.202000:0.203000)", "(0.201000:0.202000)", "not a list of value triples"),
-    ("(0.201000:0.202000:0.203000)", "(0.201000::0.203000)", "-include_typ"),
+    ("(0.203000:0.205000:0.201000)", "(0.203000:0.2o5000:0.201000)", "not a list of value triples"),
+    ("(0.203000:0.205000:0.201000)", "(0.203000:0.205000)", "not a list of value triples"),
+    ("(0.203000:0.205000:0.201000)", "(0.203000::0.201000)", "-include_typ"),
     ("(0.311000:0.312000:0.313000)", "(0.311000:0.312000:0.313000) (0.3:0.3:0.3)", "has 3 values, expected 1 or 2"),
     ("adder/SUM sum (0.000000:0.000000:0.000000)", "adder/SUM sum (0.0:0.000001:0.0)", "is not zero"),
     ("    (IOPATH A COUT", "    (TIMINGCHECK\n    (IOPATH A COUT", "cannot read '(TIMINGCHECK'"),
@@ -88,20 +130,39 @@ def test_a_wrong_or_unread_entry_fails(old, new, message):
         rewrite(changed(old, new))
 
 
-def test_a_liberty_split_without_its_conditions_fails(tmp_path):
+SUM_GROUP = ('sdf_cond : "B & ~CIN";\n                when : "B&!CIN";\n'
+             '                timing_sense : "negative_unate";')
+
+
+@pytest.mark.parametrize("old, new, count, message", [
+    ('sdf_cond : "~B & CIN";', "", 1, "has no sdf_cond"),
+    ('sdf_cond : "~A & CIN | A & ~CIN";', 'sdf_cond : "  ";', 1, "has no sdf_cond"),
+    ('"B & ~CIN"', '"~B & CIN"', 1, "has the sdf_cond ~B & CIN in two groups"),
+    ('"B & ~CIN"', '"~B  &  CIN"', 1, "has the sdf_cond ~B  &  CIN in two groups"),
+    ('"~A & CIN | A & ~CIN"', '"~A & ~CIN | A & CIN"', 1, "in two groups"),
+    ('"negative_unate"', '"positive_unate"', -1,
+     "A to SUM has groups of sense positive_unate, not positive_unate and negative_unate ones"),
+    (SUM_GROUP, SUM_GROUP.replace("negative_unate", "non_unate"), 1,
+     "sense negative_unate and non_unate and positive_unate, not"),
+    ('timing_sense : "positive_unate";\n                timing_type : "combinational";\n'
+     '            }\n        }\n        pin ("SUM")',
+     'sdf_cond : "B";\n                timing_sense : "positive_unate";\n'
+     '                timing_type : "combinational";\n            }\n        }\n        pin ("SUM")', 1,
+     "has an sdf_cond and one timing group"),
+])
+def test_a_liberty_split_without_its_conditions_or_senses_fails(tmp_path, old, new, count, message):
     text = SPLIT_LIBERTY.read_text()
-    for old, new, message in (('sdf_cond : "~B & CIN | B & ~CIN";', "", "has no sdf_cond"),
-                              ('"~B & CIN | B & ~CIN"', '"~B & ~CIN | B & CIN"', "the same sdf_cond"),
-                              ('"negative_unate"', '"positive_unate"', "not a positive_unate and a negative_unate"),
-                              ('timing_sense : "positive_unate";\n                timing_type : "combinational";\n'
-                               '            }\n        }\n        pin ("SUM")',
-                               'sdf_cond : "B";\n                timing_sense : "positive_unate";\n'
-                               '                timing_type : "combinational";\n            }\n        }\n'
-                               '        pin ("SUM")', "has an sdf_cond and one timing group")):
-        assert old in text
-        (tmp_path / "case.lib").write_text(text.replace(old, new, 1))
-        with pytest.raises(SdfError, match=re.escape(message)):
-            sdf.split_pairs(tmp_path / "case.lib")
+    assert old in text
+    (tmp_path / "case.lib").write_text(text.replace(old, new, count))
+    with pytest.raises(SdfError, match=re.escape(message)):
+        sdf.split_pairs(tmp_path / "case.lib")
+
+
+def test_three_groups_of_one_sense_and_one_of_the_other_are_a_split(tmp_path):
+    (tmp_path / "case.lib").write_text(SPLIT_LIBERTY.read_text().replace(
+        SUM_GROUP, SUM_GROUP.replace("negative", "positive")))
+    groups = sdf.split_pairs(tmp_path / "case.lib")[FULL_ADDER]["A", "SUM"]
+    assert sorted(groups.values()) == ["negative_unate"] + ["positive_unate"] * 3
 
 
 # three-state enable with its release
@@ -155,12 +216,11 @@ def test_a_three_state_pair_without_both_groups_fails(tmp_path):
     assert sdf.three_state_pairs(RELEASE_LIBERTY) == {"sky130_fd_sc_hd__ebufn_4": {("TE_B", "Z")}}
 
 
-# fa_1 in both senses, in opensta and icarus against ngspice
+# fa_1 in every side state, in opensta and icarus against ngspice
 SLEW_NS = 0.09
 LOAD_PF = 0.006
-SENSES = {"negative_unate": ("rise", "fall"), "positive_unate": ("fall", "fall")}
-GROUPS = {("rise", "rise"): "positive_unate", ("rise", "fall"): "negative_unate",
-          ("fall", "rise"): "negative_unate", ("fall", "fall"): "positive_unate"}
+OTHER_EDGE = {"rise": "fall", "fall": "rise"}
+ICARUS_TOLERANCE_NS = 1e-3
 
 
 def between(axis, value):
@@ -168,110 +228,170 @@ def between(axis, value):
     return axis[0] < value < axis[-1] and all(abs(value - point) > 0.01 * point for point in axis)
 
 
-def sta_delays(text, source):
-    """{(input edge, output edge): (delay, slew, load)} of the adder on each reported path."""
+def state_group(whens, values):
+    """The sdf_cond of the one group, of {sdf_cond: when}, whose when holds for values, {pin: 0 or 1}."""
+    found = [condition for condition, when in whens.items() if views.holds(when, values)]
+    assert len(found) == 1, f"{len(found)} groups hold for {values}"
+    return found[0]
+
+
+def model_paths(path):
+    """{(input, output, edge, condition): (delays)} of a model's specify block, edge and condition None where the
+    path has none."""
     found = {}
-    for input_edge in ("rise", "fall"):
-        for output_edge in ("rise", "fall"):
-            arc = views.instance_arc(views.section(text, f"{input_edge} to {output_edge}", source), "adder", source)
-            found[input_edge, output_edge] = arc["delay"], arc["slew"], arc["load"]
+    for line in Path(path).read_text().splitlines():
+        conditional = re.fullmatch(r"\s*if \((.+)\) \((posedge|negedge) (\w+) => \((\w+) : \w+\)\) = \(([^)]*)\);", line)
+        plain = re.fullmatch(r"\s*\((\w+) [-+]?=> (\w+)\) = \(([^)]*)\);", line)
+        if conditional:
+            condition, edge, related, output, values = conditional.groups()
+            key = (related, output, "rise" if edge == "posedge" else "fall", condition)
+        elif plain:
+            related, output, values = plain.groups()
+            key = (related, output, None, None)
+        else:
+            continue
+        assert key not in found
+        found[key] = tuple(float(value) for value in values.split(","))
+    return found
+
+
+def adder_cases(text, source):
+    """{state of A, B and CIN: (delay, SUM after)} of the fa_sense testbench."""
+    found = {}
+    for line in views.check_icarus(text, source).splitlines():
+        state, delay, level = line.split()
+        assert state not in found
+        found[state] = (float(delay), level)
+    assert len(found) == 8
     return found
 
 
 @pytest.mark.parametrize("corner", ["fresh", "eol_median", "eol_high"])
-def test_full_adder_sum_in_both_senses_agrees_with_ngspice(corner, tmp_path):
+def test_full_adder_sum_in_every_state_agrees_with_ngspice(corner, tmp_path):
     library = LIB / f"jigaged_tt_025C_1v80_{corner}.lib"
-    pairs = sdf.split_pairs(library, [FULL_ADDER])
-    assert ("A", "SUM") in pairs.get(FULL_ADDER, {}), f"{library}: fa_1's A to SUM is not split"
+    groups = sdf.split_pairs(library, [FULL_ADDER]).get(FULL_ADDER, {}).get(("A", "SUM"), {})
+    assert len(groups) == 4, f"{library}: fa_1's A to SUM is not split into a group a side state"
     timings = [timing for timing in liberty.read(library, [FULL_ADDER]).one("cell", FULL_ADDER).one("pin", "SUM")
                .all("timing") if timing.attr("related_pin") == "A"]
+    whens = {timing.attr("sdf_cond"): timing.attr("when") for timing in timings}
     for timing in timings:
         table = timing.one("cell_fall")
         assert between(liberty.numbers(table.attr("index_1")[0]), SLEW_NS)
         assert between(liberty.numbers(table.attr("index_2")[0]), LOAD_PF)
 
-    # opensta writes, then reads its own sdf and the one for icarus
+    # each state of A, B and CIN, A flipped: its group, the input edge and SUM's edge
+    cases = {}
+    for index in range(8):
+        state = f"{index:03b}"
+        condition = state_group(whens, {"B": int(state[1]), "CIN": int(state[2])})
+        edge = "fall" if state[0] == "1" else "rise"
+        cases[state] = (condition, edge, edge if groups[condition] == "positive_unate" else OTHER_EDGE[edge])
+
+    # opensta writes, then reads its own sdf and the one for icarus, each case under case analysis
     env = {"VIEWS_LIBERTY": str(library), "VIEWS_NETLIST": str(CASES / "fa_sense.v"), "VIEWS_TOP": "fa_sense",
            "VIEWS_INPUT_SLEW_NS": str(SLEW_NS), "VIEWS_OUTPUT_LOAD_PF": str(LOAD_PF), "VIEWS_FROM": "a",
-           "VIEWS_TO": "sum", "VIEWS_SDF_READ": "", "VIEWS_SDF_WRITE": str(tmp_path / "fa.sdf")}
+           "VIEWS_TO": "sum", "VIEWS_SDF_READ": "", "VIEWS_SDF_WRITE": str(tmp_path / "fa.sdf"), "VIEWS_CASES": ""}
     script = ROOT / "sta/sense.tcl"
     views.run_sta(script, env, tmp_path / "write.log")
     written = (tmp_path / "fa.sdf").read_text()
-    icarus_text, counts = sdf.for_icarus(written, pairs, {}, {}, "fa.sdf")
+    icarus_text, counts = sdf.for_icarus(written, sdf.split_pairs(library, [FULL_ADDER]), {}, {}, "fa.sdf")
     assert counts["pairs"] == 3
     (tmp_path / "icarus.sdf").write_text(icarus_text)
-    reads = {name: sta_delays(views.run_sta(script, {**env, "VIEWS_SDF_READ": str(tmp_path / name),
-                                                    "VIEWS_SDF_WRITE": ""}, tmp_path / f"{name}.log"), name)
-             for name in ("fa.sdf", "icarus.sdf")}
+    names = {state: f"{edge} {output} b {state[1]} cin {state[2]}" for state, (_, edge, output) in cases.items()}
+    reads = {}
+    for name in ("fa.sdf", "icarus.sdf"):
+        text = views.run_sta(script, {**env, "VIEWS_SDF_READ": str(tmp_path / name), "VIEWS_SDF_WRITE": "",
+                                      "VIEWS_CASES": " ".join(f"{{{case}}}" for case in names.values())},
+                             tmp_path / f"{name}.log")
+        reads[name] = {state: views.instance_arc(views.section(text, f"case {case}", name), "adder", name)
+                       for state, case in names.items()}
 
-    # the sdf's value of each sense, one input slew so min, typical and max agree
-    conditions = pairs[FULL_ADDER]["A", "SUM"]
+    # each group's own value, and the slowest group of the sense and edge, which the sdf for icarus holds; one
+    # input slew, so min, typical and max agree
     paths = views.sdf_iopaths(written, "adder")
-    values = {}
-    for sense, condition in conditions.items():
+    own = {}
+    for condition in groups:
         rise, fall = paths["A", "SUM", condition]
         assert rise[0] == rise[1] == rise[2] and fall[0] == fall[1] == fall[2]
-        values[sense] = {"rise": rise[1], "fall": fall[1]}
-    for read in reads.values():
-        for (input_edge, output_edge), sense in GROUPS.items():
-            delay, slew, load = read[input_edge, output_edge]
-            assert slew == SLEW_NS and load == LOAD_PF
-            assert abs(delay - values[sense][output_edge]) <= 1e-3
+        own[condition] = {"rise": rise[1], "fall": fall[1]}
+    held = views.sdf_iopaths(icarus_text, "adder")
+    slowest = {}
+    for state, (condition, edge, output) in cases.items():
+        rise, fall = held[f"({'posedge' if edge == 'rise' else 'negedge'} A)", "SUM", None]
+        slowest[state] = (rise if output == "rise" else fall)[1]
+        assert slowest[state] == max(own[other][output] for other, sense in groups.items()
+                                     if sense == groups[condition])
+    for state, (condition, edge, output) in cases.items():
+        for name, value in (("fa.sdf", own[condition][output]), ("icarus.sdf", slowest[state])):
+            arc = reads[name][state]
+            assert (arc["edge"], arc["slew"], arc["load"]) == (output, SLEW_NS, LOAD_PF)
+            assert abs(arc["delay"] - value) <= ICARUS_TOLERANCE_NS
 
-    # icarus on the rewritten sdf
-    output = views.simulate([CASES / "fa_sense_tb.v", CASES / "fa_sense.v", MODELS / f"{FULL_ADDER}.v"], tmp_path,
-                            "fa_sense", annotate=tmp_path / "icarus.sdf")
-    lines = [line.split() for line in views.check_icarus(output, "fa_sense.out").splitlines()]
-    icarus = {(sense, edge): float(delay) for sense, edge, delay, level in lines if level == str(int(edge == "rise"))}
-    assert len(lines) == 4 and set(icarus) == {(sense, edge) for sense in SENSES for edge in ("rise", "fall")}
-    for (sense, edge), delay in icarus.items():
-        assert abs(delay - values[sense][edge]) <= 1e-3
+    # icarus on the sdf for icarus, and on the model's own delays of each state
+    sources = [CASES / "fa_sense_tb.v", CASES / "fa_sense.v", MODELS / f"{FULL_ADDER}.v"]
+    annotated = adder_cases(views.simulate(sources, tmp_path, "fa_sense", annotate=tmp_path / "icarus.sdf"),
+                            "fa_sense")
+    unannotated = adder_cases(views.simulate(sources, tmp_path, "fa_sense_model", specify=True), "fa_sense_model")
+    model = model_paths(MODELS / f"{FULL_ADDER}.v")
+    for state, (condition, edge, output) in cases.items():
+        level = "1" if output == "rise" else "0"
+        assert annotated[state][1] == unannotated[state][1] == level
+        assert abs(annotated[state][0] - slowest[state]) <= ICARUS_TOLERANCE_NS
+        rise, fall = model["A", "SUM", edge, condition]
+        assert abs(unannotated[state][0] - (rise if output == "rise" else fall)) <= ICARUS_TOLERANCE_NS
 
-    # ngspice on the corner's netlist, every side state of the sense, the slowest as the table holds it
+    # ngspice on the corner's netlist in each state that SUM falls in, against the group of that state
     netlist = ROOT / "build/netlists" / corner / f"{FULL_ADDER}.sp"
     cell = arcs.read_cell(FULL_ADDER, netlist)
     point_ids = {}
-    for sense, (input_edge, _) in SENSES.items():
-        arc = cell.arc("SUM", "A", "combinational", sense)
-        point_ids[sense] = [arcs.arc_id(arc, state, input_edge, SLEW_NS, LOAD_PF) for state, _ in arc.states]
-    measured, _ = combinational._job(cell, corner, netlist, [item for ids in point_ids.values() for item in ids],
-                                     tmp_path / "ngspice")
-    simulated = {sense: max(measured[point_id][0] for point_id in ids) for sense, ids in point_ids.items()}
-
+    for state, (condition, edge, output) in cases.items():
+        if output == "fall":
+            side = {"B": int(state[1]), "CIN": int(state[2])}
+            arc, = [arc for arc in cell.arcs if (arc.output, arc.pin) == ("SUM", "A") and arc.states[0][0] == side]
+            assert len(arc.states) == 1 and arc.sense == groups[condition]
+            point_ids[state] = arcs.arc_id(arc, side, edge, SLEW_NS, LOAD_PF)
+    assert len(point_ids) == 4
+    measured, _ = combinational._job(cell, corner, netlist, list(point_ids.values()), tmp_path / "ngspice")
     relative, absolute = grid.ARC_BOUND
-    for sense in SENSES:
-        value = values[sense]["fall"]
-        assert abs(value - simulated[sense]) <= max(relative * simulated[sense], absolute)
     parts = []
-    for sense, ids in point_ids.items():
-        states = ", ".join(f"{point_id[4]} {measured[point_id][0] * 1e3:.3f}" for point_id in ids)
-        parts.append(f"{sense} {values[sense]['fall'] * 1e3:.3f} ps in the SDF, {icarus[sense, 'fall'] * 1e3:.0f} ps "
-                     f"in Icarus, {simulated[sense] * 1e3:.3f} ps in ngspice ({states})")
-    rises = ", ".join(f"{sense} {icarus[sense, 'rise'] * 1e3:.0f} ps" for sense in SENSES)
-    print(f"{corner}: SUM fall at {SLEW_NS} ns and {LOAD_PF} pF: {'; '.join(parts)}; SUM rise in Icarus {rises}")
-
-    # a swapped group would miss ngspice in both senses
-    for sense, other in (("negative_unate", "positive_unate"), ("positive_unate", "negative_unate")):
-        assert abs(values[other]["fall"] - simulated[sense]) > max(relative * simulated[sense], absolute)
+    for state, point_id in point_ids.items():
+        condition, edge, _ = cases[state]
+        simulated = measured[point_id][0]
+        assert abs(own[condition]["fall"] - simulated) <= max(relative * simulated, absolute)
+        parts.append(f"A {edge} in {state[1:]} ({condition}): {own[condition]['fall'] * 1e3:.3f} ps in the SDF, "
+                     f"{simulated * 1e3:.3f} ps in ngspice, {unannotated[state][0] * 1e3:.0f} ps in Icarus on the "
+                     f"model, {annotated[state][0] * 1e3:.0f} ps in Icarus with the SDF for Icarus")
+    print(f"{corner}: SUM fall at {SLEW_NS} ns and {LOAD_PF} pF: {'; '.join(parts)}")
 
 
-# every split pair and three-state pair of the views design in icarus against opensta
+# every split pair and three-state pair of the views design in icarus
 ARCS_NETLIST = CASES / "cell_arcs.v"
-INPUT_BITS = {0: "adder/A", 1: "adder/B", 2: "adder/CIN", 5: "multiplexer/S", 7: "driver/TE_B"}
+INPUT_BITS = {0: "adder/A", 1: "adder/B", 2: "adder/CIN", 3: "multiplexer/A0", 4: "multiplexer/A1",
+              5: "multiplexer/S", 6: "driver/A", 7: "driver/TE_B"}
 OUTPUT_BITS = {0: "adder/SUM", 2: "multiplexer/Y", 3: "driver/Z"}
 LEVELS = {("0", "1"): "^", ("1", "0"): "v", ("z", "1"): "Z1", ("z", "0"): "Z0", ("0", "z"): "0Z", ("1", "z"): "1Z"}
-ICARUS_TOLERANCE_NS = 1e-3
+
+# the order of the six values of a three-state IOPATH
+TRANSITIONS = ("^", "v", "0Z", "Z1", "1Z", "Z0")
 
 
-def icarus_arcs(folder, name, sdf_path):
-    """{(input pin, edge, output pin, transition): delay} of each move of the testbench."""
+def icarus_arcs(folder, name, whens, sdf_path=None):
+    """{(input pin, edge, output pin, transition, sdf_cond): delay} of each move of the testbench, the sdf_cond that
+    of the group of the pin pair, whens {(input pin, output pin): {sdf_cond: when}}, whose when holds in the move's
+    state. Without sdf_path the models keep their own delays."""
     text = views.simulate([CASES / "cell_arcs_tb.v", ARCS_NETLIST, *views.cell_models(MODELS)], folder, name,
-                          annotate=sdf_path)
+                          annotate=sdf_path, specify=True)
     found = {}
     for line in views.check_icarus(text, name).splitlines():
-        flip, level, watch, before, after, delay = line.split()
-        key = (INPUT_BITS[int(flip)], "rise" if level == "1" else "fall", OUTPUT_BITS[int(watch)],
-               LEVELS[before, after])
+        state, flip, level, watch, before, after, delay = line.split()
+        input_pin, output_pin = INPUT_BITS[int(flip)], OUTPUT_BITS[int(watch)]
+        condition = None
+        if (input_pin, output_pin) in whens:
+            instance = input_pin.split("/")[0]
+            values = {pin.split("/")[1]: int(state[-1 - bit]) for bit, pin in INPUT_BITS.items()
+                      if pin.startswith(instance + "/")}
+            condition = state_group(whens[input_pin, output_pin], values)
+        key = (input_pin, "rise" if level == "1" else "fall", output_pin, LEVELS[before, after], condition)
         assert key not in found
         found[key] = float(delay)
     return found
@@ -282,26 +402,64 @@ def misses(measured, expected):
 
 
 @pytest.mark.parametrize("corner", ["fresh", "eol_median", "eol_high"])
-def test_icarus_takes_every_split_and_release_delay_that_opensta_reads(corner, tmp_path):
+def test_icarus_takes_the_slowest_state_of_each_split_pair_and_every_release(corner, tmp_path):
     library = LIB / f"jigaged_tt_025C_1v80_{corner}.lib"
     cells, _ = views.instances(ARCS_NETLIST.read_text())
     timing = views.time_design(library, ARCS_NETLIST, tmp_path, cells, top="cell_arcs")
     assert timing["changed"] == {"pairs": 4, "releases": 1, "interconnects": 12}
+    groups, pairs, _ = views.delay_groups(library, [cell_type for cell_type, _ in cells])
+    types = {name: cell_type for cell_type, name in cells}
+    whens = {(f"{name}/{related}", f"{name}/{output}"): {condition: when for _, _, condition, when
+                                                         in groups[cell_type][related, output]}
+             for cell_type, name in cells for related, output in pairs.get(cell_type, {})}
+    assert len(whens) == 4 and sorted(len(found) for found in whens.values()) == [2, 4, 4, 4]
 
-    # icarus reads the typical slot, between opensta's min and max
-    _, pairs, three_state = views.delay_groups(library, [cell_type for cell_type, _ in cells])
-    timed = {(f"{name}/{related}", f"{name}/{output}") for cell_type, name in cells
-             for related, output in [*pairs.get(cell_type, {}), *three_state.get(cell_type, ())]}
-    assert len(timed) == 5
+    # icarus reads the typical slot of each edge iopath and of the three-state one
+    held = {(cell.instance, entry.source, entry.sink): [sdf.slots(triple)[1] for triple in entry.values]
+            for cell in sdf.parse(timing["sdf"].read_text(), iopath_values=(2, 6)).cells for entry in cell.entries}
+    own = {(cell.instance, entry.source, entry.sink, entry.condition): [sdf.slots(triple)[1] for triple in entry.values]
+           for cell in sdf.parse((tmp_path / "views.sdf").read_text()).cells for entry in cell.entries
+           if entry.kind == "IOPATH"}
+    own = {key: values * 2 if len(values) == 1 else values for key, values in own.items()}
+    measured = icarus_arcs(tmp_path, "cell_arcs", whens, timing["sdf"])
+    assert len(measured) == 3 * 8 + 4 + 4
     expected = {}
-    for (min_max, input_pin, edge, output_pin, transition), arc in timing["delays"].items():
-        if min_max == "max" and (input_pin, output_pin) in timed:
-            low = timing["delays"]["min", input_pin, edge, output_pin, transition]["annotated"]
-            expected[input_pin, edge, output_pin, transition] = (low + arc["annotated"]) / 2
-    assert len(expected) == 4 * len(timed)
-    measured = icarus_arcs(tmp_path, "cell_arcs", timing["sdf"])
-    assert set(measured) == set(expected)
+    for key in measured:
+        input_pin, edge, output_pin, transition, condition = key
+        instance, related = input_pin.split("/")
+        output = output_pin.split("/")[1]
+        if condition is None:
+            expected[key] = held[instance, related, output][TRANSITIONS.index(transition)]
+            continue
+        rise, fall = held[instance, f"({'posedge' if edge == 'rise' else 'negedge'} {related})", output]
+        expected[key] = rise if transition == "^" else fall
+
+        # the slowest group that gives this edge, over the states of the sense
+        sense = pairs[types[instance]][related, output][condition]
+        assert expected[key] == max(own[instance, related, output, other][0 if transition == "^" else 1]
+                                    for other, other_sense in pairs[types[instance]][related, output].items()
+                                    if other_sense == sense)
     assert not misses(measured, expected)
+
+    # without the sdf each state takes its own group's delay from the model
+    plain = icarus_arcs(tmp_path, "cell_arcs_models", whens)
+    assert set(plain) == set(measured)
+    models = {name: model_paths(MODELS / f"{cell_type}.v") for cell_type, name in cells}
+    own_delays = {}
+    for key in plain:
+        input_pin, edge, output_pin, transition, condition = key
+        instance, related = input_pin.split("/")
+        output = output_pin.split("/")[1]
+        if condition is None:
+            own_delays[key] = models[instance][related, output, None, None][TRANSITIONS.index(transition)]
+        else:
+            own_delays[key] = models[instance][related, output, edge, condition][0 if transition == "^" else 1]
+    assert not misses(plain, own_delays)
+
+    # states of one sense and edge that the model tells apart and the sdf for icarus does not
+    distinct = [(key, other) for key in plain for other in plain if key[:4] == other[:4] and str(key) < str(other)
+                and abs(plain[key] - plain[other]) > ICARUS_TOLERANCE_NS]
+    assert distinct and all(abs(measured[key] - measured[other]) <= ICARUS_TOLERANCE_NS for key, other in distinct)
 
     # a rewrite with the rise slots of the two edges swapped, or the releases swapped or left out
     text = timing["sdf"].read_text()
@@ -309,8 +467,8 @@ def test_icarus_takes_every_split_and_release_delay_that_opensta_reads(corner, t
                      r"(IOPATH (posedge \1) \2 \6 \4)\n\5(IOPATH (negedge \1) \2 \3 \7)", text)
     release = re.search(r"\(IOPATH TE_B Z (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)", text)
     rise, fall, zero, _, one, _ = release.groups()
-    rises = {key for key in expected if key[3] == "^" and key[0] != "driver/TE_B"}
-    released = {("driver/TE_B", "rise", "driver/Z", "0Z"), ("driver/TE_B", "rise", "driver/Z", "1Z")}
+    rises = {key for key in expected if key[3] == "^" and key[4] is not None}
+    released = {("driver/TE_B", "rise", "driver/Z", "0Z", None), ("driver/TE_B", "rise", "driver/Z", "1Z", None)}
     for name, wrong, missed in (
             ("swapped_rises", swapped, rises),
             ("swapped_releases", text.replace(release.group(0),
@@ -318,8 +476,10 @@ def test_icarus_takes_every_split_and_release_delay_that_opensta_reads(corner, t
             ("enable_only", text.replace(release.group(0), f"(IOPATH TE_B Z {rise} {fall})"), released)):
         assert wrong != text
         (tmp_path / f"{name}.sdf").write_text(wrong)
-        assert misses(icarus_arcs(tmp_path, name, tmp_path / f"{name}.sdf"), expected) == missed
+        assert misses(icarus_arcs(tmp_path, name, whens, tmp_path / f"{name}.sdf"), expected) == missed
 
-    lines = [f"{input_pin} {edge} to {output_pin} {transition} {delay * 1e3:.0f} ps"
-             for (input_pin, edge, output_pin, transition), delay in sorted(measured.items())]
-    print(f"{corner}: Icarus against OpenSTA within {ICARUS_TOLERANCE_NS * 1e3:g} ps: {'; '.join(lines)}")
+    lines = [f"{input_pin} {edge} to {output_pin} {transition}{f' when {condition}' if condition else ''} "
+             f"{delay * 1e3:.0f} ps ({plain[input_pin, edge, output_pin, transition, condition] * 1e3:.0f} ps on the "
+             f"model)" for (input_pin, edge, output_pin, transition, condition), delay
+             in sorted(measured.items(), key=lambda item: str(item[0]))]
+    print(f"{corner}: Icarus with the SDF for Icarus, and on the models alone: {'; '.join(lines)}")

@@ -138,13 +138,16 @@ def test_hand_check_catches_a_swapped_edge_and_a_factor_of_two(fresh):
 
 @pytest.fixture(scope="module")
 def design(fresh):
-    """The instances of the fresh netlist, their three-state pin pairs, their count of delay groups and their arcs."""
+    """The instances of the fresh netlist, their three-state pin pairs, their count of delay groups, their delay
+    groups by pin pair and their split pin pairs."""
     cells, _ = views.instances((fresh[0] / "fresh/views_demo.v").read_text())
-    groups, _, three_state = views.delay_groups(FRESH, [cell_type for cell_type, _ in cells])
+    groups, pairs, three_state = views.delay_groups(FRESH, [cell_type for cell_type, _ in cells])
     enables = {(f"{name}/{related}", f"{name}/{output}") for cell_type, name in cells
                for related, output in three_state.get(cell_type, ())}
+    split = {(f"{name}/{related}", f"{name}/{output}") for cell_type, name in cells
+             for related, output in pairs.get(cell_type, {})}
     expected = sum(len(groups[cell_type][pair]) for cell_type, _ in cells for pair in groups[cell_type])
-    return cells, enables, expected, views.arc_pairs(cells, groups)
+    return cells, enables, expected, views.arc_pairs(cells, groups), split
 
 
 def annotation(fresh, log="sta_read.log"):
@@ -152,7 +155,7 @@ def annotation(fresh, log="sta_read.log"):
 
 
 def test_an_unannotated_arc_other_than_a_three_state_one_fails(fresh, design):
-    _, enables, expected, _ = design
+    _, enables, expected, _, _ = design
     lines = annotation(fresh)
     assert len(enables) == 4
     assert views.check_annotation(lines, enables, expected)[2] == 2 * len(enables)
@@ -170,7 +173,7 @@ def test_an_unannotated_arc_other_than_a_three_state_one_fails(fresh, design):
 
 
 def test_cell_arcs_are_counted_from_the_liberty(fresh, design):
-    _, enables, expected, _ = design
+    _, enables, expected, _, _ = design
     for log, allowed in (("sta_read.log", enables), ("sta_icarus.log", set())):
         lines = annotation(fresh, log)
         assert views.check_annotation(lines, allowed, expected)[0] == expected
@@ -184,25 +187,63 @@ def delays(fresh, design, log):
     return views.arc_delays(views.section((fresh[0] / "fresh" / log).read_text(), "delays"), design[3])
 
 
+def value(arc):
+    return arc["delay"] if arc["annotated"] is None else arc["annotated"]
+
+
 def test_every_arc_agrees_with_its_own_sdf(fresh, design):
-    _, enables, _, _ = design
+    _, enables, _, arcs, split = design
     own = delays(fresh, design, "sta_read.log")
     icarus = delays(fresh, design, "sta_icarus.log")
-    assert len(own) == len(icarus) == 2 * sum(design[3].values())
+    assert len(own) == len(icarus) == 2 * sum(views.arc_count(found) for found in arcs.values())
     assert views.check_annotated(own, enables) == len(own) - 2 * 4 * len(enables)
     assert views.check_annotated(icarus, set()) == len(icarus)
-    assert views.compare_delays(own, icarus, ("own", "icarus")) <= views.ARC_TOLERANCE_NS
+    assert views.compare_delays(own, icarus, ("own", "icarus"), split) <= views.ARC_TOLERANCE_NS
     with pytest.raises(ViewsError, match="cell_10/TE_B fall to cell_10/Z Z0 at max is not annotated"):
         views.check_annotated(own, set())
 
-    key = ("max", "cell_6/A", "rise", "cell_6/SUM", "^")
+    key = ("max", "cell_2/B1", "rise", "cell_2/Y", "v", None)
     for step in (views.ARC_TOLERANCE_NS * 1.01, -views.ARC_TOLERANCE_NS * 1.01):
         moved = {**icarus, key: {**icarus[key], "annotated": icarus[key]["annotated"] + step}}
         for pair in ((icarus, moved), (moved, icarus)):
-            with pytest.raises(ViewsError, match=re.escape("cell_6/A rise to cell_6/SUM ^ at max")):
-                views.compare_delays(*pair, ("one", "other"))
+            with pytest.raises(ViewsError, match=re.escape("cell_2/B1 rise to cell_2/Y v at max")):
+                views.compare_delays(*pair, ("one", "other"), split)
     with pytest.raises(ViewsError, match="in one session's delays"):
-        views.compare_delays(own, {item: arc for item, arc in icarus.items() if item != key}, ("own", "icarus"))
+        views.compare_delays(own, {item: arc for item, arc in icarus.items() if item != key}, ("own", "icarus"),
+                             split)
+
+
+def test_a_split_arc_is_held_to_the_slowest_group_of_its_sense_and_edge(fresh, design):
+    split = design[4]
+    own = delays(fresh, design, "sta_read.log")
+    icarus = delays(fresh, design, "sta_icarus.log")
+    shown = []
+    for min_max, edge, transition in (("max", "rise", "^"), ("min", "fall", "^"), ("max", "fall", "v")):
+        keys = [key for key in own if key[:5] == (min_max, "cell_6/A", edge, "cell_6/SUM", transition)]
+        assert len(keys) == 2 and all(key[5] for key in keys)
+        slow, fast = sorted(keys, key=lambda key: value(own[key]), reverse=True)
+        assert value(own[slow]) - value(own[fast]) > views.ARC_TOLERANCE_NS
+        assert abs(value(icarus[fast]) - value(own[slow])) <= views.ARC_TOLERANCE_NS
+        shown.append(f"{min_max} {edge} to {transition}: {fast[5]} {value(own[fast]) * 1e3:.3f} ps, {slow[5]} "
+                     f"{value(own[slow]) * 1e3:.3f} ps")
+
+        # held to its own group, the faster arc misses
+        with pytest.raises(ViewsError, match=re.escape(views.arc_name(fast))):
+            views.compare_delays({key: own[key] for key in keys}, {key: icarus[key] for key in keys},
+                                 ("own", "icarus"), split - {("cell_6/A", "cell_6/SUM")})
+
+        # the slowest in either order of the reference; the faster just past the slower fails
+        for reference in (own, dict(reversed(own.items()))):
+            assert views.compare_delays(reference, icarus, ("own", "icarus"), split) <= views.ARC_TOLERANCE_NS
+            raised = dict(reference)
+            raised[fast] = {**own[fast], "annotated": value(own[slow]) + views.ARC_TOLERANCE_NS * 1.01}
+            with pytest.raises(ViewsError, match=re.escape(f"cell_6/A {edge} to cell_6/SUM {transition} when")):
+                views.compare_delays(raised, icarus, ("own", "icarus"), split)
+            lowered = dict(reference)
+            lowered[slow] = {**own[slow], "annotated": value(own[fast])}
+            with pytest.raises(ViewsError, match=re.escape(f"cell_6/A {edge} to cell_6/SUM {transition} when")):
+                views.compare_delays(lowered, icarus, ("own", "icarus"), split)
+    print(f"cell_6 A to SUM, two groups of one sense each: {'; '.join(shown)}")
 
 
 @pytest.mark.parametrize("start, old, new, message", [
@@ -215,6 +256,12 @@ def test_every_arc_agrees_with_its_own_sdf(fresh, design):
     ("", "delays max cell_6/A cell_6/SUM", "delays min cell_6/A cell_6/SUM", "reported twice"),
     ("", "Cell: sky130_fd_sc_hd__fa_1", "", "no cell, sense and type"),
     ("", "delays min cell_0/A0 cell_0/Y\n", "", "before the first pin pair"),
+    ("delays min cell_6/A cell_6/COUT", "\nwhen \n", "\n", "without the when of its edge"),
+    ("delays min cell_6/A cell_6/SUM", "\nwhen ", "\nwhen 0*", "is 0 of the Liberty's groups"),
+    ("delays min cell_6/A cell_6/SUM", "\nwhen ", "\nwhen *", "cannot read the condition"),
+    ("delays min cell_6/A cell_6/SUM", "\nwhen ", "\nwhen D*", "is 0 of the Liberty's groups"),
+    ("delays min cell_6/A cell_6/COUT", "\nwhen", "\nwhen B*CIN", "the when B*CIN of cell_6/A to cell_6/COUT is 0"),
+    ("delays min cell_6/A cell_6/SUM", "\nwhen ", "\nwhen B*CIN\nwhen ", "a second when before the edge"),
 ])
 def test_a_garbled_or_missing_delay_calculation_fails(fresh, design, start, old, new, message):
     body = "\n".join(views.section((fresh[0] / "fresh/sta_icarus.log").read_text(), "delays"))
@@ -225,15 +272,56 @@ def test_a_garbled_or_missing_delay_calculation_fails(fresh, design, start, old,
         views.arc_delays(body.split("\n"), design[3])
 
 
+def test_a_conditional_edge_without_its_when_fails(fresh, design):
+    body = "\n".join(views.section((fresh[0] / "fresh/sta_icarus.log").read_text(), "delays"))
+    index = body.index("delays min cell_6/A cell_6/SUM")
+    when = re.search(r"\nwhen (\S+)\n", body[index:]).group(1)
+    body = body[:index] + body[index:].replace(f"\nwhen {when}\n", "\nwhen\n", 1)
+    with pytest.raises(ViewsError, match="has no when, and the Liberty gives each group one"):
+        views.arc_delays(body.split("\n"), design[3])
+
+
 def test_arcs_are_counted_from_the_liberty(fresh, design):
     arcs = design[3]
     lines = views.section((fresh[0] / "fresh/sta_icarus.log").read_text(), "delays")
     pair = ("cell_6/A", "cell_6/SUM")
-    for count in (arcs[pair] - 1, arcs[pair] + 1):
-        with pytest.raises(ViewsError, match=f"max cell_6/A cell_6/SUM has 4 arcs reported, the Liberty gives {count}"):
-            views.arc_delays(lines, {**arcs, pair: count})
-    with pytest.raises(ViewsError, match="the Liberty gives 0"):
-        views.arc_delays(lines, {item: count for item, count in arcs.items() if item != pair})
+    groups = arcs[pair]
+    assert len(groups) == 4
+    with pytest.raises(ViewsError, match="max cell_6/A cell_6/SUM has 8 arcs reported, the Liberty gives 10"):
+        views.arc_delays(lines, {**arcs, pair: groups + [("combinational", "positive_unate", None, None)]})
+    (kind, _, condition, when), = arcs["cell_6/A", "cell_6/COUT"]
+    with pytest.raises(ViewsError, match="max cell_6/A cell_6/COUT has 2 arcs reported, the Liberty gives 4"):
+        views.arc_delays(lines, {**arcs, ("cell_6/A", "cell_6/COUT"): [(kind, "non_unate", condition, when)]})
+    with pytest.raises(ViewsError, match="min cell_6/A cell_6/SUM is not a pin pair of the Liberty"):
+        views.arc_delays(lines, {item: found for item, found in arcs.items() if item != pair})
+
+
+@pytest.mark.parametrize("printed, when, same", [
+    ("B*!CIN", "B&!CIN", True),
+    ("!B*CIN", "B&!CIN", False),
+    ("(!B*CIN)+(B*!CIN)", "!B&CIN | B&!CIN", True),
+    ("(!B*CIN)+(B*!CIN)", "!B&!CIN | B&CIN", False),
+    ("!(B+!CIN)", "!B&CIN", True),
+    ("A0*!A1", "A0&!A1", True),
+    ("B*!CIN", "B&!CIN&A", False),
+])
+def test_a_printed_when_is_matched_to_the_liberty_by_its_states(printed, when, same):
+    assert views.same_condition(printed, when) is same
+    assert views.same_condition(when, printed) is same
+
+
+@pytest.mark.parametrize("condition, message", [
+    ("B^CIN", "cannot read the condition"),
+    ("B CIN", "cannot read the condition"),
+    ("B*", "cannot read the condition"),
+    ("B'", "cannot read the condition"),
+    ("(B*CIN", "cannot read the condition"),
+    ("", "cannot read the condition"),
+    ("B*D", "names D, which has no value"),
+])
+def test_a_garbled_condition_fails(condition, message):
+    with pytest.raises(ViewsError, match=re.escape(message)):
+        views.holds(condition, {"B": 1, "CIN": 0})
 
 
 def read_rewrite(fresh, design, name, text):
@@ -257,8 +345,9 @@ def test_swapped_rises_pass_the_arrivals_and_fail_arc_by_arc(fresh, design):
     assert views.compare_arrivals(views.arrivals(own), views.arrivals(read), ("own", "swapped")) <= \
         views.ARRIVAL_TOLERANCE_NS
     reference = delays(fresh, design, "sta_read.log")
-    with pytest.raises(ViewsError, match=r"cell_\d+/A (rise|fall) to cell_\d+/SUM \^ at max is"):
-        views.compare_delays(reference, views.arc_delays(views.section(read, "delays"), design[3]), ("own", "swapped"))
+    found = views.arc_delays(views.section(read, "delays"), design[3])
+    with pytest.raises(ViewsError, match=r"cell_\d+/A (rise|fall) to cell_\d+/SUM \^ when [^,]+ at (min|max) is"):
+        views.compare_delays(reference, found, ("own", "swapped"), design[4])
 
 
 def test_swapped_releases_fail_arc_by_arc(fresh, design):
@@ -271,24 +360,24 @@ def test_swapped_releases_fail_arc_by_arc(fresh, design):
     reference = delays(fresh, design, "sta_read.log")
     with pytest.raises(ViewsError, match=r"cell_\d+/TE_B rise to cell_\d+/Z 0Z at max is"):
         views.compare_delays(reference, views.arc_delays(views.section(read, "delays"), design[3]),
-                             ("own", "swapped"))
+                             ("own", "swapped"), design[4])
 
 
 def test_each_release_is_the_disable_table_of_its_level(fresh, design):
-    cells, enables, _, _ = design
+    cells, enables, _, _, _ = design
     written = delays(fresh, design, "sta_write.log")
     checks = views.release_check(FRESH, written, cells, enables)
     assert len(checks) == 2 * len(enables)
     releases = views.release_delays(written, enables)
     assert set(releases) == {pin.split("/")[0] for pin, _ in enables}
     zero, one = releases["cell_10"]["TE_B", "Z"]
-    assert sdf.slots(zero)[2] == written["max", "cell_10/TE_B", "rise", "cell_10/Z", "0Z"]["delay"]
-    assert sdf.slots(one)[2] == written["max", "cell_10/TE_B", "rise", "cell_10/Z", "1Z"]["delay"]
+    assert sdf.slots(zero)[2] == written["max", "cell_10/TE_B", "rise", "cell_10/Z", "0Z", None]["delay"]
+    assert sdf.slots(one)[2] == written["max", "cell_10/TE_B", "rise", "cell_10/Z", "1Z", None]["delay"]
 
     # the two levels swapped
     swapped = dict(written)
     for min_max in ("min", "max"):
-        first, second = ((min_max, "cell_10/TE_B", "rise", "cell_10/Z", level) for level in views.RELEASES)
+        first, second = ((min_max, "cell_10/TE_B", "rise", "cell_10/Z", level, None) for level in views.RELEASES)
         swapped[first], swapped[second] = written[second], written[first]
     with pytest.raises(ViewsError, match="cell_10/TE_B to cell_10/Z 0Z is .* the disable's cell_rise gives"):
         views.release_check(FRESH, swapped, cells, enables)

@@ -4,14 +4,15 @@ module cell_arcs_tb;
     wire [3:0] outputs;
     reg        previous;
     real       start;
+    integer    pin, state;
 
     cell_arcs design_under_test (
         .a(inputs[0]), .b(inputs[1]), .cin(inputs[2]), .a0(inputs[3]), .a1(inputs[4]), .select(inputs[5]),
         .data(inputs[6]), .enable_n(inputs[7]), .sum(outputs[0]), .cout(outputs[1]), .y(outputs[2]), .z(outputs[3])
     );
 
-    // each move settles a state and flips one input, then prints the input's bit and new level, the watched
-    // output's bit, its old and new level and the delay
+    // each move settles a state and flips one input, then prints the state, the input's bit and new level, the
+    // watched output's bit, its old and new level and the delay
     task move(input [7:0] state, input integer flip, input integer watch);
         begin
             #10 inputs = state;
@@ -19,26 +20,20 @@ module cell_arcs_tb;
             inputs[flip] = ~inputs[flip];
             start = $realtime;
             wait (outputs[watch] !== previous);
-            $display("%0d %b %0d %b %b %0.3f", flip, inputs[flip], watch, previous, outputs[watch], $realtime - start);
+            $display("%b %0d %b %0d %b %b %0.3f", state, flip, inputs[flip], watch, previous, outputs[watch],
+                     $realtime - start);
         end
     endtask
 
     initial begin
+`ifdef VIEWS_SDF
         $sdf_annotate(`VIEWS_SDF, design_under_test);
+`endif
 
-        // fa_1: A, B and CIN to SUM with the other two equal, then unequal, each edge
-        move(8'b00000000, 0, 0);
-        move(8'b00000001, 0, 0);
-        move(8'b00000010, 0, 0);
-        move(8'b00000011, 0, 0);
-        move(8'b00000000, 1, 0);
-        move(8'b00000010, 1, 0);
-        move(8'b00000001, 1, 0);
-        move(8'b00000011, 1, 0);
-        move(8'b00000000, 2, 0);
-        move(8'b00000100, 2, 0);
-        move(8'b00000001, 2, 0);
-        move(8'b00000101, 2, 0);
+        // fa_1: A, B and CIN to SUM in every state of the other two, each edge
+        for (pin = 0; pin < 3; pin = pin + 1)
+            for (state = 0; state < 8; state = state + 1)
+                move(state, pin, 0);
 
         // mux2i_2: S to Y with A0 high and A1 low, then the reverse
         move(8'b00001000, 5, 2);
@@ -54,5 +49,5 @@ module cell_arcs_tb;
         #10 $finish(0);
     end
 
-    initial #1000 $fatal(1, "an output did not change");
+    initial #2000 $fatal(1, "an output did not change");
 endmodule

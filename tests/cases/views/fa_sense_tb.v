@@ -3,27 +3,23 @@ module fa_sense_tb;
     reg  a, b, cin;
     wire sum, cout;
     real start;
+    integer state;
 
     fa_sense design_under_test (.a(a), .b(b), .cin(cin), .sum(sum), .cout(cout));
 
-    // A moves SUM through each group and edge: B unequal to CIN selects the negative_unate group
-    task move(input [2:0] inputs, input [8*14:1] sense, input [8*4:1] edge_name);
-        begin
-            #10 {a, b, cin} = inputs;
+    // A moves SUM from every state of A, B and CIN; the state before the move, the delay and SUM are printed
+    initial begin
+`ifdef VIEWS_SDF
+        $sdf_annotate(`VIEWS_SDF, design_under_test);
+`endif
+        for (state = 0; state < 8; state = state + 1) begin
+            #10 {a, b, cin} = state;
             #10 a = ~a;
             start = $realtime;
-            @(sum) $display("%0s %0s %0.3f %b", sense, edge_name, $realtime - start, sum);
+            @(sum) $display("%b %0.3f %b", state[2:0], $realtime - start, sum);
         end
-    endtask
-
-    initial begin
-        $sdf_annotate(`VIEWS_SDF, design_under_test);
-        move(3'b001, "negative_unate", "fall");
-        move(3'b100, "positive_unate", "fall");
-        move(3'b000, "positive_unate", "rise");
-        move(3'b101, "negative_unate", "rise");
         #10 $finish(0);
     end
 
-    initial #200 $fatal(1, "SUM did not change");
+    initial #400 $fatal(1, "SUM did not change");
 endmodule

@@ -26,15 +26,43 @@ library ("fa_split") {
             function : "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)";
             timing () {
                 related_pin : "A";
-                sdf_cond : "~B & ~CIN | B & CIN";
-                when : "!B&!CIN | B&CIN";
+                sdf_cond : "~B & ~CIN";
+                when : "!B&!CIN";
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
             }
             timing () {
                 related_pin : "A";
-                sdf_cond : "~B & CIN | B & ~CIN";
-                when : "!B&CIN | B&!CIN";
+                sdf_cond : "B & CIN";
+                when : "B&CIN";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+            }
+            timing () {
+                related_pin : "A";
+                sdf_cond : "~B & CIN";
+                when : "!B&CIN";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+            }
+            timing () {
+                related_pin : "A";
+                sdf_cond : "B & ~CIN";
+                when : "B&!CIN";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+            }
+            timing () {
+                related_pin : "B";
+                sdf_cond : "~A & ~CIN | A & CIN";
+                when : "!A&!CIN | A&CIN";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+            }
+            timing () {
+                related_pin : "B";
+                sdf_cond : "~A & CIN | A & ~CIN";
+                when : "!A&CIN | A&!CIN";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
             }
