@@ -531,14 +531,17 @@ def check_annotated(arcs, allowed, source="sta"):
     return sum(arc["annotated"] is not None for arc in arcs.values())
 
 
+def arc_value(arc):
+    return arc["delay"] if arc["annotated"] is None else arc["annotated"]
+
+
 def slowest_groups(reference, split):
     """{key: value} of the arcs of the split pin pairs, {(input pin, output pin)}, each the largest over the groups
     of its sense, edge and transition at its min or max, as one edge IOPATH without COND annotates them all."""
     largest = {}
     for key, arc in reference.items():
         if (key[1], key[3]) in split:
-            value = arc["delay"] if arc["annotated"] is None else arc["annotated"]
-            largest[key[:5]] = max(largest.get(key[:5], value), value)
+            largest[key[:5]] = max(largest.get(key[:5], arc_value(arc)), arc_value(arc))
     return {key: largest[key[:5]] for key in reference if (key[1], key[3]) in split}
 
 
@@ -552,8 +555,7 @@ def compare_delays(reference, found, names, split=()):
     slowest = slowest_groups(reference, set(split))
     largest = 0.0
     for key, arc in sorted(reference.items(), key=lambda item: arc_name(item[0])):
-        want = slowest.get(key, arc["delay"] if arc["annotated"] is None else arc["annotated"])
-        got = found[key]["delay"] if found[key]["annotated"] is None else found[key]["annotated"]
+        want, got = slowest.get(key, arc_value(arc)), arc_value(found[key])
         if abs(want - got) > ARC_TOLERANCE_NS:
             raise ViewsError(f"{names[1]}: {arc_name(key)} is {got:.6f} ns, {names[0]} {want:.6f} ns")
         largest = max(largest, abs(want - got))
@@ -717,9 +719,14 @@ def time_design(liberty_path, netlist, folder, cells, hand=None, top=TOP):
                   for related, output in pairs.get(cell_type, {})}
     by_arc = compare_delays(own_delays, icarus_delays, ("its own SDF", "the SDF for Icarus"), split_pins)
 
+    # how far the slowest group of a sense lifts each split arc above its own group
+    lifts = [(value - arc_value(own_delays[key]), arc_value(own_delays[key]))
+             for key, value in slowest_groups(own_delays, split_pins).items()]
+    lift = max(lifts, default=(0.0, 1.0), key=lambda item: item[0] / item[1])
+
     split = sum(len(conditions) for cell_type, _ in cells for conditions in pairs.get(cell_type, {}).values())
     return {"checks": checks, "counts": counts, "icarus_counts": icarus_counts, "worst": before, "split": split,
-            "changed": changed, "sdf": icarus_sdf, "differences": (drift, rewritten, by_arc),
+            "changed": changed, "sdf": icarus_sdf, "differences": (drift, rewritten, by_arc), "lift": lift,
             "arcs": len(icarus_delays), "delays": icarus_delays, "releases": released}
 
 
@@ -760,14 +767,17 @@ def run_corner(liberty_path, folder, reference, models=MODELS):
     total, done, _ = timing["counts"]
     changed = timing["changed"]
     drift, rewritten, by_arc = timing["differences"]
+    lift, base = timing["lift"]
     return (f"{Path(liberty_path).name}: {cell_text}; {compared} vectors equal; worst arrival "
             f"{timing['worst'] * 1e3:.3f} ps; {done} of {total} cell arcs annotated from its own SDF "
             f"({timing['split']} of them in split pin pairs), the rest three-state enable and disable, and "
             f"{timing['icarus_counts'][1]} from the SDF for Icarus; arrivals with its own SDF within "
             f"{drift * 1e3:.3f} ps of the Liberty's, and with the SDF for Icarus within {rewritten * 1e6:.0f} fs of "
             f"those; {timing['arcs']} arc delays at min and max with the SDF for Icarus within {by_arc * 1e6:.0f} fs "
-            f"of its own ({changed['pairs']} COND pairs as edge IOPATHs, {changed['releases']} three-state IOPATHs "
-            f"with six values, {changed['interconnects']} zero INTERCONNECTs left out); {annotated} vectors equal "
+            f"of its own, each arc of a split pin pair held to the slowest group of its sense and edge, at most "
+            f"{lift / base:.1%} above its own group ({lift * 1e3:.3f} ps on {base * 1e3:.3f} ps); "
+            f"{changed['pairs']} split pin pairs as edge IOPATHs, {changed['releases']} three-state IOPATHs "
+            f"with six values, {changed['interconnects']} zero INTERCONNECTs left out; {annotated} vectors equal "
             f"in Icarus with the SDF at a {STEP_NS:g} ns step; {hand} {hand_text}; {releases[0]['instance']} release "
             f"{release_text}, within {release_error * 1e6:.0f} fs of the disable tables")
 
