@@ -722,7 +722,7 @@ def time_design(liberty_path, netlist, folder, cells, hand=None, top=TOP):
     # how far the slowest group of a sense lifts each split arc above its own group
     lifts = [(value - arc_value(own_delays[key]), arc_value(own_delays[key]))
              for key, value in slowest_groups(own_delays, split_pins).items()]
-    lift = max(lifts, default=(0.0, 1.0), key=lambda item: item[0] / item[1])
+    lift = max(lifts, default=None, key=lambda item: item[0] / item[1])
 
     split = sum(len(conditions) for cell_type, _ in cells for conditions in pairs.get(cell_type, {}).values())
     return {"checks": checks, "counts": counts, "icarus_counts": icarus_counts, "worst": before, "split": split,
@@ -767,16 +767,18 @@ def run_corner(liberty_path, folder, reference, models=MODELS):
     total, done, _ = timing["counts"]
     changed = timing["changed"]
     drift, rewritten, by_arc = timing["differences"]
-    lift, base = timing["lift"]
+    held = ""
+    if timing["lift"] is not None:
+        lift, base = timing["lift"]
+        held = (f", each arc of a split pin pair held to the slowest group of its sense and edge, at most "
+                f"{lift / base:.1%} above its own group ({lift * 1e3:.3f} ps on {base * 1e3:.3f} ps)")
     return (f"{Path(liberty_path).name}: {cell_text}; {compared} vectors equal; worst arrival "
             f"{timing['worst'] * 1e3:.3f} ps; {done} of {total} cell arcs annotated from its own SDF "
             f"({timing['split']} of them in split pin pairs), the rest three-state enable and disable, and "
             f"{timing['icarus_counts'][1]} from the SDF for Icarus; arrivals with its own SDF within "
             f"{drift * 1e3:.3f} ps of the Liberty's, and with the SDF for Icarus within {rewritten * 1e6:.0f} fs of "
             f"those; {timing['arcs']} arc delays at min and max with the SDF for Icarus within {by_arc * 1e6:.0f} fs "
-            f"of its own, each arc of a split pin pair held to the slowest group of its sense and edge, at most "
-            f"{lift / base:.1%} above its own group ({lift * 1e3:.3f} ps on {base * 1e3:.3f} ps); "
-            f"{changed['pairs']} split pin pairs as edge IOPATHs, {changed['releases']} three-state IOPATHs "
+            f"of its own{held}; {changed['pairs']} split pin pairs as edge IOPATHs, {changed['releases']} three-state IOPATHs "
             f"with six values, {changed['interconnects']} zero INTERCONNECTs left out; {annotated} vectors equal "
             f"in Icarus with the SDF at a {STEP_NS:g} ns step; {hand} {hand_text}; {releases[0]['instance']} release "
             f"{release_text}, within {release_error * 1e6:.0f} fs of the disable tables")
