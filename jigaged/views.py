@@ -778,10 +778,11 @@ def run_corner(liberty_path, folder, reference, models=MODELS):
             f"{timing['icarus_counts'][1]} from the SDF for Icarus; arrivals with its own SDF within "
             f"{drift * 1e3:.3f} ps of the Liberty's, and with the SDF for Icarus within {rewritten * 1e6:.0f} fs of "
             f"those; {timing['arcs']} arc delays at min and max with the SDF for Icarus within {by_arc * 1e6:.0f} fs "
-            f"of its own{held}; {changed['pairs']} split pin pairs as edge IOPATHs, {changed['releases']} three-state IOPATHs "
-            f"with six values, {changed['interconnects']} zero INTERCONNECTs left out; {annotated} vectors equal "
-            f"in Icarus with the SDF at a {STEP_NS:g} ns step; {hand} {hand_text}; {releases[0]['instance']} release "
-            f"{release_text}, within {release_error * 1e6:.0f} fs of the disable tables")
+            f"of its own{held}; {changed['pairs']} split pin pairs as edge IOPATHs, {changed['releases']} "
+            f"three-state IOPATHs with six values, {changed['interconnects']} zero INTERCONNECTs left out; "
+            f"{annotated} vectors equal in Icarus with the SDF at a {STEP_NS:g} ns step; {hand} {hand_text}; "
+            f"{releases[0]['instance']} release {release_text}, within {release_error * 1e6:.0f} fs of the disable "
+            f"tables")
 
 
 def run(libraries, out, models=MODELS):

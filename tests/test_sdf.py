@@ -103,7 +103,8 @@ def test_a_single_triple_stands_for_rise_and_fall():
     ("(COND B & ~CIN", "(COND B & ~CIN | ~B & CIN", "none of the Liberty's conditions"),
     ("(COND B & ~CIN", "(COND ~A & CIN | A & ~CIN", "none of the Liberty's conditions"),
     ("(COND B & ~CIN", "(COND ~B & CIN", "two CONDs ~B & CIN"),
-    ("(COND B & ~CIN\n     (IOPATH A", "(COND B & ~CIN\n     (IOPATH (negedge A)", "a COND IOPATH from the (negedge A) edge"),
+    ("(COND B & ~CIN\n     (IOPATH A", "(COND B & ~CIN\n     (IOPATH (negedge A)",
+     "a COND IOPATH from the (negedge A) edge"),
     (cond("B & CIN"), cond("B & CIN") + cond("B & CIN"), "two CONDs B & CIN"),
     ("(0.311000:0.312000:0.313000))", "(0.311000:0.312000:0.313000)))", "not a list of value triples"),
     ("    (IOPATH A COUT (0.301000:0.302000:0.303000) (0.311000:0.312000:0.313000))",
@@ -240,7 +241,8 @@ def model_paths(path):
     path has none."""
     found = {}
     for line in Path(path).read_text().splitlines():
-        conditional = re.fullmatch(r"\s*if \((.+)\) \((posedge|negedge) (\w+) => \((\w+) : \w+\)\) = \(([^)]*)\);", line)
+        conditional = re.fullmatch(r"\s*if \((.+)\) \((posedge|negedge) (\w+) => \((\w+) : \w+\)\) = \(([^)]*)\);",
+                                   line)
         plain = re.fullmatch(r"\s*\((\w+) [-+]?=> (\w+)\) = \(([^)]*)\);", line)
         if conditional:
             condition, edge, related, output, values = conditional.groups()
