@@ -237,26 +237,28 @@ the other input edge gives 110 ps and 159 ps (the fresh starting grid of the ``m
 2026-12-20). The largest slew is continuous, bounds the slew of every state, and lies in the range over
 the states that ``signoff`` accepts.
 
-A pin pair that is positive in some side states and negative in others is written as two timing groups,
-as the shipped Liberty writes the select of mux2i_2 and every input to SUM of fa_1. The positive_unate
-group holds the slowest delay and largest slew of the states in which the output follows the input, the
-negative_unate group those of the states in which it opposes it, and each group is refined as any other
-table. Each carries ``when``, a sum of products over the side inputs that holds in exactly its states,
-and ``sdf_cond``, the same condition in Verilog's operators, so that OpenSTA writes a COND IOPATH for each
-group and a timer takes the group that a path sensitises:
+A pin pair that is positive in some side states and negative in others is written as one timing group a
+side state, positive_unate or negative_unate by that state, where the shipped Liberty splits the select of
+mux2i_2 and every input to SUM of fa_1 by sense alone. Each group carries ``when``, the product of the
+side inputs that holds in its state, and ``sdf_cond``, the same condition in Verilog's operators written
+flat, so that OpenSTA writes a COND IOPATH for each group and a timer takes the group that a path
+sensitises. Each group holds its state's own delay and slew and is refined as any other table.
 
-========================= ======================= =======================
-pin pair                  positive_unate when     negative_unate when
-========================= ======================= =======================
-fa_1 A to SUM             ``!B&!CIN | B&CIN``     ``!B&CIN | B&!CIN``
-fa_1 B to SUM             ``!A&!CIN | A&CIN``     ``!A&CIN | A&!CIN``
-fa_1 CIN to SUM           ``!A&!B | A&B``         ``!A&B | A&!B``
-mux2i_2 S to Y            ``A0&!A1``              ``!A0&A1``
-========================= ======================= =======================
+========================= =================================== ===================================
+pin pair                  positive_unate groups, when         negative_unate groups, when
+========================= =================================== ===================================
+fa_1 A to SUM             ``!B&!CIN``, ``B&CIN``              ``!B&CIN``, ``B&!CIN``
+fa_1 B to SUM             ``!A&!CIN``, ``A&CIN``              ``!A&CIN``, ``A&!CIN``
+fa_1 CIN to SUM           ``!A&!B``, ``A&B``                  ``!A&B``, ``A&!B``
+mux2i_2 S to Y            ``A0&!A1``                          ``!A0&A1``
+========================= =================================== ===================================
 
-One group over every state made a timer take the slowest edge for every path: OpenSTA timed fa_1's A to
-SUM fall at 502.5 ps on a path where A rises, against 406.0 ps in ngspice (design review H1). A pin pair
-whose states all share one sense keeps one group. Each output keeps its own axes, because the shipped
+One non_unate group over every state made a timer take the slowest edge for every path: OpenSTA timed
+fa_1's A to SUM fall at 502.5 ps on a path where A rises, against 406.0 ps in ngspice (design review H1).
+One group a sense still held the slowest of two states, and a whole path through the faster state came
+out 13% slow with A rising and B = CIN = 0 and 24% slow with A falling and B = CIN = 1 (design review L4).
+A pin pair whose states all share one sense keeps one group without ``when``, which holds the slowest
+delay and largest slew over its states. Each output keeps its own axes, because the shipped
 fa_1 gives COUT and SUM different loads. The circuit of a cell and corner is rendered from
 decks/arcs.sp.j2 and held open in ngspice's pipe mode, so the device models are parsed once a deck, and
 the commands of each point (decks/arcs_point.j2) are sent one transient at a time. The points of a step
@@ -601,8 +603,8 @@ Liberty groups of a pin pair        specify paths                               
 one positive_unate group            ``(A +=> Y)``                                 cell_rise, cell_fall
 one negative_unate group            ``(A -=> Y)``                                 cell_rise, cell_fall
 one non_unate group                 ``(A => Y)``                                  cell_rise, cell_fall
-a positive_unate and a              ``if (C) (posedge A => (Y : A))`` and         the group's own cell_rise,
-negative_unate group                ``if (C) (negedge A => (Y : A))`` for each    cell_fall
+a group a side state                ``if (C) (posedge A => (Y : A))`` and         the group's own cell_rise,
+                                    ``if (C) (negedge A => (Y : A))`` for each    cell_fall
                                     group, C its ``sdf_cond``
 three_state_enable and _disable     ``(TE_B => Z)``                               01, 10, 0z, z1, 1z, z0:
                                                                                   enable cell_rise, enable
@@ -612,13 +614,13 @@ three_state_enable and _disable     ``(TE_B => Z)``                             
                                                                                   cell_fall, enable cell_fall
 =================================== ============================================= ===========================
 
-A pin pair split by sense gets four paths, one for each group and input edge, under the group's
-``sdf_cond``, which must hold in exactly the states of its ``when``. Icarus Verilog 13 does not read COND:
-``vvp -sdf-warn`` prints "COND not supported" for every COND entry and drops it, and its SDF reader
-matches an IOPATH to a path by its pins and edge alone (design review L1). The edge lets an SDF written
-by input edge reach these paths in Icarus, where ``(IOPATH (posedge A) Y ...)`` lands on both rising
-paths and each condition then takes the output edge that occurs under it. The condition lets an SDF
-written by ``sdf_cond`` reach them in a simulator that reads COND (design review J2).
+A pin pair split by side state gets two paths a group, one for each input edge, under the group's
+``sdf_cond``, which must hold in exactly the states of its ``when``, so the model without SDF takes each
+state's own delay. Icarus Verilog 13 does not read COND: ``vvp -sdf-warn`` prints "COND not supported"
+for every COND entry and drops it, and its SDF reader matches an IOPATH to a path by its pins and edge
+alone (design review L1). The edge lets an SDF written by input edge reach these paths in Icarus, where
+``(IOPATH (posedge A) Y ...)`` lands on every rising path of the pin pair (SDF for Icarus). The condition
+lets an SDF written by ``sdf_cond`` reach each group in a simulator that reads COND (design review J2).
 
 Every delay is the fresh table read at 0.122474 ns input slew (the middle of the kit's seven slews) and
 0.01 pF, by Liberty's bilinear interpolation, written in ns to the nearest ps. The load was chosen
@@ -706,9 +708,10 @@ Each corner must pass these checks, and any check that cannot run fails the corn
   disable group's cell_rise (0 to z) and cell_fall (1 to z) at the reported slew and load within 0.1% or
   2e-6 ns.
 * OpenSTA reads the SDF for Icarus (below) in a third session. Every cell arc must be annotated. Every
-  arrival, and the delay of every arc at min and at max, must agree with the second session within
-  5e-6 ns. Arrivals alone are not enough, because an arrival is the worst over both edges of an input and
-  does not move when the rise delays of the two edges are swapped.
+  arrival must agree with the second session within 5e-6 ns, and so must the delay of every arc at min
+  and at max, where an arc of a split pin pair is held to the slowest group of its sense and edge (SDF
+  for Icarus). Arrivals alone are not enough, because an arrival is the worst over both edges of an
+  input and does not move when the rise delays of the two edges are swapped.
 * Icarus gives the same outputs for the design and for the mapped netlist annotated with the SDF for
   Icarus. The netlist is compiled with ``-gspecify`` and run with ``vvp -sdf-warn``, and any line that
   mentions SDF fails. Each vector is held for 10 ns, and the worst arrival must not exceed half of that.
@@ -717,17 +720,15 @@ SDF for Icarus
 --------------
 
 Icarus Verilog 13 cannot annotate OpenSTA's SDF as written, so ``make views`` rewrites it. The rewrite
-reads the file as OpenSTA 3.1.0 lays it out. It fails on a line it cannot place, on an empty typical
-slot, and on a condition that is not one of the Liberty's ``sdf_cond``, and it assigns each COND to its
-group by the Liberty's ``sdf_cond`` and ``timing_sense``, never by its place in the file.
+reads the file as OpenSTA 3.1.0 lays it out, and it fails on a line it cannot place and on an empty
+typical slot.
 
 =================================== ============================================== ================================
 OpenSTA writes                      the SDF for Icarus holds                       reason
 =================================== ============================================== ================================
-two COND IOPATHs of a pin pair      ``(IOPATH (posedge A) Y ...)`` with the        Icarus does not read COND
-split by sense                      positive_unate rise and negative_unate fall,
-                                    and ``(negedge A)`` with the negative_unate
-                                    rise and positive_unate fall
+one COND IOPATH for each group of   ``(IOPATH (posedge A) Y ...)`` and             Icarus does not read COND
+a pin pair split by side state      ``(IOPATH (negedge A) Y ...)``, each slot the
+                                    slowest group that gives its output edge
 TE_B to Z with the enable's rise    six values in the order 01, 10, 0z, z1, 1z,    Icarus spreads two values over
 and fall                            z0: enable rise, enable fall, release from     all six transitions
                                     0, enable rise, release from 1, enable fall
@@ -738,23 +739,81 @@ VOLTAGE and TEMPERATURE with an     the typical slot filled from min and max,   
 empty typical slot                  which must agree
 =================================== ============================================== ================================
 
+Icarus matches an IOPATH to the model's specify paths by pins and edge alone, so one edge IOPATH reaches
+the conditional paths of every group of the pin pair (design review L1). Each slot of the edge IOPATH
+therefore holds the largest value over the groups that can give its output edge, with min, typical and
+max each taken on its own:
+
+============== =====================================
+slot           largest over
+============== =====================================
+posedge rise   rise of the positive_unate groups
+posedge fall   fall of the negative_unate groups
+negedge rise   rise of the negative_unate groups
+negedge fall   fall of the positive_unate groups
+============== =====================================
+
+This is the slowest side state of the sense, which Icarus can honour and which is never faster than any
+state. A faster state is timed slow: in the views design, CIN falling with A and B high moves SUM in
+302.6 ps in its own group and in 485.6 ps from the SDF for Icarus at the fresh corner, 60.5% slow
+(design review M1, signoff/pending spec:views:icarus_state_delay). The bound holds for one input change.
+Where a side input changes in the same time step as the input, Icarus takes the smallest delay of the
+inputs that changed (design review M3), so the timed tests set the side inputs 10 ns ahead. Without SDF
+the models keep each state's own delay, because each group has its own conditional paths.
+
+Each COND is assigned to its group by the Liberty's ``sdf_cond`` and ``timing_sense``, never by its place
+in the file. The rewrite fails where a split pin pair lacks the COND of one of its groups, holds one COND
+twice, or holds a COND that is none of its groups. A Liberty pin pair with more than one group must have
+positive_unate and negative_unate groups, each with its own ``sdf_cond``, and a pin pair with one group
+must have no ``sdf_cond``.
+
 OpenSTA leaves the disable arcs out of its SDF. The releases are therefore taken from its own calculation
 of those arcs at min and at max, in the session that writes the SDF, and the typical value is placed
 halfway between them. OpenSTA reads two values of an IOPATH as the 01 and 10 transitions only, so from
 its own SDF it annotates none of the four TE_B to Z arcs and keeps their calculated delays, and from the
 SDF for Icarus it annotates all four. A non-zero INTERCONNECT fails the rewrite.
 
+OpenSTA reads the SDF for Icarus again in the third session of ``make views``. An IOPATH without COND
+annotates every group of its pin pair, so each arc of a split pin pair must equal the slowest group of
+its sense and edge from OpenSTA's own SDF within 5e-6 ns, and every other arc its own value.
+``report_dcalc`` does not name the ``when`` of an arc, so each timing edge is reported on its own after
+the condition that OpenSTA holds for it, and that condition is matched to the Liberty group whose
+``when`` holds in exactly the same states.
+
 tests/test_sdf.py times the rewrite in Icarus on one fa_1, one mux2i_2 and one ebufn_4
-(tests/cases/views/cell_arcs.v) at every corner. It covers every combination of input and output edge of
-fa_1's A, B and CIN to SUM and of mux2i_2's S to Y, which are all the split pin pairs of the design, and
-the four transitions of TE_B to Z. Each must take OpenSTA's annotated delay within 1 ps, and a rewrite
-with the rise delays of the two edges swapped, with the two releases swapped, or with the enable's two
-values alone must miss exactly the delays it changes. A test doubles the SDF delay of the clkinv_8 that
-drives a_n[0] and requires a_n[0] to move by exactly that delay. fa_1 alone (tests/cases/views/fa_sense.v)
-at 0.09 ns input slew and 0.006 pF, both between grid points, is timed on SUM's fall in both senses:
-OpenSTA after reading either SDF, and Icarus on the rewrite, must give the SDF's value within 1 ps, and
-that value must lie within 5% or 2 ps of ngspice's slowest side state of the group on the corner's
-netlist.
+(tests/cases/views/cell_arcs.v) at every corner. A, B and CIN of fa_1 are each moved from all eight
+states of the three inputs, S of mux2i_2 on each edge with A0 and A1 unequal, and TE_B through its four
+transitions. Each move must take the typical value that the SDF for Icarus holds for its edge within
+1 ps, and for a split pin pair that value must be the slowest group of its sense in OpenSTA's SDF.
+Without SDF, each move must take its own group's delay from the models within 1 ps. A rewrite with the
+rise delays of the two edges swapped, with the two releases swapped, or with the enable's two values
+alone must miss exactly the delays it changes. A test doubles the SDF delay of the clkinv_8 that drives
+a_n[0] and requires a_n[0] to move by exactly that delay.
+
+fa_1 alone (tests/cases/views/fa_sense.v) at 0.09 ns input slew and 0.006 pF, both between grid points, is
+timed from each of the eight states as A moves. With B and CIN held by case analysis, OpenSTA must give
+the state's own group after reading its own SDF and the slowest group of the sense after reading the SDF
+for Icarus, both within 1 ps. Icarus must give the slowest group with the SDF for Icarus and the model's
+delay of the state without it. In the four states in which SUM falls, the state's own group must lie
+within 5% or 2 ps of ngspice in that state on the corner's netlist. The libraries of the ``make library``
+run at 5f43a58 give these falls:
+
+============ ========= ========== ========== ===================
+corner       A, B CIN  own group  ngspice    SDF for Icarus
+============ ========= ========== ========== ===================
+fresh        rise, 01  437.8 ps   438.2 ps   437.8 ps
+fresh        rise, 10  406.4 ps   406.6 ps   437.8 ps
+fresh        fall, 00  538.2 ps   538.0 ps   538.2 ps
+fresh        fall, 11  392.5 ps   392.8 ps   538.2 ps
+eol_median   rise, 01  453.5 ps   453.8 ps   453.5 ps
+eol_median   rise, 10  419.9 ps   420.2 ps   453.5 ps
+eol_median   fall, 00  562.2 ps   562.0 ps   562.2 ps
+eol_median   fall, 11  410.1 ps   410.4 ps   562.2 ps
+eol_high     rise, 01  500.4 ps   500.8 ps   500.4 ps
+eol_high     rise, 10  467.8 ps   468.0 ps   500.4 ps
+eol_high     fall, 00  600.7 ps   600.6 ps   600.7 ps
+eol_high     fall, 11  436.3 ps   436.6 ps   600.7 ps
+============ ========= ========== ========== ===================
 
 OpenSTA's own SDF still holds only the enable's two values for TE_B to Z, so a simulator that reads it
 releases Z with the enable's delays (signoff/pending, spec:views:sdf).

@@ -12,7 +12,7 @@ module sky130_fd_sc_hd__ebufn_4 (Z, A, TE_B);
     assign Z = TE_B ? 1'bz : A;
 
     specify
-        (A +=> Z) = (0.168, 0.201);
-        (TE_B => Z) = (0.129, 0.156, 0.378, 0.129, 0.257, 0.156);
+        (A +=> Z) = (0.130, 0.178);
+        (TE_B => Z) = (0.091, 0.137, 0.275, 0.091, 0.172, 0.137);
     endspecify
 endmodule

@@ -15,6 +15,9 @@ module sky130_fd_sc_hd__mux2i_2 (Y, A0, A1, S);
     specify
         (A0 -=> Y) = (0.200, 0.099);
         (A1 -=> Y) = (0.199, 0.099);
-        (S => Y) = (0.240, 0.190);
+        if (~A0 & A1) (posedge S => (Y : S)) = (0.214, 0.097);
+        if (~A0 & A1) (negedge S => (Y : S)) = (0.214, 0.097);
+        if (A0 & ~A1) (posedge S => (Y : S)) = (0.240, 0.190);
+        if (A0 & ~A1) (negedge S => (Y : S)) = (0.240, 0.190);
     endspecify
 endmodule
