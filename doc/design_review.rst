@@ -530,21 +530,24 @@ written down.
        project's capacitance of Z, above the load they were simulated at. This is also why ebufn_4 lies
        13.3% from the kit's tables against 4 to 8% for the other cells.
      - high
-     - Open. The convention must be settled before whole timed paths run through the enable. A first
-       check of a chain of clkinv_8, ebufn_4's enable and mux2i_2 at 0.1 ns and 0.01 pF put 13.0 fF on
-       the bus in OpenSTA, and the path with Z rising came out 23.4 to 23.9% slow against ngspice at the
-       three corners (7.1 to 7.3% with Z falling). With Z's capacitance added to the bus in ngspice,
-       the two agreed within -3.1 to -0.5%, so this convention accounts for the whole error. The
-       convention cannot move while ``signoff`` judges the library: its arcs check places the whole
-       index on Z as a capacitor outside the cell. The committed fresh library with ebufn_4's ten tables
-       of Z read again at the index less 8.911 fF (OpenSTA's and the kit's convention) failed 16 of the
-       18 fresh arcs items of ebufn_4 in ``signoff run --only arcs``, by -5 to -34% in delay and -10 to
-       -75% in slew, at loads from 5.7 to 84.9 fF; the entries below 8.911 fF were extrapolated, which
-       makes the smallest loads worse, but the item at 84.9 fF missed by -9.4%. The library keeps
-       signoff's convention, and the row is a 'tool:' row.
+     - Fixed in 55cc928. Z's tables are simulated at the kit's loads outside the cell (the kit's index
+       less 5.204 fF) and indexed by those loads plus the corner's own capacitance of Z, the convention
+       of the kit and of OpenSTA (doc/method.rst, Three-state outputs). A first check of a chain of
+       clkinv_8, ebufn_4's enable and mux2i_2 at 0.1 ns and 0.01 pF, before the fix, came out 23.4 to
+       23.9% slow with Z rising at the three corners; the enable chain of ``make paths`` now lies within
+       -3.3 to +8.2% of ngspice. The project's three-state check simulates every arc of Z again at the
+       index less the capacitance of Z, on and between grid points, and passed at the three corners
+       (worst +0.621, +0.637 and +0.647 ps against 2 ps). ``signoff``'s arcs check places the whole index
+       outside the cell and fails 44 of 663 items, every one a delay or slew item of Z; those items stand
+       on a 'tool:' row. The Z fall slew of the enable chain is 35.0 ps in OpenSTA against 26.2 ps in
+       ngspice at fresh, because OpenSTA 3.1.0 gives a pin the largest slew of every arc into it, and
+       ``report_dcalc`` gives 35.0 ps for A to Z and 26.4 ps for TE_B to Z although A is held by case
+       analysis. That chain's mux2i_2 stage is 22.5 ps slower in OpenSTA; how much of it the slower input
+       slew gives and how much the slowest side state of A1 to Y was not measured.
      - reports/kit_point.md (``python -m jigaged.kit_point`` of 2026-12-20), ``report_net`` of one
-       ebufn_4 in OpenSTA, the path check of 2026-12-21 (not in the product yet), the signoff probe of
-       2026-12-21 on 2343530, pending spec:arcs:three_state_load and spec:paths:timed
+       ebufn_4 in OpenSTA, ``make three-state-check`` of 2026-12-21 on 55cc928,
+       tests/test_three_state_check.py, reports/paths.md, the ``signoff run`` of 2026-12-21 on 55cc928,
+       pending jigaged:arcs:sky130_fd_sc_hd__ebufn_4/*/delay/* and /slew/*
    * - F3
      - The CI sample took 387 s on two cores at commit 1ca6985 against 277 s at commit 796d8ba. Run side
        by side under the same load, 796d8ba took 484 s and 1ca6985 took 575 s, while ``make bench`` gives
@@ -600,10 +603,11 @@ written down.
        slow. A chain of clkinv_8, fa_1's A to SUM and mux2i_2 came out 15.2 to 17.4% slow with a falling
        input at the three corners, and within 1.0% with a rising one.
      - high
-     - Open. A non_unate arc must be split by its side states (``when`` and ``sdf_cond`` groups, or
-       positive and negative unate groups by condition), so that a timer can take the group that the path
-       sensitises. mux2i_2's S to Y is written the same way.
-     - the path check of 2026-12-21 (not in the product yet), pending spec:paths:timed
+     - Fixed in 55cc928 (M1 to M5). A pin pair with both senses is written as one timing group a side
+       state, each with ``when`` and ``sdf_cond``, and a pair whose states share one sense keeps one
+       group. The adder chain of ``make paths`` lies within +0.06 to +1.64% of ngspice in all eight side
+       states at the three corners, and the select chain within -0.49 to +0.04%.
+     - reports/paths.md (``make paths`` of 2026-12-21), tests/test_paths.py, tests/test_verilog.py
    * - H2
      - The ``make library`` run of 2026-12-20 stopped after 10,347 s, in round 2 of the fresh corner,
        after 4,076 of its midpoint searches. ngspice ended one step of SCE's rising hold at about (1.5,

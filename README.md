@@ -125,13 +125,13 @@ the first-line comment that names the generator, so the text writer is kept.
 
 | path | contents |
 |---|---|
-| jigaged/ | the package: profile, model, fit, eta, spread, stress, shift, age, characterise/ (arcs, grid, combinational, sequential, constraints, pulse, three_state, flow, write), spice (batch runs and pipe sessions), records, liberty, verilog, views, constraint_check, kit_point, accuracy, cli |
+| jigaged/ | the package: profile, model, fit, eta, spread, stress, shift, age, characterise/ (arcs, grid, combinational, sequential, constraints, pulse, three_state, flow, write), spice (batch runs and pipe sessions), records, liberty, logic (Liberty functions), verilog, views, sdf (the SDF for Icarus), paths, constraint_check, three_state_check, kit_point, accuracy, cli |
 | decks/ | ngspice deck templates (Jinja2) |
-| yosys/, sta/ | the Yosys mapping script with its maps, and the OpenSTA scripts of `make views` |
+| yosys/, sta/ | the Yosys mapping script with its maps, and the OpenSTA scripts of `make views` and `make paths` |
 | profiles/default.toml | the illustrative mission profile |
 | lib/, lib/sample/ | the committed libraries, with the interval of each constraint table for the 1 ps check once they hold one, and the CI sample |
 | verilog/ | the Verilog models of the fresh library's cells |
 | signoff/ | jigaged.toml, the locked jigaged.limits.toml, pending |
 | doc/ | method.rst, design_review.rst |
-| reports/ | eta.csv and eta.md (σVth0 and η), accuracy.md (arc items and kit medians of a signoff run, and the 1 ps checks), budget.md (CI stage times and the cost of a table point and a search), kit_point.md (ebufn_4 against the kit) |
+| reports/ | eta.csv and eta.md (σVth0 and η), accuracy.md (arc items and kit medians of a signoff run, and the 1 ps checks), budget.md (CI stage times and the cost of a table point and a search), kit_point.md (ebufn_4 against the kit), paths.md (the timed paths of `make paths`) |
 | tests/ | pytest files, cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ (deliberate test bugs) |
