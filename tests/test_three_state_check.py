@@ -307,7 +307,8 @@ def test_the_check_simulates_a_to_z_like_a_second_simulation(tmp_path, cell, sec
 
     rows, tally = three_state_check.check(library, "fresh", NETLISTS, tmp_path / "run", grid_points=[(2, 2)],
                                           centres=[], log=lambda line: None)
-    assert tally.transients == 10
+    # six points in one deck, each a coarse and a fine transient
+    assert tally.transients == 12
     found = {row.table.name: row for row in rows}
     rise = found["A/combinational/cell_rise"]
     assert rise.slew == pytest.approx(SECOND_SLEW_NS)
