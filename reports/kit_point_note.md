@@ -4,9 +4,11 @@ The kit indexes every timing table of the three-state output Z by the load outsi
 capacitance that it gives Z itself, 5.204 fF, and OpenSTA reads them so: it adds a three-state driver's own
 pin capacitance to the net it drives (`report_net` of one ebufn_4 with 1 fF outside gives 6.204 fF on the
 kit's Liberty). The characteriser simulates Z's tables at the kit's index less 5.204 fF outside the cell and
-indexes them by those loads plus the corner's own capacitance of Z (8.911 fF fresh), so the kit median above
-compares ebufn_4 with the kit under the kit's own convention. Thresholds, slew derate and the input ramp agree
-with the kit's, and the kit's schematic netlist is 12 to 23% faster than the extracted one
+indexes them by those loads plus the corner's own capacitance of Z (8.911 fF fresh). The reference check reads
+the kit's table at each of the project's index values, and since the project's capacitance of Z is 3.707 fF
+above the kit's, each of ebufn_4's entries there carries 3.707 fF less load outside the cell than the kit's
+entry at the same index. ebufn_4's median of 17.2% above is taken that way. Thresholds, slew derate and the
+input ramp agree with the kit's, and the kit's schematic netlist is 12 to 23% faster than the extracted one
 (`python -m jigaged.kit_point` of 2026-12-20, reports/kit_point.csv, reports/kit_point.md). No table is
 moved towards the kit.
 
