@@ -1,23 +1,32 @@
 # Budget
 
 The figures below come from runs of `.ci/run` on clean clones, restricted to two cores with
-`taskset -c 0,1` and run with an empty HOME: commit 795e23f on 2026-12-21, with the five cells' `make
-library` on the other six cores; commit 0154781 on 2026-12-21, with the flip-flop's `make library` on the
-other six cores; and commit 1ca6985 on a quieter machine. Each stage prints its own wall time. The bound
-for the whole run is 45 minutes on two cores.
+`taskset -c 0,1` and run with an empty HOME: commit e2a9624 on 2026-12-21, with two `make library` builds
+on eight workers over all eight cores, the CI's two included; commit 795e23f on 2026-12-21, with the
+five cells' `make library` on the other six cores; and commit 0154781 on 2026-12-21, with the flip-flop's
+`make library` on the other six cores. Each stage prints its own wall time. The bound for the whole run
+is 45 minutes on two cores.
 
-| CI stage | what runs | 795e23f | 0154781 | 1ca6985 |
+| CI stage | what runs | e2a9624 | 795e23f | 0154781 |
 |---|---|---|---|---|
-| installs | Python environment from requirements.txt | 51 s | 46 s | 42 s |
-| extract | `signoff extract` of the six cells | 7 s | 7 s | 7 s |
-| eta-check | mismatch Monte Carlo of 22 devices, 100 samples in 2 workers, and the comparison with reports/eta.csv | 51 s | 37 s | 31 s |
-| stress | workload transients of the five combinational cells and sdfxtp_1, 2 workers | 94 s | 80 s | 70 s |
-| shift and age | shift tables and provenance, fresh, eol_median and eol_high netlists | 10 s | 7 s | 8 s |
-| sample | clkinv_8 and o2bb2ai_1 at the three corners on the kit's 7 by 7 axes, 4,020 points and 7,842 transients | 495 s | 418 s | 387 s |
-| pytest | 736 tests and 7 listed misses at 795e23f (704 at 0154781, 609 at 1ca6985), with one real setup search, the clock-to-Q second simulations of sdfxtp_1, the Verilog models in Icarus and one corner of the views | 612 s | 483 s | 414 s |
-| views | Yosys, Icarus and OpenSTA with SDF on the small design at the three corners | 9 s | 7 s | |
-| `signoff run` | every check of the five cells at three corners, with the Verilog models and the three faults | 130 s | 86 s | 106 s |
-| total | | 1,459 s (24.3 min) | 1,172 s (19.5 min) | 1,065 s (17.8 min) |
+| installs | Python environment from requirements.txt | 56 s | 51 s | 46 s |
+| extract | `signoff extract` of the six cells | 9 s | 7 s | 7 s |
+| eta-check | mismatch Monte Carlo of 22 devices, 100 samples in 2 workers, and the comparison with reports/eta.csv | 46 s | 51 s | 37 s |
+| stress | workload transients of the five combinational cells and sdfxtp_1, 2 workers | 97 s | 94 s | 80 s |
+| shift and age | shift tables and provenance, fresh, eol_median and eol_high netlists | 15 s | 10 s | 7 s |
+| sample | clkinv_8 and o2bb2ai_1 at the three corners on the kit's 7 by 7 axes, 4,020 points and 7,842 transients | 621 s | 495 s | 418 s |
+| pytest | 942 tests and 7 listed misses at e2a9624 (736 at 795e23f, 704 at 0154781), with one real setup search, the clock-to-Q second simulations of sdfxtp_1, the Verilog models in Icarus, the SDF for Icarus and one corner of the views | 934 s | 612 s | 483 s |
+| three-state check | ebufn_4's Z tables at 246 points a corner, 492 transients, three corners | 454 s | | |
+| views | Yosys, Icarus and OpenSTA with SDF on the small design at the three corners | 28 s | 9 s | 7 s |
+| paths | 14 timed paths a corner in OpenSTA and ngspice, after extract, stress, shift and age again (the sub-make repeats them, 133 s) | 219 s | | |
+| `signoff run` | every check of the five cells at three corners, with the Verilog models and the three faults | 147 s | 130 s | 86 s |
+| total | | 2,626 s (43.8 min) | 1,459 s (24.3 min) | 1,172 s (19.5 min) |
+
+The run of e2a9624 shared its two cores with the library builds, which kept eight processes busy on
+eight cores, and its pytest, sample and three-state stages took 1.25 to 1.5 times what the
+stages took at 795e23f. Split pin pairs took fa_1's SUM from 6 to 12 timing groups and mux2i_2's S to Y from 2
+to 4 (design review M5), which no CI stage simulates; the five cells' `make library` run of 2026-12-21
+at 5f43a58 took 7,207 s on 7 workers for 112,939 points.
 
 The pytest stage of 795e23f holds the new tests of the mid-run rule and the sharp storing pulse: the
 stopped step of the build in batch mode (34 s), the settled hold (17 s), the sharp pulse at three points
