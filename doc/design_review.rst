@@ -813,5 +813,6 @@ written down.
    * - M5
      - fa_1's SUM goes from 6 to 12 groups, 24 more tables a library, and the cost was not measured.
      - low
-     - Measured in the CI run of the change.
+     - Measured: the five cells' ``make library`` of 2026-12-21 at 5f43a58 took 7,207 s on 7 workers for
+       112,939 points, and no CI stage simulates fa_1 or mux2i_2.
      - reports/budget.md

@@ -23,8 +23,7 @@ is 45 minutes on two cores.
 | total | | 2,626 s (43.8 min) | 1,459 s (24.3 min) | 1,172 s (19.5 min) |
 
 The run of e2a9624 shared its two cores with the library builds, which kept eight processes busy on
-eight cores, and its pytest, sample and three-state stages took 1.25 to 1.5 times what the
-stages took at 795e23f. Split pin pairs took fa_1's SUM from 6 to 12 timing groups and mux2i_2's S to Y from 2
+eight cores, and its pytest and sample stages took 1.25 to 1.5 times what they took at 795e23f. Split pin pairs took fa_1's SUM from 6 to 12 timing groups and mux2i_2's S to Y from 2
 to 4 (design review M5), which no CI stage simulates; the five cells' `make library` run of 2026-12-21
 at 5f43a58 took 7,207 s on 7 workers for 112,939 points.
 
