@@ -183,3 +183,76 @@ def test_released_output_charge_against_a_second_simulation(second):
     print(f"rise_capacitance of Z: {written * 1e3:.3f} fF in the library, {charge * 1e3:.3f} fF in the second "
           f"simulation")
     assert written == pytest.approx(charge, rel=0.01)
+
+
+HELD_DECK = """* ebufn_4: enabled by TE_B with Z held at the rail it leaves from the operating point and free from time 0
+.lib {models} tt
+.include "{netlist}"
+.temp 25
+.option method=gear reltol=1e-4
+xdut a te_b vgnd vnb vpb vpwr z {cell}
+vvgnd vgnd 0 0
+vvnb vnb 0 0
+vvpb vpb 0 1.8
+vvpwr vpwr 0 1.8
+va a 0 {a}
+vte_b te_b 0 pwl(0 1.8 20p 1.8 {ramp_end} 0)
+cload z 0 {load}
+.ic v(z)={rail}
+.control
+tran 1p {stop} 0 1p
+meas tran delay trig v(te_b) val=0.9 fall=1 targ v(z) val=0.9 {edge}=1
+meas tran slew trig v(z) val={slew_from} {edge}=1 targ v(z) val={slew_to} {edge}=1
+echo "$&delay $&slew" > held.txt
+quit
+.endc
+.end
+"""
+
+CORNERS = ("fresh", "eol_median", "eol_high")
+
+
+def _enable_timing(corner):
+    z = liberty.read(ROOT / f"lib/jigaged_tt_025C_1v80_{corner}.lib", [CELL]).one("cell", CELL).one("pin", "Z")
+    timing = next(timing for timing in z.all("timing") if timing.attr("timing_type") == "three_state_enable")
+    return timing, float(z.attr("capacitance"))
+
+
+def _held(folder, corner, edge, slew_ns, outside_pf):
+    """Enable delay and slew in ns of an independent deck: Z at the rail it leaves by .ic, A at Z's new level."""
+    rise = edge == "rise"
+    deck = folder / "held.sp"
+    deck.write_text(HELD_DECK.format(
+        models=kit.model_library(), netlist=ROOT / "build/netlists" / corner / f"{CELL}.sp", cell=CELL,
+        a=1.8 if rise else 0, rail=0 if rise else 1.8, load=f"{outside_pf * 1e-12:.6e}",
+        ramp_end=f"{20e-12 + slew_ns * 1e-9 / 0.6:.6e}", stop=f"{20e-12 + slew_ns * 1e-9 / 0.6 + 3e-9:.6e}",
+        edge=edge, slew_from=0.36 if rise else 1.44, slew_to=1.44 if rise else 0.36))
+    spice.run(deck)
+    return tuple(float(word) for word in (folder / "held.txt").read_text().split())
+
+
+@pytest.fixture(scope="module")
+def held(tmp_path_factory):
+    """{(corner, edge): (table delay, table slew, run delay, run slew)} at the largest slew and smallest load."""
+    found = {}
+    for corner in CORNERS:
+        timing, capacitance = _enable_timing(corner)
+        for edge in ("rise", "fall"):
+            delay, slew = timing.one(f"cell_{edge}"), timing.one(f"{edge}_transition")
+            slews, loads = (liberty.numbers(delay.attr(index)[0]) for index in ("index_1", "index_2"))
+            written = [liberty.numbers(table.attr("values")[-1])[0] for table in (delay, slew)]
+            run = _held(tmp_path_factory.mktemp("held"), corner, edge, slews[-1], loads[0] - capacitance)
+            found[corner, edge] = (*written, *(value * 1e9 for value in run))
+    return found
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("edge", ("rise", "fall"))
+@pytest.mark.parametrize("table", ("delay", "transition"))
+def test_enable_from_a_held_bus_against_a_second_simulation(held, corner, edge, table):
+    written_delay, written_slew, run_delay, run_slew = held[corner, edge]
+    written, found = (written_delay, run_delay) if table == "delay" else (written_slew, run_slew)
+    bound = max(0.05 * found, 0.002)
+    print(f"enable {table} of Z {edge} at {corner}, largest slew and smallest load: {written * 1e3:.2f} ps in the "
+          f"library, {found * 1e3:.2f} ps from a bus held since DC, bound {bound * 1e3:.2f} ps")
+    assert abs(written - found) <= bound
