@@ -27,7 +27,7 @@ def test_holds_of_each_point_kind():
     disable = cell.arc("Z", "TE_B", arcs.DISABLE)
     ramp = 1e-10
 
-    # enabled with A high, Z is switched to ground first
+    # enabled with A high, Z is held at ground first
     ohm, wave, control = three_state.holds(cell, enable, {"A": 1}, "fall", "TE_B", 1.8, _wave, ramp)["z"]
     assert float(ohm) == three_state.OPEN_OHM and wave.split()[1] == "0.0" and control != "0 0 1 0"
 
@@ -55,18 +55,16 @@ def _level(wave, time):
     return points[-1][1]
 
 
-def test_the_enable_switch_closes_and_opens_once():
+def test_the_enable_switch_is_closed_at_the_operating_point_and_opens_once():
     cell = _cell()
     enable = cell.arc("Z", "TE_B", arcs.ENABLE)
     _, _, control = three_state.holds(cell, enable, {"A": 1}, "fall", "TE_B", 1.8, _wave, 1e-10)["z"]
     assert control == three_state.switch(1.8)
     times = [float(word) for word in control.split()[::2]]
-    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert times[0] == 0.0 and all(later > earlier for earlier, later in zip(times, times[1:]))
 
-    # open before SWITCH_ON, closed through SWITCH_OFF, open again before TE_B moves
-    closed = three_state.SWITCH_ON + three_state.SWITCH_EDGE
-    assert _level(control, three_state.SWITCH_ON - 1e-12) == 0.0
-    assert _level(control, closed) == _level(control, three_state.SWITCH_OFF) == 1.8
+    # closed from time 0 through SWITCH_OFF, open before TE_B moves
+    assert _level(control, 0.0) == _level(control, three_state.SWITCH_OFF) == 1.8
     assert _level(control, three_state.SWITCH_OFF + three_state.SWITCH_EDGE) == 0.0
     assert three_state.SWITCH_OFF + three_state.SWITCH_EDGE < three_state.ENABLE_START
 

@@ -10,8 +10,8 @@ DISABLE_OHM = 100e3
 DISABLE_SHARE = 0.1
 DISABLE_STOP_TAUS = 1.0
 
-# the output floats at DC, is switched to the other rail, and is let go before the enabling edge
-SWITCH_ON = 0.44e-9
+# the output is held at the rail it will leave from the operating point, as a bus that another driver has held,
+# and is let go before the enabling edge
 SWITCH_OFF = 1.95e-9
 ENABLE_START = 2.0e-9
 SWITCH_EDGE = 10e-12
@@ -24,18 +24,17 @@ def threshold(output_edge, vdd, share=DISABLE_SHARE):
 
 
 def switch(vdd):
-    """The control of the switch that holds an output at the rail it will leave, closed from SWITCH_ON to
-    SWITCH_OFF."""
-    return pulse.pwl([(SWITCH_ON, 0.0), (SWITCH_ON + SWITCH_EDGE, vdd), (SWITCH_OFF, vdd),
-                      (SWITCH_OFF + SWITCH_EDGE, 0.0)], start_level=0.0)
+    """The control of the switch that holds an output at the rail it will leave, closed at the operating point and
+    open from SWITCH_OFF."""
+    return pulse.pwl([(SWITCH_OFF, vdd), (SWITCH_OFF + SWITCH_EDGE, 0.0)], start_level=vdd)
 
 
 def holds(cell, arc, state, input_edge, pin, vdd, wave, ramp):
     """{output: (ohm, source wave, switch control)} of every three-state output at one point.
 
-    A released output is pulled to the other rail through DISABLE_OHM, an output about to be enabled is
-    switched there for a while before the edge, and an output whose charge is measured is driven through
-    DRIVE_OHM.
+    A released output is pulled to the other rail through DISABLE_OHM, an output about to be enabled is held
+    at the rail it leaves from the operating point until just before the edge, and an output whose charge is
+    measured is driven through DRIVE_OHM.
     """
     found = {}
     for output in cell.three_state:
