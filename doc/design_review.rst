@@ -272,13 +272,11 @@ written down.
      - The slew of an entry is that of the state whose delay is written.
      - tests/test_characterise.py (slowest state in both orders, slew of the slow state)
    * - V3
-     - An enabled Z held at the other rail from DC reads about 3 ps slower than a Z that floats at DC and
-       is brought to that rail before the edge, because the node between the driver's stacks settles
-       elsewhere. At 10 ps and 5.7 fF that is 80% of the 2 ps bound.
-     - medium
-     - Z floats at DC, is switched to the other rail from 0.44 to 1.95 ns and let go, and TE_B moves
-       from 2.0 ns.
-     - ``signoff run``, arcs of ebufn_4 (enable within 0.3 ps at 10 ps and 9 fF in a run on 2026-12-20)
+     - An enable from Z switched to its old rail 1.5 ns before the edge read 24 ps fast against a bus
+       held since DC.
+     - high
+     - Z is held there from the DC operating point.
+     - tests/test_three_state.py (enable from a held bus)
    * - V4
      - The disable delay depends on the holding resistor. At 1 kΩ, and at 10 kΩ with Z driven high, the
        driver cannot hold Z within 10% of its rail, and at 100 kΩ the delay follows the resistor and the

@@ -338,22 +338,25 @@ and a path through the enable came out 23.9% slow (design review F2).
 =================== =============================================================================
 arc                 measurement
 =================== =============================================================================
-three_state_enable  Z floats at DC with TE_B high, is switched through 1 Ω to the rail it will leave
-                    from 0.44 to 1.95 ns, and is let go. TE_B falls from 2.0 ns. Delay from TE_B at
-                    50% to Z at 50%, slew from 20% to 80%.
+three_state_enable  Z is held through 1 Ω at the rail it will leave from the DC operating point, with
+                    TE_B high, as on a bus that another driver has held, and is let go at 1.95 ns.
+                    TE_B falls from 2.0 ns. Delay from TE_B at 50% to Z at 50%, slew from 20% to 80%.
 three_state_disable Z is held by 100 kΩ to the rail it is not driven to. TE_B rises from 50 ps. Delay
                     from TE_B at 50% to Z 10% of VDD (0.18 V) away from its driven rail. The
                     transitions are scalar zeros.
 =================== =============================================================================
 
-An enabled output that starts at the other rail from DC reads about 3 ps slower, because the node
-between the two stacks of the driver settles away from the rail that will drive Z. The disable delay is
+The node between each stack of the driver and Z settles slowly, by subthreshold conduction, after Z
+reaches a rail, so the enable depends on how long Z has been held there; held from DC, the enable starts
+from the settled node, as on a bus held for long (design review V3). The disable delay is
 set by the resistor: at 1 kΩ, and at 10 kΩ while Z is driven high, the driver cannot hold Z within 10%
 of its rail, and at 100 kΩ the delay grows almost in proportion to the resistor and the load. It is
 the project's definition, not a property of the cell alone. ``signoff run`` simulates the enable arcs
 and notes that it does not simulate three_state_disable, so the disable tables are compared with a
 second simulation in tests/test_three_state.py (one deck, both states of A, at 53 ps and 15.7 fF), which
-must agree within 0.5% or 1 ps.
+must agree within 0.5% or 1 ps. The same file times the enable in a deck of its own that holds Z at the
+rail it leaves by ``.ic``, at the largest slew and the smallest load of every corner and both edges of Z,
+and compares delay and slew with the written tables within the arc bound.
 
 ``make library`` refines the axes. After the tables are filled, every midpoint of every table interval
 is simulated, along each axis and at the centres, once. A midpoint runs in every side state and input
@@ -394,7 +397,7 @@ disable  the two delays, whose transitions are scalar zeros
 
 The points lie on the kit's seven by seven grid, whose loads are the kit's index less the kit's
 5.204 fF of Z. Every table is checked at the centre of each of the 36 grid cells and at five grid
-points (the four corners and the middle), which is 246 simulations and 410 transients a corner. A
+points (the four corners and the middle), which is 246 points, 492 transients and 410 rows a corner. A
 centre lies between points of the refined axes unless refinement added that midpoint. The whole grid
 (``--whole-grid``) costs about twice as much.
 

@@ -41,8 +41,9 @@ state changes: mux2i_2's select and fa_1's SUM change it between an input edge w
 one with a fast output, and no grid interpolates that jump within the arc bound (doc/design_review.rst,
 V7). The largest slew is continuous and bounds the slew of every state, as OpenSTA bounds a pin's slew
 by the largest over its arcs, and `signoff` holds a slew within the range of its states.
-The disable arc of ebufn_4 is measured with Z held by 100 kΩ to the other rail, to a 10% move from its
-driven rail. Z's tables are simulated at the kit's loads outside the cell and indexed by those loads plus
+The enable arc of ebufn_4 is timed with Z held at the rail it leaves from the DC operating point, as on a
+bus that another driver has held, and let go 50 ps before TE_B moves. The disable arc is measured with Z
+held by 100 kΩ to the other rail, to a 10% move from its driven rail. Z's tables are simulated at the kit's loads outside the cell and indexed by those loads plus
 the corner's own capacitance of Z, because OpenSTA adds a three-state driver's own pin capacitance to the
 net it drives (doc/method.rst, Three-state outputs). What the specification asks for and is not built yet
 stands in signoff/pending, one row each.

@@ -30,7 +30,7 @@ point off the axes and a Liberty without a threshold. It takes about 21 s.
 
 ## Figures
 
-Every figure below comes from reports/kit_point.csv, written on 2026-12-20 by
+Every figure below comes from reports/kit_point.csv, written on 2026-12-22 by
 
     python -m jigaged.kit_point --point ebufn_4 A-Z 0.122474 0.0057039 --point ebufn_4 TE_B-Z 0.122474 0.0057039 \
         --point ebufn_4 A-Z 0.122474 0.22494 --point ebufn_4 TE_B-Z 0.122474 0.22494 \
@@ -43,8 +43,8 @@ The input slew is 0.122474 ns throughout. Errors are against the kit's tables, o
 |---|---|---|---|---|---|---|
 | ebufn_4 A to Z | rise | 5.7039 | +11.6% | -5.5% | +54.6% | -15.2% |
 | ebufn_4 A to Z | fall | 5.7039 | +16.8% | +7.1% | +46.3% | +7.6% |
-| ebufn_4 TE_B to Z (enable) | rise | 5.7039 | +3.9% | -18.4% | +46.2% | -10.3% |
-| ebufn_4 TE_B to Z (enable) | fall | 5.7039 | +13.4% | +4.3% | +56.4% | -1.4% |
+| ebufn_4 TE_B to Z (enable) | rise | 5.7039 | +7.8% | -13.8% | +43.9% | -13.9% |
+| ebufn_4 TE_B to Z (enable) | fall | 5.7039 | +15.8% | +6.8% | +55.7% | -3.5% |
 | ebufn_4 A to Z | rise | 224.94 | -15.5% | -17.2% | -17.3% | -19.2% |
 | ebufn_4 A to Z | fall | 224.94 | -4.5% | -5.8% | -13.9% | -15.8% |
 | mux2i_2 A0 to Y | rise | 0.5 | -8.3% | | +1.8% | |
@@ -52,10 +52,10 @@ The input slew is 0.122474 ns throughout. Errors are against the kit's tables, o
 | mux2i_2 A0 to Y | rise | 108.042 | -15.4% | | -16.1% | |
 | mux2i_2 A0 to Y | fall | 108.042 | -10.1% | | -13.3% | |
 
-At the smallest load, the slews of ebufn_4 exceed the kit's by 46 to 56% with the index on Z. With the
+At the smallest load, the slews of ebufn_4 exceed the kit's by 44 to 56% with the index on Z. With the
 index less 5.204 fF they come within -15 to +8%, about as near as the control mux2i_2 at its own
 smallest load (+1.8% and +15.1%), where no capacitance is declared on Y and both conventions place
-0.5 fF. The delays move from +4 to +17% to -18 to +7%. The enable arc follows A to Z, because every
+0.5 fF. The delays move from +8 to +17% to -14 to +7%. The enable arc follows A to Z, because every
 table of Z shares the load axis.
 
 At the largest load both cells fall 13 to 18% short of the kit's slews, and the convention moves
@@ -76,7 +76,7 @@ capacitance, and their timing and power tables share one load axis from 0.5 fF.
 | delay thresholds | 50% for input and output, rise and fall, as the characteriser uses |
 | slew thresholds and derate | 20% and 80%, with `slew_derate_from_library` of 1.0 |
 | input driver | the kit's normalized driver waveform is a ramp that reaches VDD at the slew over 0.6, which is the characteriser's ramp |
-| schematic netlist | faster than the extracted one by 12 to 23% in delay at the smallest load, and it puts the control's delays 28.8% (fall) and 28.6% (rise) below the kit's |
+| schematic netlist | faster than the extracted one by 14 to 23% in delay at the smallest load, and it puts the control's delays 28.8% (fall) and 28.6% (rise) below the kit's |
 
 The kit point measures with the thresholds read from the kit's Liberty, so the first three rows are also
 held by its figures. ebufn_4's schematic delays come near the kit's at the smallest load (-1.2% fall,

@@ -8,8 +8,8 @@ indexes them by those loads plus the corner's own capacitance of Z (8.911 fF fre
 the kit's table at each of the project's index values, and since the project's capacitance of Z is 3.707 fF
 above the kit's, each of ebufn_4's entries there carries 3.707 fF less load outside the cell than the kit's
 entry at the same index. ebufn_4's median of 17.2% above is taken that way. Thresholds, slew derate and the
-input ramp agree with the kit's, and the kit's schematic netlist is 12 to 23% faster than the extracted one
-(`python -m jigaged.kit_point` of 2026-12-20, reports/kit_point.csv, reports/kit_point.md). No table is
+input ramp agree with the kit's, and the kit's schematic netlist is 14 to 23% faster than the extracted one
+(`python -m jigaged.kit_point` of 2026-12-22, reports/kit_point.csv, reports/kit_point.md). No table is
 moved towards the kit.
 
 `signoff run` places the whole index outside the cell, so its delay and slew items of Z fail, which the arc
