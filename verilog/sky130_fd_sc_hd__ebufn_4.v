@@ -13,6 +13,6 @@ module sky130_fd_sc_hd__ebufn_4 (Z, A, TE_B);
 
     specify
         (A +=> Z) = (0.130, 0.178);
-        (TE_B => Z) = (0.091, 0.137, 0.275, 0.091, 0.172, 0.137);
+        (TE_B => Z) = (0.096, 0.140, 0.275, 0.096, 0.172, 0.140);
     endspecify
 endmodule
