@@ -533,18 +533,18 @@ written down.
        of the kit and of OpenSTA (doc/method.rst, Three-state outputs). A first check of a chain of
        clkinv_8, ebufn_4's enable and mux2i_2 at 0.1 ns and 0.01 pF, before the fix, came out 23.4 to
        23.9% slow with Z rising at the three corners; the enable chain of ``make paths`` now lies within
-       -3.3 to +8.2% of ngspice. The project's three-state check simulates every arc of Z again at the
+       -1.1 to +9.3% of ngspice. The project's three-state check simulates every arc of Z again at the
        index less the capacitance of Z, on and between grid points, and passed at the three corners
-       (worst +0.621, +0.637 and +0.647 ps against 2 ps). ``signoff``'s arcs check places the whole index
-       outside the cell and fails 44 of 663 items, every one a delay or slew item of Z; those items stand
+       (worst +0.656, +0.679 and +0.688 ps against 2 ps). ``signoff``'s arcs check places the whole index
+       outside the cell and fails 42 of 663 items, every one a delay or slew item of Z; those items stand
        on a 'tool:' row. The Z fall slew of the enable chain is 35.0 ps in OpenSTA against 26.2 ps in
        ngspice at fresh, because OpenSTA 3.1.0 gives a pin the largest slew of every arc into it, and
        ``report_dcalc`` gives 35.0 ps for A to Z and 26.4 ps for TE_B to Z although A is held by case
        analysis. That chain's mux2i_2 stage is 22.5 ps slower in OpenSTA; how much of it the slower input
        slew gives and how much the slowest side state of A1 to Y was not measured.
-     - reports/kit_point.md (``python -m jigaged.kit_point`` of 2026-12-20), ``report_net`` of one
-       ebufn_4 in OpenSTA, ``make three-state-check`` of 2026-12-21 on 55cc928,
-       tests/test_three_state_check.py, reports/paths.md, the ``signoff run`` of 2026-12-21 on 55cc928,
+     - reports/kit_point.md (``python -m jigaged.kit_point`` of 2026-12-22), ``report_net`` of one
+       ebufn_4 in OpenSTA, ``make three-state-check`` of 2026-12-22 on 88a3bcc,
+       tests/test_three_state_check.py, reports/paths.md, the ``signoff run`` of 2026-12-22 on 638cc4e,
        pending jigaged:arcs:sky130_fd_sc_hd__ebufn_4/*/delay/* and /slew/*
    * - F3
      - The CI sample took 387 s on two cores at commit 1ca6985 against 277 s at commit 796d8ba. Run side
