@@ -1,12 +1,11 @@
 # ebufn_4 against the kit at single grid points
 
-The fresh tables of ebufn_4 lie further from the kit's own tt tables (a median of 13.3%) than those of
-the other cells (4 to 8%, Accuracy, the reference check). The excess comes from the load axis. The kit indexes every
-timing table of the three-state output Z by the load outside the cell plus the capacitance it gives Z
-itself, 5.204 fF, while the characteriser places the whole index on Z as an external capacitor. At every
-grid point Z therefore carries 5.2 fF more than in the kit's own run, which is 91% more at the smallest
-load (5.7039 fF) and 2.3% more at the largest (224.94 fF). No table of the project's libraries was
-changed.
+The kit indexes every timing table of the three-state output Z by the load outside the cell plus the
+capacitance it gives Z itself, 5.204 fF. Placing the whole index on Z as an external capacitor, as the
+characteriser did until design review F2, puts 5.2 fF more on Z at every grid point than the kit's own
+run, which is 91% more at the smallest load (5.7039 fF) and 2.3% more at the largest (224.94 fF). The
+figures below compare both conventions with the kit at single points; the libraries are now indexed as
+the kit's are (Accuracy, ebufn_4 against the kit).
 
 ## Kit point
 
