@@ -238,6 +238,7 @@ def held(tmp_path_factory):
         for edge in ("rise", "fall"):
             delay, slew = timing.one(f"cell_{edge}"), timing.one(f"{edge}_transition")
             slews, loads = (liberty.numbers(delay.attr(index)[0]) for index in ("index_1", "index_2"))
+            assert [liberty.numbers(slew.attr(index)[0]) for index in ("index_1", "index_2")] == [slews, loads]
             written = [liberty.numbers(table.attr("values")[-1])[0] for table in (delay, slew)]
             run = _held(tmp_path_factory.mktemp("held"), corner, edge, slews[-1], loads[0] - capacitance)
             found[corner, edge] = (*written, *(value * 1e9 for value in run))

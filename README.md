@@ -43,10 +43,10 @@ V7). The largest slew is continuous and bounds the slew of every state, as OpenS
 by the largest over its arcs, and `signoff` holds a slew within the range of its states.
 The enable arc of ebufn_4 is timed with Z held at the rail it leaves from the DC operating point, as on a
 bus that another driver has held, and let go 50 ps before TE_B moves. The disable arc is measured with Z
-held by 100 kΩ to the other rail, to a 10% move from its driven rail. Z's tables are simulated at the kit's loads outside the cell and indexed by those loads plus
-the corner's own capacitance of Z, because OpenSTA adds a three-state driver's own pin capacitance to the
-net it drives (doc/method.rst, Three-state outputs). What the specification asks for and is not built yet
-stands in signoff/pending, one row each.
+held by 100 kΩ to the other rail, to a 10% move from its driven rail. Z's tables are simulated at the
+kit's loads outside the cell and indexed by those loads plus the corner's own capacitance of Z, because
+OpenSTA adds a three-state driver's own pin capacitance to the net it drives (doc/method.rst, Three-state
+outputs). What the specification asks for and is not built yet stands in signoff/pending, one row each.
 
 verilog/ holds a Verilog model of every cell of the fresh library, written by `make verilog` from that
 library. Each model gives the cell's logic, with a three-state output driven to z when disabled, and a
